@@ -1,0 +1,22 @@
+viogap line regulation from 3.0 to 3.6 V
+.param vdd=3.3 range=0 cload=100p
+.include design/viogap.spice
+.include benches/dut.inc
+
+Vdd vdd 0 {vdd}
+Brange range_drive 0 v={range}*v(vdd)
+Rrange range_drive range 1k
+
+.control
+set num_threads=1
+save v(vref) v(target)
+dc vdd 3.0 3.6 0.05
+let count = length(v(vref))
+if vecmax(abs(v(vref)/v(target) - 1)) > 0.1
+  echo "vref left its target during the supply sweep"
+  quit 1
+end
+let regulation = 1000*abs(v(vref)[count-1] - v(vref)[0])/0.6
+echo "reg_mv_per_v = $&regulation"
+.endc
+.end

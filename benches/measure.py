@@ -1,0 +1,384 @@
+"""Waveform measurements for the viogap benches: settling, box TC, loop margin, trim pick."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_table(path, columns):
+    """Rows of floats from an ngspice wrdata file (one shared scale column with wr_singlescale)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: not finite")
+            rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_value(path):
+    """The last number of a one-value file (an ngspice echo or print)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing value file {path}")
+    text = open(path).read().split()
+    if not text:
+        raise MeasureError(f"{path}: empty")
+    try:
+        value = float(text[-1])
+    except ValueError:
+        raise MeasureError(f"{path}: not a number: {text[-1]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: not finite")
+    return value
+
+
+# SETTLING
+
+def settle_time(times, values, target, tolerance, start, min_dwell):
+    """Time from start until values stay within tolerance (relative) of target.
+
+    The waveform must then stay inside the band for at least min_dwell to the end of the record,
+    otherwise it has not been shown to settle."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("settling needs matching time and value vectors")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not monotonic")
+    if target == 0 or tolerance <= 0:
+        raise MeasureError("settling needs a nonzero target and a positive tolerance")
+    band = abs(target) * tolerance
+    if times[-1] < start:
+        raise MeasureError("record ends before the start time")
+    last_out = None
+    for index in range(len(times)):
+        if times[index] >= start and abs(values[index] - target) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    if last_out == len(times) - 1:
+        raise MeasureError("never settled: last sample outside the band")
+    # interpolate the band crossing between the last outside sample and the next one
+    t0, t1 = times[last_out], times[last_out + 1]
+    e0, e1 = abs(values[last_out] - target), abs(values[last_out + 1] - target)
+    crossing = t0 if e0 == e1 else t0 + (t1 - t0) * (e0 - band) / (e0 - e1)
+    if times[-1] - crossing < min_dwell:
+        raise MeasureError("settled too close to the end of the record")
+    return max(crossing - start, 0.0)
+
+
+# TEMPERATURE COEFFICIENT
+
+def box_tc_ppm(temperatures, values):
+    """Box-method temperature coefficient, (max - min) / (mean * span), in ppm/C."""
+    if len(temperatures) != len(values) or len(values) < 3:
+        raise MeasureError("box TC needs at least three temperatures")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasureError("box TC needs a temperature span")
+    mean = sum(values) / len(values)
+    if mean <= 0:
+        raise MeasureError("box TC needs a positive output")
+    return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+# LOOP GAIN
+
+def phase_margin(frequencies, real, imaginary):
+    """Phase margin and unity-gain frequency of a loop gain T (negative feedback, T > 0 at DC)."""
+    if not (len(frequencies) == len(real) == len(imaginary)) or len(frequencies) < 2:
+        raise MeasureError("loop gain needs matching vectors")
+    gain = [complex(x, y) for x, y in zip(real, imaginary)]
+    if abs(gain[0]) <= 1:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    if gain[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency (positive feedback or wrong sign)")
+    phase = [math.degrees(cmath.phase(gain[0]))]
+    for value in gain[1:]:
+        step = math.degrees(cmath.phase(value)) - phase[-1]
+        step -= 360 * round(step / 360)
+        phase.append(phase[-1] + step)
+    for index in range(1, len(gain)):
+        if abs(gain[index]) <= 1 < abs(gain[index - 1]):
+            m0, m1 = math.log10(abs(gain[index - 1])), math.log10(abs(gain[index]))
+            f0, f1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            share = m0 / (m0 - m1)
+            unity = 10 ** (f0 + share * (f1 - f0))
+            crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180.0 + crossing_phase, unity
+    raise MeasureError("loop gain never crosses one")
+
+
+# BIPOLAR HEADROOM
+
+def spice_lines(path, title=True, seen=()):
+    """Element and dot lines of a deck and its includes, continuations joined, comments and control blocks dropped."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing netlist {path}")
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    lines, control = [], False
+    text = open(path).read().splitlines()
+    for raw in text[1:] if title else text:
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}: continuation with nothing before it")
+            lines[-1] += " " + line[1:]
+        elif lowered.startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            lines.extend(spice_lines(os.path.join(os.path.dirname(path), name), False, (*seen, path)))
+        else:
+            lines.append(line)
+    return lines
+
+
+def npn_terminals(path, model="npn13g2"):
+    """Every instance of the bipolar model in a deck, as {path: (collector, base, emitter)} in ngspice node names."""
+    subcircuits, top, current = {}, [], None
+    for line in spice_lines(path):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            current = fields[1]
+            ports = [field for field in fields[2:] if "=" not in field]
+            subcircuits[current] = (ports, [])
+        elif fields[0] == ".ends":
+            current = None
+        elif fields[0].startswith("x"):
+            (subcircuits[current][1] if current else top).append(fields)
+    found = {}
+
+    def expand(instances, prefix, mapping, depth):
+        if depth > 20:
+            raise MeasureError("subcircuit nesting too deep")
+        for fields in instances:
+            words = [field for field in fields if "=" not in field]
+            name, nodes, cell = words[0], words[1:-1], words[-1]
+            nets = [mapping.get(node, node if node == "0" else prefix + node) for node in nodes]
+            where = prefix + name
+            if cell == model:
+                if len(nets) < 3:
+                    raise MeasureError(f"{where}: too few nodes")
+                found[where] = tuple(nets[:3])
+            elif cell in subcircuits:
+                ports, body = subcircuits[cell]
+                if len(ports) != len(nets):
+                    raise MeasureError(f"{where}: {len(nets)} nodes for {len(ports)} ports of {cell}")
+                expand(body, where + ".", dict(zip(ports, nets)), depth + 1)
+
+    expand(top, "", {}, 0)
+    if not found:
+        raise MeasureError(f"no {model} in {path}")
+    return found
+
+
+def node_voltages(text):
+    """Node voltages from an ngspice 'print all' of an operating point."""
+    voltages = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.partition(" = ")
+        try:
+            voltages[name.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"not a number: {line!r}") from None
+    if not voltages:
+        raise MeasureError("no node voltages")
+    voltages["0"] = 0.0
+    return voltages
+
+
+def collector_emitter(terminals, voltages):
+    """VCE and VCB of every bipolar from its terminal nodes."""
+    result = {}
+    for name, nodes in terminals.items():
+        missing = [node for node in nodes if node not in voltages]
+        if missing:
+            raise MeasureError(f"{name}: no voltage for {', '.join(missing)}")
+        collector, base, emitter = (voltages[node] for node in nodes)
+        result[name] = (collector - emitter, collector - base)
+    return result
+
+
+# NOISE
+
+def noise_by_block(text, prefix):
+    """Spot noise of each block from an ngspice noise1 listing, with the total.
+
+    Device names below prefix (for example 'xdut.xchip.') are grouped by the next instance name;
+    contributions add in power. The device totals must add up to the printed onoise_spectrum."""
+    names = {}
+    total = None
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.rpartition(" = ")
+        name = name.strip()
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"noise line not a number: {line!r}") from None
+        if name == "onoise_spectrum":
+            total = value
+        elif name.startswith("onoise_"):
+            names[name[len("onoise_"):]] = value
+    if total is None:
+        raise MeasureError("no onoise_spectrum in the noise listing")
+    devices = {name: value for name, value in names.items()
+               if not any(name.startswith(other + "_") for other in names if other != name)}
+    blocks = {}
+    for name, value in devices.items():
+        path = name.split(".", 1)[-1]
+        block = path[len(prefix):].split(".", 1)[0] if path.startswith(prefix) else "bench"
+        blocks[block] = blocks.get(block, 0.0) + value ** 2
+    summed = math.sqrt(sum(blocks.values()))
+    if total <= 0 or abs(summed / total - 1) > 0.02:
+        raise MeasureError(f"device noise adds to {summed:.4g}, the listing says {total:.4g}")
+    return total, {block: math.sqrt(power) for block, power in blocks.items()}
+
+
+# TRIM
+
+def closest_code(codes, values, target):
+    """Code whose output lies closest to target; the lower code wins a tie."""
+    if len(codes) != len(values) or not codes:
+        raise MeasureError("trim search needs one value per code")
+    best = min(range(len(codes)), key=lambda index: (abs(values[index] - target), codes[index]))
+    return codes[best]
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="what", required=True)
+    settle = sub.add_parser("settle", help="settling of wave.dat against the DC value in a file")
+    settle.add_argument("--wave", required=True)
+    settle.add_argument("--dc", required=True, nargs="+", help="DC value files, one for each step")
+    settle.add_argument("--start", required=True, nargs="+", help="step times, s, or files that hold them")
+    settle.add_argument("--tolerance", type=float, default=1e-3)
+    settle.add_argument("--dwell", type=float, default=5e-6)
+    settle.add_argument("--name", default="settle_us")
+    tc = sub.add_parser("tc", help="box TC of tc.dat (temperature, output)")
+    tc.add_argument("--data", required=True, nargs="+", help="temperature sweeps (temperature, output)")
+    tc.add_argument("--codes", required=True, help="trim search (code, output at 27 C, 1 where simulated)")
+    tc.add_argument("--chosen", required=True, help="file with the code that the deck used")
+    tc.add_argument("--target", type=float, default=1.2)
+    loop = sub.add_parser("loop", help="phase margin of loop.dat (frequency, real, imaginary)")
+    loop.add_argument("--data", required=True)
+    head = sub.add_parser("headroom", help="largest npn VCE and the compensation transistor's VCE and VCB")
+    head.add_argument("--deck", required=True)
+    head.add_argument("--nodes", required=True, nargs="+", help="node voltages, one file for each operating point")
+    head.add_argument("--gain-device", required=True, help="name part of the compensation transistor")
+    noise = sub.add_parser("noise", help="spot noise by block from a noise1 listing")
+    noise.add_argument("--listing", required=True)
+    noise.add_argument("--prefix", default="xdut.xchip.")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    place = lambda name: os.path.join(folder, name)
+
+    try:
+        if args.what == "settle":
+            if len(args.dc) != len(args.start):
+                raise MeasureError("one DC file for each step time")
+            starts = []
+            for start in args.start:
+                try:
+                    starts.append(float(start))
+                except ValueError:
+                    starts.append(read_value(place(start)))
+            args.start = starts
+            times, values = read_table(place(args.wave), 2)
+            worst = 0.0
+            bounds = list(args.start[1:]) + [math.inf]
+            for dc_file, start, stop in zip(args.dc, args.start, bounds):
+                segment = [(t, v) for t, v in zip(times, values) if t < stop]
+                seg_t, seg_v = zip(*segment)
+                seconds = settle_time(list(seg_t), list(seg_v), read_value(place(dc_file)),
+                                      args.tolerance, start, args.dwell)
+                worst = max(worst, seconds)
+            print(f"{args.name} = {worst * 1e6:.4g}")
+        elif args.what == "tc":
+            codes, outputs, visited = read_table(place(args.codes), 3)
+            simulated = [(int(round(c)), v) for c, v, seen in zip(codes, outputs, visited) if seen > 0.5]
+            if not simulated:
+                raise MeasureError("the trim search simulated no code")
+            chosen = int(round(read_value(place(args.chosen))))
+            best = closest_code([c for c, _ in simulated], [v for _, v in simulated], args.target)
+            if chosen != best:
+                raise MeasureError(f"deck swept code {chosen}, closest is {best}")
+            temperatures, values = [], []
+            for data in args.data:
+                sweep_temperatures, sweep_values = read_table(place(data), 2)
+                temperatures += sweep_temperatures
+                values += sweep_values
+            print(f"r1_code = {chosen}")
+            print(f"box_ppm = {box_tc_ppm(temperatures, values):.4g}")
+            print(f"vout_min_v = {min(values):.6f}")
+            print(f"vout_max_v = {max(values):.6f}")
+        elif args.what == "loop":
+            frequencies, real, imaginary = read_table(place(args.data), 3)
+            margin, unity = phase_margin(frequencies, real, imaginary)
+            print(f"pm_deg = {margin:.4g}")
+            print(f"ugf_hz = {unity:.4g}")
+        elif args.what == "headroom":
+            terminals = npn_terminals(place(args.deck))
+            worst_vce, gain_vce, gain_vcb = -math.inf, math.inf, -math.inf
+            for nodes in args.nodes:
+                if not os.path.isfile(place(nodes)):
+                    raise MeasureError(f"missing {nodes}")
+                voltages = collector_emitter(terminals, node_voltages(open(place(nodes)).read()))
+                gain = [value for name, value in voltages.items() if name.split(".")[-1] == args.gain_device]
+                if not gain:
+                    raise MeasureError(f"no device named {args.gain_device}")
+                worst_vce = max(worst_vce, max(vce for vce, _ in voltages.values()))
+                gain_vce = min(gain_vce, min(vce for vce, _ in gain))
+                gain_vcb = max(gain_vcb, max(vcb for _, vcb in gain))
+            print(f"npn_count = {len(terminals)}")
+            print(f"vce_max_v = {worst_vce:.4f}")
+            print(f"qgain_vce_v = {gain_vce:.4f}")
+            print(f"qgain_vcb_v = {gain_vcb:.4f}")
+        elif args.what == "noise":
+            if not os.path.isfile(place(args.listing)):
+                raise MeasureError(f"missing {args.listing}")
+            total, blocks = noise_by_block(open(place(args.listing)).read(), args.prefix)
+            print(f"vn_1k_nv = {total * 1e9:.4g}")
+            for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
+                print(f"vn_{block}_nv = {value * 1e9:.4g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+viogap untrimmed output, one mismatch sample, from power-up
+.param vdd=3.3 range=0 cload=100p
+.include design/viogap.spice
+.include benches/dut.inc
+
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Brange range_drive 0 v={range}*v(vdd)
+Rrange range_drive range 1k
+
+.control
+set num_threads=1
+save v(vref)
+tran 0.2u 200u
+linearize v(vref)
+let count = length(v(vref))
+let vout = 1000*mean(v(vref)[count-101,count-1])
+echo "vout_mv = $&vout"
+.endc
+.end

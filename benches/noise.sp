@@ -1,0 +1,21 @@
+viogap output noise at 1 kHz
+.param vdd=3.3 range=0 cload=100p
+.include design/viogap.spice
+.include benches/dut.inc
+
+Vdd vdd 0 dc {vdd} ac 1
+Brange range_drive 0 v={range}*v(vdd)
+Rrange range_drive range 1k
+
+.control
+set num_threads=1
+op
+if abs(v(vref)/v(target) - 1) > 0.1
+  echo "vref at the operating point is not near its target"
+  quit 1
+end
+noise v(vref) vdd dec 1 1k 1k 1
+setplot noise1
+print all > noise.txt
+.endc
+.end

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Type out design/viogap_trim.sch."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from gen_core_array import Sheet  # noqa: E402
+
+PORTS = ["vdd", "vss", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r1_1", "trim_r1_0", "trim_r0_1", "trim_r0_0",
+         "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r0", "r0_a", "r0_b"]
+# pin, top node, bottom node, switch width, fingers, pull (up or down)
+BITS = [
+    ("trim_r1_4", "r1_a", "r1_b", "62u", 3, "up"),
+    ("trim_r1_3", "r1_b", "r1_c", "124u", 6, "down"),
+    ("trim_r1_2", "r1_c", "r1_d", "248u", 12, "down"),
+    ("trim_r1_1", "r1_d", "r1_e", "496u", 24, "down"),
+    ("trim_r1_0", "r1_e", "r0", "992u", 48, "down"),
+    ("trim_r0_1", "r0", "r0_a", "124u", 6, "up"),
+    ("trim_r0_0", "r0_a", "r0_b", "248u", 12, "down"),
+]
+s = Sheet()
+for i, n in enumerate(PORTS):
+    s.port(i, n)
+s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
+s.text("switch widths hold Ron under 1% of the shorted segment at 125 C and 2.5 V gate drive", 0, -200)
+s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
+for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):
+    x = 0
+    y = 400 * k
+    name = pin.replace("trim_", "")
+    gate = f"on_{name}"
+    s.mos("pmos", f"MIP_{name}", x, y, gate, pin, "vdd", "vdd", "2u", "0.5u")
+    s.mos("nmos", f"MIN_{name}", x + 200, y, gate, pin, "vss", "vss", "1u", "0.5u")
+    s.mos("nmos", f"MSW_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
+    if pull == "up":
+        nodes = ["vdd", f"pu_{name}", pin]
+        for j in range(2):
+            s.mos("pmos", f"MPU_{name}_{j}", x + 700 + 200 * j, y, nodes[j + 1], "vss", nodes[j], "vdd", "0.45u", "100u")
+    else:
+        nodes = [pin] + [f"pd_{name}_{j}" for j in range(1, 5)] + ["vss"]
+        for j in range(5):
+            s.mos("nmos", f"MPD_{name}_{j}", x + 700 + 200 * j, y, nodes[j], "vdd", nodes[j + 1], "vss", "0.45u", "100u")
+s.text("pin wires to the pad ring", 2000, -200)
+for k, (pin, *_rest) in enumerate(BITS):
+    s.cpara(f"CW_{pin}", 2000 + 150 * k, 0, pin, "vss", "20f")
+target = Path(sys.argv[-1]) if sys.argv[-1].endswith(".sch") else Path(__file__).with_name("viogap_trim.sch")
+target.write_text("\n".join(s.lines) + "\n")

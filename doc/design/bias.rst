@@ -1,0 +1,200 @@
+Bias generator and start-up
+===========================
+
+The bias generator ``viogap_bias`` is a beta-multiplier current reference
+built from self-cascode sg13_hv devices. Every transistor of the reference
+and of the outputs is split into a lower and an upper half with a common
+gate. The upper half is 16 times stronger, so it holds the lower half near
+0.17 V and acts as its cascode without a separate cascode bias branch. An
+NMOS diode unit and four ratio units (K = 4) with an rppd degeneration
+resistor set 1 uA in each of the two branches. A self-cascode PMOS mirror
+closes the loop. Each output pin sinks 2 uA through two repeated NMOS units,
+which are copies of the diode unit.
+
+The reference has a stable zero-current state with ``kick`` (the NMOS gate
+line) at vss and ``pgate`` at vdd. The start-up cell ``viogap_startup``
+removes it by sourcing current into ``kick``.
+
+The start-up senses vcore with a skewed inverter. A 0.5u/100u PMOS pull-up,
+whose gate is vcore itself, works against a 4u/2u NMOS. While vcore is low
+the internal node ``dead`` sits at vdd and drives two kick devices:
+
+- a 0.5u/100u NMOS follower from vdd into ``kick_bias``, which injects about
+  0.5 uA and lifts the bias out of its zero state,
+- a switch in series with one copy of the bias NMOS unit on ``kick_core``,
+  which sinks a current mirrored from the bias (about 2 uA at tt while the
+  bias is overdriven by the kick).
+
+Once vcore passes the trip point (0.58 V at tt), ``dead`` falls to about
+1 mV. The follower then sees -0.8 V of gate-source voltage and the switch
+sees none. Only the pull-up current remains (0.15 uA at tt). Because the
+kick_core leg mirrors the ``kick`` line, it sinks nothing until that line
+has risen, so the core kick starts together with ib_loop.
+
+Ports
+-----
+
+=========== ============= =================================================
+Cell        Port          Use
+=========== ============= =================================================
+viogap_bias vdd, vss      supply and ground
+viogap_bias kick          NMOS gate line of the reference, pulled up by the
+                          start-up
+viogap_bias ib_loop       sinks 2.0 uA to vss, 0.6 V to vdd
+viogap_bias ib_buf        sinks 2.0 uA to vss, 0.6 V to vdd
+startup     vdd, vss      supply and ground
+startup     vcore         sense input, gate load only
+startup     kick_bias     to ``kick`` of the bias, sources current while
+                          vcore is low
+startup     kick_core     to node C of the core loop, sinks about 2 uA
+                          while vcore is low
+=========== ============= =================================================
+
+Device sizes
+------------
+
+========================== ==================== ===========================
+Devices                    Size                 Reason
+========================== ==================== ===========================
+MPA1, MPB1 (near vdd)      2u/8u                lower half of the PMOS
+                                                self-cascode
+MPA2, MPB2                 4u/2u                upper half, matches the two
+                                                branches across 1.3 V of
+                                                Vds difference
+NMOS upper half (9 units)  32u/4u, 4 fingers    cascode of the unit, long L
+                                                for output resistance
+NMOS lower half (9 units)  2u/4u                sets the unit current
+R1 (rppd)                  0.5u/200u            400 squares, 1 uA per
+                                                branch, small TC
+C1 (cap_cmim)              18u x 18u            0.5 pF holding ``kick``
+                                                against supply steps
+MDP                        0.5u/100u            weak pull-up, 0.15 uA alive
+MDN                        4u/2u                trip near 0.6 V
+MKB                        0.5u/100u            limits the bias kick
+MKS                        1u/2u                kick_core switch, 14 pA
+                                                leak at ff_hot
+MKT, MKM                   one bias unit        kick_core current from the
+                                                bias
+========================== ==================== ===========================
+
+The NMOS units run in moderate inversion (``kick`` at 0.80 V against a
+threshold near 0.64 V). We did not go to weak inversion because the mirror
+to the outputs would then match worse for the same area. The degeneration
+is rppd, because rhigh with its TC1 of -2300 ppm/K would make the current
+rise far more steeply with temperature.
+
+Wire loads of 20 to 40 fF are placed on ``kick``, ``pgate``, both outputs,
+``dead``, ``kick_core`` and vcore.
+
+Operating point
+---------------
+
+At tt, 3.3 V and 27 C, with both outputs on PMOS diodes (scratch operating
+point of the same netlists as the testbench):
+
+=============== ========
+Node            Voltage
+=============== ========
+kick            0.797 V
+pgate           2.077 V
+degen           0.102 V
+ntap_diode      0.172 V
+ptap_mirror     3.024 V
+ib_loop         2.111 V
+dead            0.9 mV
+=============== ========
+
+Results
+-------
+
+The testbench ``benches/bias_startup.sp`` holds both cells and a core
+stand-in. ib_loop feeds a PMOS diode whose copy drives about 600 kOhm of
+rhigh, so vcore (``vcore_stub_v``) rises only once the bias runs. ib_buf feeds a
+second PMOS diode, and kick_core is held at 2.0 V through 1 kOhm. A second
+pair sees vcore held at 0 V, which gives the kick_core current of a stuck
+core (``ikick_core_ua``). The supply ramps from 0 V in 10 us and then in
+1 ms. Settled values are the mean of the last 10 us of an 80 us run.
+``idd_bias_ua`` counts the bias supply pin and both output currents.
+``start_us`` is the time after which ib_loop stays above 90% of its
+settled value. The line figure comes from a DC sweep of vdd from 3.0 to
+3.6 V with the pins on their PMOS diodes.
+
+We ran the testbench with ngspice from the command line at each project
+corner, not through signoff.
+
+===================== ======= ======= =======
+Figure                tt      ss_cold ff_hot
+===================== ======= ======= =======
+ib_loop_ua            2.011   1.536   2.916
+ib_buf_ua             2.011   1.536   2.916
+idd_bias_ua           6.03    4.61    8.74
+idd_startup_ua        0.148   0.075   0.213
+start_us              12.5    13.7    12.0
+start_slow_us         420     541     417
+vcore_stub_v          1.208   1.341   1.045
+ikick_core_ua         2.05    1.40    2.83
+idd_startup_stuck_ua  0.53    0.31    0.67
+leak_kick_core_na     1.1e-5  2.1e-6  0.014
+ib_loop_line_pct_v    0.51    0.62    0.36
+===================== ======= ======= =======
+
+Note that idd_bias_ua is 8.74 uA at ff_hot. The 8 uA budget holds at tt
+only, and the current rises with temperature because the reference is
+close to PTAT over a resistor of small TC.
+
+The same testbench at two crossings outside the project corners gave:
+
+===================== ================ ================
+Figure                ff, 3.0 V, 125 C ss, 3.0 V, 125 C
+===================== ================ ================
+ib_loop_ua            2.910            2.228
+idd_bias_ua           8.73             6.68
+start_us              13.5             15.3
+start_slow_us         499              505
+ikick_core_ua         2.25             1.67
+leak_kick_core_na     0.013            0.0026
+===================== ================ ================
+
+With the passives against the transistors, at 3.3 V and 27 C:
+
+===================== ============== ==============
+Figure                ff, res wcs    ss, res bcs
+===================== ============== ==============
+ib_loop_ua            1.692          2.435
+idd_bias_ua           5.07           7.30
+start_us              12.3           12.8
+start_slow_us         387            460
+ikick_core_ua         2.09           2.09
+leak_kick_core_na     2.8e-5         5.8e-6
+ib_loop_line_pct_v    0.68           0.41
+===================== ============== ==============
+
+The resistor corner moves the output current by about 20% either way,
+which is the main process term.
+
+Temperature alone, at tt process and 3.3 V, moves ib_loop from 1.74 uA at
+-40 C to 2.53 uA at 125 C.
+
+Scratch DC sweeps of the same netlists at tt and 3.3 V gave:
+
+- The start-up trips at vcore = 0.66 V at -40 C, 0.58 V at 27 C and
+  0.47 V at 125 C.
+- With vcore held at 0 V, kick_core sinks a flat current from 0.6 V
+  to 3.3 V on the pin (2.05 uA at 27 C, 2.17 uA at 125 C).
+- With vcore at 1.2 V, kick_core leaks 15 fA at 27 C and 6 pA at 125 C
+  with the pin at 3.3 V.
+- ib_loop is 2.007 uA at 0.6 V on the pin, 2.013 uA at 2.4 V, 2.022 uA at
+  3.0 V and 2.036 uA at 3.3 V. The output resistance is above 100 MOhm up
+  to 2.7 V and falls near vdd.
+- Of the 0.51 %/V line figure at tt, about 0.33 %/V comes from the
+  reference itself with the pin held still, and the rest from the pin
+  following vdd through its PMOS diode.
+
+The 10 us start-up rises without overshoot.
+
+Not run
+-------
+
+- Mismatch of the outputs and of the ratio units.
+- Noise of the output currents and AC supply rejection.
+- The cells inside the whole circuit with the real core on kick_core.

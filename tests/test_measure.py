@@ -1,0 +1,348 @@
+import cmath
+import io
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout, redirect_stderr
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+
+def exponential(tau, final, start_value, t_step=0.0, stop=None, points=4000):
+    stop = stop or t_step + 20 * tau
+    times = [stop * index / points for index in range(points + 1)]
+    values = [start_value if t < t_step else final + (start_value - final) * math.exp(-(t - t_step) / tau)
+              for t in times]
+    return times, values
+
+
+def two_pole(frequency, dc_gain=1000.0, pole1=1e3, pole2=1e6):
+    s = 2j * math.pi * frequency
+    return dc_gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+
+def analytic_margin(loop, low=1.0, high=1e9):
+    # dense bisection on |T| = 1
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    margin = 180 + math.degrees(cmath.phase(loop(low)))
+    return (margin - 360 if margin > 180 else margin), low
+
+
+class SettleTest(unittest.TestCase):
+    def test_rising_exponential(self):
+        tau = 2e-6
+        times, values = exponential(tau, 1.2, 0.0)
+        got = measure.settle_time(times, values, 1.2, 1e-3, 0.0, 1e-6)
+        self.assertAlmostEqual(got, tau * math.log(1000), delta=0.01 * tau * math.log(1000))
+
+    def test_falling_exponential_and_start(self):
+        tau = 1e-6
+        times, values = exponential(tau, 1.2, 2.4, t_step=5e-6)
+        got = measure.settle_time(times, values, 1.2, 1e-3, 5e-6, 1e-6)
+        self.assertAlmostEqual(got, tau * math.log(1000 * 1.2 / 1.2), delta=0.02 * tau * 7)
+
+    def test_never_settles(self):
+        times, values = exponential(1e-3, 1.2, 0.0, stop=1e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(times, values, 1.2, 1e-3, 0.0, 1e-6)
+
+    def test_needs_dwell(self):
+        tau = 1e-6
+        times, values = exponential(tau, 1.2, 0.0, stop=7.2e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(times, values, 1.2, 1e-3, 0.0, 2e-6)
+
+    def test_settled_from_start(self):
+        self.assertEqual(measure.settle_time([0, 1e-6, 2e-6], [1.2, 1.2, 1.2], 1.2, 1e-3, 0, 1e-6), 0.0)
+
+    def test_bad_vectors(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time([0, 2, 1], [1, 1, 1], 1.0, 1e-3, 0, 0)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time([0, 1], [1], 1.0, 1e-3, 0, 0)
+
+
+class BoxTcTest(unittest.TestCase):
+    def test_linear_drift(self):
+        temperatures = [-40 + 5 * index for index in range(34)]
+        values = [1.2 * (1 + 20e-6 * (t - 27)) for t in temperatures]
+        self.assertAlmostEqual(measure.box_tc_ppm(temperatures, values), 20.0, delta=0.05)
+
+    def test_bow_both_directions(self):
+        temperatures = [-40, 0, 42.5, 80, 125]
+        bow = [1.2 + 1e-6 * (t - 42.5) ** 2 for t in temperatures]
+        droop = [1.2 - 1e-6 * (t - 42.5) ** 2 for t in temperatures]
+        expected = 1e-6 * 82.5 ** 2 / 165 * 1e6
+        self.assertAlmostEqual(measure.box_tc_ppm(temperatures, bow), expected / 1.2, delta=0.5)
+        self.assertAlmostEqual(measure.box_tc_ppm(temperatures, droop), expected / 1.2, delta=0.5)
+
+    def test_too_few(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.box_tc_ppm([27, 125], [1.2, 1.21])
+        with self.assertRaises(measure.MeasureError):
+            measure.box_tc_ppm([27, 27, 27], [1.2, 1.21, 1.22])
+
+
+class MarginTest(unittest.TestCase):
+    def sampled(self, loop):
+        frequencies = [10 ** (index / 40) for index in range(0, 361)]
+        values = [loop(f) for f in frequencies]
+        return frequencies, [v.real for v in values], [v.imag for v in values]
+
+    def test_two_pole(self):
+        expected, unity = analytic_margin(two_pole)
+        margin, found = measure.phase_margin(*self.sampled(two_pole))
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertAlmostEqual(math.log10(found), math.log10(unity), delta=0.01)
+
+    def test_low_margin(self):
+        loop = lambda f: two_pole(f, dc_gain=1e5, pole1=10, pole2=1e4)
+        expected, _ = analytic_margin(loop)
+        margin, _ = measure.phase_margin(*self.sampled(loop))
+        self.assertLess(expected, 20)
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+
+    def test_three_poles_past_180(self):
+        loop = lambda f: two_pole(f, dc_gain=1e4, pole1=100, pole2=1e4) / (1 + 2j * math.pi * f / (2 * math.pi * 1e4))
+        expected, _ = analytic_margin(loop)
+        margin, _ = measure.phase_margin(*self.sampled(loop))
+        self.assertLess(expected, 0)
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+
+    def test_positive_feedback_fails(self):
+        loop = lambda f: -two_pole(f)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(*self.sampled(loop))
+
+    def test_no_crossing_fails(self):
+        loop = lambda f: two_pole(f, dc_gain=0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(*self.sampled(loop))
+
+
+class TrimTest(unittest.TestCase):
+    def test_closest_both_orders(self):
+        codes = [14, 15, 16, 17]
+        values = [1.194, 1.197, 1.2011, 1.204]
+        self.assertEqual(measure.closest_code(codes, values, 1.2), 16)
+        self.assertEqual(measure.closest_code(codes[::-1], values[::-1], 1.2), 16)
+
+    def test_tie_takes_lower(self):
+        self.assertEqual(measure.closest_code([3, 4], [1.199, 1.201], 1.2), 3)
+        self.assertEqual(measure.closest_code([4, 3], [1.201, 1.199], 1.2), 3)
+
+
+class HeadroomTest(unittest.TestCase):
+    def case(self, name):
+        return os.path.join(ROOT, "tests", "cases", name)
+
+    def test_terminals_through_two_levels(self):
+        terminals = measure.npn_terminals(self.case("headroom_deck.sp"))
+        self.assertEqual(terminals["xtop.xleft.xq1"], ("vdd", "out", "xtop.xleft.e"))
+        self.assertEqual(terminals["xtop.xright.xqg"], ("xtop.xright.c2", "out", "0"))
+        self.assertEqual(len(terminals), 4)
+
+    def test_known_voltages(self):
+        voltages = measure.collector_emitter(measure.npn_terminals(self.case("headroom_deck.sp")),
+                                             measure.node_voltages(open(self.case("headroom_nodes.txt")).read()))
+        self.assertAlmostEqual(voltages["xtop.xleft.xq1"][0], 3.5)
+        self.assertAlmostEqual(voltages["xtop.xright.xq1"][0], 0.6)
+        self.assertAlmostEqual(voltages["xtop.xleft.xqg"][0], 1.5)
+        self.assertAlmostEqual(voltages["xtop.xleft.xqg"][1], 0.7)
+        self.assertAlmostEqual(voltages["xtop.xright.xqg"][1], 0.1)
+
+    def test_missing_node_fails(self):
+        text = open(self.case("headroom_nodes.txt")).read().replace("xtop.xright.e = 2.0000000000e-01\n", "")
+        with self.assertRaises(measure.MeasureError):
+            measure.collector_emitter(measure.npn_terminals(self.case("headroom_deck.sp")),
+                                      measure.node_voltages(text))
+
+    def test_garbled_and_missing_inputs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.node_voltages("out = high\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.npn_terminals(self.case("no_such_deck.sp"))
+
+    def run_command(self, node_files):
+        folder = tempfile.mkdtemp()
+        try:
+            for name in ("headroom_deck.sp", "headroom_cells.spice", *node_files):
+                shutil.copy(self.case(name), folder)
+            os.environ["SIGNOFF_DIR"] = folder
+            out = io.StringIO()
+            with redirect_stdout(out), redirect_stderr(io.StringIO()):
+                code = measure.main(["headroom", "--deck", "headroom_deck.sp", "--nodes", *node_files,
+                                     "--gain-device", "xqg"])
+        finally:
+            os.environ.pop("SIGNOFF_DIR")
+            shutil.rmtree(folder)
+        return code, out.getvalue()
+
+    def test_command_reports_gain_device(self):
+        code, out = self.run_command(["headroom_nodes.txt"])
+        self.assertEqual(code, 0)
+        self.assertIn("vce_max_v = 3.5000", out)
+        self.assertIn("qgain_vce_v = 0.9000", out)
+        self.assertIn("qgain_vcb_v = 0.7000", out)
+
+    def test_worst_of_two_points_either_order(self):
+        for files in (["headroom_nodes.txt", "headroom_nodes_b.txt"], ["headroom_nodes_b.txt", "headroom_nodes.txt"]):
+            code, out = self.run_command(files)
+            self.assertEqual(code, 0)
+            self.assertIn("vce_max_v = 3.5500", out)
+            self.assertIn("qgain_vce_v = 0.7500", out)
+            self.assertIn("qgain_vcb_v = 0.7000", out)
+
+    def test_wrong_gain_device_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            for name in ("headroom_deck.sp", "headroom_cells.spice", "headroom_nodes.txt"):
+                shutil.copy(self.case(name), folder)
+            os.environ["SIGNOFF_DIR"] = folder
+            with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
+                code = measure.main(["headroom", "--deck", "headroom_deck.sp", "--nodes", "headroom_nodes.txt",
+                                     "--gain-device", "xqgain"])
+        finally:
+            os.environ.pop("SIGNOFF_DIR")
+            shutil.rmtree(folder)
+        self.assertEqual(code, 1)
+
+
+class NoiseTest(unittest.TestCase):
+    def listing(self):
+        return open(os.path.join(ROOT, "tests", "cases", "noise_listing.txt")).read()
+
+    def test_blocks_add_in_power(self):
+        total, blocks = measure.noise_by_block(self.listing(), "xdut.xchip.")
+        self.assertAlmostEqual(total, 1.3000385e-7, delta=1e-12)
+        self.assertAlmostEqual(blocks["xcore"], 5e-8, delta=1e-12)
+        self.assertAlmostEqual(blocks["xbuffer"], 1.2e-7, delta=1e-12)
+        self.assertAlmostEqual(blocks["bench"], 1e-9, delta=1e-15)
+
+    def test_missing_device_fails(self):
+        text = self.listing().replace("onoise_m.xdut.xchip.xbuffer.xm1.nsg13_hv_nmos = 1.2000000000e-07\n", "")
+        with self.assertRaises(measure.MeasureError):
+            measure.noise_by_block(text, "xdut.xchip.")
+
+    def test_no_total_fails(self):
+        text = self.listing().replace("onoise_spectrum", "onoise_other")
+        with self.assertRaises(measure.MeasureError):
+            measure.noise_by_block(text, "xdut.xchip.")
+
+
+class CommandTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        os.environ["SIGNOFF_DIR"] = self.folder
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+        os.environ.pop("SIGNOFF_DIR")
+
+    def write(self, name, rows):
+        with open(os.path.join(self.folder, name), "w") as handle:
+            for row in rows:
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+    def run_main(self, argv):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            code = measure.main(argv)
+        return code, out.getvalue()
+
+    def two_steps(self, tau_first, tau_second):
+        times = [index * 1e-8 for index in range(20001)]
+        values = []
+        for t in times:
+            if t < 100e-6:
+                values.append(2.4 + (0 - 2.4) * math.exp(-t / tau_first))
+            else:
+                values.append(1.2 + (2.4 - 1.2) * math.exp(-(t - 100e-6) / tau_second))
+        self.write("wave.dat", zip(times, values))
+        self.write("dc_high.txt", [[2.4]])
+        self.write("dc_low.txt", [[1.2]])
+        return self.run_main(["settle", "--wave", "wave.dat", "--dc", "dc_high.txt", "dc_low.txt",
+                              "--start", "0", "100e-6"])
+
+    def test_worst_step_either_order(self):
+        for slow_first in (True, False):
+            taus = (3e-6, 1e-6) if slow_first else (1e-6, 3e-6)
+            code, out = self.two_steps(*taus)
+            self.assertEqual(code, 0)
+            worst = float(out.split("=")[1])
+            expected = 3e-6 * math.log(1000 * 2.4 / 2.4) if slow_first else 3e-6 * math.log(1000 * 1.2 / 1.2)
+            self.assertAlmostEqual(worst, expected * 1e6, delta=0.03 * expected * 1e6)
+
+    def test_garbled_wave_fails(self):
+        with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
+            handle.write("0 1.2\n1e-6 nan-ish\n")
+        self.write("dc.txt", [[1.2]])
+        code, out = self.run_main(["settle", "--wave", "wave.dat", "--dc", "dc.txt", "--start", "0"])
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+
+    def test_missing_dc_fails(self):
+        self.write("wave.dat", [[0, 1.2], [1e-6, 1.2]])
+        code, out = self.run_main(["settle", "--wave", "wave.dat", "--dc", "dc.txt", "--start", "0"])
+        self.assertEqual(code, 1)
+
+    def test_tc_rejects_wrong_pick(self):
+        self.write("codes.dat", [[14, 0.0, 0], [15, 1.197, 1], [16, 1.2005, 1], [17, 1.204, 1], [18, 1.1999, 0]])
+        self.write("chosen.txt", [[17]])
+        self.write("tc.dat", [[-40, 1.2], [27, 1.201], [125, 1.2]])
+        code, _ = self.run_main(["tc", "--data", "tc.dat", "--codes", "codes.dat", "--chosen", "chosen.txt"])
+        self.assertEqual(code, 1)
+        self.write("chosen.txt", [[16]])
+        code, out = self.run_main(["tc", "--data", "tc.dat", "--codes", "codes.dat", "--chosen", "chosen.txt"])
+        self.assertEqual(code, 0)
+        self.assertIn("box_ppm = 5.049", out)
+
+
+class LoopGainDeckTest(unittest.TestCase):
+    """The injection include against the analytic loop gain of tests/cases/loop_two_pole.sp."""
+
+    def test_two_pole_deck(self):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice is not installed")
+        folder = tempfile.mkdtemp()
+        try:
+            deck = open(os.path.join(ROOT, "tests", "cases", "loop_two_pole.sp")).read()
+            deck = deck.replace("../../benches/loop_gain.inc", os.path.join(ROOT, "benches", "loop_gain.inc"))
+            with open(os.path.join(folder, "deck.sp"), "w") as handle:
+                handle.write(deck)
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=120)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            frequencies, real, imaginary = measure.read_table(os.path.join(folder, "loop.dat"), 3)
+        finally:
+            shutil.rmtree(folder)
+
+        gm, ra, ca, r1, r2, cfb = 1e-3, 100e3, 10e-12, 10e3, 10e3, 1e-9
+
+        def loop(frequency):
+            s = 2j * math.pi * frequency
+            feedback = 1 / (1 / r2 + s * cfb)
+            branch = r1 + feedback
+            drive = 1 / (1 / ra + s * ca + 1 / branch)
+            return gm * drive * feedback / branch
+
+        for frequency, x, y in list(zip(frequencies, real, imaginary))[::20]:
+            self.assertAlmostEqual(abs(complex(x, y)) / abs(loop(frequency)), 1.0, delta=1e-3)
+        expected, _ = analytic_margin(loop)
+        margin, _ = measure.phase_margin(frequencies, real, imaginary)
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+
+
+if __name__ == "__main__":
+    unittest.main()
