@@ -40,9 +40,9 @@ let step = 0
 let best = 0
 
 * R1 search at 27 C
+* reset restores the corner's .temp, so the search temperature is set after it.
 * A higher code keeps more of R1 and raises vref, so a successive approximation
 * finds the last code at or below 1.2 V; it and the next code are compared.
-option temp = 27
 repeat 7
   if step < 5
     let trial = code + 2^(4 - step)
@@ -53,6 +53,7 @@ repeat 7
     if seen[trial] eq 0
       alterparam r1code = $&trial
       reset
+      option temp = 27
       op
       if abs(v(vref)/1.2 - 1) > 0.1
         echo "vref at code $&trial is not near 1.2 V"

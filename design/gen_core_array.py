@@ -53,7 +53,10 @@ class Sheet:
             self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{self.labels} lab={net}}}")
 
     def npn(self, name, x, y, c, b, e):
-        self.lines.append(f"C {{{SYMBOLS['npn']}}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1}}")
+        # Self-heating is switched off through the instance format: its thermal node
+        # returns NaN in cold operating points, and at these currents it is under 0.1 K.
+        self.lines.append(f"C {{{SYMBOLS['npn']}}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1 "
+                          f"format=\"@spiceprefix@name @pinlist @model Nx=@Nx selft=0\"}}")
         self.pins("npn", x, y, {"c": c, "b": b, "e": e, "bn": "vss"})
 
     def mos(self, kind, name, x, y, d, g, s, b, w, l, ng=1):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from gen_core_array import Sheet  # noqa: E402
 
 PORTS = ["vdd", "vss", "ib_loop", "vcore", "nodec", "c1", "c2"]
-CC = sys.argv[1] if len(sys.argv) > 1 and not sys.argv[1].endswith(".sch") else "w=230e-6 l=230e-6"
+CC = sys.argv[1] if len(sys.argv) > 1 and not sys.argv[1].endswith(".sch") else "w=260e-6 l=260e-6"
 s = Sheet()
 for i, n in enumerate(PORTS):
     s.port(i, n)
@@ -35,9 +35,9 @@ s.npn("QS2", 900, 900, "st2", "st2", "st1")
 s.npn("QS3", 900, 1200, "st1", "st1", "vss")
 
 # core mirror
-s.text("wide-swing PMOS mirror, 5 uA a side, Vov near 0.45 V to keep its noise low", 1400, -100)
-s.mos("pmos", "MM1", 1400, 0, "m1s", "m1", "vdd", "vdd", "10u", "8u")
-s.mos("pmos", "MM2", 1700, 0, "m2s", "m1", "vdd", "vdd", "10u", "8u")
+s.text("wide-swing PMOS mirror, 5 uA a side, Vov near 0.45 V, 320 um2 a device because its flicker noise leads at vref", 1400, -100)
+s.mos("pmos", "MM1", 1400, 0, "m1s", "m1", "vdd", "vdd", "20u", "16u")
+s.mos("pmos", "MM2", 1700, 0, "m2s", "m1", "vdd", "vdd", "20u", "16u")
 s.mos("pmos", "MK1", 1400, 300, "m1", "vpc", "m1s", "vdd", "10u", "2u")
 s.mos("pmos", "MK2", 1700, 300, "nodec", "vpc", "m2s", "vdd", "10u", "2u")
 s.text("collector cascodes hold Q1 and Q2 near 2 VBE", 1400, 550)
@@ -60,7 +60,7 @@ s.npn("QD", 3100, 600, "dc", "f2e", "de")
 s.rhigh("RD", 3100, 900, "de", "vss", "w=1e-6 l=12e-6")
 
 # capacitors
-s.text("dominant pole at nodec, 80 pF, because the buffer input gate on vcore puts a pole near 600 kHz", 3500, -100)
+s.text("dominant pole at nodec, 100 pF, because the buffer input gate on vcore puts a pole near 600 kHz", 3500, -100)
 cmim("CC", 3500, 0, "nodec", "vss", CC)
 s.text("filter capacitors on bias and cascode-gate nodes, outside the core loop", 3800, -100)
 cmim("CF_vbp", 3800, 0, "vdd", "ib_loop", "w=36e-6 l=36e-6")

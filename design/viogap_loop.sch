@@ -46,7 +46,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l21 lab=vcf}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=ib_loop}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/npn13G2.sym} 900 300 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 300 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 270 0 0 {name=l25 lab=vcf}
 C {lab_pin.sym} 880 300 0 0 {name=l26 lab=vcf}
 C {lab_pin.sym} 920 330 0 0 {name=l27 lab=vcn}
@@ -56,23 +56,23 @@ C {lab_pin.sym} 920 570 0 0 {name=l29 lab=vcn}
 C {lab_pin.sym} 880 600 0 0 {name=l30 lab=vcn}
 C {lab_pin.sym} 920 630 0 0 {name=l31 lab=st2}
 C {lab_pin.sym} 920 600 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 900 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 900 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 870 0 0 {name=l33 lab=st2}
 C {lab_pin.sym} 880 900 0 0 {name=l34 lab=st2}
 C {lab_pin.sym} 920 930 0 0 {name=l35 lab=st1}
 C {lab_pin.sym} 920 900 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 1200 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 1200 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 1170 0 0 {name=l37 lab=st1}
 C {lab_pin.sym} 880 1200 0 0 {name=l38 lab=st1}
 C {lab_pin.sym} 920 1230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l40 lab=vss}
-T {wide-swing PMOS mirror, 5 uA a side, Vov near 0.45 V to keep its noise low} 1400 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MM1 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide-swing PMOS mirror, 5 uA a side, Vov near 0.45 V, 320 um2 a device because its flicker noise leads at vref} 1400 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MM1 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l41 lab=m1s}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=m1}
 C {lab_pin.sym} 1420 -30 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MM2 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MM2 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 0 {name=l45 lab=m2s}
 C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=m1}
 C {lab_pin.sym} 1720 -30 0 0 {name=l47 lab=vdd}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 2220 -30 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l66 lab=vcf}
 C {lab_pin.sym} 2220 30 0 0 {name=l67 lab=f1c}
 C {lab_pin.sym} 2220 0 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2220 270 0 0 {name=l69 lab=f1c}
 C {lab_pin.sym} 2180 300 0 0 {name=l70 lab=nodec}
 C {lab_pin.sym} 2220 330 0 0 {name=l71 lab=f1e}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 2520 -30 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 2480 0 0 0 {name=l78 lab=vcn}
 C {lab_pin.sym} 2520 30 0 0 {name=l79 lab=f2c}
 C {lab_pin.sym} 2520 0 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2500 300 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2500 300 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2520 270 0 0 {name=l81 lab=f2c}
 C {lab_pin.sym} 2480 300 0 0 {name=l82 lab=f1e}
 C {lab_pin.sym} 2520 330 0 0 {name=l83 lab=f2e}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 3120 270 0 0 {name=l97 lab=vcore}
 C {lab_pin.sym} 3080 300 0 0 {name=l98 lab=vcn}
 C {lab_pin.sym} 3120 330 0 0 {name=l99 lab=dc}
 C {lab_pin.sym} 3120 300 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3100 600 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3100 600 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 3120 570 0 0 {name=l101 lab=dc}
 C {lab_pin.sym} 3080 600 0 0 {name=l102 lab=f2e}
 C {lab_pin.sym} 3120 630 0 0 {name=l103 lab=de}
@@ -153,8 +153,8 @@ C {lab_pin.sym} 3120 600 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/rhigh.sym} 3100 900 0 0 {name=RD w=1e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 870 0 0 {name=l105 lab=de}
 C {lab_pin.sym} 3100 930 0 0 {name=l106 lab=vss}
-T {dominant pole at nodec, 80 pF, because the buffer input gate on vcore puts a pole near 600 kHz} 3500 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CC model=cap_cmim w=230e-6 l=230e-6 m=1 spiceprefix=X}
+T {dominant pole at nodec, 100 pF, because the buffer input gate on vcore puts a pole near 600 kHz} 3500 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CC model=cap_cmim w=260e-6 l=260e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -30 0 0 {name=l107 lab=nodec}
 C {lab_pin.sym} 3500 30 0 0 {name=l108 lab=vss}
 T {filter capacitors on bias and cascode-gate nodes, outside the core loop} 3800 -100 0 0 0.2 0.2 {}

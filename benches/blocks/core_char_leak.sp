@@ -1,7 +1,10 @@
 viogap core characterisation: npn13G2 leakage and Qgain current gain
 
 * standalone runs only, signoff supplies its own corner header
-.include /tmp/viogap_dev/corner.inc
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 
 .option reltol=1e-4 gmin=1e-15
 

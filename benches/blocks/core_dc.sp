@@ -1,10 +1,13 @@
 viogap core, loop and trim: settled vcore, temperature sweep and npn headroom
 
 * standalone runs only, signoff supplies its own corner header and netlists
-.include /tmp/viogap_dev/corner.inc
-.include /work/main/build/xschem/viogap_core.spice
-.include /work/main/build/xschem/viogap_loop.spice
-.include /work/main/build/xschem/viogap_trim.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include build/xschem/viogap_core.spice
+.include build/xschem/viogap_loop.spice
+.include build/xschem/viogap_trim.spice
 
 .param vdd=3.3
 .option method=gear reltol=1e-4 gmin=1e-15

@@ -38,7 +38,7 @@ the mirror cascode bias and a stack that sets the NMOS cascode gates:
 - ``vcf`` is 3 VBE + VGS and cascodes the first follower, whose collector then sits near node C.
 
 Node C is three VBE drops plus the driver's emitter drop above vss, so it follows temperature from 2.44 V at -40 C to
-1.69 V at 125 C. The only capacitor inside the loop is the 41 pF dominant-pole capacitor on node C. The filter
+1.69 V at 125 C. The only capacitor inside the loop is the 100 pF dominant-pole capacitor on node C. It is that large because the buffer's input pair loads ``vcore``, a high-impedance node, with about 1 pF and so adds a pole near the crossing. The filter
 capacitors sit on ``ib_loop``, ``vpc``, ``vcn``, ``vcf`` and ``vbn``, and the mirror gate has none (DR8).
 
 The loop testbench breaks the loop between the driver output and the divider top, with the driver, the loop's own
@@ -126,8 +126,8 @@ Qleak                          32 npn13G2                                  76 pA
 R1 switches                    62 to 992 um, L 0.45 um                     Ron under 1% of the segment at 125 C
 R0 switches                    124 and 248 um, L 0.45 um                   same rule
 Pulls                          5 x NMOS 0.45/100 um, 2 x PMOS 0.45/100 um  0.44 uA and 0.3 uA worst case
-Mirror                         PMOS 10/8 um, cascodes 10/2 um              5 uA a side, overdrive near 0.45 V
-Compensation                   cap_cmim 230 x 230 um on nodec (80 pF)      dominant pole at node C
+Mirror                         PMOS 20/16 um, cascodes 10/2 um             5 uA a side, overdrive near 0.45 V, flicker
+Compensation                   cap_cmim 260 x 260 um on nodec (100 pF)     dominant pole at node C
 Driver                         5 uA, rhigh 1 x 12 um (16 kOhm) emitter     pull-up 10 uA covers the divider
 Filter capacitors              cap_cmim on vbp, vpc, vcn, vcf, vbn         outside the core loop
 ============================== =========================================== ==========================================
@@ -138,6 +138,10 @@ string. The R1 switch at the R0 end is 992 um wide, and its drain junction adds 
 Results at tt
 -------------
 
+The figures below come from the block benches with an ideal bias sink, before the mirror and the node C capacitor
+grew for noise and for the whole-circuit loop margin (see the design failures). The whole-circuit figures at every
+corner are in the README table.
+
 ================================ ================ ===============================================
 Figure                           Value            Run
 ================================ ================ ===============================================
@@ -147,10 +151,6 @@ vcore at -40, 27 and 125 C       1.2024, 1.2022,  core_dc.sp, tt, 3.3 V
 Box TC, 5 temperatures           11.8 ppm/C       core_dc.sp, tt, untrimmed code 16
 Largest npn VCE, 3.6 V, 125 C    0.94 V           core_dc.sp
 Supply current, 27 C             28.2 uA          scratch transient, tt, 3.3 V, without the bias
-Loop gain at DC                  109 dB           core_loop.sp, tt
-Unity-gain frequency             340 kHz          core_loop.sp, tt
-Phase margin                     62 deg           core_loop.sp, tt
-Phase margin, -40 and 125 C      60 and 65 deg    core_loop.sp, tt models, .temp changed
 vcore, ss_cold 3.0 V -40 C       1.2038 V         scratch transient, nominal codes
 vcore, ff_hot 3.6 V 125 C        1.2086 V         scratch transient, nominal codes
 ================================ ================ ===============================================
