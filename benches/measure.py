@@ -4,6 +4,7 @@ import argparse
 import cmath
 import math
 import os
+from pathlib import Path
 import sys
 
 
@@ -41,7 +42,7 @@ def read_value(path):
     """The last number of a one-value file (an ngspice echo or print)."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing value file {path}")
-    text = open(path).read().split()
+    text = Path(path).read_text().split()
     if not text:
         raise MeasureError(f"{path}: empty")
     try:
@@ -137,7 +138,7 @@ def spice_lines(path, title=True, seen=()):
     if path in seen:
         raise MeasureError(f"{path} includes itself")
     lines, control = [], False
-    text = open(path).read().splitlines()
+    text = Path(path).read_text().splitlines()
     for raw in text[1:] if title else text:
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -356,7 +357,7 @@ def main(argv=None):
             for nodes in args.nodes:
                 if not os.path.isfile(place(nodes)):
                     raise MeasureError(f"missing {nodes}")
-                voltages = collector_emitter(terminals, node_voltages(open(place(nodes)).read()))
+                voltages = collector_emitter(terminals, node_voltages(Path(place(nodes)).read_text()))
                 gain = [value for name, value in voltages.items() if name.split(".")[-1] == args.gain_device]
                 if not gain:
                     raise MeasureError(f"no device named {args.gain_device}")
@@ -370,7 +371,7 @@ def main(argv=None):
         elif args.what == "noise":
             if not os.path.isfile(place(args.listing)):
                 raise MeasureError(f"missing {args.listing}")
-            total, blocks = noise_by_block(open(place(args.listing)).read(), args.prefix)
+            total, blocks = noise_by_block(Path(place(args.listing)).read_text(), args.prefix)
             print(f"vn_1k_nv = {total * 1e9:.4g}")
             for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
                 print(f"vn_{block}_nv = {value * 1e9:.4g}")

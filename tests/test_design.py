@@ -1,5 +1,6 @@
 import glob
 import os
+from pathlib import Path
 import re
 import subprocess
 import sys
@@ -15,7 +16,7 @@ def netlist(cell):
     path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
     if not os.path.isfile(path):
         raise AssertionError(f"{path} is missing; run make netlists")
-    return open(path).read()
+    return Path(path).read_text()
 
 
 def instances(text):
@@ -50,7 +51,7 @@ class LeafNetlistTest(unittest.TestCase):
                 self.assertNotRegex(line, r"^[RCLEFGHBVI]\S*\s", f"{cell}: ideal element {line!r}")
 
     def test_no_multiplier_on_own_subcircuits(self):
-        text = open(os.path.join(ROOT, "design", "viogap.spice")).read()
+        text = Path(os.path.join(ROOT, "design", "viogap.spice")).read_text()
         for name, words, parameters in instances(text):
             self.assertNotIn("m", {key.lower() for key in parameters}, name)
 
@@ -72,14 +73,14 @@ class GeneratedSchematicTest(unittest.TestCase):
             with tempfile.TemporaryDirectory() as folder:
                 target = os.path.join(folder, schematic)
                 subprocess.run([sys.executable, os.path.join(ROOT, "design", script), target], check=True)
-                committed = open(os.path.join(ROOT, "design", schematic)).read()
-                self.assertEqual(open(target).read(), committed, f"{schematic} differs from {script}")
+                committed = Path(os.path.join(ROOT, "design", schematic)).read_text()
+                self.assertEqual(Path(target).read_text(), committed, f"{schematic} differs from {script}")
 
 
 class BenchTest(unittest.TestCase):
     def test_every_deck_runs_one_thread(self):
         for path in glob.glob(os.path.join(ROOT, "benches", "**", "*.sp"), recursive=True):
-            text = open(path).read()
+            text = Path(path).read_text()
             if ".control" in text:
                 self.assertIn("set num_threads=1", text, path)
 

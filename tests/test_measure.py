@@ -2,6 +2,7 @@ import cmath
 import io
 import math
 import os
+from pathlib import Path
 import shutil
 import subprocess
 import sys
@@ -155,7 +156,7 @@ class HeadroomTest(unittest.TestCase):
 
     def test_known_voltages(self):
         voltages = measure.collector_emitter(measure.npn_terminals(self.case("headroom_deck.sp")),
-                                             measure.node_voltages(open(self.case("headroom_nodes.txt")).read()))
+                                             measure.node_voltages(Path(self.case("headroom_nodes.txt")).read_text()))
         self.assertAlmostEqual(voltages["xtop.xleft.xq1"][0], 3.5)
         self.assertAlmostEqual(voltages["xtop.xright.xq1"][0], 0.6)
         self.assertAlmostEqual(voltages["xtop.xleft.xqg"][0], 1.5)
@@ -163,7 +164,7 @@ class HeadroomTest(unittest.TestCase):
         self.assertAlmostEqual(voltages["xtop.xright.xqg"][1], 0.1)
 
     def test_missing_node_fails(self):
-        text = open(self.case("headroom_nodes.txt")).read().replace("xtop.xright.e = 2.0000000000e-01\n", "")
+        text = Path(self.case("headroom_nodes.txt")).read_text().replace("xtop.xright.e = 2.0000000000e-01\n", "")
         with self.assertRaises(measure.MeasureError):
             measure.collector_emitter(measure.npn_terminals(self.case("headroom_deck.sp")),
                                       measure.node_voltages(text))
@@ -221,7 +222,7 @@ class HeadroomTest(unittest.TestCase):
 
 class NoiseTest(unittest.TestCase):
     def listing(self):
-        return open(os.path.join(ROOT, "tests", "cases", "noise_listing.txt")).read()
+        return Path(os.path.join(ROOT, "tests", "cases", "noise_listing.txt")).read_text()
 
     def test_blocks_add_in_power(self):
         total, blocks = measure.noise_by_block(self.listing(), "xdut.xchip.")
@@ -317,7 +318,7 @@ class LoopGainDeckTest(unittest.TestCase):
             self.fail("ngspice is not installed")
         folder = tempfile.mkdtemp()
         try:
-            deck = open(os.path.join(ROOT, "tests", "cases", "loop_two_pole.sp")).read()
+            deck = Path(os.path.join(ROOT, "tests", "cases", "loop_two_pole.sp")).read_text()
             deck = deck.replace("../../benches/loop_gain.inc", os.path.join(ROOT, "benches", "loop_gain.inc"))
             with open(os.path.join(folder, "deck.sp"), "w") as handle:
                 handle.write(deck)
