@@ -25,7 +25,40 @@ rppd ladder sets gain 1 or 2 and drives 10 to 100 pF.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification at each corner, worst value over the row's settings, from `.ci/run` in a clean
+clone of commit 624fe37 (`signoff run signoff/viogap.toml`, all blocks as schematics with estimated wire loads; sigma is
+over 50 fixed-seed mismatch samples). The table is typed out by `doc/results_table.py` from that run's
+`build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors
+and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each corner's models.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt | -1.0 to 1.0 | % | 0.1877 |  |  |
+| function | -3.0 to 3.0 | % | 0.1877 | 0.2993 | 0.7401 |
+| tc | at most 40 | ppm/C | 7.134 | 11.33 | 7.135 |
+| sigma | at most 6.0 | mV | 5.046 |  |  |
+| psrr | at least 55 | dB | 65.48 | 56.81 | 64.71 |
+| noise | at most 300 | nV/rtHz | 255.4 | 283.2 | 247 |
+| settle_supply | at most 100 | us | 37.81 | 60.5 | 24.31 |
+| startup_slow | at most 100 | us | 94.2 | 4.7 | 0 |
+| settle_range | at most 20 | us | 9.964 | 15.68 | 6.834 |
+| pm_buffer | at least 50 | deg | 56.9 | 58.5 | 56.69 |
+| pm_core | at least 50 | deg | 65.83 | 68.01 | 61.31 |
+| vce_max | at most 1.2 | V | 0.8883 | 0.8765 | 0.9219 |
+| idd | at most 120 | uA | 67.88 |  |  |
+| model_agreement | at most 2.0 | mV | not run | not run | not run |
+| tc_trimmed (stretch) | at most 10 | ppm/C | not run |  |  |
+| line_regulation (stretch) | at most 0.3 | mV/V | 0.172 | 0.2262 | 0.669 |
+| qgain_vce | at least 0.3 | V | 0.4665 | 0.4529 | 0.485 |
+
+- The run ends SIGNOFF OPEN. Every binding row is met on the schematics except model_agreement, whose model is not
+  built yet. The tc row is met on the schematic, and its figure on the extracted core waits for the drawn core.
+- The stretch row line_regulation misses at ff_hot on the 2.4 V range (0.669 mV/V).
+- qgain_vce is the project's own row: Qgain stays out of saturation at 125 C for R0 codes 0 to 3.
+- The planted fault (`tests/faults/r2_label_typo.patch`, an R2 unit left hanging by a label typo) fails function_tt.
+- Noise contributions by block at tt (nV/rtHz at 1 kHz): core 177, loop 142, bias 100, buffer 65.
+- Thin margins: startup_slow at tt (94.2 us, a 1.4 mV dip when the 1 ms ramp stops), psrr at ss_cold (56.8 dB),
+  noise at ss_cold (283 nV/rtHz).
 
 ## Running it
 
