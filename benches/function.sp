@@ -11,11 +11,8 @@ Rrange range_drive range 1k
 set num_threads=1
 save v(vref) v(target)
 tran 0.2u 400u
-linearize v(vref) v(target)
-let count = length(v(vref))
-let vout = mean(v(vref)[count-101,count-1])
-let error = 100*(vout/v(target)[count-1] - 1)
-echo "vout_v = $&vout"
-echo "vout_error_pct = $&error"
+print v(target)[0] > target.txt
+set wr_singlescale
+wrdata wave.dat v(vref)
 .endc
 .end

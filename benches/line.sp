@@ -11,12 +11,11 @@ Rrange range_drive range 1k
 set num_threads=1
 save v(vref) v(target)
 dc vdd 3.0 3.6 0.05
-let count = length(v(vref))
 if vecmax(abs(v(vref)/v(target) - 1)) > 0.1
   echo "vref left its target during the supply sweep"
   quit 1
 end
-let regulation = 1000*abs(v(vref)[count-1] - v(vref)[0])/0.6
-echo "reg_mv_per_v = $&regulation"
+set wr_singlescale
+wrdata line.dat v(vref)
 .endc
 .end

@@ -87,6 +87,48 @@ def settle_time(times, values, target, tolerance, start, min_dwell):
     return max(crossing - start, 0.0)
 
 
+# SETTLED VALUES
+
+def time_average(times, values, window):
+    """Trapezoidal mean of values over the last window seconds of the record."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("averaging needs matching time and value vectors")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not monotonic")
+    start = times[-1] - window
+    if window <= 0 or start < times[0]:
+        raise MeasureError("the averaging window does not fit in the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if t0 < start:
+            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+            t0 = start
+        area += (v0 + v1) / 2 * (t1 - t0)
+    return area / window
+
+
+def line_regulation(supplies, values):
+    """Output change per supply change between the ends of a sweep, in mV/V."""
+    if len(supplies) != len(values) or len(values) < 2:
+        raise MeasureError("line regulation needs a supply sweep")
+    span = supplies[-1] - supplies[0]
+    if span <= 0:
+        raise MeasureError("the supply sweep must rise")
+    return 1000 * abs(values[-1] - values[0]) / span
+
+
+def rejection_db(real, imaginary):
+    """Supply rejection in dB from the output's response to a 1 V supply signal."""
+    magnitude = math.hypot(real, imaginary)
+    if magnitude <= 0:
+        raise MeasureError("no response to the supply signal")
+    return -20 * math.log10(magnitude)
+
+
 # TEMPERATURE COEFFICIENT
 
 def box_tc_ppm(temperatures, values):
@@ -303,6 +345,18 @@ def main(argv=None):
     noise = sub.add_parser("noise", help="spot noise by block from a noise1 listing")
     noise.add_argument("--listing", required=True)
     noise.add_argument("--prefix", default="xdut.xchip.")
+    output = sub.add_parser("output", help="settled output: mean of the last part of a transient")
+    output.add_argument("--wave", required=True, help="time and output")
+    output.add_argument("--window", type=float, default=20e-6)
+    output.add_argument("--target", help="file with the intended output, for the error in percent")
+    current = sub.add_parser("current", help="settled supply current: mean of the last part of a transient")
+    current.add_argument("--wave", required=True, help="time and the supply source's current")
+    current.add_argument("--window", type=float, default=20e-6)
+    line = sub.add_parser("line", help="line regulation of a supply sweep")
+    line.add_argument("--data", required=True, help="supply and output")
+    rejection = sub.add_parser("psrr", help="supply rejection at the output and at vcore")
+    rejection.add_argument("--data", required=True, help="frequency, then real and imaginary parts of vref and vcore")
+    rejection.add_argument("--target", required=True, help="file with the intended output; gain is target / 1.2 V")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     place = lambda name: os.path.join(folder, name)
@@ -375,6 +429,34 @@ def main(argv=None):
             print(f"vn_1k_nv = {total * 1e9:.4g}")
             for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
                 print(f"vn_{block}_nv = {value * 1e9:.4g}")
+        elif args.what == "output":
+            times, values = read_table(place(args.wave), 2)
+            settled = time_average(times, values, args.window)
+            print(f"vout_v = {settled:.6f}")
+            print(f"vout_mv = {settled * 1e3:.4f}")
+            if args.target:
+                target = read_value(place(args.target))
+                if target <= 0:
+                    raise MeasureError("the target output must be positive")
+                print(f"vout_error_pct = {100 * (settled / target - 1):.5g}")
+        elif args.what == "current":
+            times, currents = read_table(place(args.wave), 2)
+            # ngspice gives a source's current flowing into its positive node
+            print(f"idd_ua = {-1e6 * time_average(times, currents, args.window):.5g}")
+        elif args.what == "line":
+            supplies, values = read_table(place(args.data), 2)
+            print(f"reg_mv_per_v = {line_regulation(supplies, values):.5g}")
+        elif args.what == "psrr":
+            columns = read_table(place(args.data), 5)
+            if len(columns[0]) != 1:
+                raise MeasureError("the supply rejection needs exactly one frequency")
+            _, vref_re, vref_im, core_re, core_im = (column[0] for column in columns)
+            gain = read_value(place(args.target)) / 1.2
+            if gain < 1:
+                raise MeasureError("the buffer gain must be at least one")
+            print(f"psrr_1k_db = {rejection_db(vref_re, vref_im):.5g}")
+            print(f"core_psrr_1k_db = {rejection_db(core_re, core_im):.5g}")
+            print(f"buffer_psrr_1k_db = {rejection_db(vref_re - gain * core_re, vref_im - gain * core_im):.5g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,7 @@ Rrange range_drive range 1k
 set num_threads=1
 save v(vref)
 tran 0.2u 200u
-linearize v(vref)
-let count = length(v(vref))
-let vout = 1000*mean(v(vref)[count-101,count-1])
-echo "vout_mv = $&vout"
+set wr_singlescale
+wrdata wave.dat v(vref)
 .endc
 .end

@@ -14,16 +14,9 @@ if abs(v(vref)/v(target) - 1) > 0.1
   echo "vref at the operating point is not near its target"
   quit 1
 end
-set op_plot = $curplot
+print v(target) > target.txt
 ac lin 1 1k 1k
-let gain = {$op_plot}.v(target)/1.2
-
-* core alone, and what the buffer adds beyond its gain times the core
-let psrr = -db(v(vref))
-let core = -db(v(xdut.vcore))
-let buffer = -db(v(vref) - gain*v(xdut.vcore))
-echo "psrr_1k_db = $&psrr"
-echo "core_psrr_1k_db = $&core"
-echo "buffer_psrr_1k_db = $&buffer"
+set wr_singlescale
+wrdata psrr.dat v(vref) v(xdut.vcore)
 .endc
 .end

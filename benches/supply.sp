@@ -9,13 +9,9 @@ Rrange range_drive range 1k
 
 .control
 set num_threads=1
-save v(vref) i(vdd)
+save i(vdd)
 tran 0.2u 400u
-linearize v(vref) i(vdd)
-let count = length(v(vref))
-let idd = -1e6*mean(i(vdd)[count-101,count-1])
-let vout = v(vref)[count-1]
-echo "idd_ua = $&idd"
-echo "vout_v = $&vout"
+set wr_singlescale
+wrdata idd.dat i(vdd)
 .endc
 .end

@@ -74,6 +74,38 @@ class SettleTest(unittest.TestCase):
             measure.settle_time([0, 1], [1], 1.0, 1e-3, 0, 0)
 
 
+class SettledValueTest(unittest.TestCase):
+    def test_mean_of_a_ramp_on_uneven_steps(self):
+        times = [0, 1e-6, 3e-6, 4e-6, 7e-6, 10e-6]
+        values = [2 * t * 1e5 for t in times]
+        # mean of 2e5 t over the last 4 us (6 to 10 us) is 2e5 * 8e-6
+        self.assertAlmostEqual(measure.time_average(times, values, 4e-6), 1.6, places=9)
+
+    def test_mean_ignores_the_start(self):
+        times = [index * 1e-7 for index in range(1001)]
+        values = [0.0 if t < 50e-6 else 1.2 for t in times]
+        self.assertAlmostEqual(measure.time_average(times, values, 20e-6), 1.2, places=12)
+
+    def test_window_must_fit(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.time_average([0, 1e-6], [1, 1], 5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.time_average([0, 2e-6, 1e-6], [1, 1, 1], 1e-7)
+
+    def test_line_regulation_either_sign(self):
+        supplies = [3.0, 3.3, 3.6]
+        self.assertAlmostEqual(measure.line_regulation(supplies, [1.2, 1.20005, 1.2001]), 0.16667, places=4)
+        self.assertAlmostEqual(measure.line_regulation(supplies, [1.2001, 1.20005, 1.2]), 0.16667, places=4)
+        with self.assertRaises(measure.MeasureError):
+            measure.line_regulation(supplies[::-1], [1.2, 1.2, 1.2])
+
+    def test_rejection(self):
+        self.assertAlmostEqual(measure.rejection_db(6e-4, 8e-4), 60.0, places=9)
+        self.assertAlmostEqual(measure.rejection_db(0, -1e-3), 60.0, places=9)
+        with self.assertRaises(measure.MeasureError):
+            measure.rejection_db(0, 0)
+
+
 class BoxTcTest(unittest.TestCase):
     def test_linear_drift(self):
         temperatures = [-40 + 5 * index for index in range(34)]
@@ -297,6 +329,40 @@ class CommandTest(unittest.TestCase):
         self.write("wave.dat", [[0, 1.2], [1e-6, 1.2]])
         code, out = self.run_main(["settle", "--wave", "wave.dat", "--dc", "dc.txt", "--start", "0"])
         self.assertEqual(code, 1)
+
+    def test_output_and_error(self):
+        times = [index * 1e-7 for index in range(4001)]
+        self.write("wave.dat", [(t, 2.4024) for t in times])
+        self.write("target.txt", [[2.4]])
+        code, out = self.run_main(["output", "--wave", "wave.dat", "--target", "target.txt"])
+        self.assertEqual(code, 0)
+        self.assertIn("vout_v = 2.402400", out)
+        self.assertIn("vout_mv = 2402.4000", out)
+        self.assertIn("vout_error_pct = 0.1", out)
+
+    def test_supply_current_sign(self):
+        self.write("idd.dat", [(index * 1e-6, -67.5e-6) for index in range(100)])
+        code, out = self.run_main(["current", "--wave", "idd.dat"])
+        self.assertEqual(code, 0)
+        self.assertIn("idd_ua = 67.5", out)
+
+    def test_psrr_columns(self):
+        # vref 1e-3 at 2.4 V target; vcore 5e-4 in phase, so the buffer term cancels to 0 + 1e-5 j
+        self.write("psrr.dat", [[1000, 1e-3, 1e-5, 5e-4, 0.0]])
+        self.write("target.txt", [[2.4]])
+        code, out = self.run_main(["psrr", "--data", "psrr.dat", "--target", "target.txt"])
+        self.assertEqual(code, 0)
+        lines = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(lines["psrr_1k_db"]), 60.0, places=2)
+        self.assertAlmostEqual(float(lines["core_psrr_1k_db"]), 66.02, places=2)
+        self.assertAlmostEqual(float(lines["buffer_psrr_1k_db"]), 100.0, places=2)
+
+    def test_psrr_garbled_fails(self):
+        self.write("psrr.dat", [[1000, 1e-3, 1e-5, 5e-4]])
+        self.write("target.txt", [[2.4]])
+        code, out = self.run_main(["psrr", "--data", "psrr.dat", "--target", "target.txt"])
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
 
     def test_tc_rejects_wrong_pick(self):
         self.write("codes.dat", [[14, 0.0, 0], [15, 1.197, 1], [16, 1.2005, 1], [17, 1.204, 1], [18, 1.1999, 0]])
