@@ -26,7 +26,7 @@ rppd ladder sets gain 1 or 2 and drives 10 to 100 pF.
 ## Results
 
 Every row of the specification at each corner, worst value over the row's settings, from `.ci/run` in a clean
-clone of commit 624fe37 (`signoff run signoff/viogap.toml`, all blocks as schematics with estimated wire loads; sigma is
+clone of commit c82b194 (`signoff run signoff/viogap.toml`, all blocks as schematics with estimated wire loads; sigma is
 over 50 fixed-seed mismatch samples). The table is typed out by `doc/results_table.py` from that run's
 `build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors
 and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each corner's models.
