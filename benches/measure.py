@@ -1,4 +1,4 @@
-"""Waveform measurements for the viogap benches: settling, box TC, loop margin, trim pick."""
+"""Measurements for the viogap benches, run as their post scripts."""
 
 import argparse
 import cmath
@@ -56,15 +56,19 @@ def read_value(path):
 
 # SETTLING
 
+def check_waveform(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("a waveform needs matching time and value vectors")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not monotonic")
+
+
 def settle_time(times, values, target, tolerance, start, min_dwell):
     """Time from start until values stay within tolerance (relative) of target.
 
     The waveform must then stay inside the band for at least min_dwell to the end of the record,
     otherwise it has not been shown to settle."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("settling needs matching time and value vectors")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("time is not monotonic")
+    check_waveform(times, values)
     if target == 0 or tolerance <= 0:
         raise MeasureError("settling needs a nonzero target and a positive tolerance")
     band = abs(target) * tolerance
@@ -91,10 +95,7 @@ def settle_time(times, values, target, tolerance, start, min_dwell):
 
 def time_average(times, values, window):
     """Trapezoidal mean of values over the last window seconds of the record."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("averaging needs matching time and value vectors")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("time is not monotonic")
+    check_waveform(times, values)
     start = times[-1] - window
     if window <= 0 or start < times[0]:
         raise MeasureError("the averaging window does not fit in the record")
