@@ -9,7 +9,8 @@ current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve 
 
 The three cells are ``viogap_core`` (pair array, compensation devices, R2, R1, R0 and the divider), ``viogap_loop``
 (mirror, cascodes, follower, driver, bias and capacitors) and ``viogap_trim`` (switches, inverters and pulls).
-``design/viogap_core.sch`` is typed out by ``design/gen_core_array.py``.
+The three schematics are typed out by ``design/gen_core_array.py``, ``design/gen_loop.py`` and ``design/gen_trim.py``,
+which are committed beside them.
 
 Ports
 -----
