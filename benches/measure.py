@@ -14,6 +14,12 @@ class MeasureError(Exception):
 
 # DATA FILES
 
+def read_text(path, what="file"):
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing {what} {path}")
+    return Path(path).read_text()
+
+
 def read_table(path, columns):
     """Rows of floats from an ngspice wrdata file (one shared scale column with wr_singlescale)."""
     if not os.path.isfile(path):
@@ -40,9 +46,7 @@ def read_table(path, columns):
 
 def read_value(path):
     """The last number of a one-value file (an ngspice echo or print)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing value file {path}")
-    text = Path(path).read_text().split()
+    text = read_text(path, "value file").split()
     if not text:
         raise MeasureError(f"{path}: empty")
     try:
@@ -176,12 +180,10 @@ def phase_margin(frequencies, real, imaginary):
 
 def spice_lines(path, title=True, seen=()):
     """Element and dot lines of a deck and its includes, continuations joined, comments and control blocks dropped."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing netlist {path}")
     if path in seen:
         raise MeasureError(f"{path} includes itself")
     lines, control = [], False
-    text = Path(path).read_text().splitlines()
+    text = read_text(path, "netlist").splitlines()
     for raw in text[1:] if title else text:
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -410,9 +412,7 @@ def main(argv=None):
             terminals = npn_terminals(place(args.deck))
             worst_vce, gain_vce, gain_vcb = -math.inf, math.inf, -math.inf
             for nodes in args.nodes:
-                if not os.path.isfile(place(nodes)):
-                    raise MeasureError(f"missing {nodes}")
-                voltages = collector_emitter(terminals, node_voltages(Path(place(nodes)).read_text()))
+                voltages = collector_emitter(terminals, node_voltages(read_text(place(nodes))))
                 gain = [value for name, value in voltages.items() if name.split(".")[-1] == args.gain_device]
                 if not gain:
                     raise MeasureError(f"no device named {args.gain_device}")
@@ -424,9 +424,7 @@ def main(argv=None):
             print(f"qgain_vce_v = {gain_vce:.4f}")
             print(f"qgain_vcb_v = {gain_vcb:.4f}")
         elif args.what == "noise":
-            if not os.path.isfile(place(args.listing)):
-                raise MeasureError(f"missing {args.listing}")
-            total, blocks = noise_by_block(Path(place(args.listing)).read_text(), args.prefix)
+            total, blocks = noise_by_block(read_text(place(args.listing)), args.prefix)
             print(f"vn_1k_nv = {total * 1e9:.4g}")
             for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
                 print(f"vn_{block}_nv = {value * 1e9:.4g}")
