@@ -149,6 +149,33 @@ def box_tc_ppm(temperatures, values):
     return (max(values) - min(values)) / (mean * span) * 1e6
 
 
+def check_span(temperatures, low, high, slack=0.01):
+    """Refuse a sweep that stops short of either end of the specified range."""
+    if not temperatures:
+        raise MeasureError("no temperatures")
+    if min(temperatures) > low + slack or max(temperatures) < high - slack:
+        raise MeasureError(f"sweep spans {min(temperatures):g} to {max(temperatures):g} C, "
+                           f"not {low:g} to {high:g} C")
+
+
+# EXTREMES
+
+def extremes(times, values, start):
+    """Lowest and highest value from start to the end of the record."""
+    check_waveform(times, values)
+    if times[-1] <= start:
+        raise MeasureError("record ends before the start time")
+    window = [value for time, value in zip(times, values) if time >= start]
+    return min(window), max(window)
+
+
+def peak_ratio(times, values, target, start):
+    """Highest value from start to the end of the record over the settled value."""
+    if target <= 0:
+        raise MeasureError("a peak ratio needs a positive settled value")
+    return extremes(times, values, start)[1] / target
+
+
 # LOOP GAIN
 
 def phase_margin(frequencies, real, imaginary):
@@ -334,11 +361,18 @@ def main(argv=None):
     settle.add_argument("--tolerance", type=float, default=1e-3)
     settle.add_argument("--dwell", type=float, default=5e-6)
     settle.add_argument("--name", default="settle_us")
+    settle.add_argument("--peak", action="store_true", help="also print the highest value over the settled value")
     tc = sub.add_parser("tc", help="box TC of tc.dat (temperature, output)")
     tc.add_argument("--data", required=True, nargs="+", help="temperature sweeps (temperature, output)")
     tc.add_argument("--codes", required=True, help="trim search (code, output at 27 C, 1 where simulated)")
     tc.add_argument("--chosen", required=True, help="file with the code that the deck used")
     tc.add_argument("--target", type=float, default=1.2)
+    tc.add_argument("--low", type=float, default=-40.0, help="coldest temperature the sweep must reach, C")
+    tc.add_argument("--high", type=float, default=125.0, help="hottest temperature the sweep must reach, C")
+    bounds = sub.add_parser("extremes", help="lowest and highest value of a waveform after a start time")
+    bounds.add_argument("--wave", required=True, help="time and value")
+    bounds.add_argument("--start", type=float, default=0.0)
+    bounds.add_argument("--name", default="vref")
     loop = sub.add_parser("loop", help="phase margin of loop.dat (frequency, real, imaginary)")
     loop.add_argument("--data", required=True)
     head = sub.add_parser("headroom", help="largest npn VCE and the compensation transistor's VCE and VCB")
@@ -377,6 +411,7 @@ def main(argv=None):
             args.start = starts
             times, values = read_table(place(args.wave), 2)
             worst = 0.0
+            peak = 0.0
             bounds = list(args.start[1:]) + [math.inf]
             for dc_file, start, stop in zip(args.dc, args.start, bounds):
                 segment = [(t, v) for t, v in zip(times, values) if t < stop]
@@ -384,7 +419,10 @@ def main(argv=None):
                 seconds = settle_time(list(seg_t), list(seg_v), read_value(place(dc_file)),
                                       args.tolerance, start, args.dwell)
                 worst = max(worst, seconds)
+                peak = max(peak, peak_ratio(list(seg_t), list(seg_v), read_value(place(dc_file)), start))
             print(f"{args.name} = {worst * 1e6:.4g}")
+            if args.peak:
+                print(f"peak_ratio = {peak:.5f}")
         elif args.what == "tc":
             codes, outputs, visited = read_table(place(args.codes), 3)
             simulated = [(int(round(c)), v) for c, v, seen in zip(codes, outputs, visited) if seen > 0.5]
@@ -399,10 +437,16 @@ def main(argv=None):
                 sweep_temperatures, sweep_values = read_table(place(data), 2)
                 temperatures += sweep_temperatures
                 values += sweep_values
+            check_span(temperatures, args.low, args.high)
             print(f"r1_code = {chosen}")
             print(f"box_ppm = {box_tc_ppm(temperatures, values):.4g}")
             print(f"vout_min_v = {min(values):.6f}")
             print(f"vout_max_v = {max(values):.6f}")
+        elif args.what == "extremes":
+            times, values = read_table(place(args.wave), 2)
+            lowest, highest = extremes(times, values, args.start)
+            print(f"{args.name}_min_v = {lowest:.5f}")
+            print(f"{args.name}_max_v = {highest:.5f}")
         elif args.what == "loop":
             frequencies, real, imaginary = read_table(place(args.data), 3)
             margin, unity = phase_margin(frequencies, real, imaginary)

@@ -55,11 +55,12 @@ repeat 7
       reset
       option temp = 27
       op
-      if abs(v(vref)/1.2 - 1) > 0.1
+      if abs(v(vref)/1.2 - 1) < 0.1
+        let scan[trial] = v(vref)
+      else
         echo "vref at code $&trial is not near 1.2 V"
         quit 1
       end
-      let scan[trial] = v(vref)
       let seen[trial] = 1
     end
     if step < 5
@@ -79,20 +80,26 @@ end
 echo "$&best" > chosen.txt
 
 * temperature sweep at the chosen code
-* The sweep starts at 27 C and walks out to each end, so every point starts from
-* its neighbour; a fresh operating point at -40 C does not converge.
+* The sweep starts at 25 C and walks out to each end, so every point starts from
+* its neighbour; a fresh operating point at -40 C does not converge. Both sweeps
+* land exactly on -40 and 125 C, because a sweep stops at its last step inside
+* the range.
 alterparam r1code = $&best
 reset
 set wr_singlescale
-dc temp 27 125 5
-if vecmax(abs(v(vref)/1.2 - 1)) > 0.1
-  echo "vref left 1.2 V between 27 and 125 C"
+dc temp 25 125 5
+if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
+  echo "hot sweep near 1.2 V"
+else
+  echo "vref left 1.2 V between 25 and 125 C"
   quit 1
 end
 wrdata tc_hot.dat v(vref)
-dc temp 27 -40 -5
-if vecmax(abs(v(vref)/1.2 - 1)) > 0.1
-  echo "vref left 1.2 V between 27 and -40 C"
+dc temp 25 -40 -5
+if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
+  echo "cold sweep near 1.2 V"
+else
+  echo "vref left 1.2 V between 25 and -40 C"
   quit 1
 end
 wrdata tc_cold.dat v(vref)

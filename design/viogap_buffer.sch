@@ -76,47 +76,93 @@ T {about 18 kOhm puts the zero in the left
 half plane near the 100 pF crossing. gm1 Rz
 stays under 1 so the gain has no plateau at 0 dB.} 560 650 0 0 0.2 0.2 {}
 T {18 pF, 270 kHz crossing at gain 1 with 100 pF} 780 650 0 0 0.2 0.2 {}
-T {RANGE SWITCH AND INVERTER} 980 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPI l=4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l38 lab=range}
-C {lab_pin.sym} 1020 30 0 0 {name=l39 lab=rangeb}
-C {lab_pin.sym} 1020 0 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MNI l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l41 lab=rangeb}
-C {lab_pin.sym} 980 200 0 0 {name=l42 lab=range}
-C {lab_pin.sym} 1020 230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l44 lab=vss}
-T {long and narrow, so a pin held at mid-rail
-draws a few uA instead of shoot-through} 980 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MSW1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=vsense}
-C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=rangeb}
-C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=fb}
-C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MSW2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=mid}
-C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=range}
-C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=fb}
-C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vss}
+T {RANGE INPUT, SCHMITT TRIGGER} 980 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MPS1 l=4u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=lr1 lab=vdd}
+C {lab_pin.sym} 980 -200 0 0 {name=lr2 lab=range}
+C {lab_pin.sym} 1020 -170 0 0 {name=lr3 lab=range_p}
+C {lab_pin.sym} 1020 -200 0 0 {name=lr4 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPS2 l=4u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=lr5 lab=range_p}
+C {lab_pin.sym} 980 0 0 0 {name=lr6 lab=range}
+C {lab_pin.sym} 1020 30 0 0 {name=lr7 lab=range_n}
+C {lab_pin.sym} 1020 0 0 0 {name=lr8 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MNS2 l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=lr9 lab=range_n}
+C {lab_pin.sym} 980 200 0 0 {name=lr10 lab=range}
+C {lab_pin.sym} 1020 230 0 0 {name=lr11 lab=range_s}
+C {lab_pin.sym} 1020 200 0 0 {name=lr12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MNS1 l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=lr13 lab=range_s}
+C {lab_pin.sym} 980 400 0 0 {name=lr14 lab=range}
+C {lab_pin.sym} 1020 430 0 0 {name=lr15 lab=vss}
+C {lab_pin.sym} 1020 400 0 0 {name=lr16 lab=vss}
+T {long stack: a pin held at mid-rail draws
+a few uA through the side that the feedback holds} 960 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -200 0 0 {name=MPF l=2u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 -230 0 0 {name=lr17 lab=range_p}
+C {lab_pin.sym} 1130 -200 0 0 {name=lr18 lab=range_n}
+C {lab_pin.sym} 1170 -170 0 0 {name=lr19 lab=vss}
+C {lab_pin.sym} 1170 -200 0 0 {name=lr20 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 400 0 0 {name=MNF l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 370 0 0 {name=lr21 lab=vdd}
+C {lab_pin.sym} 1130 400 0 0 {name=lr22 lab=range_n}
+C {lab_pin.sym} 1170 430 0 0 {name=lr23 lab=range_s}
+C {lab_pin.sym} 1170 400 0 0 {name=lr24 lab=vss}
+T {feedback pair: regenerative at any input
+level, so range_n is always at a rail} 1110 460 0 0 0.2 0.2 {}
+T {SWITCH DRIVERS} 1280 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MPD_SEL l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=lr25 lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=lr26 lab=range_n}
+C {lab_pin.sym} 1320 -170 0 0 {name=lr27 lab=sel_high}
+C {lab_pin.sym} 1320 -200 0 0 {name=lr28 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MND_SEL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=lr29 lab=sel_high}
+C {lab_pin.sym} 1280 0 0 0 {name=lr30 lab=range_n}
+C {lab_pin.sym} 1320 30 0 0 {name=lr31 lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=lr32 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -200 0 0 {name=MPD_LOW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 -230 0 0 {name=lr33 lab=vdd}
+C {lab_pin.sym} 1430 -200 0 0 {name=lr34 lab=sel_high}
+C {lab_pin.sym} 1470 -170 0 0 {name=lr35 lab=sel_low}
+C {lab_pin.sym} 1470 -200 0 0 {name=lr36 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 0 0 0 {name=MND_LOW l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 -30 0 0 {name=lr37 lab=sel_low}
+C {lab_pin.sym} 1430 0 0 0 {name=lr38 lab=sel_high}
+C {lab_pin.sym} 1470 30 0 0 {name=lr39 lab=vss}
+C {lab_pin.sym} 1470 0 0 0 {name=lr40 lab=vss}
+T {full-swing complementary gates:
+exactly one tap is closed at every pin level} 1260 60 0 0 0.2 0.2 {}
+T {RANGE SWITCHES} 1280 130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 250 0 0 {name=MSW1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 0 {name=lr41 lab=vsense}
+C {lab_pin.sym} 1280 250 0 0 {name=lr42 lab=sel_low}
+C {lab_pin.sym} 1320 280 0 0 {name=lr43 lab=fb}
+C {lab_pin.sym} 1320 250 0 0 {name=lr44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 250 0 0 {name=MSW2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 220 0 0 {name=lr45 lab=mid}
+C {lab_pin.sym} 1430 250 0 0 {name=lr46 lab=sel_high}
+C {lab_pin.sym} 1470 280 0 0 {name=lr47 lab=fb}
+C {lab_pin.sym} 1470 250 0 0 {name=lr48 lab=vss}
 T {fb stays at 1.2 V on both ranges, so an
-NMOS alone conducts. No DC flows through it.} 1180 310 0 0 0.2 0.2 {}
-T {WEAK PULL-DOWN} 1380 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MPD1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l53 lab=range}
-C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 1420 30 0 0 {name=l55 lab=pull1}
-C {lab_pin.sym} 1420 0 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MPD2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l57 lab=pull1}
-C {lab_pin.sym} 1380 200 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1420 230 0 0 {name=l59 lab=pull2}
-C {lab_pin.sym} 1420 200 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MPD3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l61 lab=pull2}
-C {lab_pin.sym} 1380 400 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 1420 430 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1420 400 0 0 {name=l64 lab=vss}
+NMOS alone conducts. No DC flows through it.} 1260 310 0 0 0.2 0.2 {}
+T {WEAK PULL-DOWN} 1680 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MPD1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 0 {name=l53 lab=range}
+C {lab_pin.sym} 1680 0 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1720 30 0 0 {name=l55 lab=pull1}
+C {lab_pin.sym} 1720 0 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 200 0 0 {name=MPD2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 0 {name=l57 lab=pull1}
+C {lab_pin.sym} 1680 200 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1720 230 0 0 {name=l59 lab=pull2}
+C {lab_pin.sym} 1720 200 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 400 0 0 {name=MPD3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 370 0 0 {name=l61 lab=pull2}
+C {lab_pin.sym} 1680 400 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 1720 430 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1720 400 0 0 {name=l64 lab=vss}
 T {three 100 um devices in series keep the
 current under 0.35 uA at 3.6 V, ff and ss} 1380 450 0 0 0.2 0.2 {}
 T {FEEDBACK LADDER} 980 730 0 0 0.3 0.3 {}

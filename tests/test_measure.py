@@ -317,6 +317,49 @@ class CommandTest(unittest.TestCase):
             expected = 3e-6 * math.log(1000 * 2.4 / 2.4) if slow_first else 3e-6 * math.log(1000 * 1.2 / 1.2)
             self.assertAlmostEqual(worst, expected * 1e6, delta=0.03 * expected * 1e6)
 
+    def test_peak_of_the_worse_step_either_order(self):
+        for high_first in (True, False):
+            times = [index * 1e-7 for index in range(2001)]
+            first, second = (1.26, 1.2) if high_first else (1.2, 1.23)
+            values = [first if 10e-6 < t < 20e-6 else second if 110e-6 < t < 120e-6 else 1.2 for t in times]
+            self.write("wave.dat", zip(times, values))
+            self.write("dc.txt", [[1.2]])
+            code, out = self.run_main(["settle", "--wave", "wave.dat", "--dc", "dc.txt", "dc.txt",
+                                       "--start", "0", "100e-6", "--tolerance", "0.1", "--peak"])
+            self.assertEqual(code, 0)
+            expected = 1.05 if high_first else 1.025
+            self.assertIn(f"peak_ratio = {expected:.5f}", out)
+
+    def test_extremes_command_and_garbled_wave(self):
+        self.write("wave.dat", [[0.0, 1.2], [1e-6, 2.5], [2e-6, 1.1]])
+        code, out = self.run_main(["extremes", "--wave", "wave.dat", "--name", "vref"])
+        self.assertEqual(code, 0)
+        self.assertIn("vref_min_v = 1.10000", out)
+        self.assertIn("vref_max_v = 2.50000", out)
+        with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
+            handle.write("0 1.2\n1e-6 x\n")
+        code, out = self.run_main(["extremes", "--wave", "wave.dat"])
+        self.assertNotEqual(code, 0)
+
+    def test_tc_refuses_short_sweep(self):
+        self.write("hot.dat", [[25 + 5 * i, 1.2] for i in range(20)])
+        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
+        self.write("codes.dat", [[16, 1.2, 1]])
+        self.write("chosen.txt", [[16]])
+        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
+                                   "--chosen", "chosen.txt"])
+        self.assertNotEqual(code, 0)
+        self.write("hot.dat", [[25 + 5 * i, 1.2] for i in range(21)])
+        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(13)])
+        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
+                                   "--chosen", "chosen.txt"])
+        self.assertNotEqual(code, 0)
+        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
+        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
+                                   "--chosen", "chosen.txt"])
+        self.assertEqual(code, 0)
+        self.assertIn("box_ppm = 0", out)
+
     def test_garbled_wave_fails(self):
         with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
             handle.write("0 1.2\n1e-6 nan-ish\n")
@@ -374,6 +417,47 @@ class CommandTest(unittest.TestCase):
         code, out = self.run_main(["tc", "--data", "tc.dat", "--codes", "codes.dat", "--chosen", "chosen.txt"])
         self.assertEqual(code, 0)
         self.assertIn("box_ppm = 5.049", out)
+
+
+class SpanAndPeakTest(unittest.TestCase):
+    def test_short_sweep_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.check_span([-35.0, 27.0, 125.0], -40.0, 125.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_span([-40.0, 27.0, 120.0], -40.0, 125.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_span([], -40.0, 125.0)
+
+    def test_full_sweep_passes_in_either_order(self):
+        measure.check_span([-40.0, 27.0, 125.0], -40.0, 125.0)
+        measure.check_span([125.0, 27.0, -40.0], -40.0, 125.0)
+
+    def test_extremes_known_answer(self):
+        times = [index * 1e-6 for index in range(101)]
+        values = [1.2 + 0.1 * math.sin(2 * math.pi * t / 40e-6) for t in times]
+        lowest, highest = measure.extremes(times, values, 0.0)
+        self.assertAlmostEqual(lowest, 1.1, places=6)
+        self.assertAlmostEqual(highest, 1.3, places=6)
+
+    def test_extremes_ignore_before_start(self):
+        times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+        for values, expected in (([3.3, 0.0, 1.2, 1.25, 1.19], (1.19, 1.25)),
+                                 ([0.0, 3.3, 1.25, 1.2, 1.21], (1.2, 1.25))):
+            self.assertEqual(measure.extremes(times, values, 2e-6), expected)
+
+    def test_peak_ratio_reads_the_whole_record(self):
+        times, values = exponential(1e-6, 1.2, 0.0)
+        values[1000] = 1.32
+        self.assertAlmostEqual(measure.peak_ratio(times, values, 1.2, 0.0), 1.1, places=9)
+        times, values = exponential(1e-6, 1.2, 2.4)
+        self.assertAlmostEqual(measure.peak_ratio(times, values, 1.2, 0.0), 2.0, places=9)
+        self.assertAlmostEqual(measure.peak_ratio(times, values, 2.4, 0.0), 1.0, places=9)
+
+    def test_peak_ratio_bad_inputs(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.peak_ratio([0.0, 1.0], [1.0, 1.1], 0.0, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.peak_ratio([0.0, 1.0], [1.0, 1.1], 1.0, 2.0)
 
 
 class LoopGainDeckTest(unittest.TestCase):

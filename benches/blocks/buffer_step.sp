@@ -1,13 +1,5 @@
 viogap_buffer range change in both directions, supply current and supply rejection
 
-* STANDALONE MODELS AND NETLIST
-* signoff drops these lines and supplies its own corner and cell netlists.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include build/xschem/viogap_buffer.spice
-.option gmin=1e-15 reltol=1e-4
-
 .param vdd=3.3 cload=100p
 
 * SUPPLY AND PINS
