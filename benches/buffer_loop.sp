@@ -17,7 +17,9 @@ Iinj 0 loop_drive dc 0 ac 0
 .control
 set num_threads=1
 op
-if abs(v(loop_drive)/(1.2*(1 + v(range_drive)/v(vdd))) - 1) > 0.1
+if abs(v(loop_drive)/(1.2*(1 + v(range_drive)/v(vdd))) - 1) < 0.1
+  echo "vref at the operating point is near its target"
+else
   echo "vref at the operating point is not near its target"
   quit 1
 end

@@ -17,7 +17,9 @@ Iinj 0 loop_drive dc 0 ac 0
 .control
 set num_threads=1
 op
-if abs(v(loop_drive)/1.2 - 1) > 0.1
+if abs(v(loop_drive)/1.2 - 1) < 0.1
+  echo "vcore at the operating point is near 1.2 V"
+else
   echo "vcore at the operating point is not near 1.2 V"
   quit 1
 end

@@ -11,7 +11,9 @@ Rrange range_drive range 1k
 set num_threads=1
 save v(vref) v(target)
 dc vdd 3.0 3.6 0.05
-if vecmax(abs(v(vref)/v(target) - 1)) > 0.1
+if vecmax(abs(v(vref)/v(target) - 1)) < 0.1
+  echo "vref stays near its target during the supply sweep"
+else
   echo "vref left its target during the supply sweep"
   quit 1
 end
