@@ -7,7 +7,7 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists function test clean
+.PHONY: all netlists function test crossings mismatch pins clean
 
 all: netlists
 
@@ -28,6 +28,34 @@ function: netlists
 # OWN TESTS
 test: netlists
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# LONGER SWEEPS
+# Outside CI. Each run keeps its log, failures too, and the summary lists every row line and error.
+CROSSINGS        := benches/crossings/crossings.toml
+CROSSING_CORNERS := ss_cold ff_low_hot ss_low_hot ss_high_cold ff_reswcs ss_resbcs
+CROSSING_BENCHES := function core_loop block_buffer_loop block_bias_startup block_core_dc
+CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)@$(c).log))
+
+crossings: $(CROSSING_RUNS)
+	grep -H "^row \|^[a-z_]* [a-z_]*.*: \|FAILED\|rror" $(CROSSING_RUNS) > build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
+
+build/crossings/%.log: $(NETLISTS)
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	    --out build/crossings/$* >$@ 2>&1 || echo "FAILED $*" >>$@
+
+mismatch: $(NETLISTS)
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) mismatch --samples 200 --out build/mismatch/all >build/mismatch/all.log 2>&1
+	python3 benches/mismatch/spread.py vout_mv build/mismatch/all/spec/mismatch/*/post.log
+	python3 benches/mismatch/pair_only.py build/xschem build/mismatch/netlists
+	signoff sim $(CONFIG) mismatch --schematic --samples 200 -D netlists=build/mismatch/netlists \
+	    --out build/mismatch/pair >build/mismatch/pair.log 2>&1
+	python3 benches/mismatch/spread.py vout_mv build/mismatch/pair/spec/mismatch/*/post.log
+
+pins: $(NETLISTS)
+	signoff sim $(CONFIG) pins_mid --corner tt --at pin=0,1,2,3,4,5,6,7,8,9 --out build/pins
 
 clean:
 	rm -rf build
