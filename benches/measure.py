@@ -349,6 +349,60 @@ def closest_code(codes, values, target):
     return codes[best]
 
 
+# CURVATURE COMPENSATION
+
+def merge_sweeps(sweeps):
+    """One curve, sorted by temperature, from sweeps that may share their first point."""
+    points = {}
+    for temperatures, values in sweeps:
+        if len(temperatures) != len(values):
+            raise MeasureError("a sweep needs one value per temperature")
+        for temperature, value in zip(temperatures, values):
+            points.setdefault(round(temperature, 6), value)
+    if len(points) < 3:
+        raise MeasureError("a curve needs at least three temperatures")
+    ordered = sorted(points.items())
+    return [t for t, _ in ordered], [v for _, v in ordered]
+
+
+def curvature(temperatures, values):
+    """Peak-to-peak residual after the least-squares straight line."""
+    count = len(temperatures)
+    if count != len(values) or count < 3:
+        raise MeasureError("curvature needs at least three points")
+    mean_t = sum(temperatures) / count
+    mean_v = sum(values) / count
+    spread_t = sum((t - mean_t) ** 2 for t in temperatures)
+    if spread_t <= 0:
+        raise MeasureError("curvature needs a temperature span")
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(temperatures, values)) / spread_t
+    residual = [v - mean_v - slope * (t - mean_t) for t, v in zip(temperatures, values)]
+    return max(residual) - min(residual)
+
+
+def relative_spread(values):
+    """Largest over smallest, less one, of positive values."""
+    if not values:
+        raise MeasureError("no values")
+    if min(values) <= 0:
+        raise MeasureError("a spread needs positive values")
+    return max(values) / min(values) - 1
+
+
+def grounded_gate(original, copy, name, ground="vss"):
+    """Check that copy is original with only the gate (third field) of instance name moved to ground."""
+    original_lines, copy_lines = original.splitlines(), copy.splitlines()
+    if len(original_lines) != len(copy_lines):
+        raise MeasureError("the copy has another line count than the netlist")
+    changed = [(old.split(), new.split()) for old, new in zip(original_lines, copy_lines) if old != new]
+    if len(changed) != 1:
+        raise MeasureError(f"{len(changed)} lines differ between the netlist and the copy, expected one")
+    old, new = changed[0]
+    if old[0].lower() != name.lower() or len(old) != len(new) or len(old) < 5:
+        raise MeasureError(f"the changed line is not the instance {name}")
+    if new[2] != ground or old[2] == ground or old[:2] + old[3:] != new[:2] + new[3:]:
+        raise MeasureError(f"the copy changes more of {name} than its gate")
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -394,6 +448,15 @@ def main(argv=None):
     rejection = sub.add_parser("psrr", help="supply rejection at the output and at vcore")
     rejection.add_argument("--data", required=True, help="frequency, then real and imaginary parts of vref and vcore")
     rejection.add_argument("--target", required=True, help="file with the intended output; gain is target / 1.2 V")
+    compensation = sub.add_parser("compensation", help="curvature with and without Icomp, Icomp against R0 code")
+    compensation.add_argument("--on", required=True, nargs="+", help="temperature sweeps with Icomp")
+    compensation.add_argument("--off", required=True, nargs="+", help="temperature sweeps without Icomp")
+    compensation.add_argument("--codes", required=True, help="R0 code, Icomp at 125 C, output at 27 C, r0 node")
+    compensation.add_argument("--netlists", required=True, nargs=2, help="the run's netlist and its copy")
+    compensation.add_argument("--sink", required=True, help="instance whose gate the copy puts on vss")
+    compensation.add_argument("--off-deck", required=True, help="deck that loads the copy")
+    compensation.add_argument("--low", type=float, default=-40.0)
+    compensation.add_argument("--high", type=float, default=125.0)
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     place = lambda name: os.path.join(folder, name)
@@ -500,6 +563,32 @@ def main(argv=None):
             print(f"psrr_1k_db = {rejection_db(vref_re, vref_im):.5g}")
             print(f"core_psrr_1k_db = {rejection_db(core_re, core_im):.5g}")
             print(f"buffer_psrr_1k_db = {rejection_db(vref_re - gain * core_re, vref_im - gain * core_im):.5g}")
+        elif args.what == "compensation":
+            grounded_gate(read_text(place(args.netlists[0]), "netlist"), read_text(place(args.netlists[1]), "netlist"),
+                          args.sink)
+            copy_name = os.path.basename(args.netlists[1])
+            includes = [line.split() for line in read_text(place(args.off_deck), "deck").splitlines()
+                        if line.lower().startswith(".include")]
+            if [copy_name] not in [fields[1:] for fields in includes]:
+                raise MeasureError(f"{args.off_deck} does not load {copy_name}")
+            figures = {}
+            for label, files in (("on", args.on), ("off", args.off)):
+                temperatures, values = merge_sweeps([read_table(place(name), 2) for name in files])
+                check_span(temperatures, args.low, args.high)
+                figures[label] = curvature(temperatures, values)
+            if figures["off"] <= 0:
+                raise MeasureError("no curvature without Icomp")
+            codes, currents, outputs, nodes = read_table(place(args.codes), 4)
+            if [int(round(code)) for code in codes] != [0, 1, 2, 3]:
+                raise MeasureError("Icomp must be given for R0 codes 0 to 3 in order")
+            print(f"curvature_mv = {figures['on'] * 1e3:.4g}")
+            print(f"curvature_off_mv = {figures['off'] * 1e3:.4g}")
+            print(f"curvature_ratio = {figures['on'] / figures['off']:.4g}")
+            for code, current, output, node in zip(codes, currents, outputs, nodes):
+                print(f"icomp_{int(round(code))}_na = {current * 1e9:.5g}")
+                print(f"vout27_{int(round(code))}_v = {output:.6f}")
+                print(f"r0_node_{int(round(code))}_mv = {node * 1e3:.4g}")
+            print(f"icomp_spread = {relative_spread(currents):.4g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Type out design/viogap_core.sch: the npn array, compensation pair and resistor strings."""
+"""Type out the regular part of design/viogap_core.sch: the npn array, Qleak units and resistor strings.
+
+Everything below the HAND-WRITTEN marker in the committed sheet (Qgain, its fold and the leak clamp) is
+copied through unchanged."""
 
 import sys
 from pathlib import Path
@@ -22,7 +25,7 @@ SYMBOLS = {
 }
 
 PORTS = ["vdd", "vss", "vcore", "c1", "c2",
-         "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r0", "r0_a", "r0_b"]
+         "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 
 UNIT = "w=4.5e-6 l=8.66e-6"     # ratio unit U, 2.7 kOhm
 TRIM = "w=4.5e-6 l=1.6e-6"      # trim unit T, 527 Ohm
@@ -31,7 +34,9 @@ DIVIDER = "w=4.5e-6 l=38.9e-6"  # divider unit D, 12 kOhm
 TILE_ROWS = 5
 TILE_COLUMNS = 8
 RING = ["nw", "n", "ne", "e", "se", "s", "sw", "w"]
-LEAK_UNITS = 32
+LEAK_UNITS = 48
+LEAK_COLUMNS = 8
+MARKER = "T {HAND-WRITTEN BELOW, the generator keeps this part as it stands}"
 
 
 class Sheet:
@@ -52,10 +57,10 @@ class Sheet:
             self.labels += 1
             self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{self.labels} lab={net}}}")
 
-    def npn(self, name, x, y, c, b, e):
+    def npn(self, name, x, y, c, b, e, nx=1):
         # Self-heating is switched off through the instance format: its thermal node
         # returns NaN in cold operating points, and at these currents it is under 0.1 K.
-        self.lines.append(f"C {{{SYMBOLS['npn']}}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1 "
+        self.lines.append(f"C {{{SYMBOLS['npn']}}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx={nx} "
                           f"format=\"@spiceprefix@name @pinlist @model Nx=@Nx selft=0\"}}")
         self.pins("npn", x, y, {"c": c, "b": b, "e": e, "bn": "vss"})
 
@@ -83,7 +88,7 @@ def build():
     sheet = Sheet()
     for index, net in enumerate(PORTS):
         sheet.port(index, net)
-    sheet.text("typed out by design/gen_core_array.py, do not edit by hand", -400, -1100)
+    sheet.text("typed out by design/gen_core_array.py down to the hand-written part", -400, -1100)
 
     # PAIR ARRAY
     sheet.text("Q1 x40 and Q2 x320, listed tile by tile (tiles T0..T39 in 5 rows of 8, row major); "
@@ -101,9 +106,10 @@ def build():
     base_x, base_y = 0, 6000
     sheet.text("R2, 4 units U for 5 uA a side at 27 C", base_x, base_y - 100)
     sheet.chain("R2_", base_x, base_y, "e2", "e", 4, UNIT, "r2_")
-    sheet.text("R1 fixed part, 11 U and 4 T, sets zero TC at 1.200 V with the trim at code 16", base_x + 400, base_y - 100)
-    sheet.chain("R1_", base_x + 400, base_y, "e", "r1f_11", 11, UNIT, "r1f_")
-    sheet.chain("R1T_", base_x + 600, base_y, "r1f_11", "r1_a", 4, TRIM, "r1t_")
+    sheet.text("R1 fixed part, 3 U and 2 T, sets 1.200 V at vcore with the trim at code 16 and R0 at code 2",
+               base_x + 400, base_y - 100)
+    sheet.chain("R1_", base_x + 400, base_y, "e", "r1f_3", 3, UNIT, "r1f_")
+    sheet.chain("R1T_", base_x + 600, base_y, "r1f_3", "r1_a", 2, TRIM, "r1t_")
 
     # TRIM SEGMENTS
     sheet.text("R1 trim, binary in trim units T (LSB is two T in parallel, 0.26% of vcore)", base_x + 800, base_y - 100)
@@ -111,33 +117,32 @@ def build():
     sheet.chain("R1B3_", base_x + 1000, base_y, "r1_b", "r1_c", 4, TRIM, "r1b3_")
     sheet.chain("R1B2_", base_x + 1200, base_y, "r1_c", "r1_d", 2, TRIM, "r1b2_")
     sheet.rhigh("R1B1_0", base_x + 1400, base_y, "r1_d", "r1_e", TRIM)
-    sheet.rhigh("R1B0_0", base_x + 1600, base_y, "r1_e", "r0", TRIM)
-    sheet.rhigh("R1B0_1", base_x + 1800, base_y, "r1_e", "r0", TRIM)
-    sheet.text("R0, 4 T fixed plus binary 2 T and 4 T segments, 4.2 kOhm at code 2", base_x + 2000, base_y - 100)
-    sheet.chain("R0B1_", base_x + 2000, base_y, "r0", "r0_a", 4, TRIM, "r0b1_")
-    sheet.chain("R0B0_", base_x + 2200, base_y, "r0_a", "r0_b", 2, TRIM, "r0b0_")
-    sheet.chain("R0F_", base_x + 2400, base_y, "r0_b", "vss", 4, TRIM, "r0f_")
+    sheet.rhigh("R1B0_0", base_x + 1600, base_y, "r1_e", "r1_f", TRIM)
+    sheet.rhigh("R1B0_1", base_x + 1800, base_y, "r1_e", "r1_f", TRIM)
+    sheet.text("R1 segments matched to the R0 bits and switched the other way, so R0 + R1 stays constant",
+               base_x + 2000, base_y - 150)
+    sheet.chain("R1M1_", base_x + 2000, base_y, "r1_f", "r1_g", 4, UNIT, "r1m1_")
+    sheet.chain("R1M0_", base_x + 2200, base_y, "r1_g", "r0", 2, UNIT, "r1m0_")
+    sheet.text("R0, 4 U fixed plus binary 2 U and 4 U segments, 21.6 kOhm at code 2; code 0 leaves 4 VT on r0 at 125 C",
+               base_x + 2400, base_y - 100)
+    sheet.chain("R0B1_", base_x + 2400, base_y, "r0", "r0_a", 4, UNIT, "r0b1_")
+    sheet.chain("R0B0_", base_x + 2600, base_y, "r0_a", "r0_b", 2, UNIT, "r0b0_")
+    sheet.chain("R0F_", base_x + 2800, base_y, "r0_b", "vss", 4, UNIT, "r0f_")
 
     # VCORE DIVIDER
-    sheet.text("divider, 3 D over 17 D, 5 uA from vcore", base_x + 2800, base_y - 100)
-    sheet.chain("RT_", base_x + 2800, base_y, "vcore", "vb", 3, DIVIDER, "rt_")
-    sheet.chain("RB_", base_x + 3000, base_y, "vb", "vss", 17, DIVIDER, "rb_")
+    sheet.text("divider, 3 D over 17 D, 5 uA from vcore", base_x + 3200, base_y - 100)
+    sheet.chain("RT_", base_x + 3200, base_y, "vcore", "vb", 3, DIVIDER, "rt_")
+    sheet.chain("RB_", base_x + 3400, base_y, "vb", "vss", 17, DIVIDER, "rb_")
 
-    # CURVATURE COMPENSATION
+    # QLEAK UNITS
     comp_x, comp_y = 4000, 6000
-    sheet.text("Qleak, 32 units for 76 pA of base drive at 125 C, base and emitter tied", comp_x, comp_y - 1250)
-    sheet.text("The collectors go to vcore, not vb, because each unit also leaks 85 pA to the substrate at 125 C "
+    sheet.text(f"Qleak, {LEAK_UNITS} npn13G2 Nx=10, base and emitter tied: 1.15 nA of collector-base leakage "
+               "at 125 C into the base of Qgain", comp_x, comp_y - 1250)
+    sheet.text("The collectors go to vcore, not vb, because each unit also leaks 0.46 nA to the substrate at 125 C "
                "and that current would shift vb through the divider.", comp_x, comp_y - 1200)
     for unit in range(LEAK_UNITS):
-        sheet.npn(f"QL_{unit}", comp_x + 200 * (unit % 8), comp_y - 1000 + 250 * (unit // 8), "vcore", "leak", "leak")
-    sheet.text("Qgain, emitter on vss; its collector sits a VGS below vb, so VCE stays near 0.5 V", comp_x, comp_y + 250)
-    sheet.npn("QG", comp_x, comp_y + 400, "gain_c", "leak", "vss")
-    sheet.mos("nmos", "MGC", comp_x + 300, comp_y + 400, "fold_p", "vb", "gain_c", "vss", "2u", "1u")
-    sheet.text("fold of the Qgain current into a sink at r0, 1:1", comp_x, comp_y + 650)
-    sheet.mos("pmos", "MFP1", comp_x + 600, comp_y + 400, "fold_p", "fold_p", "vdd", "vdd", "2u", "4u")
-    sheet.mos("pmos", "MFP2", comp_x + 900, comp_y + 400, "fold_n", "fold_p", "vdd", "vdd", "2u", "4u")
-    sheet.mos("nmos", "MFN1", comp_x + 1200, comp_y + 400, "fold_n", "fold_n", "vss", "vss", "2u", "4u")
-    sheet.mos("nmos", "MFN2", comp_x + 1500, comp_y + 400, "r0", "fold_n", "vss", "vss", "2u", "4u")
+        sheet.npn(f"QL_{unit}", comp_x + 200 * (unit % LEAK_COLUMNS), comp_y - 1000 + 250 * (unit // LEAK_COLUMNS),
+                  "vcore", "leak", "leak", nx=10)
 
     # WIRE LOADS
     sheet.text("estimated wire loads across the array", comp_x, comp_y + 900)
@@ -147,6 +152,17 @@ def build():
     return "\n".join(sheet.lines) + "\n"
 
 
+def hand_written(committed):
+    """The committed sheet from the marker line on."""
+    lines = committed.read_text().splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.startswith(MARKER):
+            return "".join(lines[index:])
+    raise SystemExit(f"{committed}: no hand-written part")
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("viogap_core.sch")
-    target.write_text(build())
+    committed = Path(__file__).with_name("viogap_core.sch")
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else committed
+    text = build() + hand_written(committed)
+    target.write_text(text)

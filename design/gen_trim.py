@@ -8,16 +8,21 @@ sys.path.insert(0, str(Path(__file__).parent))
 from gen_core_array import Sheet  # noqa: E402
 
 PORTS = ["vdd", "vss", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r1_1", "trim_r1_0", "trim_r0_1", "trim_r0_0",
-         "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r0", "r0_a", "r0_b"]
+         "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 # pin, top node, bottom node, switch width, fingers, pull (up or down)
 BITS = [
     ("trim_r1_4", "r1_a", "r1_b", "62u", 3, "up"),
     ("trim_r1_3", "r1_b", "r1_c", "124u", 6, "down"),
     ("trim_r1_2", "r1_c", "r1_d", "248u", 12, "down"),
     ("trim_r1_1", "r1_d", "r1_e", "496u", 24, "down"),
-    ("trim_r1_0", "r1_e", "r0", "992u", 48, "down"),
-    ("trim_r0_1", "r0", "r0_a", "124u", 6, "up"),
-    ("trim_r0_0", "r0_a", "r0_b", "248u", 12, "down"),
+    ("trim_r1_0", "r1_e", "r1_f", "992u", 48, "down"),
+    ("trim_r0_1", "r0", "r0_a", "40u", 2, "up"),
+    ("trim_r0_0", "r0_a", "r0_b", "80u", 4, "down"),
+]
+# R0 pin, matched R1 segment (top, bottom), switch width, fingers; shorted while the R0 bit is 1
+MATCHED = [
+    ("trim_r0_1", "r1_f", "r1_g", "60u", 3),
+    ("trim_r0_0", "r1_g", "r0", "120u", 6),
 ]
 s = Sheet()
 for i, n in enumerate(PORTS):
@@ -41,6 +46,16 @@ for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):
         nodes = [pin] + [f"pd_{name}_{j}" for j in range(1, 5)] + ["vss"]
         for j in range(5):
             s.mos("nmos", f"MPD_{name}_{j}", x + 700 + 200 * j, y, nodes[j], "vdd", nodes[j + 1], "vss", "0.45u", "100u")
+for k, (pin, top, bottom, width, fingers) in enumerate(MATCHED):
+    x = 0
+    y = 400 * (len(BITS) + k)
+    name = pin.replace("trim_", "")
+    gate = f"off_{name}"
+    s.mos("pmos", f"MMP_{name}", x, y, gate, f"on_{name}", "vdd", "vdd", "2u", "0.5u")
+    s.mos("nmos", f"MMN_{name}", x + 200, y, gate, f"on_{name}", "vss", "vss", "1u", "0.5u")
+    s.mos("nmos", f"MSWM_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
+s.text("matched R1 switches: a second inverter drives them the other way from the R0 switch of the same bit, "
+       "and the sources sit up to 0.6 V above vss, so they are 1.5 times wider for the same Ron share", 0, 400 * len(BITS) - 100)
 s.text("pin wires to the pad ring", 2000, -200)
 for k, (pin, *_rest) in enumerate(BITS):
     s.cpara(f"CW_{pin}", 2000 + 150 * k, 0, pin, "vss", "20f")

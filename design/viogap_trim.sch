@@ -18,9 +18,11 @@ C {iopin.sym} -400 -700 0 0 {name=p11 lab=r1_b}
 C {iopin.sym} -400 -670 0 0 {name=p12 lab=r1_c}
 C {iopin.sym} -400 -640 0 0 {name=p13 lab=r1_d}
 C {iopin.sym} -400 -610 0 0 {name=p14 lab=r1_e}
-C {iopin.sym} -400 -580 0 0 {name=p15 lab=r0}
-C {iopin.sym} -400 -550 0 0 {name=p16 lab=r0_a}
-C {iopin.sym} -400 -520 0 0 {name=p17 lab=r0_b}
+C {iopin.sym} -400 -580 0 0 {name=p15 lab=r1_f}
+C {iopin.sym} -400 -550 0 0 {name=p16 lab=r1_g}
+C {iopin.sym} -400 -520 0 0 {name=p17 lab=r0}
+C {iopin.sym} -400 -490 0 0 {name=p18 lab=r0_a}
+C {iopin.sym} -400 -460 0 0 {name=p19 lab=r0_b}
 T {typed out by design/gen_trim.py, do not edit by hand} -400 -1100 0 0 0.2 0.2 {}
 T {switch widths hold Ron under 1% of the shorted segment at 125 C and 2.5 V gate drive} 0 -200 0 0 0.2 0.2 {}
 T {pulls stay under 0.5 uA when driven against at -40 C and 3.6 V} 0 -170 0 0 0.2 0.2 {}
@@ -182,7 +184,7 @@ C {lab_pin.sym} 220 1600 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MSW_r1_0 l=0.45u w=992u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l125 lab=r1_e}
 C {lab_pin.sym} 380 1600 0 0 {name=l126 lab=on_r1_0}
-C {lab_pin.sym} 420 1630 0 0 {name=l127 lab=r0}
+C {lab_pin.sym} 420 1630 0 0 {name=l127 lab=r1_f}
 C {lab_pin.sym} 420 1600 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1600 0 0 {name=MPD_r1_0_0 l=100u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 0 {name=l129 lab=trim_r1_0}
@@ -219,7 +221,7 @@ C {lab_pin.sym} 220 1970 0 0 {name=l153 lab=on_r0_1}
 C {lab_pin.sym} 180 2000 0 0 {name=l154 lab=trim_r0_1}
 C {lab_pin.sym} 220 2030 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MSW_r0_1 l=0.45u w=124u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MSW_r0_1 l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l157 lab=r0}
 C {lab_pin.sym} 380 2000 0 0 {name=l158 lab=on_r0_1}
 C {lab_pin.sym} 420 2030 0 0 {name=l159 lab=r0_a}
@@ -244,7 +246,7 @@ C {lab_pin.sym} 220 2370 0 0 {name=l173 lab=on_r0_0}
 C {lab_pin.sym} 180 2400 0 0 {name=l174 lab=trim_r0_0}
 C {lab_pin.sym} 220 2430 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSW_r0_0 l=0.45u w=248u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSW_r0_0 l=0.45u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l177 lab=r0_a}
 C {lab_pin.sym} 380 2400 0 0 {name=l178 lab=on_r0_0}
 C {lab_pin.sym} 420 2430 0 0 {name=l179 lab=r0_b}
@@ -274,25 +276,56 @@ C {lab_pin.sym} 1520 2370 0 0 {name=l197 lab=pd_r0_0_4}
 C {lab_pin.sym} 1480 2400 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 1520 2430 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1520 2400 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MMP_r0_1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l201 lab=off_r0_1}
+C {lab_pin.sym} -20 2800 0 0 {name=l202 lab=on_r0_1}
+C {lab_pin.sym} 20 2770 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 20 2800 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2800 0 0 {name=MMN_r0_1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2770 0 0 {name=l205 lab=off_r0_1}
+C {lab_pin.sym} 180 2800 0 0 {name=l206 lab=on_r0_1}
+C {lab_pin.sym} 220 2830 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 220 2800 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2800 0 0 {name=MSWM_r0_1 l=0.45u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=l209 lab=r1_f}
+C {lab_pin.sym} 380 2800 0 0 {name=l210 lab=off_r0_1}
+C {lab_pin.sym} 420 2830 0 0 {name=l211 lab=r1_g}
+C {lab_pin.sym} 420 2800 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MMP_r0_0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 0 {name=l213 lab=off_r0_0}
+C {lab_pin.sym} -20 3200 0 0 {name=l214 lab=on_r0_0}
+C {lab_pin.sym} 20 3170 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 20 3200 0 0 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3200 0 0 {name=MMN_r0_0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3170 0 0 {name=l217 lab=off_r0_0}
+C {lab_pin.sym} 180 3200 0 0 {name=l218 lab=on_r0_0}
+C {lab_pin.sym} 220 3230 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 220 3200 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=MSWM_r0_0 l=0.45u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=l221 lab=r1_g}
+C {lab_pin.sym} 380 3200 0 0 {name=l222 lab=off_r0_0}
+C {lab_pin.sym} 420 3230 0 0 {name=l223 lab=r0}
+C {lab_pin.sym} 420 3200 0 0 {name=l224 lab=vss}
+T {matched R1 switches: a second inverter drives them the other way from the R0 switch of the same bit, and the sources sit up to 0.6 V above vss, so they are 1.5 times wider for the same Ron share} 0 2700 0 0 0.2 0.2 {}
 T {pin wires to the pad ring} 2000 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW_trim_r1_4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l201 lab=trim_r1_4}
-C {lab_pin.sym} 2000 30 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 2000 -30 0 0 {name=l225 lab=trim_r1_4}
+C {lab_pin.sym} 2000 30 0 0 {name=l226 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2150 0 0 0 {name=CW_trim_r1_3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2150 -30 0 0 {name=l203 lab=trim_r1_3}
-C {lab_pin.sym} 2150 30 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 2150 -30 0 0 {name=l227 lab=trim_r1_3}
+C {lab_pin.sym} 2150 30 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CW_trim_r1_2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 0 {name=l205 lab=trim_r1_2}
-C {lab_pin.sym} 2300 30 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 2300 -30 0 0 {name=l229 lab=trim_r1_2}
+C {lab_pin.sym} 2300 30 0 0 {name=l230 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2450 0 0 0 {name=CW_trim_r1_1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2450 -30 0 0 {name=l207 lab=trim_r1_1}
-C {lab_pin.sym} 2450 30 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 2450 -30 0 0 {name=l231 lab=trim_r1_1}
+C {lab_pin.sym} 2450 30 0 0 {name=l232 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CW_trim_r1_0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l209 lab=trim_r1_0}
-C {lab_pin.sym} 2600 30 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 2600 -30 0 0 {name=l233 lab=trim_r1_0}
+C {lab_pin.sym} 2600 30 0 0 {name=l234 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2750 0 0 0 {name=CW_trim_r0_1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2750 -30 0 0 {name=l211 lab=trim_r0_1}
-C {lab_pin.sym} 2750 30 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 2750 -30 0 0 {name=l235 lab=trim_r0_1}
+C {lab_pin.sym} 2750 30 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2900 0 0 0 {name=CW_trim_r0_0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 -30 0 0 {name=l213 lab=trim_r0_0}
-C {lab_pin.sym} 2900 30 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 2900 -30 0 0 {name=l237 lab=trim_r0_0}
+C {lab_pin.sym} 2900 30 0 0 {name=l238 lab=vss}
