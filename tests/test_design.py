@@ -59,11 +59,14 @@ class LeafNetlistTest(unittest.TestCase):
         counts = {}
         for name, words, parameters in instances(netlist("viogap_core")):
             if words[-1] == "npn13G2":
-                self.assertEqual(parameters.get("Nx", parameters.get("nx")), "1", name)
                 group = name.lower().rsplit("_", 1)[0]
+                size = parameters.get("Nx", parameters.get("nx"))
+                self.assertEqual(size, "10" if group in ("xql", "xqg") else "1", name)
                 counts[group] = counts.get(group, 0) + 1
         self.assertEqual(counts.get("xq1"), 40, counts)
         self.assertEqual(counts.get("xq2"), 320, counts)
+        self.assertEqual(counts.get("xql"), 48, counts)
+        self.assertEqual(counts.get("xqg"), 1, counts)
 
 
 class GeneratedSchematicTest(unittest.TestCase):
