@@ -495,5 +495,118 @@ class LoopGainDeckTest(unittest.TestCase):
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
 
+class CompensationTest(unittest.TestCase):
+    NETLIST = "* cells\nXMFN1 fold_n fold_n vss vss sg13_hv_nmos w=40u\nXMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u\n"
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        os.environ["SIGNOFF_DIR"] = self.folder
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+        os.environ.pop("SIGNOFF_DIR")
+
+    def write(self, name, rows):
+        with open(os.path.join(self.folder, name), "w") as handle:
+            for row in rows:
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+    def write_text(self, name, text):
+        Path(os.path.join(self.folder, name)).write_text(text)
+
+    def curve(self, prefix, bow):
+        # 1.2 V with a tilt and a bow of t squared, swept from 25 C out to each end
+        value = lambda t: 1.2 + 2e-6 * t + bow * ((t - 42.5) / 82.5) ** 2
+        hot = [(t, value(t)) for t in range(25, 126, 5)]
+        cold = [(t, value(t)) for t in range(25, -41, -5)]
+        self.write(f"{prefix}_hot.dat", hot)
+        self.write(f"{prefix}_cold.dat", cold)
+
+    def run_main(self, extra=()):
+        argv = ["compensation", "--on", "on_hot.dat", "on_cold.dat", "--off", "off_hot.dat", "off_cold.dat",
+                "--codes", "codes.dat", "--netlists", "cells.spice", "cells_off.spice", "--sink", "xmfn2",
+                "--off-deck", "off.sp", *extra]
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            code = measure.main(argv)
+        figures = {}
+        for line in out.getvalue().splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        return code, figures
+
+    def prepare(self, bow_on=0.5e-3, bow_off=2e-3, currents=(100e-9, 104e-9, 106e-9, 108e-9)):
+        self.curve("on", bow_on)
+        self.curve("off", bow_off)
+        self.write("codes.dat", [(code, current, 1.2, 0.15 + 0.07 * code) for code, current in enumerate(currents)])
+        self.write_text("cells.spice", self.NETLIST)
+        self.write_text("cells_off.spice", self.NETLIST.replace("XMFN2 r0 fold_n", "XMFN2 r0 vss"))
+        self.write_text("off.sp", "title\n.include cells_off.spice\n.end\n")
+
+    def test_parabola_known_answer(self):
+        # residual of t squared on -1, 0, 1 after the best line is 1/3, -2/3, 1/3
+        self.assertAlmostEqual(measure.curvature([-1.0, 0.0, 1.0], [1.0, 0.0, 1.0]), 1.0, places=12)
+        self.assertAlmostEqual(measure.curvature([0.0, 1.0, 2.0], [3.0, 5.0, 7.0]), 0.0, places=12)
+
+    def test_curvature_ignores_tilt_and_sign(self):
+        temperatures = [float(t) for t in range(-40, 126, 5)]
+        bow = [((t - 42.5) / 82.5) ** 2 for t in temperatures]
+        plain = measure.curvature(temperatures, bow)
+        tilted = measure.curvature(temperatures, [b + 0.01 * t for b, t in zip(bow, temperatures)])
+        self.assertAlmostEqual(plain, tilted, places=9)
+        self.assertAlmostEqual(measure.curvature(temperatures, [-b for b in bow]), plain, places=9)
+
+    def test_ratio_is_with_over_without(self):
+        self.prepare()
+        code, figures = self.run_main()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["curvature_ratio"], 0.25, delta=1e-3)
+        self.assertAlmostEqual(figures["curvature_off_mv"] / figures["curvature_mv"], 4.0, delta=1e-3)
+        self.prepare(bow_on=2e-3, bow_off=0.5e-3)
+        code, figures = self.run_main()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["curvature_ratio"], 4.0, delta=1e-2)
+
+    def test_spread_either_order(self):
+        for currents in ((100e-9, 105e-9, 110e-9, 108e-9), (110e-9, 105e-9, 100e-9, 108e-9)):
+            self.prepare(currents=currents)
+            code, figures = self.run_main()
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["icomp_spread"], 0.1, delta=1e-4)
+            self.assertAlmostEqual(figures["icomp_0_na"], currents[0] * 1e9, delta=1e-3)
+
+    def test_short_sweep_fails(self):
+        self.prepare()
+        self.write("off_cold.dat", [(t, 1.2) for t in range(25, -36, -5)])
+        self.assertEqual(self.run_main()[0], 1)
+
+    def test_copy_that_removes_or_moves_more_fails(self):
+        for copy in (self.NETLIST.replace("XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u\n", ""),
+                     self.NETLIST.replace("XMFN2 r0 fold_n", "XMFN2 vss vss"),
+                     self.NETLIST.replace("XMFN1 fold_n fold_n", "XMFN1 fold_n vss"),
+                     self.NETLIST):
+            self.prepare()
+            self.write_text("cells_off.spice", copy)
+            self.assertEqual(self.run_main()[0], 1, copy)
+
+    def test_off_deck_must_load_the_copy(self):
+        self.prepare()
+        self.write_text("off.sp", "title\n.include cells.spice\n.end\n")
+        self.assertEqual(self.run_main()[0], 1)
+
+    def test_missing_and_garbled_inputs_fail(self):
+        self.prepare()
+        os.remove(os.path.join(self.folder, "codes.dat"))
+        self.assertEqual(self.run_main()[0], 1)
+        self.prepare()
+        self.write("codes.dat", [(code, 1e-7, 1.2, 0.2) for code in (0, 1, 3)])
+        self.assertEqual(self.run_main()[0], 1)
+        self.prepare()
+        self.write_text("on_hot.dat", "25 1.2\n30 nan\n")
+        self.assertEqual(self.run_main()[0], 1)
+        self.prepare(currents=(0.0, 1e-7, 1e-7, 1e-7))
+        self.assertEqual(self.run_main()[0], 1)
+
+
 if __name__ == "__main__":
     unittest.main()
