@@ -3,11 +3,12 @@
 SHELL      := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim viogap_buffer
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists function test clean
+.PHONY: all netlists layout function test clean
 
 all: netlists
 
@@ -20,6 +21,19 @@ build/xschem/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN CORE
+# Magic exits 0 after a script error, so its GDS is removed first and checked after.
+layout: build/layout/viogap_core.gds
+
+build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py layout/viogap_core.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/viogap_core_magic.gds
+	python3 layout/core_plan.py plan $< build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/viogap_core.tcl \
+	    </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/viogap_core_magic.gds || { grep -i error build/layout/magic.log; exit 1; }
+	python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
 
 # MAIN JOB
 function: netlists

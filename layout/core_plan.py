@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Placement plan of viogap_core, read from its schematic netlist, for layout/viogap_core.tcl."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+CELL = "viogap_core"
+RING = ["nw", "n", "ne", "e", "se", "s", "sw", "w"]
+RING_OFFSETS = {"nw": (-1, 1), "n": (0, 1), "ne": (1, 1), "e": (1, 0),
+                "se": (1, -1), "s": (0, -1), "sw": (-1, -1), "w": (-1, 0)}
+TERMINALS = {"npn13G2": ["c", "b", "e", "s"], "rhigh": ["p", "m", "body"],
+             "sg13_hv_nmos": ["d", "g", "s", "b"], "sg13_hv_pmos": ["d", "g", "s", "b"]}
+IGNORED = {"cparasitic"}
+ROW_UNITS = 16                   # resistor units a row, keeps rows near the array width
+LEAK_ROW = 4                     # Qleak units a row
+DUMMY = "vss"
+
+
+class PlanError(Exception):
+    pass
+
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name = name
+        self.model = model
+        self.nets = nets
+        self.params = params
+
+    def size(self):
+        if self.model == "npn13G2":
+            return ("npn", int(float(self.params.get("Nx", "1"))))
+        if self.model == "rhigh":
+            return ("rhigh", self.params["w"], self.params["l"])
+        return (self.model, self.params["w"], self.params["l"], self.params.get("ng", "1"))
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise PlanError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(text):
+    subcircuits = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise PlanError(f"nested .subckt {words[1]}")
+            current = words[1]
+            subcircuits[current] = {"ports": [w for w in words[2:] if "=" not in w], "lines": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise PlanError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            subcircuits[current]["lines"].append(words)
+    if current is not None:
+        raise PlanError(f".subckt {current} has no .ends")
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", mapping=None):
+    mapping = mapping or {}
+    devices = []
+    for words in subcircuits[name]["lines"]:
+        if words[0][0] not in "xX":
+            raise PlanError(f"{words[0]}: only subcircuit instances are drawn")
+        nodes = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        model, nodes = nodes[-1], nodes[:-1]
+        nets = [mapping.get(node, prefix + node) for node in nodes]
+        instance = prefix + words[0][1:]
+        if model in subcircuits:
+            ports = subcircuits[model]["ports"]
+            if len(ports) != len(nets):
+                raise PlanError(f"{words[0]}: {len(nets)} nodes for {len(ports)} ports of {model}")
+            devices += flatten(subcircuits, model, instance + "_", dict(zip(ports, nets)))
+        elif model in IGNORED:
+            continue
+        elif model in TERMINALS:
+            if len(nets) != len(TERMINALS[model]):
+                raise PlanError(f"{words[0]}: {len(nets)} nodes for {model}")
+            if "m" in params and params["m"] != "1":
+                raise PlanError(f"{words[0]}: m={params['m']}, repeat the instance instead")
+            devices.append(Device(instance, model, dict(zip(TERMINALS[model], nets)), params))
+        else:
+            raise PlanError(f"{words[0]}: unknown device {model}")
+    return devices
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"{path} is missing; run make netlists")
+    subcircuits = read_subcircuits(path.read_text())
+    if CELL not in subcircuits:
+        raise PlanError(f"no .subckt {CELL} in {path}")
+    devices = flatten(subcircuits, CELL)
+    if not devices:
+        raise PlanError(f"{CELL} holds no devices")
+    return subcircuits[CELL]["ports"], devices
+
+
+def by_prefix(devices, prefix):
+    found = [d for d in devices if d.name.startswith(prefix)]
+    return sorted(found, key=lambda d: int(d.name[len(prefix):]))
+
+
+def tile_columns(tiles):
+    # Tiles are wider than they are tall in rows with their channel, so the grid leans to more columns.
+    divisors = [c for c in range(1, tiles + 1) if tiles % c == 0]
+    return min(divisors, key=lambda c: abs(c - math.sqrt(1.35 * tiles)))
+
+
+def pair_grid(devices):
+    """Unit grid of the pair array, bottom row first, with its dummy ring; None is a dummy."""
+    q1 = by_prefix(devices, "Q1_")
+    q2 = by_prefix(devices, "Q2_")
+    if not q1 or len(q2) != len(RING) * len(q1):
+        raise PlanError(f"pair array needs eight Q2 per Q1, found {len(q1)} and {len(q2)}")
+    columns = tile_columns(len(q1))
+    rows = len(q1) // columns
+    grid = [[None] * (3 * columns + 2) for _ in range(3 * rows + 2)]
+    for tile, unit in enumerate(q1):
+        # Tiles run row major from the top, as the schematic lists them.
+        row = 3 * (rows - 1 - tile // columns) + 2
+        column = 3 * (tile % columns) + 2
+        grid[row][column] = unit
+        for slot, place in enumerate(RING):
+            dx, dy = RING_OFFSETS[place]
+            grid[row + dy][column + dx] = q2[len(RING) * tile + slot]
+    return grid
+
+
+def centroid(grid, prefix):
+    points = [(c, r) for r, line in enumerate(grid) for c, unit in enumerate(line)
+              if unit is not None and unit.name.startswith(prefix)]
+    return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+
+def spread(chains):
+    """Interleave resistor chains so that each is spread evenly along one line."""
+    total = sum(len(units) for units in chains)
+    keyed = []
+    for units in chains:
+        for k, unit in enumerate(units):
+            keyed.append(((k + 0.5) / len(units), -len(units), unit))
+    keyed.sort(key=lambda item: (item[0], item[1]))
+    if len(keyed) != total:
+        raise PlanError("lost a unit while interleaving")
+    return [item[2] for item in keyed]
+
+
+def resistor_rows(devices):
+    groups = {}
+    for device in devices:
+        if device.model == "rhigh":
+            groups.setdefault(device.size(), []).append(device)
+    rows = []
+    for size, units in sorted(groups.items(), key=lambda item: float(item[0][2])):
+        chains = {}
+        for unit in units:
+            chains.setdefault(unit.name.rsplit("_", 1)[0], []).append(unit)
+        order = spread([sorted(c, key=lambda d: int(d.name.rsplit("_", 1)[1])) for c in chains.values()])
+        for start in range(0, len(order), ROW_UNITS):
+            rows.append({"kind": "rhigh", "size": size, "units": [None] + order[start:start + ROW_UNITS] + [None]})
+    return rows
+
+
+def compensation_rows(devices):
+    leak = by_prefix(devices, "QL_")
+    rows = [{"kind": "npn", "units": leak[start:start + LEAK_ROW]} for start in range(0, len(leak), LEAK_ROW)]
+    gain = [d for d in devices if d.model == "npn13G2" and d.name == "QG"]
+    mos = [d for d in devices if d.model.startswith("sg13_hv_")]
+    if gain:
+        rows.append({"kind": "npn", "units": gain})
+    if mos:
+        rows.append({"kind": "mos", "units": mos})
+    return rows
+
+
+def plan(devices):
+    rows = [{"kind": "npn", "units": line} for line in pair_grid(devices)]
+    rows += resistor_rows(devices)
+    rows += compensation_rows(devices)
+    placed = [u.name for row in rows for u in row["units"] if u is not None]
+    missing = sorted({d.name for d in devices} - set(placed))
+    if missing:
+        raise PlanError(f"no place for {' '.join(missing)}")
+    if len(placed) != len(set(placed)):
+        raise PlanError("a device is placed twice")
+    return rows
+
+
+def dummy_like(row, devices):
+    """A dummy has the size of its row's units and every terminal on vss."""
+    model = {"npn": "npn13G2", "rhigh": "rhigh"}[row["kind"]]
+    if row["kind"] == "npn":
+        params = {"Nx": "1"}
+    else:
+        params = {"w": row["size"][1], "l": row["size"][2]}
+    return Device("dummy", model, {t: DUMMY for t in TERMINALS[model]}, params)
+
+
+def tcl_device(device):
+    size = device.size()
+    if size[0] == "npn":
+        cell = f"npn13G2_nx{size[1]}"
+        params = ""
+    elif size[0] == "rhigh":
+        cell = "rhigh"
+        params = f"w {si(size[1])} l {si(size[2])}"
+    else:
+        cell = size[0]
+        params = f"w {si(size[1])} l {si(size[2])} nf {size[3]}"
+    nets = " ".join(f"{t} {n}" for t, n in device.nets.items())
+    return f"{{{device.name} {cell} {{{params}}} {{{nets}}}}}"
+
+
+def si(value):
+    """Metres or a suffixed number as micrometres, for Magic's generators."""
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    text = value.lower()
+    if text[-1] in scale:
+        return f"{float(text[:-1]) * scale[text[-1]]:.4g}"
+    return f"{float(text) * 1e6:.4g}"
+
+
+def write_tcl(ports, devices, rows, target):
+    lines = [f"set ports {{{' '.join(ports)}}}", f"set dummy_net {DUMMY}", "set rows {"]
+    for row in rows:
+        units = [tcl_device(u if u is not None else dummy_like(row, devices)) for u in row["units"]]
+        lines.append(f"  {{{row['kind']} {{{' '.join(units)}}}}}")
+    lines.append("}")
+    sizes = sorted({u.size()[1] for row in rows for u in row["units"] if u is not None and u.model == "npn13G2"} | {1})
+    lines.append(f"set npn_sizes {{{' '.join(str(s) for s in sizes)}}}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return sizes
+
+
+# KIT CELLS AND GDS REPAIR
+def kit_library():
+    import klayout.db as db
+    base = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    sys.path[:0] = [str(base), str(base / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise PlanError("the kit's PCell library SG13_dev did not load")
+    return db, library
+
+
+def pin_boxes(cell, layer):
+    return [s.shape().dbbox().transformed(s.dtrans()) for s in cell.begin_shapes_rec(layer)
+            if not s.shape().is_text()]
+
+
+def npn_cells(sizes, gds, pins):
+    """The kit's npn13G2 PCell for each emitter count, and the anchors that the routing takes."""
+    db, _ = kit_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal1_pin = layout.layer(8, 2)
+    metal2_pin = layout.layer(10, 2)
+    lines = []
+    for nx in sizes:
+        variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+        cell = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        cell.name = f"npn13G2_nx{nx}"
+        strips = sorted(pin_boxes(cell, metal1_pin), key=lambda box: box.center().y)
+        emitter = pin_boxes(cell, metal2_pin)
+        if len(strips) != 2 or len(emitter) != 1:
+            raise PlanError(f"npn13G2 Nx={nx}: expected base and collector strips and one emitter pin")
+        base, collector = strips
+        # Stubs at -0.65, 0 and 0.65 um keep Metal2 spacing between E, B and C of one unit.
+        lines.append(f"set npn_pins({nx}) {{c {{0.65 {collector.top:.3f} m1}} "
+                     f"b {{0 {base.bottom:.3f} m1}} e {{-0.65 {emitter[0].center().y:.3f} m2}}}}")
+    for index in list(layout.each_top_cell()):
+        if not layout.cell(index).name.startswith("npn13G2_nx"):
+            layout.delete_cell(index)
+    layout.write(str(gds))
+    Path(pins).write_text("\n".join(lines) + "\n")
+
+
+def finish_gds(source, target):
+    """Add EXTBlock and nSD over every rhigh, which Magic leaves out."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    marker = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+    heads = db.Region(top.begin_shapes_rec(layout.layer(5, 0))).interacting(marker)
+    if marker.is_empty():
+        raise PlanError(f"{source}: no rhigh marker (128/0) found")
+    cover = (heads + marker).merged().sized(180)
+    for layer in ((111, 0), (7, 0)):
+        top.shapes(layout.layer(*layer)).insert(cover)
+    layout.write(str(target))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    plan_command = commands.add_parser("plan")
+    plan_command.add_argument("netlist")
+    plan_command.add_argument("build")
+    finish_command = commands.add_parser("finish")
+    finish_command.add_argument("source")
+    finish_command.add_argument("target")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "plan":
+            build = Path(args.build)
+            ports, devices = read_netlist(args.netlist)
+            rows = plan(devices)
+            sizes = write_tcl(ports, devices, rows, build / "plan.tcl")
+            npn_cells(sizes, build / "npn_cells.gds", build / "npn_pins.tcl")
+        else:
+            finish_gds(args.source, args.target)
+    except (PlanError, KeyError, ValueError) as error:
+        print(f"core_plan: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
