@@ -248,9 +248,10 @@ load viogap_core
 for {set k 0} {$k < [llength $row_data]} {incr k} {
     foreach unit [lindex [lindex $row_data $k] 1] {
         lassign $unit name child bbox pins nets x
-        set x [expr {$origin_x + $shift($k) + $x}]
-        box [format %.3fum $x] [format %.3fum $row_bottom($k)] [format %.3fum $x] [format %.3fum $row_bottom($k)]
-        getcell $child
+        # Each cell is placed by its own origin, which getcell keeps exact.
+        set x [expr {$origin_x + $shift($k) + $x - [lindex $bbox 0]}]
+        set y [expr {$row_bottom($k) - [lindex $bbox 1]}]
+        getcell $child child 0 0 parent [format %.3fum $x] [format %.3fum $y]
         if {$name ne "dummy"} {
             identify $name
         }
@@ -313,6 +314,6 @@ foreach net $spine_nets {
     }
 }
 
-save $build/viogap_core
+
 gds write $build/viogap_core_magic.gds
 quit -noprompt
