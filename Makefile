@@ -24,7 +24,12 @@ build/xschem/%.spice: design/%.sch
 
 # DRAWN CORE
 # Magic exits 0 after a script error, so its GDS is removed first and checked after.
-layout: build/layout/viogap_core.gds
+layout: build/layout/viogap_core.gds build/layout/viogap_core.spice
+
+# The schematic's estimated wire loads are not drawn, so layout versus schematic reads it without them.
+build/layout/viogap_core.spice: build/xschem/viogap_core.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< >$@
 
 build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py layout/viogap_core.tcl
 	@mkdir -p build/layout

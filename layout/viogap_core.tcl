@@ -76,7 +76,7 @@ proc device_cell {kind cell params} {
         if {$kind eq "rhigh"} {
             magic::gencell sg13g2::rhigh proto_[array size cells] {*}$params m 1 nx 1 bar 0 guard 0
         } else {
-            magic::gencell sg13g2::$cell proto_[array size cells] {*}$params m 1 guard 1 botc 0 topc 1
+            magic::gencell sg13g2::$cell proto_[array size cells] {*}$params m 1 guard 1
         }
         set child [lindex [lindex [lindex [what -list] 2] 0] 1]
         set labels [mag_labels $child]
@@ -87,10 +87,11 @@ proc device_cell {kind cell params} {
             set pins [dict create p [list 1.0 [expr {[lindex $bbox 3] - 0.19}] m2] \
                                   m [list -1.0 [expr {[lindex $bbox 1] + 0.19}] m2]]
         } else {
-            # B is taken from the top of the guard ring, clear of the gate's Metal2.
+            # B is taken from the top of the guard ring, clear of the gate's Metal2. Gate contacts
+            # at both ends keep pSD clear of the gate (pSD.i, pSD.j), so D and S leave on Metal4.
             set top [lindex [dict get $labels B] 1]
             set pins [dict create \
-                d [list {*}[dict get $labels D] m2] s [list {*}[dict get $labels S] m2] \
+                d [list {*}[dict get $labels D] m4] s [list {*}[dict get $labels S] m4] \
                 g [list {*}[dict get $labels G] m2] \
                 b [list [expr {[lindex $bbox 0] + 0.55}] [expr {-$top}] m1]]
         }
@@ -271,7 +272,15 @@ foreach terminal $terminals {
     }
     set low [expr {min($y, $target) - $half_track}]
     set high [expr {max($y, $target) + $half_track}]
-    rect metal2 [expr {$x - $half_stub}] $low [expr {$x + $half_stub}] $high
+    if {$layer eq "m4"} {
+        via via2 $x $y
+        via via3 $x $y
+        rect metal4 [expr {$x - $half_stub}] $low [expr {$x + $half_stub}] $high
+        via via3 $x $target
+    } else {
+        rect metal2 [expr {$x - $half_stub}] $low [expr {$x + $half_stub}] $high
+        via via2 $x $target
+    }
     foreach other [expr {[dict exists $stubs $channel] ? [dict get $stubs $channel] : {}}] {
         lassign $other other_net other_x other_low other_high
         if {$other_net ne $net && abs($other_x - $x) < $stub_width + 0.25
@@ -280,7 +289,6 @@ foreach terminal $terminals {
         }
     }
     dict lappend stubs $channel [list $net $x $low $high]
-    via via2 $x $target
     dict lappend track_span "$channel $net" $x
 }
 
