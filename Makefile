@@ -8,7 +8,7 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists layout function test clean
+.PHONY: all netlists layout layout-picture function test clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 	    </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/viogap_core_magic.gds || { grep -i error build/layout/magic.log; exit 1; }
 	python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
+
+# The picture is committed beside the script, so it is made on request only.
+layout-picture: build/layout/viogap_core.gds
+	python3 layout/core_plan.py picture $< layout/viogap_core.png
 
 # MAIN JOB
 function: netlists

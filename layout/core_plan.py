@@ -14,8 +14,9 @@ RING_OFFSETS = {"nw": (-1, 1), "n": (0, 1), "ne": (1, 1), "e": (1, 0),
 TERMINALS = {"npn13G2": ["c", "b", "e", "s"], "rhigh": ["p", "m", "body"],
              "sg13_hv_nmos": ["d", "g", "s", "b"], "sg13_hv_pmos": ["d", "g", "s", "b"]}
 IGNORED = {"cparasitic"}
-ROW_UNITS = 16                   # resistor units a row, keeps rows near the array width
-LEAK_ROW = 4                     # Qleak units a row
+NPN_PITCH = 6.56                 # um, an Nx=1 npn13G2 cell
+NPN_EMITTER_PITCH = 1.85         # um added by each further emitter
+RESISTOR_PITCH = 5.7             # um, a 4.5 um wide rhigh with its gap
 DUMMY = "vss"
 
 
@@ -167,7 +168,18 @@ def spread(chains):
     return [item[2] for item in keyed]
 
 
-def resistor_rows(devices):
+def row_capacity(width, pitch):
+    return max(1, int(width // pitch))
+
+
+def balanced(units, capacity):
+    """Split units into the fewest rows of at most capacity, of nearly equal length."""
+    count = -(-len(units) // capacity)
+    size = -(-len(units) // count)
+    return [units[start:start + size] for start in range(0, len(units), size)]
+
+
+def resistor_rows(devices, width):
     groups = {}
     for device in devices:
         if device.model == "rhigh":
@@ -178,14 +190,17 @@ def resistor_rows(devices):
         for unit in units:
             chains.setdefault(unit.name.rsplit("_", 1)[0], []).append(unit)
         order = spread([sorted(c, key=lambda d: int(d.name.rsplit("_", 1)[1])) for c in chains.values()])
-        for start in range(0, len(order), ROW_UNITS):
-            rows.append({"kind": "rhigh", "size": size, "units": [None] + order[start:start + ROW_UNITS] + [None]})
+        for line in balanced(order, row_capacity(width, RESISTOR_PITCH) - 2):
+            rows.append({"kind": "rhigh", "size": size, "units": [None] + line + [None]})
     return rows
 
 
-def compensation_rows(devices):
+def compensation_rows(devices, width):
     leak = by_prefix(devices, "QL_")
-    rows = [{"kind": "npn", "units": leak[start:start + LEAK_ROW]} for start in range(0, len(leak), LEAK_ROW)]
+    rows = []
+    if leak:
+        pitch = NPN_PITCH + NPN_EMITTER_PITCH * (leak[0].size()[1] - 1)
+        rows = [{"kind": "npn", "units": line} for line in balanced(leak, row_capacity(width, pitch))]
     gain = [d for d in devices if d.model == "npn13G2" and d.name == "QG"]
     mos = [d for d in devices if d.model.startswith("sg13_hv_")]
     if gain:
@@ -196,9 +211,11 @@ def compensation_rows(devices):
 
 
 def plan(devices):
-    rows = [{"kind": "npn", "units": line} for line in pair_grid(devices)]
-    rows += resistor_rows(devices)
-    rows += compensation_rows(devices)
+    grid = pair_grid(devices)
+    width = len(grid[0]) * NPN_PITCH
+    rows = [{"kind": "npn", "units": line} for line in grid]
+    rows += resistor_rows(devices, width)
+    rows += compensation_rows(devices, width)
     placed = [u.name for row in rows for u in row["units"] if u is not None]
     missing = sorted({d.name for d in devices} - set(placed))
     if missing:
@@ -314,6 +331,18 @@ def finish_gds(source, target):
     layout.write(str(target))
 
 
+def picture(source, target):
+    """A small picture of the drawn core for the documents."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(source), True)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = 900
+    view.save_image(str(target), max(200, int(height * box.width() / box.height())), height)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -323,6 +352,9 @@ def main(argv=None):
     finish_command = commands.add_parser("finish")
     finish_command.add_argument("source")
     finish_command.add_argument("target")
+    picture_command = commands.add_parser("picture")
+    picture_command.add_argument("source")
+    picture_command.add_argument("target")
     args = parser.parse_args(argv)
     try:
         if args.command == "plan":
@@ -331,8 +363,10 @@ def main(argv=None):
             rows = plan(devices)
             sizes = write_tcl(ports, devices, rows, build / "plan.tcl")
             npn_cells(sizes, build / "npn_cells.gds", build / "npn_pins.tcl")
-        else:
+        elif args.command == "finish":
             finish_gds(args.source, args.target)
+        else:
+            picture(args.source, args.target)
     except (PlanError, KeyError, ValueError) as error:
         print(f"core_plan: {error}", file=sys.stderr)
         return 1

@@ -92,12 +92,18 @@ class PlacementTest(unittest.TestCase):
             self.assertEqual([order.index("S0"), order.index("S1")], [2, 6])
 
     def test_resistor_rows_end_in_dummies(self):
-        rows = core_plan.resistor_rows(self.devices)
+        rows = core_plan.resistor_rows(self.devices, 100.0)
         self.assertEqual(len(rows), 1)
         units = rows[0]["units"]
         self.assertIsNone(units[0])
         self.assertIsNone(units[-1])
         self.assertEqual([u.name[:2] for u in units[1:-1]], ["R1", "R1", "R2", "R1", "R1", "R1", "R2", "R1"])
+
+    def test_rows_split_evenly(self):
+        units = list(range(31))
+        self.assertEqual([len(line) for line in core_plan.balanced(units, 27)], [16, 15])
+        self.assertEqual([len(line) for line in core_plan.balanced(units, 31)], [31])
+        self.assertEqual(core_plan.row_capacity(170.0, 5.7), 29)
 
     def test_plan_places_every_device_once(self):
         rows = core_plan.plan(self.devices)
