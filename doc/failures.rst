@@ -39,6 +39,23 @@ Buffer
 - **Buffer noise 89 nV/rtHz.** Flicker noise of a 6/6 um mirror. Fix: mirror 12/12 um and pair length 4 um.
 - **Range pin at mid-rail drew 137 uA** through a minimum inverter. Fix: long narrow inverter, about 2 uA extra.
 
+Layout
+------
+
+- **Every fold device floating in LVS** (``signoff extract``, core configuration). ``getcell`` placed the generated
+  MOS cells by a box other than the one the script measured, so the stubs missed the drain, source and gate by 0.46 um.
+  Fix: every cell is placed by its own origin (``getcell ... child 0 0 parent x y``).
+- **pSD.i and pSD.j at the HV MOS gate ends** (DRC, core configuration). A gate without a contact at its lower end
+  leaves pSD too close to the gate. Fix: gate contacts at both ends, and the drain and source stubs leave on Metal4
+  past them.
+- **Empty resistor cells placed.** Saving a generated cell under a path renamed it, so the later ``load`` made a new
+  empty cell. Fix: the cell is saved from inside the build folder under its own name.
+- **Stubs of two rows on one spot** (``make layout``). Rows of unequal pitch put an upward and a downward stub at the
+  same place in the channel between them. Fix: the upper row moves right in 0.6 um steps until the channel is clear, and
+  the script refuses any stubs closer than the Metal2 spacing.
+- **LVS refused the schematic** for its ideal wire loads (``CW_*``). Fix: layout versus schematic reads a copy of the
+  netlist without them, made by ``make layout``.
+
 Simulation
 ----------
 

@@ -335,10 +335,12 @@ def picture(source, target):
     """A small picture of the drawn core for the documents."""
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.load_layout(str(source), True)
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = 900
     view.save_image(str(target), max(200, int(height * box.width() / box.height())), height)
 

@@ -1,0 +1,106 @@
+Core layout
+===========
+
+The core (``viogap_core``) is drawn by Magic from its schematic netlist. ``layout/core_plan.py`` reads
+``build/xschem/viogap_core.spice``, flattens any child subcircuit, and orders every device into rows. Magic then runs
+``layout/viogap_core.tcl``, which makes each distinct device once, places the rows and routes them. Nothing about the
+device counts or sizes is typed into either script, so a new Qleak count, a new Qgain Nx, other R0 and R1 segments or
+other fold devices are drawn as the netlist holds them after ``make layout``.
+
+Devices come from three sources:
+
+- npn13G2 units of every Nx in the netlist are the kit's own PCells, made by KLayout into ``build/layout`` and read
+  into Magic after ``gds readonly true``. Magic's own npn generator gives GDS that the kit's DRC deck refuses.
+- rhigh units are Magic's generator with ``bar 0`` (CntB.h1) and no guard ring. Magic writes them without EXTBlock
+  (111/0) and nSD (7/0), so ``core_plan.py finish`` adds both over every rhigh body and head, 0.18 um wider.
+- The HV MOS devices are Magic's generator with a guard ring and gate contacts at both ends.
+
+Floorplan
+---------
+
+From the bottom up:
+
+============================ ======================================================================================
+Rows                         Contents
+============================ ======================================================================================
+pair array                   40 tiles in 5 rows of 8, each 3 x 3 units, inside a ring of dummy units
+ratio resistors              one row for each unit size (trim T, ratio U, divider D), shortest first, split into
+                             rows no wider than the pair array
+compensation                 Qleak units, then Qgain
+fold                         MGC and the fold mirrors
+============================ ======================================================================================
+
+Each row is a line of equal cells, bounding box to bounding box (npn units abut, resistors 1.2 um apart, MOS devices
+3 um apart). A routing channel lies below, between and above the rows. The Metal4 spines of the ports and of every net
+that reaches more than one channel run on the left, and each port is labelled at the top of its spine. The core
+measures 245 by 403 um (98,500 um2), of which the spines take about 44 um of width.
+
+Matching
+--------
+
+- Each tile holds one Q1 unit at its centre and eight Q2 units around it, in the order the schematic lists them, so
+  Q1 and Q2 share their centroid in every tile and over the array. A full ring of dummy units (82 units) gives every
+  active unit the same neighbours. The dummies have collector, base and emitter on vss.
+- Resistor units of one size are interleaved so that each chain is spread evenly along its row (R2 among R1 in the U
+  row, the trim segments among each other in the T rows, RT among RB in the D row). Each row ends in a dummy unit
+  at either side, with both heads on vss. Every unit is 4.5 um wide, so all rows share one pitch.
+- The pair and the resistors keep the orientation of their cells. Nothing is mirrored.
+
+Routing
+-------
+
+Every terminal leaves its device on a vertical Metal2 stub to a Metal3 track of its net in the channel above or below
+the row (npn collector and emitter up, base down; resistor R1 head up, R2 head down; MOS gate and guard ring up, drain
+and source down). Drain and source stubs run on Metal4, because the gate contacts at both ends of an HV MOS leave no
+Metal2 path past them. Tracks are 0.4 um wide on a 0.8 um pitch, which keeps the wide-metal spacing of Metal3. Nets
+reached only from below a channel take its lower tracks and nets reached only from above its upper ones, so stubs from
+the two sides do not meet. Where rows of unequal pitch would still put two stubs on one spot, the upper row moves right
+in 0.6 um steps. The script stops with an error if it finds no clear place or if any two stubs come closer than the
+Metal2 spacing.
+
+The estimated wire loads of the schematic (``CW_*``) are not drawn. ``make layout`` writes
+``build/layout/viogap_core.spice``, the schematic netlist without them, for layout versus schematic.
+
+Verification
+------------
+
+``signoff/viogap_core.toml`` checks the drawn core alone. Its row is the PTAT voltage across R2 at 27 C
+(``benches/blocks/core_alone.sp``), with the trim taps open and an ideal loop that holds both collector currents
+equal through two 100 kOhm collector resistors. It is run at tt and at ss and ff with the resistor and bipolar
+extremes (wcs and bcs), at 27 C.
+
+================================ ============================================
+Check (``signoff run``)          Result
+================================ ============================================
+DRC, kit KLayout deck            clean
+LVS                              match, 464 devices and 90 dummies
+core_ptat at tt, ss, ff          54.95 to 54.98 mV (limit 51 to 56.5 mV)
+planted fault                    caught by LVS
+================================ ============================================
+
+Magic's extraction (capacitance only) gives much more on the pair nodes than the schematic's estimates, mostly the
+emitter Metal2 inside each npn cell and the long tracks across the array:
+
+======== ============= ==============
+Node     Extracted     Estimate
+======== ============= ==============
+e2       1,134 fF      30 fF
+c2       887 fF        30 fF
+vb       743 fF        50 fF
+e        384 fF        30 fF
+c1       247 fF        30 fF
+r0       104 fF        10 fF
+vcore    100 fF        20 fF
+leak     94 fF         none
+======== ============= ==============
+
+The whole circuit simulates the extracted core once ``signoff/viogap.toml`` holds a ``[[cell]]`` entry for
+``viogap_core`` with its ``layout``, ``schematic`` and ``parasitics`` keys. With it, ``signoff sim signoff/viogap.toml tc
+--corner tt`` gives 8.98 ppm/C (7.13 ppm/C on the schematic).
+
+Planted fault
+-------------
+
+``tests/faults/npn_strips_swapped.patch`` reads the npn cells with their collector and base strips exchanged, a slip
+that is easy to make because the two strips look alike. The collector stubs then cross the emitter Metal2, and LVS
+reports the shorts.
