@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Placement plan of viogap_core, read from its schematic netlist, for layout/viogap_core.tcl."""
 
 import argparse
 import math
@@ -346,7 +345,7 @@ def picture(source, target):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="viogap_core rows for Magic, kit npn cells and GDS repair")
     commands = parser.add_subparsers(dest="command", required=True)
     plan_command = commands.add_parser("plan")
     plan_command.add_argument("netlist")

@@ -1,6 +1,3 @@
-# viogap_core drawn row by row from the plan that layout/core_plan.py reads out of the schematic netlist.
-# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/viogap_core.tcl, with LAYOUT_DIR set.
-
 set build $env(LAYOUT_DIR)
 source $build/plan.tcl
 source $build/npn_pins.tcl
@@ -51,6 +48,7 @@ proc mag_labels {cell} {
     save
     load scratch
     cd $here
+    # A .mag file with magscale 1 2 counts in 5 nm steps.
     set labels {}
     set file [open $build/$cell.mag]
     foreach line [split [read $file] "\n"] {
