@@ -16,6 +16,7 @@ IGNORED = {"cparasitic"}
 NPN_PITCH = 6.56                 # um, an Nx=1 npn13G2 cell
 NPN_EMITTER_PITCH = 1.85         # um added by each further emitter
 RESISTOR_PITCH = 5.7             # um, a 4.5 um wide rhigh with its gap
+RING_WIDTH = 0.5                 # um, Activ ring of the kit's npn13G2
 DUMMY = "vss"
 
 
@@ -200,10 +201,11 @@ def compensation_rows(devices, width):
     if leak:
         pitch = NPN_PITCH + NPN_EMITTER_PITCH * (leak[0].size()[1] - 1)
         rows = [{"kind": "npn", "units": line} for line in balanced(leak, row_capacity(width, pitch))]
-    gain = [d for d in devices if d.model == "npn13G2" and d.name == "QG"]
+    pair_and_leak = ("Q1_", "Q2_", "QL_")
+    others = [d for d in devices if d.model == "npn13G2" and not d.name.startswith(pair_and_leak)]
     mos = [d for d in devices if d.model.startswith("sg13_hv_")]
-    if gain:
-        rows.append({"kind": "npn", "units": gain})
+    if others:
+        rows.append({"kind": "npn", "units": others})
     if mos:
         rows.append({"kind": "mos", "units": mos})
     return rows
@@ -294,6 +296,7 @@ def npn_cells(sizes, gds, pins):
     layout.dbu = 0.001
     metal1_pin = layout.layer(8, 2)
     metal2_pin = layout.layer(10, 2)
+    active = layout.layer(1, 0)
     lines = []
     for nx in sizes:
         variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
@@ -304,9 +307,17 @@ def npn_cells(sizes, gds, pins):
         if len(strips) != 2 or len(emitter) != 1:
             raise PlanError(f"npn13G2 Nx={nx}: expected base and collector strips and one emitter pin")
         base, collector = strips
+        # The substrate ring has no contacts of its own; its lower side takes the tie.
+        ring = db.Region(cell.begin_shapes_rec(active))
+        outline = ring.bbox().to_dtype(layout.dbu)
+        band = db.DBox(outline.left, outline.bottom, outline.right, outline.bottom + RING_WIDTH)
+        if not (db.Region(band.to_itype(layout.dbu)) - ring).is_empty():
+            raise PlanError(f"npn13G2 Nx={nx}: no Activ ring {RING_WIDTH} um wide at the foot of the cell")
         # Stubs at -0.65, 0 and 0.65 um keep Metal2 spacing between E, B and C of one unit.
         lines.append(f"set npn_pins({nx}) {{c {{0.65 {collector.top:.3f} m1}} "
                      f"b {{0 {base.bottom:.3f} m1}} e {{-0.65 {emitter[0].center().y:.3f} m2}}}}")
+        lines.append(f"set npn_ring({nx}) {{{outline.left:.3f} {outline.bottom:.3f} {outline.right:.3f} "
+                     f"{base.bottom:.3f}}}")
     for index in list(layout.each_top_cell()):
         if not layout.cell(index).name.startswith("npn13G2_nx"):
             layout.delete_cell(index)

@@ -257,6 +257,33 @@ for {set k 0} {$k < [llength $row_data]} {incr k} {
     }
 }
 
+# SUBSTRATE TIES
+# The kit's npn cells leave their substrate ring without contacts. Each npn row gets a contacted
+# strip on the lower side of the rings, joined along the row in Metal1, and every dummy ties that
+# strip to its own base, which is on vss.
+for {set k 0} {$k < [llength $row_data]} {incr k} {
+    lassign [lindex $row_data $k] kind placed
+    if {$kind ne "npn"} continue
+    set rail_left {}
+    foreach unit $placed {
+        lassign $unit name child bbox pins nets x
+        lassign $npn_ring([string range $child 10 end]) left bottom right foot
+        set x [expr {$origin_x + $shift($k) + $x - [lindex $bbox 0]}]
+        set y [expr {$row_bottom($k) - [lindex $bbox 1]}]
+        set low [expr {$y + $bottom + 0.08}]
+        set high [expr {$y + $bottom + 0.42}]
+        rect psc [expr {$x + $left + 0.1}] $low [expr {$x + $right - 0.1}] $high
+        if {$rail_left eq ""} {
+            set rail_left [expr {$x + $left + 0.1}]
+        }
+        set rail_right [expr {$x + $right - 0.1}]
+        if {$name eq "dummy"} {
+            rect metal1 [expr {$x - 0.8}] $low [expr {$x - 0.5}] [expr {$y + $foot + 0.1}]
+        }
+    }
+    rect metal1 $rail_left $low $rail_right $high
+}
+
 # STUBS
 set half_stub [expr {$stub_width / 2.0}]
 set stubs {}
