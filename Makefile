@@ -44,6 +44,10 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 layout-picture: build/layout/viogap_core.gds
 	python3 layout/core_plan.py picture $< layout/viogap_core.png
 
+# Latch-up and wide-metal spacing, measured by our own script on the drawn core.
+kitrules: build/layout/viogap_core.gds
+	python3 layout/kitrules.py $< viogap_core
+
 # MAIN JOB
 function: netlists
 	signoff sim $(CONFIG) function --corner tt
