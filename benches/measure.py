@@ -403,6 +403,94 @@ def grounded_gate(original, copy, name, ground="vss"):
     if new[2] != ground or old[2] == ground or old[:2] + old[3:] != new[:2] + new[3:]:
         raise MeasureError(f"the copy changes more of {name} than its gate")
 
+# ICOMP NOISE
+
+def noise_terms(text):
+    """Device totals and their named terms from an ngspice noise1 listing."""
+    names = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.rpartition(" = ")
+        name = name.strip()
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        try:
+            names[name[len("onoise_"):]] = float(value)
+        except ValueError:
+            raise MeasureError(f"noise line not a number: {line!r}") from None
+    totals, terms = {}, {}
+    for name, value in names.items():
+        owner = [other for other in names if other != name and name.startswith(other + "_")]
+        if owner:
+            device = max(owner, key=len)
+            terms.setdefault(device, {})[name[len(device) + 1:]] = value
+        else:
+            totals[name] = value
+    return totals, terms
+
+
+def compensation_noise(text, prefix, gain_device, leak_prefix, fold_prefixes):
+    """Output noise of Qgain's flicker, Qgain as a whole, the Qleak units and the fold, added in power."""
+    totals, terms = noise_terms(text)
+    groups = {"qgain": 0.0, "qgain_flicker": 0.0, "leak": 0.0, "fold": 0.0}
+    found = {"qgain": 0, "leak": 0, "fold": 0}
+    for device, value in totals.items():
+        path = device.split(".", 1)[-1]
+        if not path.startswith(prefix):
+            continue
+        instance = path[len(prefix):].split(".", 1)[0]
+        if instance == gain_device:
+            found["qgain"] += 1
+            groups["qgain"] += value ** 2
+            groups["qgain_flicker"] += sum(term ** 2 for name, term in terms.get(device, {}).items()
+                                           if name.startswith("1overf"))
+        elif instance.startswith(leak_prefix):
+            found["leak"] += 1
+            groups["leak"] += value ** 2
+        elif instance.startswith(tuple(fold_prefixes)):
+            found["fold"] += 1
+            groups["fold"] += value ** 2
+    missing = [group for group, count in found.items() if count == 0]
+    if missing:
+        raise MeasureError(f"no noise from {', '.join(missing)} in the listing")
+    if groups["qgain_flicker"] <= 0:
+        raise MeasureError("no flicker term for Qgain in the listing")
+    result = {name: math.sqrt(power) for name, power in groups.items()}
+    result["comp"] = math.sqrt(groups["qgain"] + groups["leak"] + groups["fold"])
+    return result
+
+
+def icomp_noise_hand(ileak, icomp, resistance, gain, kf, af, frequency=1e3):
+    """Hand figures at the output: leakage shot noise and Qgain base flicker, each times beta, R0 and gain."""
+    if min(ileak, icomp, resistance, gain, kf, frequency) <= 0:
+        raise MeasureError("the hand figure needs positive currents, resistance, gain and flicker coefficient")
+    transfer = icomp / ileak * resistance * gain
+    shot = math.sqrt(2 * 1.602176634e-19 * ileak) * transfer
+    flicker = math.sqrt(kf * ileak ** af / frequency) * transfer
+    return shot, flicker
+
+
+def named_values(text, names):
+    """Values of 'name = value' lines, every name required."""
+    values = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            continue
+        try:
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"not a number: {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"missing {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"not finite: {', '.join(bad)}")
+    return [values[name] for name in names]
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -436,6 +524,10 @@ def main(argv=None):
     noise = sub.add_parser("noise", help="spot noise by block from a noise1 listing")
     noise.add_argument("--listing", required=True)
     noise.add_argument("--prefix", default="xdut.xchip.")
+    noise.add_argument("--comp-op", help="operating point of the compensation pair (ileak icomp runit vbase vout)")
+    noise.add_argument("--r0-units", type=float, help="R0 in ratio units at the bench's R0 code")
+    noise.add_argument("--kf", type=float, help="Qgain base flicker coefficient of the card")
+    noise.add_argument("--af", type=float, help="Qgain base flicker exponent of the card")
     output = sub.add_parser("output", help="settled output: mean of the last part of a transient")
     output.add_argument("--wave", required=True, help="time and output")
     output.add_argument("--window", type=float, default=20e-6)
@@ -535,6 +627,23 @@ def main(argv=None):
             print(f"vn_1k_nv = {total * 1e9:.4g}")
             for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
                 print(f"vn_{block}_nv = {value * 1e9:.4g}")
+            if args.comp_op:
+                if None in (args.r0_units, args.kf, args.af):
+                    raise MeasureError("the Icomp hand figure needs --r0-units, --kf and --af")
+                parts = compensation_noise(read_text(place(args.listing)), args.prefix + "xcore.", "xqg", "xql_",
+                                           ("xmgc", "xmfp", "xmfn"))
+                ileak, icomp, unit, base, output = named_values(
+                    read_text(place(args.comp_op), "operating point"), ["ileak", "icomp", "runit", "vbase", "vout"])
+                shot, flicker = icomp_noise_hand(ileak, icomp, args.r0_units * unit, output / base, args.kf, args.af)
+                print(f"vn_comp_nv = {parts['comp'] * 1e9:.4g}")
+                print(f"vn_qgain_nv = {parts['qgain'] * 1e9:.4g}")
+                print(f"vn_qgain_flicker_nv = {parts['qgain_flicker'] * 1e9:.4g}")
+                print(f"vn_leak_shot_nv = {parts['leak'] * 1e9:.4g}")
+                print(f"vn_fold_nv = {parts['fold'] * 1e9:.4g}")
+                print(f"vn_hand_shot_nv = {shot * 1e9:.4g}")
+                print(f"vn_hand_flicker_nv = {flicker * 1e9:.4g}")
+                print(f"ileak_na = {ileak * 1e9:.4g}")
+                print(f"icomp_na = {icomp * 1e9:.4g}")
         elif args.what == "output":
             times, values = read_table(place(args.wave), 2)
             settled = time_average(times, values, args.window)
