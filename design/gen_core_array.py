@@ -34,7 +34,7 @@ DIVIDER = "w=4.5e-6 l=38.9e-6"  # divider unit D, 12 kOhm
 TILE_ROWS = 5
 TILE_COLUMNS = 8
 RING = ["nw", "n", "ne", "e", "se", "s", "sw", "w"]
-LEAK_UNITS = 48
+LEAK_UNITS = 96
 LEAK_COLUMNS = 8
 MARKER = "T {HAND-WRITTEN BELOW, the generator keeps this part as it stands}"
 
@@ -136,8 +136,8 @@ def build():
 
     # QLEAK UNITS
     comp_x, comp_y = 4000, 6000
-    sheet.text(f"Qleak, {LEAK_UNITS} npn13G2 Nx=10, base and emitter tied: 1.15 nA of collector-base leakage "
-               "at 125 C into the base of Qgain", comp_x, comp_y - 1250)
+    sheet.text(f"Qleak, {LEAK_UNITS} npn13G2 Nx=10, base and emitter tied: 2.3 nA of collector-base leakage "
+               "at 125 C into the base of Qgain, enough that its shot noise stays small beside Icomp", comp_x, comp_y - 1250)
     sheet.text("The collectors go to vcore, not vb, because each unit also leaks 0.46 nA to the substrate at 125 C "
                "and that current would shift vb through the divider.", comp_x, comp_y - 1200)
     for unit in range(LEAK_UNITS):

@@ -65,7 +65,7 @@ class LeafNetlistTest(unittest.TestCase):
                 counts[group] = counts.get(group, 0) + 1
         self.assertEqual(counts.get("xq1"), 40, counts)
         self.assertEqual(counts.get("xq2"), 320, counts)
-        self.assertEqual(counts.get("xql"), 48, counts)
+        self.assertEqual(counts.get("xql"), 96, counts)
         self.assertEqual(counts.get("xqg"), 1, counts)
 
 
