@@ -30,23 +30,15 @@ C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=kick_bias}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
 T {follower, 0.5u/100u injects about 0.5 uA so the bias leaves its zero state without a large overdrive} 460 -260 0 0 0.2 0.2 {}
 T {CORE KICK} 760 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKS l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=kick_core}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKS l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=dead}
-C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=kick_leg}
-C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vss}
-T {switch, 1u/2u leaks about 14 pA at 3.6 V and 125 C (ff)} 860 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MKT l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=kick_leg}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=kick_bias}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=kick_tap}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MKM l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l21 lab=kick_tap}
-C {lab_pin.sym} 780 200 0 0 {name=l22 lab=kick_bias}
-C {lab_pin.sym} 820 230 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l24 lab=vss}
-T {one bias unit, 1 uA with the bias alone and about 2 uA while the kick overdrives it} 860 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=kick_core}
+C {lab_pin.sym} 820 -200 0 1 {name=l16 lab=vss}
+T {follower from vdd into nodec. It raises nodec, and with it vcore,
+until the detector trips near 0.6 V, well below the 1.2 V target, so the
+loop always finishes the climb from below. 1u/4u gives about 10 uA into
+the 10 pF node at first and nothing once dead falls.} 860 -160 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1160 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 -230 0 0 {name=l25 lab=dead}

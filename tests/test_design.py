@@ -68,8 +68,7 @@ class LeafNetlistTest(unittest.TestCase):
 
 class GeneratedSchematicTest(unittest.TestCase):
     def test_generated_schematics_are_current(self):
-        for script, schematic in (("gen_core_array.py", "viogap_core.sch"), ("gen_loop.py", "viogap_loop.sch"),
-                                  ("gen_trim.py", "viogap_trim.sch")):
+        for script, schematic in (("gen_core_array.py", "viogap_core.sch"), ("gen_trim.py", "viogap_trim.sch")):
             with tempfile.TemporaryDirectory() as folder:
                 target = os.path.join(folder, schematic)
                 subprocess.run([sys.executable, os.path.join(ROOT, "design", script), target], check=True)

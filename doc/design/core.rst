@@ -3,14 +3,14 @@ Core, loop and trim
 
 The reference is an op-amp-free Brokaw cell. Q1 (40 units) and Q2 (320 units) share their bases at the tap ``vb`` of a
 divider on ``vcore``. A wide-swing PMOS mirror forces equal collector currents, so R2 carries VT ln 8 and the string
-R1 + R0 below the emitters carries twice that current. The Q2 side of the mirror is node C (``nodec``). It drives a CC-CC
-follower and an inverting npn driver on ``vcore``, which closes the loop through the divider. A beta-multiplied leakage
+R1 + R0 below the emitters carries twice that current. The Q1 side of the mirror is node C (``nodec``). An npn emitter
+follower from node C drives ``vcore``, which closes the loop through the divider. A beta-multiplied leakage
 current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve down.
 
 The three cells are ``viogap_core`` (pair array, compensation devices, R2, R1, R0 and the divider), ``viogap_loop``
 (mirror, cascodes, follower, driver, bias and capacitors) and ``viogap_trim`` (switches, inverters and pulls).
-The three schematics are typed out by ``design/gen_core_array.py``, ``design/gen_loop.py`` and ``design/gen_trim.py``,
-which are committed beside them.
+The core and trim schematics are typed out by ``design/gen_core_array.py`` and ``design/gen_trim.py``, which are
+committed beside them. The loop schematic is drawn by hand.
 
 Ports
 -----
