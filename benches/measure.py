@@ -394,12 +394,15 @@ def main(argv=None):
     rejection = sub.add_parser("psrr", help="supply rejection at the output and at vcore")
     rejection.add_argument("--data", required=True, help="frequency, then real and imaginary parts of vref and vcore")
     rejection.add_argument("--target", required=True, help="file with the intended output; gain is target / 1.2 V")
+    add_supply_commands(sub)
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     place = lambda name: os.path.join(folder, name)
 
     try:
-        if args.what == "settle":
+        if run_supply_command(args, place):
+            pass
+        elif args.what == "settle":
             if len(args.dc) != len(args.start):
                 raise MeasureError("one DC file for each step time")
             starts = []
@@ -504,6 +507,76 @@ def main(argv=None):
         print(f"measure: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+
+# START-UP AND SUPPLY
+
+def ring_count(times, values, start, final, floor=0.1):
+    """Swings of values about final after start, each larger than floor times the largest deviation.
+
+    The first excursion counts as zero, one overshoot across final as one, so ringing is two or more."""
+    check_waveform(times, values)
+    if times[-1] <= start:
+        raise MeasureError("record ends before the start time")
+    deviations = [value - final for time, value in zip(times, values) if time >= start]
+    largest = max(abs(deviation) for deviation in deviations)
+    if largest == 0:
+        raise MeasureError("the waveform does not move after the start time")
+    swings, side = 0, 0
+    for deviation in deviations:
+        if abs(deviation) < floor * largest:
+            continue
+        sign = 1 if deviation > 0 else -1
+        if side and sign != side:
+            swings += 1
+        side = sign
+    return swings, largest
+
+
+def add_supply_commands(sub):
+    peak = sub.add_parser("peak", help="highest value of a whole waveform over the DC value in a file")
+    peak.add_argument("--wave", required=True, help="time and value")
+    peak.add_argument("--dc", required=True, help="file with the settled DC value")
+    peak.add_argument("--name", default="peak_ratio")
+    ring = sub.add_parser("ringing", help="swings about the settled value after a supply step")
+    ring.add_argument("--wave", required=True, help="time and value")
+    ring.add_argument("--start", required=True, type=float, help="step time, s")
+    ring.add_argument("--window", type=float, default=20e-6, help="end of the record averaged for the final value")
+    rejection = sub.add_parser("rejection", help="supply rejection at one named frequency")
+    rejection.add_argument("--data", required=True, help="frequency, then real and imaginary parts of vref and vcore")
+    rejection.add_argument("--target", required=True, help="file with the intended output; gain is target / 1.2 V")
+    rejection.add_argument("--frequency", required=True, type=float, help="frequency the data must hold, Hz")
+    rejection.add_argument("--label", required=True, help="name part, for example 100k")
+
+
+def run_supply_command(args, place):
+    if args.what == "peak":
+        times, values = read_table(place(args.wave), 2)
+        print(f"{args.name} = {peak_ratio(times, values, read_value(place(args.dc)), times[0]):.5f}")
+    elif args.what == "ringing":
+        times, values = read_table(place(args.wave), 2)
+        final = time_average(times, values, args.window)
+        swings, largest = ring_count(times, values, args.start, final)
+        print(f"ring_count = {swings}")
+        print(f"step_peak_uv = {largest * 1e6:.4g}")
+    elif args.what == "rejection":
+        columns = read_table(place(args.data), 5)
+        if len(columns[0]) != 1:
+            raise MeasureError("the supply rejection needs exactly one frequency")
+        frequency, vref_re, vref_im, core_re, core_im = (column[0] for column in columns)
+        if abs(frequency / args.frequency - 1) > 0.01:
+            raise MeasureError(f"data at {frequency:g} Hz, expected {args.frequency:g} Hz")
+        gain = read_value(place(args.target)) / 1.2
+        if gain < 1:
+            raise MeasureError("the buffer gain must be at least one")
+        print(f"psrr_{args.label}_db = {rejection_db(vref_re, vref_im):.5g}")
+        print(f"core_psrr_{args.label}_db = {rejection_db(core_re, core_im):.5g}")
+        print(f"buffer_psrr_{args.label}_db = "
+              f"{rejection_db(vref_re - gain * core_re, vref_im - gain * core_im):.5g}")
+    else:
+        return False
+    return True
 
 
 if __name__ == "__main__":

@@ -13,7 +13,9 @@ Rrange range_drive range 1k
 set num_threads=1
 save v(vref) v(target) v(start)
 op
-if abs(v(vref)/v(target) - 1) > 0.1
+if abs(v(vref)/v(target) - 1) < 0.1
+  echo "operating point near its target"
+else
   echo "vref at the operating point is not near its target"
   quit 1
 end

@@ -495,5 +495,135 @@ class LoopGainDeckTest(unittest.TestCase):
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
 
+
+class SupplyCommandTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        os.environ["SIGNOFF_DIR"] = self.folder
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+        os.environ.pop("SIGNOFF_DIR")
+
+    def write(self, name, rows):
+        with open(os.path.join(self.folder, name), "w") as handle:
+            for row in rows:
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+    def run_main(self, argv):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            code = measure.main(argv)
+        return code, out.getvalue()
+
+    def figures(self, text):
+        return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+    def damped(self, zeta, start=10e-6, amplitude=1e-3, final=1.2):
+        # second-order step response about final, natural frequency 200 kHz
+        omega = 2 * math.pi * 200e3
+        times = [index * 10e-9 for index in range(20001)]
+        values = []
+        for t in times:
+            if t < start:
+                values.append(final + amplitude)
+                continue
+            tau = t - start
+            if zeta < 1:
+                damped_omega = omega * math.sqrt(1 - zeta ** 2)
+                shape = math.exp(-zeta * omega * tau) * (math.cos(damped_omega * tau)
+                                                         + zeta * omega / damped_omega * math.sin(damped_omega * tau))
+            else:
+                shape = (1 + omega * tau) * math.exp(-omega * tau)
+            values.append(final + amplitude * shape)
+        return times, values
+
+    def test_peak_over_the_whole_record(self):
+        times, values = exponential(5e-6, 1.2, 0.0, t_step=10e-6)
+        values[100] = 1.5
+        self.write("wave.dat", zip(times, values))
+        self.write("dc.txt", [[1.2]])
+        code, out = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(self.figures(out)["peak_ratio"], 1.25, places=5)
+        self.write("dc.txt", [[2.4]])
+        code, out = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
+        self.assertAlmostEqual(self.figures(out)["peak_ratio"], 0.625, places=5)
+
+    def test_peak_missing_or_garbled(self):
+        self.write("dc.txt", [[1.2]])
+        code, _ = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
+        self.assertEqual(code, 1)
+        with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
+            handle.write("0 1.2\n1e-6 nan\n")
+        code, _ = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
+        self.assertEqual(code, 1)
+        self.write("wave.dat", [[0, 1.2], [1e-6, 1.2]])
+        self.write("dc.txt", [[-1.2]])
+        code, _ = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
+        self.assertEqual(code, 1)
+
+    def test_ring_count_known_answers(self):
+        for zeta, expected in ((1.0, 0), (0.4, 1), (0.1, 2)):
+            times, values = self.damped(zeta)
+            swings, largest = measure.ring_count(times, values, 10e-6, 1.2)
+            if expected < 2:
+                self.assertEqual(swings, expected, zeta)
+            else:
+                self.assertGreaterEqual(swings, 6, zeta)
+            self.assertAlmostEqual(largest, 1e-3, delta=1e-6)
+
+    def test_ring_count_either_sign(self):
+        for sign in (1, -1):
+            times, values = self.damped(0.1, amplitude=sign * 1e-3)
+            swings, _ = measure.ring_count(times, values, 10e-6, 1.2)
+            self.assertGreaterEqual(swings, 6)
+            times, values = self.damped(1.0, amplitude=sign * 1e-3)
+            self.assertEqual(measure.ring_count(times, values, 10e-6, 1.2)[0], 0)
+
+    def test_ring_count_bad_inputs(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.ring_count([0.0, 1e-6], [1.2, 1.2], 0.0, 1.2)
+        with self.assertRaises(measure.MeasureError):
+            measure.ring_count([0.0, 1e-6], [1.2, 1.3], 2e-6, 1.2)
+        code, _ = self.run_main(["ringing", "--wave", "wave.dat", "--start", "1e-5"])
+        self.assertEqual(code, 1)
+
+    def test_ringing_command(self):
+        times, values = self.damped(0.1)
+        self.write("wave.dat", zip(times, values))
+        code, out = self.run_main(["ringing", "--wave", "wave.dat", "--start", "10e-6"])
+        self.assertEqual(code, 0)
+        figures = self.figures(out)
+        self.assertGreaterEqual(figures["ring_count"], 6)
+        self.assertAlmostEqual(figures["step_peak_uv"], 1000, delta=2)
+
+    def test_rejection_known_answer(self):
+        # vref 0.01 (40 dB), vcore 0.004: the buffer adds 0.01 - 2 x 0.004 = 0.002 (54 dB) at gain 2
+        self.write("data.dat", [[1e5, 0.0, 0.01, 0.0, 0.004]])
+        self.write("target.txt", [[2.4]])
+        argv = ["rejection", "--data", "data.dat", "--target", "target.txt", "--frequency", "1e5", "--label", "100k"]
+        code, out = self.run_main(argv)
+        self.assertEqual(code, 0)
+        figures = self.figures(out)
+        self.assertAlmostEqual(figures["psrr_100k_db"], 40.0, places=3)
+        self.assertAlmostEqual(figures["core_psrr_100k_db"], 47.959, places=3)
+        self.assertAlmostEqual(figures["buffer_psrr_100k_db"], 53.979, places=3)
+        self.write("target.txt", [[1.2]])
+        code, out = self.run_main(argv)
+        self.assertAlmostEqual(self.figures(out)["buffer_psrr_100k_db"], 44.437, places=3)
+
+    def test_rejection_refuses_bad_data(self):
+        self.write("target.txt", [[2.4]])
+        argv = ["rejection", "--data", "data.dat", "--target", "target.txt", "--frequency", "1e5", "--label", "100k"]
+        self.assertEqual(self.run_main(argv)[0], 1)
+        self.write("data.dat", [[1e3, 0.0, 0.01, 0.0, 0.004]])
+        self.assertEqual(self.run_main(argv)[0], 1)
+        self.write("data.dat", [[1e5, 0.0, 0.0, 0.0, 0.004]])
+        self.assertEqual(self.run_main(argv)[0], 1)
+        self.write("data.dat", [[1e5, 0.0, 0.01, 0.0, 0.004], [2e5, 0.0, 0.01, 0.0, 0.004]])
+        self.assertEqual(self.run_main(argv)[0], 1)
+
+
 if __name__ == "__main__":
     unittest.main()
