@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+from collections import Counter
 import math
 import os
 import sys
@@ -25,11 +26,12 @@ class PlanError(Exception):
 
 
 class Device:
-    def __init__(self, name, model, nets, params):
+    def __init__(self, name, model, nets, params, origin=None):
         self.name = name
         self.model = model
         self.nets = nets
         self.params = params
+        self.origin = origin or name
 
     def size(self):
         if self.model == "npn13G2":
@@ -195,6 +197,16 @@ def resistor_rows(devices, width):
     return rows
 
 
+def fingers(device):
+    """A MOS device of ng fingers as ng devices of one finger, which LVS merges back."""
+    count = int(device.params.get("ng", "1"))
+    if count == 1:
+        return [device]
+    width = float(si(device.params["w"])) / count
+    params = dict(device.params, w=f"{width:.4g}u", ng="1")
+    return [Device(f"{device.name}_{k}", device.model, device.nets, params, device.name) for k in range(count)]
+
+
 def compensation_rows(devices, width):
     leak = by_prefix(devices, "QL_")
     rows = []
@@ -203,7 +215,7 @@ def compensation_rows(devices, width):
         rows = [{"kind": "npn", "units": line} for line in balanced(leak, row_capacity(width, pitch))]
     pair_and_leak = ("Q1_", "Q2_", "QL_")
     others = [d for d in devices if d.model == "npn13G2" and not d.name.startswith(pair_and_leak)]
-    mos = [d for d in devices if d.model.startswith("sg13_hv_")]
+    mos = [finger for d in devices if d.model.startswith("sg13_hv_") for finger in fingers(d)]
     if others:
         rows.append({"kind": "npn", "units": others})
     if mos:
@@ -217,12 +229,13 @@ def plan(devices):
     rows = [{"kind": "npn", "units": line} for line in grid]
     rows += resistor_rows(devices, width)
     rows += compensation_rows(devices, width)
-    placed = [u.name for row in rows for u in row["units"] if u is not None]
-    missing = sorted({d.name for d in devices} - set(placed))
+    placed = Counter(u.origin for row in rows for u in row["units"] if u is not None)
+    missing = sorted(d.name for d in devices if d.name not in placed)
     if missing:
         raise PlanError(f"no place for {' '.join(missing)}")
-    if len(placed) != len(set(placed)):
-        raise PlanError("a device is placed twice")
+    twice = sorted(d.name for d in devices if placed[d.name] != int(d.params.get("ng", "1")))
+    if twice:
+        raise PlanError(f"placed more than once: {' '.join(twice)}")
     return rows
 
 

@@ -105,6 +105,15 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual([len(line) for line in core_plan.balanced(units, 31)], [31])
         self.assertEqual(core_plan.row_capacity(170.0, 5.7), 29)
 
+    def test_fingers_split_into_parallel_devices(self):
+        device = core_plan.Device("MFN2", "sg13_hv_nmos", {"d": "r0", "g": "n", "s": "vss", "b": "vss"},
+                                  {"w": "4u", "l": "4u", "ng": "2"})
+        parts = core_plan.fingers(device)
+        self.assertEqual([p.name for p in parts], ["MFN2_0", "MFN2_1"])
+        self.assertEqual({p.params["w"] for p in parts}, {"2u"})
+        self.assertEqual({p.origin for p in parts}, {"MFN2"})
+        self.assertEqual(core_plan.si("4e-6"), "4")
+
     def test_plan_places_every_device_once(self):
         rows = core_plan.plan(self.devices)
         placed = [u.name for row in rows for u in row["units"] if u is not None]
