@@ -13,7 +13,8 @@ Devices come from three sources:
   into Magic after ``gds readonly true``. Magic's own npn generator gives GDS that the kit's DRC deck refuses.
 - rhigh units are Magic's generator with ``bar 0`` (CntB.h1) and no guard ring. Magic writes them without EXTBlock
   (111/0) and nSD (7/0), so ``core_plan.py finish`` adds both over every rhigh body and head, 0.18 um wider.
-- The HV MOS devices are Magic's generator with a guard ring and gate contacts at both ends.
+- The HV MOS devices are Magic's generator with a guard ring and gate contacts at both ends. A device of ng fingers
+  is drawn as ng single-finger devices of w/ng side by side, which LVS merges back into one.
 
 Floorplan
 ---------
@@ -33,7 +34,9 @@ fold                         MGC and the fold mirrors
 Each row is a line of equal cells, bounding box to bounding box (npn units abut, resistors 1.2 um apart, MOS devices
 3 um apart). A routing channel lies below, between and above the rows. The Metal4 spines of the ports and of every net
 that reaches more than one channel run on the left, and each port is labelled at the top of its spine. The core
-measures 245 by 403 um (98,500 um2), of which the spines take about 44 um of width.
+measures 245 by 403 um (98,500 um2), of which the spines take about 44 um of width. With 24 Qleak units of Nx=10, a
+Qgain of Nx=12 and a two-finger fold device (a trial netlist, not the design) the same script gave 245 by 423 um,
+DRC clean and matched.
 
 Matching
 --------
@@ -45,6 +48,15 @@ Matching
   row, the trim segments among each other in the T rows, RT among RB in the D row). Each row ends in a dummy unit
   at either side, with both heads on vss. Every unit is 4.5 um wide, so all rows share one pitch.
 - The pair and the resistors keep the orientation of their cells. Nothing is mirrored.
+
+Substrate ties
+--------------
+
+The kit's npn13G2 cell has an Activ and pSD ring but no contacts on it. Every npn row gets a contacted pSD strip on
+the lower side of each unit's ring, and a Metal1 rail joins the strips along the row. In each dummy unit a short
+Metal1 strap ties the rail to the dummy's base, which is on vss, so the array is tied to vss at 82 points around its
+edge and every active unit sits beside its own substrate contacts. The Qleak and Qgain rows have the same strips,
+tied through the substrate.
 
 Routing
 -------
@@ -74,6 +86,7 @@ Check (``signoff run``)          Result
 ================================ ============================================
 DRC, kit KLayout deck            clean
 LVS                              match, 464 devices and 90 dummies
+extracted wiring                 5,309 fF
 core_ptat at tt, ss, ff          54.95 to 54.98 mV (limit 51 to 56.5 mV)
 planted fault                    caught by LVS
 ================================ ============================================
@@ -84,14 +97,14 @@ emitter Metal2 inside each npn cell and the long tracks across the array:
 ======== ============= ==============
 Node     Extracted     Estimate
 ======== ============= ==============
-e2       1,134 fF      30 fF
+e2       1,136 fF      30 fF
 c2       887 fF        30 fF
-vb       743 fF        50 fF
-e        384 fF        30 fF
-c1       247 fF        30 fF
+vb       760 fF        50 fF
+e        385 fF        30 fF
+c1       248 fF        30 fF
 r0       104 fF        10 fF
 vcore    100 fF        20 fF
-leak     94 fF         none
+leak     96 fF         none
 ======== ============= ==============
 
 The whole circuit simulates the extracted core once ``signoff/viogap.toml`` holds a ``[[cell]]`` entry for
