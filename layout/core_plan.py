@@ -159,14 +159,11 @@ def centroid(grid, prefix):
 
 def spread(chains):
     """Interleave resistor chains so that each is spread evenly along one line."""
-    total = sum(len(units) for units in chains)
     keyed = []
     for units in chains:
         for k, unit in enumerate(units):
             keyed.append(((k + 0.5) / len(units), -len(units), unit))
     keyed.sort(key=lambda item: (item[0], item[1]))
-    if len(keyed) != total:
-        raise PlanError("lost a unit while interleaving")
     return [item[2] for item in keyed]
 
 
@@ -239,7 +236,7 @@ def plan(devices):
     return rows
 
 
-def dummy_like(row, devices):
+def dummy_like(row):
     """A dummy has the size of its row's units and every terminal on vss."""
     model = {"npn": "npn13G2", "rhigh": "rhigh"}[row["kind"]]
     if row["kind"] == "npn":
@@ -273,10 +270,10 @@ def si(value):
     return f"{float(text) * 1e6:.4g}"
 
 
-def write_tcl(ports, devices, rows, target):
+def write_tcl(ports, rows, target):
     lines = [f"set ports {{{' '.join(ports)}}}", f"set dummy_net {DUMMY}", "set rows {"]
     for row in rows:
-        units = [tcl_device(u if u is not None else dummy_like(row, devices)) for u in row["units"]]
+        units = [tcl_device(u if u is not None else dummy_like(row)) for u in row["units"]]
         lines.append(f"  {{{row['kind']} {{{' '.join(units)}}}}}")
     lines.append("}")
     sizes = sorted({u.size()[1] for row in rows for u in row["units"] if u is not None and u.model == "npn13G2"} | {1})
@@ -386,7 +383,7 @@ def main(argv=None):
             build = Path(args.build)
             ports, devices = read_netlist(args.netlist)
             rows = plan(devices)
-            sizes = write_tcl(ports, devices, rows, build / "plan.tcl")
+            sizes = write_tcl(ports, rows, build / "plan.tcl")
             npn_cells(sizes, build / "npn_cells.gds", build / "npn_pins.tcl")
         elif args.command == "finish":
             finish_gds(args.source, args.target)

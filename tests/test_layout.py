@@ -124,7 +124,7 @@ class PlacementTest(unittest.TestCase):
         rows = core_plan.plan(self.devices)
         with tempfile.TemporaryDirectory() as build:
             target = os.path.join(build, "plan.tcl")
-            sizes = core_plan.write_tcl(["vdd"], self.devices, rows, target)
+            sizes = core_plan.write_tcl(["vdd"], rows, target)
             text = Path(target).read_text()
         self.assertEqual(sizes, [1, 10])
         self.assertIn("{dummy npn13G2_nx1 {} {c vss b vss e vss s vss}}", text)
