@@ -608,7 +608,6 @@ class CompensationTest(unittest.TestCase):
         self.assertEqual(self.run_main()[0], 1)
 
 
-
 class SupplyCommandTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
