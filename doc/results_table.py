@@ -31,12 +31,14 @@ def worst(values, row):
 
 
 def table(config, values_csv):
-    measured = {}
+    measured, netlists = {}, {}
     with open(values_csv) as handle:
         for record in csv.DictReader(handle):
             corner = re.split(r"[ ,]", record["where"])[0]
             measured.setdefault((record["row"], corner), []).append(float(record["value"]))
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+            netlists.setdefault(record["row"], set()).add(record["netlist"])
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Bench | Netlist |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
         limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
         limit = ("at least " if list(row).count("min") and "max" not in row else
@@ -47,7 +49,10 @@ def table(config, values_csv):
             allowed = row.get("corners", CORNERS)
             cells.append("" if corner not in allowed else "not run" if value is None else f"{value:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        bench = row.get("figure", "").split(".")[0]
+        netlist = ", ".join(sorted(netlists.get(row["name"], [])))
+        lines.append(f"| {row['name']}{stretch} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {bench} | {netlist} |")
     return "\n".join(lines)
 
 
