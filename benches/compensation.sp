@@ -2,6 +2,10 @@ viogap curvature with and without Icomp, and Icomp against the R0 code
 .param vdd=3.3 range=0 cload=100p r1code=16 r0code=2
 .include design/viogap.spice
 
+* The leakage and fold nodes carry femtoamperes below 0 C, under the default
+* abstol of 1 pA, so the cold sweep left them unresolved and stalled.
+.option abstol=1e-15
+
 * TRIM PINS FROM THE CODES
 .param bit4={floor(r1code/16) - 2*floor(r1code/32)}
 .param bit3={floor(r1code/8) - 2*floor(r1code/16)}

@@ -2,6 +2,10 @@ viogap box TC on the 1.2 V range with R1 trimmed at 27 C
 .param vdd=3.3 range=0 cload=100p r1code=16
 .include design/viogap.spice
 
+* The leakage and fold nodes carry femtoamperes below 0 C, under the default
+* abstol of 1 pA, so the cold sweep left them unresolved and stalled.
+.option abstol=1e-15
+
 * TRIM PINS FROM THE CODE
 .param bit4={floor(r1code/16) - 2*floor(r1code/32)}
 .param bit3={floor(r1code/8) - 2*floor(r1code/16)}

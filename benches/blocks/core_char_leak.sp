@@ -1,64 +1,58 @@
-viogap core characterisation: npn13G2 leakage and Qgain current gain
-
-* standalone runs only, signoff supplies its own corner header
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-
-.option reltol=1e-4 gmin=1e-15
+viogap core characterisation: Qleak leakage at two gmin values and Qgain current gain
 
 * LEAKAGE UNIT
+* One Qleak unit (Nx=10) with 0.3 V collector to tied base and emitter.
 Vleak_c leak_c 0 0.3
 Vleak_b leak_b 0 0
-Xleak leak_c leak_b leak_b 0 npn13G2 Nx=1
+Xleak leak_c leak_b leak_b 0 npn13G2 Nx=10 selft=0
 
 * QGAIN ALONE
-* 32 leakage units feed Qgain at 125 C, and 0.56 V is its collector voltage in the core.
-Igain_b 0 gain_b 76p
-Vgain_c gain_c 0 0.56
-Xgain gain_c gain_b 0 0 npn13G2 Nx=1
-Vsat_c sat_c 0 0.03
-Isat_b 0 sat_b 76p
-Xsat sat_c sat_b 0 0 npn13G2 Nx=1
+* 96 units feed Qgain at 125 C, and about 0.45 V is its collector voltage in the core.
+Igain_b 0 gain_b 2.3n
+Vgain_c gain_c 0 0.45
+Xgain gain_c gain_b 0 0 npn13G2 Nx=10 selft=0
 
 .control
 set num_threads=1
 
 * LEAKAGE AT TWO GMIN VALUES
-* Only the current into the tied base and emitter counts, because most of the collector current at 125 C goes to the substrate.
-option gmin=1e-15
-option temp=-40
-op
-let leak = i(vleak_b)
-echo "ileak_m40_gmin15_a = $&leak"
-option temp=27
-op
-let leak = i(vleak_b)
-echo "ileak_27_gmin15_a = $&leak"
-option temp=125
-op
-let leak = i(vleak_b)
-echo "ileak_125_gmin15_a = $&leak"
-
-option gmin=1e-17
-option temp=-40
-op
-let leak = i(vleak_b)
-echo "ileak_m40_gmin17_a = $&leak"
-option temp=27
-op
-let leak = i(vleak_b)
-echo "ileak_27_gmin17_a = $&leak"
-option temp=125
-op
-let leak = i(vleak_b)
-echo "ileak_125_gmin17_a = $&leak"
+* Only the current into the tied base and emitter counts; most of the collector
+* current at 125 C goes to the substrate.
+let leak = vector(6)
+let index = 0
+foreach gmin 1e-15 1e-17
+  option gmin=$gmin
+  foreach temperature -40 27 125
+    option temp=$temperature
+    op
+    let leak[index] = i(vleak_b)
+    let index = index + 1
+  end
+end
+let cold_15 = leak[0]
+let room_15 = leak[1]
+let hot_15 = leak[2]
+let cold_17 = leak[3]
+let room_17 = leak[4]
+let hot_17 = leak[5]
+echo "ileak_cold_gmin15_a = $&cold_15"
+echo "ileak_room_gmin15_a = $&room_15"
+echo "ileak_hot_gmin15_a = $&hot_15"
+echo "ileak_cold_gmin17_a = $&cold_17"
+echo "ileak_room_gmin17_a = $&room_17"
+echo "ileak_hot_gmin17_a = $&hot_17"
+let cold_ratio = cold_15/cold_17
+let room_ratio = room_15/room_17
+let hot_ratio = hot_15/hot_17
+echo "gmin_ratio_cold = $&cold_ratio"
+echo "gmin_ratio_room = $&room_ratio"
+echo "gmin_ratio_hot = $&hot_ratio"
 
 * CURRENT GAIN AT 125 C
-let beta = -i(vgain_c) / 76p
-let beta_saturated = -i(vsat_c) / 76p
+option gmin=1e-15
+option temp=125
+op
+let beta = -i(vgain_c)/2.3n
 echo "qgain_beta_125 = $&beta"
-echo "qgain_beta_125_vce30mv = $&beta_saturated"
 .endc
 .end
