@@ -18,16 +18,22 @@ set num_threads=1
 * LEAKAGE AT TWO GMIN VALUES
 * Only the current into the tied base and emitter counts; most of the collector
 * current at 125 C goes to the substrate.
+setplot const
 let leak = vector(6)
 let index = 0
-foreach gmin 1e-15 1e-17
-  option gmin=$gmin
-  foreach temperature -40 27 125
-    option temp=$temperature
-    op
-    let leak[index] = i(vleak_b)
-    let index = index + 1
-  end
+option gmin=1e-15
+foreach temperature -40 27 125
+  option temp=$temperature
+  op
+  let leak[index] = i(vleak_b)
+  let index = index + 1
+end
+option gmin=1e-17
+foreach temperature -40 27 125
+  option temp=$temperature
+  op
+  let leak[index] = i(vleak_b)
+  let index = index + 1
 end
 let cold_15 = leak[0]
 let room_15 = leak[1]
