@@ -27,6 +27,17 @@ Core and loop
 - **Core loop margin fell to 52 deg at ff_hot** after the mirror grew, because its gate capacitance lowers the mirror
   pole. Fix: the node C capacitor grew to 100 pF (260 um square), giving 65.8, 68.0 and 61.3 deg at tt, ss_cold and
   ff_hot.
+- **Curvature compensation inert** (FC1). Icomp was 28 nA at 125 C and removed 2 to 6% of the curvature. Fix: 96 Qleak
+  units (Nx=10), Qgain Nx=10 and a 6:1 fold give 148 nA at tt, and the curvature ratio is 0.113 (``compensation``, tt).
+- **Sink at r0 out of saturation** (FC5, CR3). With R0 at 4.2 kOhm the R0 node sat at 29 to 73 mV at 125 C and Icomp
+  grew 1.6 times from R0 code 0 to 3. Fix: R0 of 4 to 10 U with matched R1 segments, which puts ``r0`` at 149 mV at code 0.
+  The spread is now 1.3% (``compensation``, tt).
+- **Icomp noise 115.9 nV/rtHz at ff_hot** (``noise``) with 48 Qleak units and a 3:1 fold, against a 100 nV/rtHz share.
+  Shot noise of the leakage and of Qgain's base made up 90 of it. Fix: 96 units and a 6:1 fold for the same Icomp
+  (91.5 nV/rtHz).
+- **Icomp lost at every power-up** (FC4). The ``vcore`` overshoot dragged ``leak`` through the Qleak collector-base
+  capacitance to about 0 V, and it recharged on 2.4 nA. ``vref`` stayed 5.5 mV high for 250 us at ff_hot with R0 code 3
+  (``block_core_startup_code3``). Fix: a timer-released clamp from the divider tap ``rb_10`` (75.9 us).
 
 Buffer
 ------
@@ -55,3 +66,10 @@ Simulation
   ran at -40 C. Fix: the search temperature is set after every ``reset``.
 - **Device names cut to 21 characters** in ngspice's ``show`` output, which made the first headroom figure useless.
   Fix: the headroom measurement reads node voltages and finds every npn13G2's terminals in the flattened netlist.
+- **Icomp-off copy did not converge below -20 C** (``compensation``, tt). The copy without the sink MFN2 left the fold
+  nodes floating on femtoamperes. Fix: the copy keeps MFN2 with its gate on vss.
+- **ngspice rewrote the shell lines** of the compensation bench. Quotes, commas, dollars and redirections are its own,
+  so sed saw broken expressions and its output went to the log. Fix: plain arguments and in-place edits of copies.
+- **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
+  nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
+  point. Fix: abstol 1e-15 in the tc and compensation benches.
