@@ -69,13 +69,14 @@ T {COMPENSATION} 580 530 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RZ w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l33 lab=x}
 C {lab_pin.sym} 600 630 0 0 {name=l34 lab=zc}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC model=cap_cmim w=110e-6 l=110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC model=cap_cmim w=125e-6 l=125e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l35 lab=zc}
 C {lab_pin.sym} 800 630 0 0 {name=l36 lab=vref}
 T {about 18 kOhm puts the zero in the left
 half plane near the 100 pF crossing. gm1 Rz
 stays under 1 so the gain has no plateau at 0 dB.} 560 650 0 0 0.2 0.2 {}
-T {18 pF, 270 kHz crossing at gain 1 with 100 pF} 780 650 0 0 0.2 0.2 {}
+T {23 pF (125 um). 18 pF gave 6% overshoot when
+the range pin slews the output into 100 pF} 780 650 0 0 0.2 0.2 {}
 T {RANGE INPUT, SCHMITT TRIGGER} 980 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MPS1 l=4u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=lr1 lab=vdd}
