@@ -76,7 +76,23 @@ C {lab_pin.sym} 580 450 0 0 {name=l68 lab=st1}
 C {lab_pin.sym} 620 480 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 620 510 0 0 {name=l25 lab=vss}
 T {cascode gate stack, 1 uA: vcn is 2 VBE + VGS,
-vcf one VBE higher for the follower cascode} 660 400 0 0 0.2 0.2 {}
+vcf one VBE higher} 660 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MB7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 780 0 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 740 0 0 0 {name=l75 lab=ib_loop}
+N 780 30 780 90 {lab=vcf2}
+C {sg13g2_pr/npn13G2.sym} 760 120 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+N 740 120 740 90 {lab=vcf2}
+N 740 90 780 90 {lab=vcf2}
+C {lab_pin.sym} 780 90 0 1 {name=l76 lab=vcf2}
+C {lab_pin.sym} 780 120 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 780 150 0 0 {name=l78 lab=vcf}
+T {vcf2, one more VBE for the QF1
+cascode gate, so QF1 keeps 0.3 V
+VCB at 125 C. Its 1 uA joins the stack.
+Starved at 3.0 V, where the cold
+VBE leaves QF1 barely saturated.} 680 180 0 0 0.2 0.2 {}
 T {CORE MIRROR} 840 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MM2 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
@@ -136,16 +152,16 @@ C {sg13g2_pr/npn13G2.sym} 1600 120 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 1620 120 0 1 {name=l42 lab=vss}
 N 1620 30 1620 90 {lab=f1c}
 C {lab_pin.sym} 1620 90 0 1 {name=l72 lab=f1c}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MF1C l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MF1C l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=vcf}
+C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=vcf2}
 C {lab_pin.sym} 1620 0 0 1 {name=l45 lab=vss}
 N 1620 150 1620 200 {lab=vcore}
 C {lab_pin.sym} 1620 200 0 0 {name=l46 lab=vcore}
 T {QF1: emitter follower drives the divider (5 to 9 uA);
 it replaces an inverting driver whose pull-up took vcore
-to the rail while nodec charged. MF1C: collector cascode,
-keeps VCE under 1.2 V at 3.6 V} 1660 40 0 0 0.2 0.2 {}
+to the rail while nodec charged. MF1C: collector cascode, wide
+against its body effect, keeps VCE under 1.2 V at 3.6 V} 1660 40 0 0 0.2 0.2 {}
 T {FILTER CAPACITORS} -20 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CF_vbp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l47 lab=vdd}

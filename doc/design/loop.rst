@@ -1,0 +1,97 @@
+Core loop
+=========
+
+The loop cell ``viogap_loop`` closes the Brokaw core. A wide-swing PMOS mirror forces equal collector currents in Q1
+and Q2, NMOS cascodes hold both collectors near two VBE, and an npn emitter follower from node C (``nodec``) drives
+``vcore``, which feeds the divider and with it the bases. The cell also holds the bias branches for the cascode gates
+and the filter capacitors on those gates.
+
+The mirror's diode side is on Q2 and its output on Q1, so node C is the Q1 collector node. Above the regulated
+point Q1 carries more current than Q2 and pulls node C down, which lowers ``vcore`` through the follower. Below it
+Q2 carries more, the mirror wins and node C rises. The follower is non-inverting, so a low node C always means a low
+``vcore``.
+
+Start-up
+--------
+
+This arrangement is what keeps ``vcore`` from overshooting at power-up. The first circuit had an inverting driver
+with a 10 uA pull-up on ``vcore``, and node C sat on a 100 pF capacitor at 0 V when the supply came up. The pull-up
+took ``vcore`` and the buffer output towards the rail for 5 to 45 us until node C had charged (review finding FC3).
+Now node C starts at 0 V, which is the safe end, and ``vcore`` can only climb as fast as node C is charged.
+
+- While ``vcore`` is below the detector's trip point (0.47 to 0.66 V over temperature), ``dead`` is high and a 1u/4u
+  NMOS follower from vdd lifts node C. The bias kick is unchanged.
+- Once ``vcore`` passes the trip point the follower turns off and the core itself charges node C, with the
+  difference of the Q2 and Q1 currents, until the loop settles. The loop approaches its point from below.
+- After a supply dip node C is held by its capacitor at or below its old level, so the recovery also comes from
+  below.
+
+Node C capacitor
+----------------
+
+Node C is the dominant pole. The follower puts only its base current on node C, so the DC loop gain is about 65 dB,
+and with 20 pF the loop crosses near 75 kHz with a margin above 90 deg. The mirror pole and the ``vcore`` pole (the
+follower's output resistance against the buffer's input pair) are far above.
+
+We chose 20 pF as a compromise between two rows. The supply ripple that reaches the R1 string through the trim
+switch gates is a disturbance of the reference itself, which the loop passes up to its crossing. A slower loop
+filters it at 100 kHz, but it also settles more slowly after a supply ramp:
+
+========== ============ =========================== ==============================
+CC         Crossing, tt ``vcore`` rejection 100 kHz settle_supply, tt / ss_cold
+========== ============ =========================== ==============================
+10 pF      152 kHz      35.9 dB                     24 / not run
+20 pF      75 kHz       38.7 dB                     see results
+40 pF      38 kHz       43.3 dB                     46 / 80 us
+========== ============ =========================== ==============================
+
+Devices
+-------
+
+================= ======================= ===============================================================
+Device            Size                    Reason
+================= ======================= ===============================================================
+MB0               4u/8u                   2 uA diode of the bias output, long L for matching
+MB1, MB2          2u/8u                   1 uA into the NMOS sink diode ``vbn``
+MB3, MB4          1u/13u, 2u/8u           mirror cascode gate ``vpc``, 0.35 V above the mirror VSG
+MB5, QS1, MB6,    2u/8u, npn, 2u/1u,      cascode gate stack at 1 uA: ``vcn`` is 2 VBE + VGS, ``vcf`` one
+QS2, QS3          npn, npn                VBE higher
+MM1, MM2          20u/16u                 5 uA a side at an overdrive near 0.45 V. 320 um2 each because
+                                          their flicker noise leads at vref
+MK1, MK2          10u/2u                  mirror cascodes
+MC1, MC2          10u/1u                  hold Q1 and Q2 collectors near 2 VBE, VCE under 1.2 V
+QF1               npn13G2, Nx=1           emitter follower onto ``vcore``, carries the divider current
+                                          (5 uA at tt, 9 uA at ff_hot)
+MF1C              4u/1u                   QF1 collector cascode from ``vcf``, VCE under 1.2 V at 3.6 V
+CC                cap_cmim 116 um         20 pF dominant pole on node C
+CF_vbp, CF_vpc    cap_cmim 36 um          2 pF each, PMOS gate lines to vdd
+CF_vcn            cap_cmim 36 um          2 pF, NMOS cascode gate to vss
+CF_vcf, CF_vbn    cap_cmim 26 um          1 pF each, to vss
+================= ======================= ===============================================================
+
+Estimated wire loads of 20 fF are placed on ``nodec``, ``vcore``, ``m1``, ``c1`` and ``c2``.
+
+Supply rejection at 100 kHz
+---------------------------
+
+The 0.6 V supply step with 1 us edges that moved vref by 120 to 350 mV in the first circuit (review finding FC7)
+moves it by 13.5 mV (range 0) and 17.9 mV (range 1) at tt now (``supply_step`` with ``--at vdd=3.0 --at step=0.6``).
+The first circuit's path was ``vcore`` itself: a high-impedance node between a cascoded pull-up, fed from the bias
+line ``ib_loop``, and a cascoded driver. Ripple on the bias current went straight onto it. The follower now holds
+``vcore`` at a few kilohms.
+
+The 100 kHz row is still missed. We traced the rest with AC runs in which one block at a time was fed from a quiet
+copy of the supply (scratch copies of the ``psrr`` bench at tt, CC 10 pF):
+
+- The trim cell and its pins. The switch gates swing to vdd and couple supply ripple into the R1 string, which the
+  loop treats as a change of the reference. With the trim cell on a quiet supply ``vcore`` improves from 36.3 to
+  46.8 dB at 100 kHz. The bias, start-up, mirror and follower supplies each change it by less than 2 dB.
+- The buffer's output source. The bias current carries ripple near 100 kHz (the ``kick`` line moves about 2% of the
+  supply ripple there), and the 30 uA source MPO turns it into output current. With its gate tied to a copy of vdd
+  the buffer alone reaches 54 dB. An RC filter on the gate line (1 MOhm, 10 pF) gave 46.5 dB but delayed the buffer's
+  bias at power-up by about 40 us at ss_cold, and vref then overshot to 1.26 times its value. It was taken out.
+
+Results
+-------
+
+See the figures recorded for the start-up and supply rows in the project's results and in ``doc/failures.rst``.
