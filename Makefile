@@ -8,7 +8,7 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists layout layout-picture function test clean
+.PHONY: all netlists layout layout-extracted layout-picture function test clean
 
 all: netlists
 
@@ -39,6 +39,15 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 	    </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/viogap_core_magic.gds || { grep -i error build/layout/magic.log; exit 1; }
 	python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
+
+# The extraction loses the schematic's selft=0 on every npn13G2, and with the self-heating node
+# back the whole-circuit operating points stall in gmin stepping, so it is put back here.
+layout-extracted: build/layout/viogap_core.extracted.spice
+
+build/layout/viogap_core.extracted.spice: build/layout/viogap_core.gds build/layout/viogap_core.spice
+	signoff extract signoff/viogap_core.toml viogap_core
+	sed '/ npn13g2 /s/$$/ selft=0/' build/extracted/viogap_core.spice >$@
+	@grep -q ' npn13g2 .*selft=0$$' $@ || { echo "no npn13g2 in $@"; rm -f $@; exit 1; }
 
 # The picture is committed beside the script, so it is made on request only.
 layout-picture: build/layout/viogap_core.gds
