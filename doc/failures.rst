@@ -53,6 +53,10 @@ Layout
 - **Stubs of two rows on one spot** (``make layout``). Rows of unequal pitch put an upward and a downward stub at the
   same place in the channel between them. Fix: the upper row moves right in 0.6 um steps until the channel is clear, and
   the script refuses any stubs closer than the Metal2 spacing.
+- **Whole-circuit operating points stalled on the extracted core** (``tc`` and ``startup_slow``, tt, over 20 minutes
+  in gmin stepping, with a NaN from the temperature limiter). The extraction drops the schematic's ``selft=0``, so
+  every npn13G2 had its thermal node back. Fix: ``make layout-extracted`` puts ``selft=0`` back on every npn13G2 of
+  the extracted netlist, and the whole circuit reads that netlist (``extracted``). tc at tt then ran in 2 minutes.
 - **LVS refused the schematic** for its ideal wire loads (``CW_*``). Fix: layout versus schematic reads a copy of the
   netlist without them, made by ``make layout``.
 
