@@ -37,7 +37,7 @@ Core and loop
   (91.5 nV/rtHz).
 - **Icomp lost at every power-up** (FC4). The ``vcore`` overshoot dragged ``leak`` through the Qleak collector-base
   capacitance to about 0 V, and it recharged on 2.4 nA. ``vref`` stayed 5.5 mV high for 250 us at ff_hot with R0 code 3
-  (``block_core_startup_code3``). Fix: a timer-released clamp from the divider tap ``rb_10`` (75.9 us).
+  (``block_core_startup_code3``). Fix: a timer-released clamp from the divider tap ``rb_10`` (79.8 us).
 
 Buffer
 ------
@@ -70,6 +70,9 @@ Simulation
   nodes floating on femtoamperes. Fix: the copy keeps MFN2 with its gate on vss.
 - **ngspice rewrote the shell lines** of the compensation bench. Quotes, commas, dollars and redirections are its own,
   so sed saw broken expressions and its output went to the log. Fix: plain arguments and in-place edits of copies.
+- **Operating point at ss_cold failed with the first leak clamp** (``startup``, range 0). Every node went to NaN in
+  gmin and source stepping. Removing the timer's inverter alone made the same point converge. Fix: MCL's gate is
+  lifted by a capacitor from ``vdd`` and bled by long NMOS devices, with no inverter.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

@@ -159,21 +159,25 @@ to its operating point, but when ``vcore`` overshoots and falls back ``leak`` is
 recharges on 2.4 nA. Without a clamp the R0 code 3 start-up at ff_hot had ``vref`` 5.5 mV high for 250 us
 (``benches/blocks/core_startup_code3.sp``).
 
-A core-local timer now holds ``leak`` during start-up:
+A clamp with a core-local timer now holds ``leak`` during start-up:
 
-- MCL connects ``leak`` to the divider tap ``rb_10`` (7/17 of ``vb``, 0.42 V) while ``start`` is high. The operating
-  point of ``leak`` is 0.43 to 0.45 V at 125 C (0.45 V at 27 C, 0.54 V at -40 C), so the clamp holds it a little
-  below and Icomp then settles with its small-signal time constant of about 21 us at ff_hot.
-- CT (4 pF) charges through two long PMOS devices. ``start`` falls when ``timer`` crosses the inverter threshold,
-  35 us after the ramp at ff_hot. Once ``timer`` sits at ``vdd`` the timer and inverter draw nothing, and MCL is off
-  with its gate 0.4 V below both ends, so nothing loads ``leak`` in normal operation.
+- MCL connects ``leak`` to the divider tap ``rb_10`` (7/17 of ``vb``, 0.42 V) while its gate ``start`` is high. The
+  operating point of ``leak`` is 0.43 to 0.45 V at 125 C (0.45 V at 27 C, 0.54 V at -40 C), so the clamp holds it a
+  little below and Icomp then settles with its small-signal time constant of about 21 us at ff_hot.
+- CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and three long NMOS devices in series bleed it to vss.
+  MCL lets go about 35 us after the ramp at ff_hot. Once ``start`` sits at vss nothing in the timer draws current, and
+  MCL is off with its gate 0.4 V below both ends, so nothing loads ``leak`` in normal operation. A supply dip pushes
+  ``start`` below vss and the next ramp lifts it again.
+
+A first timer charged a capacitor from ``vdd`` and drove MCL through an inverter. The operating point at ss_cold then
+failed to converge, so the inverter was removed.
 
 The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
 
 =================================================== =========== ===================================
 Start-up, 10 us ramp                                Value       Run
 =================================================== =========== ===================================
-settle_supply, ff_hot, R0 code 3, 1.2 V range       75.9 us     ``block_core_startup_code3``
+settle_supply, ff_hot, R0 code 3, 1.2 V range       79.8 us     ``block_core_startup_code3``
 ``leak`` at the clamp release, ff_hot               0.423 V     same (operating point 0.451 V)
 settle_supply, ff_hot, R0 code 2, both ranges       66.7, 67.1  ``startup``
 settle_supply, ss_cold, R0 code 2, both ranges      see below   ``startup``
