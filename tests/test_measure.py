@@ -607,6 +607,59 @@ class CompensationTest(unittest.TestCase):
         self.prepare(currents=(0.0, 1e-7, 1e-7, 1e-7))
         self.assertEqual(self.run_main()[0], 1)
 
+    LISTING = """frequency = 1.0e+03
+onoise_q.xdut.xchip.xcore.xqg.qnpn13g2 = 5.0e-08
+onoise_q.xdut.xchip.xcore.xqg.qnpn13g2_1overfbe = 3.0e-08
+onoise_q.xdut.xchip.xcore.xqg.qnpn13g2_ib = 4.0e-08
+onoise_q.xdut.xchip.xcore.xql_0.qnpn13g2 = 3.0e-08
+onoise_q.xdut.xchip.xcore.xql_1.qnpn13g2 = 4.0e-08
+onoise_n.xdut.xchip.xcore.xmfn2.nsg13_hv_nmos = 1.2e-08
+onoise_n.xdut.xchip.xcore.xmfn2.nsg13_hv_nmos_flicker = 1.2e-08
+onoise_n.xdut.xchip.xcore.xr0f_0.nr1 = 9.0e-08
+onoise_q.xdut.xchip.xloop.xqf.qnpn13g2 = 7.0e-08
+onoise_spectrum = 1.5e-07
+"""
+
+    def test_compensation_noise_groups(self):
+        parts = measure.compensation_noise(self.LISTING, "xdut.xchip.xcore.", "xqg", "xql_", ("xmgc", "xmfp", "xmfn"))
+        self.assertAlmostEqual(parts["qgain"], 5e-8, delta=1e-12)
+        self.assertAlmostEqual(parts["qgain_flicker"], 3e-8, delta=1e-12)
+        self.assertAlmostEqual(parts["leak"], 5e-8, delta=1e-12)
+        self.assertAlmostEqual(parts["fold"], 1.2e-8, delta=1e-12)
+        self.assertAlmostEqual(parts["comp"], math.sqrt(25 + 25 + 1.44) * 1e-8, delta=1e-12)
+
+    def test_compensation_noise_needs_every_group(self):
+        for missing in ("xql_0", "xqg", "xmfn2"):
+            text = "\n".join(line for line in self.LISTING.splitlines() if missing not in line)
+            if missing == "xql_0":
+                text = "\n".join(line for line in text.splitlines() if "xql_" not in line)
+            with self.assertRaises(measure.MeasureError):
+                measure.compensation_noise(text, "xdut.xchip.xcore.", "xqg", "xql_", ("xmgc", "xmfp", "xmfn"))
+        with self.assertRaises(measure.MeasureError):
+            measure.compensation_noise(self.LISTING.replace("= 3.0e-08\nonoise_q.xdut.xchip.xcore.xqg", "= bad\nx"),
+                                       "xdut.xchip.xcore.", "xqg", "xql_", ("xmfn",))
+
+    def test_hand_figures_known_answer(self):
+        # 1 nA of leakage, gain 100, 10 kOhm, unity divider: shot sqrt(2 q 1n) x 1e6 = 17.9 nV/rtHz
+        shot, flicker = measure.icomp_noise_hand(1e-9, 1e-7, 1e4, 1.0, 2.4e-9, 1.8)
+        self.assertAlmostEqual(shot, math.sqrt(2 * 1.602176634e-19 * 1e-9) * 1e6, delta=1e-12)
+        self.assertAlmostEqual(shot * 1e9, 17.9, delta=0.05)
+        self.assertAlmostEqual(flicker, math.sqrt(2.4e-9 * 1e-9 ** 1.8 / 1e3) * 1e6, delta=1e-12)
+        double, _ = measure.icomp_noise_hand(1e-9, 1e-7, 2e4, 1.0, 2.4e-9, 1.8)
+        self.assertAlmostEqual(double / shot, 2.0, places=9)
+        with self.assertRaises(measure.MeasureError):
+            measure.icomp_noise_hand(0.0, 1e-7, 1e4, 1.0, 2.4e-9, 1.8)
+
+    def test_named_values(self):
+        text = "ileak = 2.0e-09\nicomp = 1.5e-07\n"
+        self.assertEqual(measure.named_values(text, ["icomp", "ileak"]), [1.5e-7, 2e-9])
+        with self.assertRaises(measure.MeasureError):
+            measure.named_values(text, ["icomp", "runit"])
+        with self.assertRaises(measure.MeasureError):
+            measure.named_values("ileak = nan\n", ["ileak"])
+        with self.assertRaises(measure.MeasureError):
+            measure.named_values("ileak = x\n", ["ileak"])
+
 
 if __name__ == "__main__":
     unittest.main()
