@@ -37,6 +37,8 @@ RING = ["nw", "n", "ne", "e", "se", "s", "sw", "w"]
 LEAK_UNITS = 96
 LEAK_COLUMNS = 8
 MARKER = "T {HAND-WRITTEN BELOW, the generator keeps this part as it stands}"
+CLAMP_START = "T {LEAK CLAMP}"
+CLAMP_END = "T {END OF LEAK CLAMP}"
 
 
 class Sheet:
@@ -88,7 +90,8 @@ def build():
     sheet = Sheet()
     for index, net in enumerate(PORTS):
         sheet.port(index, net)
-    sheet.text("typed out by design/gen_core_array.py down to the hand-written part", -400, -1100)
+    sheet.text("typed out by design/gen_core_array.py except the leak clamp and the part below the marker", -400, -1100)
+    head = len(sheet.lines)
 
     # PAIR ARRAY
     sheet.text("Q1 x40 and Q2 x320, listed tile by tile (tiles T0..T39 in 5 rows of 8, row major); "
@@ -149,20 +152,25 @@ def build():
     for k, (net, value) in enumerate([("vb", "50f"), ("e", "30f"), ("e2", "30f"), ("c1", "30f"),
                                       ("c2", "30f"), ("vcore", "20f"), ("r0", "10f")]):
         sheet.cpara(f"CW_{net}", comp_x + 200 * k, comp_y + 1100, net, "vss", value)
-    return "\n".join(sheet.lines) + "\n"
+    return sheet.lines[:head], sheet.lines[head:]
 
 
 def hand_written(committed):
-    """The committed sheet from the marker line on."""
-    lines = committed.read_text().splitlines(keepends=True)
-    for index, line in enumerate(lines):
-        if line.startswith(MARKER):
-            return "".join(lines[index:])
-    raise SystemExit(f"{committed}: no hand-written part")
+    """The leak clamp block and the part from the marker on, as committed."""
+    lines = committed.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(CLAMP_START)]
+    ends = [index for index, line in enumerate(lines) if line.startswith(CLAMP_END)]
+    tails = [index for index, line in enumerate(lines) if line.startswith(MARKER)]
+    if len(starts) != 1 or len(ends) != 1 or len(tails) != 1 or not starts[0] < ends[0] < tails[0]:
+        raise SystemExit(f"{committed}: hand-written parts not found")
+    return lines[starts[0]:ends[0] + 1], lines[tails[0]:]
 
 
 if __name__ == "__main__":
     committed = Path(__file__).with_name("viogap_core.sch")
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else committed
-    text = build() + hand_written(committed)
-    target.write_text(text)
+    head, body = build()
+    clamp, tail = hand_written(committed)
+    # The clamp is listed ahead of the pair array: with it at the end the ss_cold
+    # operating point of the whole circuit failed to converge.
+    target.write_text("\n".join(head + clamp + body + tail) + "\n")
