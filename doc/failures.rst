@@ -70,9 +70,11 @@ Simulation
   nodes floating on femtoamperes. Fix: the copy keeps MFN2 with its gate on vss.
 - **ngspice rewrote the shell lines** of the compensation bench. Quotes, commas, dollars and redirections are its own,
   so sed saw broken expressions and its output went to the log. Fix: plain arguments and in-place edits of copies.
-- **Operating point at ss_cold failed with the first leak clamp** (``startup``, range 0). Every node went to NaN in
-  gmin and source stepping. Removing the timer's inverter alone made the same point converge. Fix: MCL's gate is
-  lifted by a capacitor from ``vdd`` and bled by long NMOS devices, with no inverter.
+- **Operating point at ss_cold failed once the leak clamp was added** (``startup`` range 0 and ``noise``, ss_cold).
+  Every node went to NaN in gmin and source stepping. Variants with and without the timer's inverter and without MCL
+  failed or passed with no pattern, and the same netlist converged with the clamp devices listed ahead of the pair
+  array, so the order of the matrix decides it, not a device. Fix: the generator lists the clamp block first. The
+  point stays fragile and can fail again when the netlist order changes, for example in the extracted core.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

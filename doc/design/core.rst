@@ -169,8 +169,9 @@ A clamp with a core-local timer now holds ``leak`` during start-up:
   MCL is off with its gate 0.4 V below both ends, so nothing loads ``leak`` in normal operation. A supply dip pushes
   ``start`` below vss and the next ramp lifts it again.
 
-A first timer charged a capacitor from ``vdd`` and drove MCL through an inverter. The operating point at ss_cold then
-failed to converge, so the inverter was removed.
+A first timer charged a capacitor from ``vdd`` and drove MCL through an inverter. The inverter was dropped to save
+devices. The clamp block is listed ahead of the pair array in the sheet, because the whole-circuit operating point at
+ss_cold converges only in that order (see the design failures).
 
 The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
 
