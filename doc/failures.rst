@@ -27,6 +27,21 @@ Core and loop
 - **Core loop margin fell to 52 deg at ff_hot** after the mirror grew, because its gate capacitance lowers the mirror
   pole. Fix: the node C capacitor grew to 100 pF (260 um square), giving 65.8, 68.0 and 61.3 deg at tt, ss_cold and
   ff_hot.
+- **vref rose to 2.39 V at power-up** (``startup``, tt, range 0; 1.95 to 3.42 V over the corners and ranges). The
+  inverting driver's 10 uA pull-up took ``vcore`` to the rail while node C charged from 0 V on 100 pF, and the buffer
+  followed. Fix: the mirror output moved to the Q1 side and an npn emitter follower replaced the driver, so node C at
+  0 V means ``vcore`` at 0 V. The start-up now lifts node C instead of pulling it down. Peak ratio 1.00 to 1.02.
+- **Supply rejection at 1 kHz fell to 67.9 dB with a slow ``vcn``** (``psrr`` scratch probes, tt). The cascode gate
+  stack has only 0.3 V across its PMOS source at 3.3 V, so ``vcn`` moved 78 mV per volt of supply already at 1 kHz.
+  Not fixed. The row holds (58.1 dB at ss_cold), and the stack's headroom is noted in the loop notes.
+- **An NMOS source follower on vcore failed its operating point at ss_cold** (NaN at every node after gmin and source
+  stepping, scratch ``psrr`` and ``startup`` at ss_cold). No nodeset, option or sink current helped. Fix: an npn
+  follower, which also converges at ss, 3.6 V and -40 C on the 2.4 V range (``psrr --corner ss_cold --at vdd=3.6``).
+- **QF1 saturated at 125 C** (``headroom`` node voltages, ff_hot). Its cascode gate ``vcf`` left the collector 0.39 V
+  below the base, because the cascode's body effect raises its VGS to 0.86 V. Fix: gate one VBE higher (``vcf2``)
+  and a 20/1 um cascode. VCB is now +0.31 V at 125 C and -0.12 V at ss_cold, where the junction passes nothing.
+- **Supply settling 80 us at ss_cold with a 40 pF node C capacitor** (``startup``), against 100 us allowed. Fix:
+  20 pF, 48 us.
 
 Buffer
 ------
@@ -38,6 +53,13 @@ Buffer
   and the loop gain flattens near 0 dB. Fix: 18 kOhm kept.
 - **Buffer noise 89 nV/rtHz.** Flicker noise of a 6/6 um mirror. Fix: mirror 12/12 um and pair length 4 um.
 - **Range pin at mid-rail drew 137 uA** through a minimum inverter. Fix: long narrow inverter, about 2 uA extra.
+- **vref reached 2.54 V when the range pin switched to 2.4 V into 100 pF** (``range_edge``, tt), against the 2.52 V
+  band. The output slews on the 30 uA source, and the first stage needs time to bring the output device back on, so
+  the output overshoots in spite of 71 deg of small-signal margin. Fix: Miller capacitor 18 to 23 pF (125 um). The
+  peak is 2.42 to 2.45 V, and settle_range improved to 13.4 us at ss_cold.
+- **vref overshot to 1.26 times its value at ss_cold power-up with a filtered output bias** (``startup``, ss_cold).
+  A 1 MOhm and 10 pF filter on the gate line of MPT and MPO held the buffer off for about 40 us while the core
+  settled, and the starved buffer then slewed past its target. Fix: filter removed.
 
 Simulation
 ----------

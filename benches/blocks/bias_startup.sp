@@ -1,16 +1,6 @@
 viogap bias and start-up, power-up and supply sweep
 .param vdd=3.3 tramp=10u vnodec=2.0
 
-* standalone runs only, signoff supplies its own models and netlists
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.include build/xschem/viogap_bias.spice
-.include build/xschem/viogap_startup.spice
-
-.option gmin=1e-15 reltol=1e-4 method=gear
-
 * SUPPLY AND METERS
 Vsup vsup 0 pwl(0 0 {tramp} {vdd})
 Vmeter_bias vsup vdd_bias 0
@@ -60,8 +50,8 @@ let ib_buf = 1e6*mean(i(Vmeter_buf)[window,last])
 let ibias_pin = 1e6*mean(i(Vmeter_bias)[window,last])
 let idd_bias = ibias_pin + ib_loop + ib_buf
 let idd_startup = 1e6*mean(i(Vmeter_startup)[window,last])
-let leak_kick_core = -1e9*mean(i(Vnodec)[window,last])
-let ikick_core = -1e6*mean(i(Vnodec_stuck)[window,last])
+let leak_kick_core = 1e9*mean(i(Vnodec)[window,last])
+let ikick_core = 1e6*mean(i(Vnodec_stuck)[window,last])
 let idd_startup_stuck = 1e6*mean(i(Vmeter_stuck)[window,last])
 let vcore_stub = mean(vcore[window,last])
 

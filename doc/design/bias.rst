@@ -21,15 +21,16 @@ the internal node ``dead`` sits at vdd and drives two kick devices:
 
 - a 0.5u/100u NMOS follower from vdd into ``kick_bias``, which injects about
   0.5 uA and lifts the bias out of its zero state,
-- a switch in series with one copy of the bias NMOS unit on ``kick_core``,
-  which sinks a current mirrored from the bias (about 2 uA at tt while the
-  bias is overdriven by the kick).
+- a 1u/4u NMOS follower from vdd into ``kick_core``, which lifts node C of
+  the core loop and with it vcore, because the loop's follower is
+  non-inverting (see the core loop notes).
 
 Once vcore passes the trip point (0.58 V at tt), ``dead`` falls to about
-1 mV. The follower then sees -0.8 V of gate-source voltage and the switch
-sees none. Only the pull-up current remains (0.15 uA at tt). Because the
-kick_core leg mirrors the ``kick`` line, it sinks nothing until that line
-has risen, so the core kick starts together with ib_loop.
+1 mV. Both followers then see a negative gate-source voltage. Only the
+pull-up current remains (0.15 uA at tt). The trip point is well below the
+1.2 V target at every temperature, so the core kick always stops while vcore
+is still below its regulated value and the loop finishes the climb from
+below.
 
 Ports
 -----
@@ -46,7 +47,7 @@ startup     vdd, vss      supply and ground
 startup     vcore         sense input, gate load only
 startup     kick_bias     to ``kick`` of the bias, sources current while
                           vcore is low
-startup     kick_core     to node C of the core loop, sinks about 2 uA
+startup     kick_core     to node C of the core loop, sources current
                           while vcore is low
 =========== ============= =================================================
 
@@ -71,10 +72,9 @@ C1 (cap_cmim)              18u x 18u            0.5 pF holding ``kick``
 MDP                        0.5u/100u            weak pull-up, 0.15 uA alive
 MDN                        4u/2u                trip near 0.6 V
 MKB                        0.5u/100u            limits the bias kick
-MKS                        1u/2u                kick_core switch, 14 pA
-                                                leak at ff_hot
-MKT, MKM                   one bias unit        kick_core current from the
-                                                bias
+MKS                        1u/4u                core kick follower, a few
+                                                uA into node C, off once
+                                                vcore is up
 ========================== ==================== ===========================
 
 The NMOS units run in moderate inversion (``kick`` at 0.80 V against a

@@ -58,8 +58,8 @@ Devices
      - 72 um / 6 um, 12 fingers
      - 12 times the mirror W/L for 30 uA, with a shorter L to keep the capacitance on x low
    * - CC
-     - cap_cmim 110 um x 110 um
-     - 18 pF Miller capacitor
+     - cap_cmim 125 um x 125 um
+     - 23 pF Miller capacitor, sized against slew overshoot at a range change into 100 pF
    * - RZ
      - rppd 1 um x 70 um
      - about 18 kOhm nulling resistor
@@ -89,6 +89,11 @@ Compensation
 The output pole at 100 pF (gm of MNO over the load) sits near the gain-1 crossing, so a nulling resistor of 1/gm would leave about 45 deg. We make RZ about four times 1/gm instead, which puts the Miller zero in the left half plane just above the crossing at 100 pF. RZ must stay below 1/gm1 (27 kOhm). Above that value the loop gain flattens near 0 dB between the zero and the output pole, and the crossing jumps to several megahertz, where the parasitic poles decide the margin.
 
 With 10 pF the output pole moves up tenfold and the margin is above 90 deg at every corner.
+
+The Miller capacitor was later raised from 18 to 23 pF. A range change into 100 pF makes the output slew on the
+30 uA source, and with 18 pF it then ran 140 mV past 2.4 V (2.54 V at tt in ``range_edge``), although the linear
+margin was 71 deg. The margins in the table below are from the 18 pF design. With 23 pF the whole-circuit
+``buffer_loop`` gives 76 deg at 228 kHz (gain 1, 100 pF) and 77 deg at 120 kHz (gain 2, 100 pF) at tt.
 
 Results
 -------
