@@ -37,8 +37,8 @@ C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=kick_core}
 C {lab_pin.sym} 820 -200 0 1 {name=l16 lab=vss}
 T {follower from vdd into nodec. It raises nodec, and with it vcore,
 until the detector trips near 0.6 V, well below the 1.2 V target, so the
-loop always finishes the climb from below. 1u/4u gives about 10 uA into
-the 10 pF node at first and nothing once dead falls.} 860 -160 0 0 0.2 0.2 {}
+loop always finishes the climb from below. 1u/4u gives 16 to 29 uA into
+node C at 1.0 V and nothing once dead falls.} 860 -160 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1160 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 -230 0 0 {name=l25 lab=dead}

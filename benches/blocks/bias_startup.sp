@@ -1,5 +1,5 @@
 viogap bias and start-up, power-up and supply sweep
-.param vdd=3.3 tramp=10u vnodec=2.0
+.param vdd=3.3 tramp=10u vnodec=2.0 vstuck=1.0
 
 * SUPPLY AND METERS
 Vsup vsup 0 pwl(0 0 {tramp} {vdd})
@@ -23,7 +23,8 @@ Vnodec nodec_drive 0 {vnodec}
 Rnodec nodec_drive kick_core 1k
 
 * STUCK CORE
-* A second pair sees vcore held at 0 V, which keeps the start-up asserted and gives the kick_core current.
+* A second pair sees vcore held at 0 V, which keeps the start-up asserted and gives the kick_core current
+* into node C at 1.0 V, about where vcore reaches the trip point.
 Xbias_stuck vsup 0 kick_stuck ib_loop_stuck ib_buf_stuck viogap_bias
 Xstartup_stuck vdd_stuck 0 vcore_stuck kick_stuck kick_core_stuck viogap_startup
 Vmeter_stuck vsup vdd_stuck 0
@@ -31,7 +32,7 @@ XMloop_stuck ib_loop_stuck ib_loop_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
 XMbuf_stuck ib_buf_stuck ib_buf_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
 Vhold hold_drive 0 0
 Rhold hold_drive vcore_stuck 1k
-Vnodec_stuck nodec_stuck_drive 0 {vnodec}
+Vnodec_stuck nodec_stuck_drive 0 {vstuck}
 Rnodec_stuck nodec_stuck_drive kick_core_stuck 1k
 
 .control

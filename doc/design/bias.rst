@@ -72,9 +72,9 @@ C1 (cap_cmim)              18u x 18u            0.5 pF holding ``kick``
 MDP                        0.5u/100u            weak pull-up, 0.15 uA alive
 MDN                        4u/2u                trip near 0.6 V
 MKB                        0.5u/100u            limits the bias kick
-MKS                        1u/4u                core kick follower, a few
-                                                uA into node C, off once
-                                                vcore is up
+MKS                        1u/4u                core kick follower, 16 to
+                                                29 uA into node C at 1.0 V,
+                                                off once vcore is up
 ========================== ==================== ===========================
 
 The NMOS units run in moderate inversion (``kick`` at 0.80 V against a
@@ -110,8 +110,9 @@ Results
 The testbench ``benches/bias_startup.sp`` holds both cells and a core
 stand-in. ib_loop feeds a PMOS diode whose copy drives about 600 kOhm of
 rhigh, so vcore (``vcore_stub_v``) rises only once the bias runs. ib_buf feeds a
-second PMOS diode, and kick_core is held at 2.0 V through 1 kOhm. A second
-pair sees vcore held at 0 V, which gives the kick_core current of a stuck
+second PMOS diode, and kick_core is held at 2.0 V through 1 kOhm, near the
+operating point of node C. A second pair sees vcore held at 0 V and
+kick_core at 1.0 V, which gives the kick current into node C of a stuck
 core (``ikick_core_ua``). The supply ramps from 0 V in 10 us and then in
 1 ms. Settled values are the mean of the last 10 us of an 80 us run.
 ``idd_bias_ua`` counts the bias supply pin and both output currents.
@@ -119,8 +120,10 @@ core (``ikick_core_ua``). The supply ramps from 0 V in 10 us and then in
 settled value. The line figure comes from a DC sweep of vdd from 3.0 to
 3.6 V with the pins on their PMOS diodes.
 
-We ran the testbench with ngspice from the command line at each project
-corner, not through signoff.
+The testbench runs through ``signoff sim`` (bench ``block_bias_startup``).
+The table below is from the sourcing core kick. The crossing and passive
+corner tables further down were run earlier with the sinking kick of the
+first circuit, and their kick_core rows no longer apply.
 
 ===================== ======= ======= =======
 Figure                tt      ss_cold ff_hot
@@ -129,12 +132,12 @@ ib_loop_ua            2.011   1.536   2.916
 ib_buf_ua             2.011   1.536   2.916
 idd_bias_ua           6.03    4.61    8.74
 idd_startup_ua        0.148   0.075   0.213
-start_us              12.5    13.7    12.0
-start_slow_us         420     541     417
+start_us              11.6    12.5    11.2
+start_slow_us         420     537     417
 vcore_stub_v          1.208   1.341   1.045
-ikick_core_ua         2.05    1.40    2.83
-idd_startup_stuck_ua  0.53    0.31    0.67
-leak_kick_core_na     1.1e-5  2.1e-6  0.014
+ikick_core_ua         24.4    15.7    29.1
+idd_startup_stuck_ua  24.9    16.0    29.8
+leak_kick_core_na     3.7e-7  9.3e-7  -5.0e-5
 ib_loop_line_pct_v    0.51    0.62    0.36
 ===================== ======= ======= =======
 
@@ -179,10 +182,6 @@ Scratch DC sweeps of the same netlists at tt and 3.3 V gave:
 
 - The start-up trips at vcore = 0.66 V at -40 C, 0.58 V at 27 C and
   0.47 V at 125 C.
-- With vcore held at 0 V, kick_core sinks a flat current from 0.6 V
-  to 3.3 V on the pin (2.05 uA at 27 C, 2.17 uA at 125 C).
-- With vcore at 1.2 V, kick_core leaks 15 fA at 27 C and 6 pA at 125 C
-  with the pin at 3.3 V.
 - ib_loop is 2.007 uA at 0.6 V on the pin, 2.013 uA at 2.4 V, 2.022 uA at
   3.0 V and 2.036 uA at 3.3 V. The output resistance is above 100 MOhm up
   to 2.7 V and falls near vdd.
@@ -196,5 +195,7 @@ Not run
 -------
 
 - Mismatch of the outputs and of the ratio units.
-- Noise of the output currents and AC supply rejection.
-- The cells inside the whole circuit with the real core on kick_core.
+- Noise of the output currents.
+- AC supply rejection of the outputs alone. In the whole circuit the output
+  current carries about 2% of the supply ripple at 100 kHz (``kick`` line),
+  which sets part of the buffer's rejection there (see the core loop notes).
