@@ -40,6 +40,9 @@ Core and loop
 - **QF1 saturated at 125 C** (``headroom`` node voltages, ff_hot). Its cascode gate ``vcf`` left the collector 0.39 V
   below the base, because the cascode's body effect raises its VGS to 0.86 V. Fix: gate one VBE higher (``vcf2``)
   and a 20/1 um cascode. VCB is now +0.31 V at 125 C and -0.12 V at ss_cold, where the junction passes nothing.
+- **A 5 pF capacitor from the bias PMOS gate line to vdd broke the start-up at ss_cold** (``startup``, peak ratio 1.20,
+  settling 190 us) and lowered the 100 kHz rejection from 36.0 to 33.7 dB (``psrr``, ss_cold). It was meant to make
+  the bias current follow the supply near 100 kHz, but it holds the gate line at vdd at power-up. Fix: removed.
 - **Supply settling 80 us at ss_cold with a 40 pF node C capacitor** (``startup``), against 100 us allowed. Fix:
   20 pF, 48 us.
 

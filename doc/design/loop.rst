@@ -91,7 +91,53 @@ copy of the supply (scratch copies of the ``psrr`` bench at tt, CC 10 pF):
   the buffer alone reaches 54 dB. An RC filter on the gate line (1 MOhm, 10 pF) gave 46.5 dB but delayed the buffer's
   bias at power-up by about 40 us at ss_cold, and vref then overshot to 1.26 times its value. It was taken out.
 
+Operating point
+---------------
+
+At 3.6 V and 125 C (``headroom`` node voltages, ff models, R0 code 2) node C sits at 1.80 V, ``vcore`` at 1.208 V,
+the QF1 collector at 2.10 V and ``vcn`` at 2.03 V. At ss_cold node C is at 1.99 V and ``vcf2`` is pinned at the
+3.0 V supply, which leaves QF1's base-collector junction 0.12 V forward at -40 C. The largest npn VCE at 3.6 V and
+125 C is 0.93 to 0.96 V over the three model corners.
+
 Results
 -------
 
-See the figures recorded for the start-up and supply rows in the project's results and in ``doc/failures.rst``.
+Whole-circuit benches through ``signoff sim``, schematics with estimated wire loads. Where a row runs at several
+settings the worst value is given.
+
+===================== ====================== ========= ========= =========
+Row or figure         Limit                  tt        ss_cold   ff_hot
+===================== ====================== ========= ========= =========
+startup_peak          at most 1.05           1.000     1.000     1.000
+startup_slow_peak     at most 1.05           1.020     1.000     1.000
+dip_peak              at most 1.05           1.000     1.000     1.000
+settle_supply         at most 100 us         31.3      46.3      22.5
+startup_slow          at most 100 us         0         13.9      0
+dip settling          none                   15.3      45.2      8.2
+pm_core               at least 50 deg        92.1      91.7      93.1
+core crossing         none                   75 kHz    47 kHz    140 kHz
+supply_ringing        at most 1              0         0         1
+step peak, 10 mV      none                   296 uV    320 uV    280 uV
+psrr                  at least 55 dB         68.0      58.1      72.2
+psrr_100k             at least 40 dB         32.2      36.0      32.1
+core rejection 100k   none                   38.7      35.7      40.5
+range_edge_low        at least 1.14 V        1.2008    1.2025    1.2062
+range_edge_high       at most 2.52 V         2.4264    2.4217    2.4512
+settle_range          at most 20 us          10.6      13.4      8.1
+pm_buffer             at least 50 deg        76.0      77.9      73.0
+noise                 at most 300 nV/rtHz    236       233       242
+idd                   at most 120 uA         59.8      42.1      97.9
+line_regulation       at most 0.3 mV/V       0.095     0.098     0.045
+vce_max               at most 1.2 V          0.948     0.962     0.933
+===================== ====================== ========= ========= =========
+
+The dip is 3.3 V (or the corner's supply) to 1.5 V for 20 us with 1 us edges, on both ranges. Its settling counts
+from the end of the rising edge. The one swing at ff_hot on range 0 is a single overshoot of the 10 mV step
+response. The operating point at ss, 3.6 V and -40 C on the 2.4 V range converges (``psrr --corner ss_cold --at
+vdd=3.6``, 63.8 dB at 1 kHz), and every deck's operating-point check tests for the good case, so a NaN fails.
+
+Not run
+-------
+
+- Mismatch of the mirror and follower in the new arrangement, and the tc and mismatch rows on it.
+- The crossings of process, supply and temperature other than the three corners.
