@@ -63,6 +63,9 @@ Buffer
 - **vref overshot to 1.26 times its value at ss_cold power-up with a filtered output bias** (``startup``, ss_cold).
   A 1 MOhm and 10 pF filter on the gate line of MPT and MPO held the buffer off for about 40 us while the core
   settled, and the starved buffer then slewed past its target. Fix: filter removed.
+- **Longer Schmitt input devices raised the mid-rail current** (``block_range_input``, tt). With the input stack at
+  12 um and the feedback pair at 6 um instead of 4 and 2 um, ``range_n`` no longer reached the rails during a slow
+  pin ramp, the switch drivers conducted, and the peak supply current rose from 52 to 137 uA. Reverted.
 
 Simulation
 ----------
