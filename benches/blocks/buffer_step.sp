@@ -56,7 +56,8 @@ alter Vhold dc = 0
 
 * RANGE STEPS
 * Each band is 0.1% of the DC value of its own range, and the time counts
-* from the start of the 100 ns edge.
+* from the start of the 100 ns edge. The tests ask for the good case, so a
+* NaN sample counts as outside the band.
 tran 20n 90u
 let t = time
 let v = v(vref)
@@ -71,11 +72,13 @@ let n = length(t)
 while k < n
   if t[k] > 10u
     if t[k] < 50u
-      if abs(v[k] - vref_high) > band_high
+      let inside = abs(v[k] - vref_high) <= band_high
+      if inside = 0
         let last_up = t[k]
       end
     else
-      if abs(v[k] - vref_low) > band_low
+      let inside = abs(v[k] - vref_low) <= band_low
+      if inside = 0
         let last_down = t[k]
       end
     end
