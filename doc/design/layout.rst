@@ -107,9 +107,35 @@ vcore    100 fF        20 fF
 leak     96 fF         none
 ======== ============= ==============
 
-The whole circuit simulates the extracted core once ``signoff/viogap.toml`` holds a ``[[cell]]`` entry for
-``viogap_core`` with its ``layout``, ``schematic`` and ``parasitics`` keys. With it, ``signoff sim signoff/viogap.toml tc
---corner tt`` gives 8.98 ppm/C (7.13 ppm/C on the schematic).
+Whole circuit
+-------------
+
+The whole circuit simulates the extracted core once ``signoff/viogap.toml`` holds the entry below and
+``make layout layout-extracted`` has run before sign-off::
+
+    [[cell]]
+    name = "viogap_core"
+    layout = "build/layout/{cell}.gds"
+    schematic = "build/layout/{cell}.spice"
+    parasitics = "c"
+    extracted = "build/layout/{cell}.extracted.spice"
+
+The extracted netlist is Magic's (``signoff extract``) with ``selft=0`` put back on every npn13G2, as the schematic has
+it. Without it every npn13G2 gets its thermal node back, and the operating points of tc and startup_slow stall in gmin
+stepping for over 20 minutes.
+
+With that entry, ``signoff sim signoff/viogap.toml BENCH --corner C`` gives:
+
+=============== ============ ============ ============ ==============================
+Row             tt           ss_cold      ff_hot       Schematic (tt, ss_cold, ff_hot)
+=============== ============ ============ ============ ==============================
+tc              9.02 ppm/C   13.94 ppm/C  7.05 ppm/C   7.13, 11.33, 7.14
+pm_core         60.3 deg     62.6 deg     56.2 deg     65.8, 68.0, 61.3
+startup_slow    94.4 us                                94.2
+function_tt     0.186 %                                0.188
+=============== ============ ============ ============ ==============================
+
+The loop margin falls by about 5 degrees at every corner, mostly from the capacitance on ``c2`` and ``vb``.
 
 Planted fault
 -------------
