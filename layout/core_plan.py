@@ -270,8 +270,14 @@ def si(value):
     return f"{float(text) * 1e6:.4g}"
 
 
-def write_tcl(ports, rows, target):
-    lines = [f"set ports {{{' '.join(ports)}}}", f"set dummy_net {DUMMY}", "set rows {"]
+def collector_pair(devices):
+    """Collector nets of Q2 and Q1, in the order their tracks take from the bottom of a channel."""
+    return [by_prefix(devices, prefix)[0].nets["c"] for prefix in ("Q2_", "Q1_")]
+
+
+def write_tcl(ports, rows, pair, target):
+    lines = [f"set ports {{{' '.join(ports)}}}", f"set dummy_net {DUMMY}",
+             f"set collector_pair {{{' '.join(pair)}}}", "set rows {"]
     for row in rows:
         units = [tcl_device(u if u is not None else dummy_like(row)) for u in row["units"]]
         lines.append(f"  {{{row['kind']} {{{' '.join(units)}}}}}")
@@ -383,7 +389,7 @@ def main(argv=None):
             build = Path(args.build)
             ports, devices = read_netlist(args.netlist)
             rows = plan(devices)
-            sizes = write_tcl(ports, rows, build / "plan.tcl")
+            sizes = write_tcl(ports, rows, collector_pair(devices), build / "plan.tcl")
             npn_cells(sizes, build / "npn_cells.gds", build / "npn_pins.tcl")
         elif args.command == "finish":
             finish_gds(args.source, args.target)

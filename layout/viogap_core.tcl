@@ -159,6 +159,13 @@ for {set c 0} {$c < $channels} {incr c} {
     foreach net $from_above {
         if {$net ni $shared} {lappend upper $net}
     }
+    # Both collectors of the pair run side by side at the foot of every channel that holds one of
+    # them, Q2's outermost. Each then has the same neighbours, so supply ripple on the two does not
+    # turn into a difference through unequal wiring capacitance (psrr at ss_cold).
+    if {[llength [lsearch -all -inline -regexp $lower "^([join $collector_pair |])\$"]] > 0} {
+        set lower [concat $collector_pair [lsearch -all -inline -not -regexp $lower "^([join $collector_pair |])\$"]]
+        set paired($c) 1
+    }
     set tracks($c) [concat $lower $shared $upper]
 }
 
@@ -318,6 +325,18 @@ foreach terminal $terminals {
 }
 
 # TRACKS
+# Paired collector tracks span the whole row, whichever of the two has stubs there.
+foreach c [array names paired] {
+    set xs {}
+    foreach net $collector_pair {
+        if {[dict exists $track_span "$c $net"]} {
+            lappend xs {*}[dict get $track_span "$c $net"]
+        }
+    }
+    foreach net $collector_pair {
+        dict set track_span "$c $net" $xs
+    }
+}
 set spine_span {}
 dict for {key xs} $track_span {
     lassign $key channel net

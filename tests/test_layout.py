@@ -124,9 +124,10 @@ class PlacementTest(unittest.TestCase):
         rows = core_plan.plan(self.devices)
         with tempfile.TemporaryDirectory() as build:
             target = os.path.join(build, "plan.tcl")
-            sizes = core_plan.write_tcl(["vdd"], rows, target)
+            sizes = core_plan.write_tcl(["vdd"], rows, core_plan.collector_pair(self.devices), target)
             text = Path(target).read_text()
         self.assertEqual(sizes, [1, 10])
+        self.assertIn("set collector_pair {c2 c1}", text)
         self.assertIn("{dummy npn13G2_nx1 {} {c vss b vss e vss s vss}}", text)
         self.assertIn("{QG npn13G2_nx10 {} {c gain_c b leak e vss s vss}}", text)
         self.assertIn("{fold_MN2 sg13_hv_nmos {w 2 l 4 nf 1} {d r0 g fold_mid s vss b vss}}", text)
