@@ -57,6 +57,11 @@ Layout
   in gmin stepping, with a NaN from the temperature limiter). The extraction drops the schematic's ``selft=0``, so
   every npn13G2 had its thermal node back. Fix: ``make layout-extracted`` puts ``selft=0`` back on every npn13G2 of
   the extracted netlist, and the whole circuit reads that netlist (``extracted``). tc at tt then ran in 2 minutes.
+- **psrr 54.2 dB at ss_cold on the 2.4 V range with the extracted core** (``psrr``, ss_cold), against 56.8 dB on the
+  schematic and a 55 dB row. Wiring put 887 fF on ``c2`` and 248 fF on ``c1``, and both collectors follow supply
+  ripple through the loop's cascodes. Removing the ``c2`` wiring alone gave 57.4 dB, removing ``c1`` alone 53.8 dB.
+  Fix: the two collector tracks run side by side over every row of the pair array, which leaves 810 and 854 fF with
+  402 fF of it between them. psrr is 58.1 dB.
 - **LVS refused the schematic** for its ideal wire loads (``CW_*``). Fix: layout versus schematic reads a copy of the
   netlist without them, made by ``make layout``.
 
