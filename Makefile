@@ -69,7 +69,7 @@ test: netlists
 # Outside CI. Each run keeps its log, failures too, and the summary lists every row line and error.
 CROSSINGS        := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_low_hot ss_low_hot ss_high_cold ff_reswcs ss_resbcs
-CROSSING_BENCHES := function core_loop block_buffer_loop block_bias_startup block_core_dc
+CROSSING_BENCHES := function core_loop buffer_loop block_bias_startup block_core_startup_code3 block_buffer_step
 CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)@$(c).log))
 
 crossings: $(CROSSING_RUNS)
@@ -91,7 +91,7 @@ mismatch: $(NETLISTS)
 	python3 benches/mismatch/spread.py vout_mv build/mismatch/pair/spec/mismatch/*/post.log
 
 pins: $(NETLISTS)
-	signoff sim $(CONFIG) pins_mid --corner tt --at pin=0,1,2,3,4,5,6,7,8,9 --out build/pins
+	signoff sim $(CONFIG) pins_mid --corner tt --at pin=0,1,2,3,4,5,6,7,8,9 -j 2 --out build/pins
 
 clean:
 	rm -rf build
