@@ -75,7 +75,8 @@ Supply rejection at 100 kHz
 ---------------------------
 
 The 0.6 V supply step with 1 us edges that moved vref by 120 to 350 mV in the first circuit (review finding FC7)
-moves it by 13.5 mV (range 0) and 17.9 mV (range 1) at tt now (``supply_step`` with ``--at vdd=3.0 --at step=0.6``).
+moves it by at most 13.5 mV (range 0) and 17.9 mV (range 1) at tt, 14.2 and 19.0 mV at ss_cold and 13.0 and 17.4 mV
+at ff_hot, with no ringing (``supply_step`` with ``--at vdd=3.0 --at step=0.6``).
 The first circuit's path was ``vcore`` itself: a high-impedance node between a cascoded pull-up, fed from the bias
 line ``ib_loop``, and a cascoded driver. Ripple on the bias current went straight onto it. The follower now holds
 ``vcore`` at a few kilohms.
