@@ -73,8 +73,9 @@ Simulation
 - **Operating point at ss_cold failed once the leak clamp was added** (``startup`` range 0 and ``noise``, ss_cold).
   Every node went to NaN in gmin and source stepping. Variants with and without the timer's inverter and without MCL
   failed or passed with no pattern, and the same netlist converged with the clamp devices listed ahead of the pair
-  array, so the order of the matrix decides it, not a device. Fix: the generator lists the clamp block first. The
-  point stays fragile and can fail again when the netlist order changes, for example in the extracted core.
+  array, and then failed again when signoff appended its unused parameter lines, so no device is at fault. The
+  femtoampere nodes of the compensation leave the matrix ill-conditioned at -40 C. abstol 1e-15 and rshunt 1e15 did not
+  help. Fix: rshunt 1e14 in the sign-off options, which converged the same deck.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

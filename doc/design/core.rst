@@ -116,8 +116,11 @@ itself. This does not matter for any figure. At -40 C the extra 60 fA of all 96 
 core runs with gmin 1e-15 (DR4).
 
 The leakage and fold nodes carry femtoamperes below 0 C, less than ngspice's default abstol of 1 pA, so Newton
-accepts almost any voltage there. A temperature sweep then wanders between points and can stall near -30 C. The tc and
-compensation benches set abstol to 1e-15.
+accepts almost any voltage there. A temperature sweep then wanders between points and can stall near -30 C, and the
+whole-circuit operating point at ss_cold converged or failed depending on unrelated lines of the deck. The tc and
+compensation benches set abstol to 1e-15, and the sign-off options add rshunt 1e14 (10 fS from every node to ground).
+That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway, and takes 0.09% of the leakage at
+27 C and 2 ppm at 125 C, inside the 1% that the design review allows for simulator conductances (DR4).
 
 Qgain collector-base voltage
 ----------------------------
@@ -170,8 +173,8 @@ A clamp with a core-local timer now holds ``leak`` during start-up:
   ``start`` below vss and the next ramp lifts it again.
 
 A first timer charged a capacitor from ``vdd`` and drove MCL through an inverter. The inverter was dropped to save
-devices. The clamp block is listed ahead of the pair array in the sheet, because the whole-circuit operating point at
-ss_cold converges only in that order (see the design failures).
+devices. The clamp block is listed ahead of the pair array in the sheet, which made the ss_cold operating point
+converge before the shunt option was added (see the design failures).
 
 The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
 
