@@ -160,10 +160,12 @@ for {set c 0} {$c < $channels} {incr c} {
         if {$net ni $shared} {lappend upper $net}
     }
     # Both collectors of the pair run side by side at the foot of every channel that holds one of
-    # them, Q2's outermost. Each then has the same neighbours, so supply ripple on the two does not
-    # turn into a difference through unequal wiring capacitance (psrr at ss_cold).
+    # them, Q2's outermost, with an empty track (-) beside each. Each then has the same neighbours,
+    # so supply ripple on the two does not turn into a difference through unequal wiring
+    # capacitance (psrr at ss_cold), and the gaps keep their coupling low (pm_core).
     if {[llength [lsearch -all -inline -regexp $lower "^([join $collector_pair |])\$"]] > 0} {
-        set lower [concat $collector_pair [lsearch -all -inline -not -regexp $lower "^([join $collector_pair |])\$"]]
+        lassign $collector_pair outer inner
+        set lower [concat $outer - $inner - [lsearch -all -inline -not -regexp $lower "^([join $collector_pair |])\$"]]
         set paired($c) 1
     }
     set tracks($c) [concat $lower $shared $upper]
