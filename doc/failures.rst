@@ -60,8 +60,9 @@ Layout
 - **psrr 54.2 dB at ss_cold on the 2.4 V range with the extracted core** (``psrr``, ss_cold), against 56.8 dB on the
   schematic and a 55 dB row. Wiring put 887 fF on ``c2`` and 248 fF on ``c1``, and both collectors follow supply
   ripple through the loop's cascodes. Removing the ``c2`` wiring alone gave 57.4 dB, removing ``c1`` alone 53.8 dB.
-  Fix: the two collector tracks run side by side over every row of the pair array, which leaves 810 and 854 fF with
-  402 fF of it between them. psrr is 58.1 dB.
+  Fix: the two collector tracks run side by side over every row of the pair array, with an empty track beside each.
+  Without the gaps psrr was 58.1 dB but the 402 fF between the tracks took pm_core at ff_hot to 52.1 deg. With them
+  psrr is 56.4 dB and pm_core 53.9 deg.
 - **LVS refused the schematic** for its ideal wire loads (``CW_*``). Fix: layout versus schematic reads a copy of the
   netlist without them, made by ``make layout``.
 

@@ -34,7 +34,7 @@ fold                         MGC and the fold mirrors
 Each row is a line of equal cells, bounding box to bounding box (npn units abut, resistors 1.2 um apart, MOS devices
 3 um apart). A routing channel lies below, between and above the rows. The Metal4 spines of the ports and of every net
 that reaches more than one channel run on the left, and each port is labelled at the top of its spine. The core
-measures 245 by 411 um (100,500 um2), of which the spines take about 44 um of width. With 24 Qleak units of Nx=10, a
+measures 245 by 435 um (106,400 um2), of which the spines take about 44 um of width. With 24 Qleak units of Nx=10, a
 Qgain of Nx=12 and a two-finger fold device (a trial netlist, not the design) the same script gave 245 by 423 um,
 DRC clean and matched.
 
@@ -70,12 +70,13 @@ the two sides do not meet. Where rows of unequal pitch would still put two stubs
 in 0.6 um steps. The script stops with an error if it finds no clear place or if any two stubs come closer than the
 Metal2 spacing.
 
-The collector tracks of Q1 (``c1``) and Q2 (``c2``) run side by side at the foot of every channel of the pair array,
-over the whole row, with ``c2`` outermost. Laid out by net name alone, ``c2`` ran in 15 channels between the emitter
-tracks and ``c1`` in 5, which left 887 fF on ``c2`` against 248 fF on ``c1``. The collectors sit on the sources of
-the loop's NMOS cascodes and follow supply ripple, so the difference turned ripple into an error current, and psrr at
-ss_cold on the 2.4 V range fell from 56.8 dB (schematic) to 54.2 dB. With the pair side by side each collector carries
-about 400 fF to other nets and 400 fF to its partner, and psrr is 58.1 dB there.
+The collector tracks of Q1 (``c1``) and Q2 (``c2``) run at the foot of every channel of the pair array, over the
+whole row, with ``c2`` outermost and an empty track beside each. Laid out by net name alone, ``c2`` ran in 15 channels
+between the emitter tracks and ``c1`` in 5, which left 887 fF on ``c2`` against 248 fF on ``c1``. The collectors sit on
+the sources of the loop's NMOS cascodes and follow supply ripple, so the difference turned ripple into an error
+current, and psrr at ss_cold on the 2.4 V range fell from 56.8 dB (schematic) to 54.2 dB. With the two tracks side by
+side and no gaps, psrr rose to 58.1 dB, but the 402 fF between them took pm_core at ff_hot down to 52.1 deg. The empty
+tracks leave 575 and 396 fF with 152 fF between them, which gives 56.4 dB and 53.9 deg.
 
 The estimated wire loads of the schematic (``CW_*``) are not drawn. ``make layout`` writes
 ``build/layout/viogap_core.spice``, the schematic netlist without them, for layout versus schematic.
@@ -93,23 +94,23 @@ Check (``signoff run``)          Result
 ================================ ============================================
 DRC, kit KLayout deck            clean
 LVS                              match, 464 devices and 90 dummies
-extracted wiring                 5,604 fF
+extracted wiring                 5,214 fF
 core_ptat at tt, ss, ff          54.95 to 54.98 mV (limit 51 to 56.5 mV)
 planted fault                    caught by LVS
 ================================ ============================================
 
 Magic's extraction (capacitance only) gives much more on the pair nodes than the schematic's estimates, mostly the
-Metal2 inside each npn cell and the long tracks across the array. The ``c1`` and ``c2`` figures include the 402 fF
+Metal2 inside each npn cell and the long tracks across the array. The ``c1`` and ``c2`` figures include the 152 fF
 between them:
 
 ======== ============= ==============
 Node     Extracted     Estimate
 ======== ============= ==============
-e2       1,158 fF      30 fF
-c1       854 fF        30 fF
-c2       810 fF        30 fF
-vb       762 fF        50 fF
-e        386 fF        30 fF
+e2       1,043 fF      30 fF
+vb       766 fF        50 fF
+c2       575 fF        30 fF
+c1       396 fF        30 fF
+e        322 fF        30 fF
 r0       104 fF        10 fF
 vcore    100 fF        20 fF
 leak     96 fF         none
