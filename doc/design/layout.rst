@@ -139,12 +139,14 @@ With that entry, ``signoff sim signoff/viogap.toml BENCH --corner C`` gives:
 Row             tt           ss_cold      ff_hot       Schematic (tt, ss_cold, ff_hot)
 =============== ============ ============ ============ ==============================
 tc              9.02 ppm/C   13.94 ppm/C  7.05 ppm/C   7.13, 11.33, 7.14
-pm_core         60.3 deg     62.6 deg     56.2 deg     65.8, 68.0, 61.3
+pm_core         58.0 deg     60.3 deg     53.9 deg     65.8, 68.0, 61.3
+psrr            65.5 dB      56.4 dB      64.8 dB      65.5, 56.8, 64.7
 startup_slow    94.4 us                                94.2
-function_tt     0.186 %                                0.188
+function_tt     0.188 %                                0.188
 =============== ============ ============ ============ ==============================
 
-The loop margin falls by about 5 degrees at every corner, mostly from the capacitance on ``c2`` and ``vb``.
+The loop margin falls by 7 to 8 degrees at every corner, from the capacitance on the pair nodes (``c1``, ``c2``,
+``e``, ``e2`` and ``vb``).
 
 Planted fault
 -------------
