@@ -34,8 +34,8 @@ proc cell_bbox {cell} {
 
 # DEVICE CELLS
 # Every distinct device is made once in a scratch cell, so that its size and terminals are known
-# before placement. Magic's own generators draw the resistors and MOS devices; the npn cells come
-# from the kit's PCells because Magic's npn generator gives GDS that the kit's DRC deck refuses.
+# before placement. Magic's own generators draw the resistors and MOS devices. The npn cells come
+# from the kit's PCells, because Magic's npn generator gives GDS that the kit's DRC deck refuses.
 gds readonly true
 gds read $build/npn_cells.gds
 load scratch
@@ -99,8 +99,8 @@ proc device_cell {kind cell params} {
 }
 
 # ROWS
-# Each row holds one kind of device with bounding boxes side by side; the rows stack upwards
-# with a routing channel below, between and above them.
+# Each row holds one kind of device, bounding boxes side by side. The rows stack upwards with a
+# routing channel below, between and above them.
 set row_data {}
 foreach row $rows {
     set kind [lindex $row 0]
@@ -163,9 +163,13 @@ for {set c 0} {$c < $channels} {incr c} {
     # them, Q2's outermost, with an empty track (-) beside each. Each then has the same neighbours,
     # so supply ripple on the two does not turn into a difference through unequal wiring
     # capacitance (psrr at ss_cold), and the gaps keep their coupling low (pm_core).
-    if {[llength [lsearch -all -inline -regexp $lower "^([join $collector_pair |])\$"]] > 0} {
+    set rest {}
+    foreach net $lower {
+        if {$net ni $collector_pair} {lappend rest $net}
+    }
+    if {[llength $rest] < [llength $lower]} {
         lassign $collector_pair outer inner
-        set lower [concat $outer - $inner - [lsearch -all -inline -not -regexp $lower "^([join $collector_pair |])\$"]]
+        set lower [concat $outer - $inner - $rest]
         set paired($c) 1
     }
     set tracks($c) [concat $lower $shared $upper]
