@@ -323,7 +323,7 @@ def npn_cells(sizes, gds, pins):
         if len(strips) != 2 or len(emitter) != 1:
             raise PlanError(f"npn13G2 Nx={nx}: expected base and collector strips and one emitter pin")
         base, collector = strips
-        # The substrate ring has no contacts of its own; its lower side takes the tie.
+        # The substrate ring has no contacts of its own, so its lower side takes the tie.
         ring = db.Region(cell.begin_shapes_rec(active))
         outline = ring.bbox().to_dtype(layout.dbu)
         band = db.DBox(outline.left, outline.bottom, outline.right, outline.bottom + RING_WIDTH)

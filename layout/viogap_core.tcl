@@ -80,7 +80,7 @@ proc device_cell {kind cell params} {
         set labels [mag_labels $child]
         set bbox [cell_bbox $child]
         if {$kind eq "rhigh"} {
-            # The heads carry Metal2; the upper one is R1. Stubs leave them off centre, so that the
+            # The heads carry Metal2, and the upper one is R1. Stubs leave them off centre, so that the
             # stubs of two resistor rows of equal pitch never meet in the channel between them.
             set pins [dict create p [list 1.0 [expr {[lindex $bbox 3] - 0.19}] m2] \
                                   m [list -1.0 [expr {[lindex $bbox 1] + 0.19}] m2]]
