@@ -35,7 +35,7 @@ Each row is a line of equal cells, bounding box to bounding box (npn units abut,
 3 um apart). A routing channel lies below, between and above the rows. The Metal4 spines of the ports and of every net
 that reaches more than one channel run on the left, and each port is labelled at the top of its spine. The core
 measures 245 by 435 um (106,400 um2), of which the spines take about 44 um of width. With 24 Qleak units of Nx=10, a
-Qgain of Nx=12 and a two-finger fold device (a trial netlist, not the design) the same script gave 245 by 423 um,
+Qgain of Nx=12 and a two-finger fold device (a trial netlist, not the design) the same script gave 245 by 455 um,
 DRC clean and matched.
 
 Matching
@@ -62,9 +62,18 @@ Routing
 -------
 
 Every terminal leaves its device on a vertical Metal2 stub to a Metal3 track of its net in the channel above or below
-the row (npn collector and emitter up, base down; resistor R1 head up, R2 head down; MOS gate and guard ring up, drain
-and source down). Drain and source stubs run on Metal4, because the gate contacts at both ends of an HV MOS leave no
-Metal2 path past them. Tracks are 0.4 um wide on a 0.8 um pitch, which keeps the wide-metal spacing of Metal3. Nets
+the row:
+
+========= ============================ ======================
+Device    Up                           Down
+========= ============================ ======================
+npn13G2   collector, emitter           base
+rhigh     R1 head                      R2 head
+HV MOS    gate, guard ring             drain, source
+========= ============================ ======================
+
+Drain and source stubs run on Metal4, because the gate contacts at both ends of an HV MOS leave no Metal2 path past
+them. Tracks are 0.4 um wide on a 0.8 um pitch, which keeps the wide-metal spacing of Metal3. Nets
 reached only from below a channel take its lower tracks and nets reached only from above its upper ones, so stubs from
 the two sides do not meet. Where rows of unequal pitch would still put two stubs on one spot, the upper row moves right
 in 0.6 um steps. The script stops with an error if it finds no clear place or if any two stubs come closer than the
