@@ -634,16 +634,22 @@ def main(argv=None):
                                            ("xmgc", "xmfp", "xmfn"))
                 ileak, icomp, unit, base, output = named_values(
                     read_text(place(args.comp_op), "operating point"), ["ileak", "icomp", "runit", "vbase", "vout"])
-                shot, flicker = icomp_noise_hand(ileak, icomp, args.r0_units * unit, output / base, args.kf, args.af)
                 print(f"vn_comp_nv = {parts['comp'] * 1e9:.4g}")
                 print(f"vn_qgain_nv = {parts['qgain'] * 1e9:.4g}")
                 print(f"vn_qgain_flicker_nv = {parts['qgain_flicker'] * 1e9:.4g}")
                 print(f"vn_leak_shot_nv = {parts['leak'] * 1e9:.4g}")
                 print(f"vn_fold_nv = {parts['fold'] * 1e9:.4g}")
-                print(f"vn_hand_shot_nv = {shot * 1e9:.4g}")
-                print(f"vn_hand_flicker_nv = {flicker * 1e9:.4g}")
-                print(f"ileak_na = {ileak * 1e9:.4g}")
-                print(f"icomp_na = {icomp * 1e9:.4g}")
+                # Below about 0 C the leakage is femtoamperes and the simulator's node shunts
+                # take it over, so there is no Icomp for a hand figure to describe.
+                if ileak > 1e-12 and icomp > 1e-12:
+                    shot, flicker = icomp_noise_hand(ileak, icomp, args.r0_units * unit, output / base,
+                                                     args.kf, args.af)
+                    print(f"vn_hand_shot_nv = {shot * 1e9:.4g}")
+                    print(f"vn_hand_flicker_nv = {flicker * 1e9:.4g}")
+                    print(f"ileak_na = {ileak * 1e9:.4g}")
+                    print(f"icomp_na = {icomp * 1e9:.4g}")
+                else:
+                    print(f"no hand figure: Ileak {ileak:.3g} A and Icomp {icomp:.3g} A are below 1 pA")
         elif args.what == "output":
             times, values = read_table(place(args.wave), 2)
             settled = time_average(times, values, args.window)
