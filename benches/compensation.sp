@@ -146,13 +146,14 @@ else
 end
 
 * CURVE WITHOUT ICOMP
-* A copy of this run's netlist with the gate of the sink at r0 (MFN2) on vss is
-* loaded as a second circuit; the product itself keeps no switch for it. The sink
-* stays in place, because a copy without it fails to converge below -20 C.
+* A copy of this run's netlist with the sink at r0 (MFN2) 1000 times narrower is
+* loaded as a second circuit, so Icomp falls to 0.1%; the product itself keeps no
+* switch for it. The copy keeps every node of the circuit, because copies without
+* the sink or with its gate on vss failed to converge in the cold sweep.
 * The shell lines hold no quotes, commas, redirections or dollars, which ngspice
-* would take for its own; the post checks that only the sink gate moved.
+* would take for its own; the post checks that only the sink width changed.
 shell cp cells.spice cells_off.spice
-shell sed -i /^xmfn2./Is/fold_n/vss/ cells_off.spice
+shell sed -i /^xmfn2./Is/w=40u/w=40n/ cells_off.spice
 shell cp run.sp off.sp
 shell sed -i -e /^.include/s/cells.spice/cells_off.spice/ -e /^.control/i.end -e /^.control/Q off.sp
 source off.sp

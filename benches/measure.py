@@ -389,8 +389,8 @@ def relative_spread(values):
     return max(values) / min(values) - 1
 
 
-def grounded_gate(original, copy, name, ground="vss"):
-    """Check that copy is original with only the gate (third field) of instance name moved to ground."""
+def narrowed_device(original, copy, name, factor=1000.0):
+    """Check that copy is original with only the width of instance name divided by at least factor."""
     original_lines, copy_lines = original.splitlines(), copy.splitlines()
     if len(original_lines) != len(copy_lines):
         raise MeasureError("the copy has another line count than the netlist")
@@ -398,10 +398,30 @@ def grounded_gate(original, copy, name, ground="vss"):
     if len(changed) != 1:
         raise MeasureError(f"{len(changed)} lines differ between the netlist and the copy, expected one")
     old, new = changed[0]
-    if old[0].lower() != name.lower() or len(old) != len(new) or len(old) < 5:
+    if old[0].lower() != name.lower() or len(old) != len(new):
         raise MeasureError(f"the changed line is not the instance {name}")
-    if new[2] != ground or old[2] == ground or old[:2] + old[3:] != new[:2] + new[3:]:
-        raise MeasureError(f"the copy changes more of {name} than its gate")
+    moved = [(a, b) for a, b in zip(old, new) if a != b]
+    if len(moved) != 1 or not moved[0][0].lower().startswith("w=") or not moved[0][1].lower().startswith("w="):
+        raise MeasureError(f"the copy changes more of {name} than its width")
+    widths = [spice_number(field[2:]) for field in moved[0]]
+    if widths[1] <= 0 or widths[0] / widths[1] < factor * (1 - 1e-9):
+        raise MeasureError(f"{name} is narrowed by less than {factor:g}")
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * scales[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise MeasureError(f"not a SPICE number: {text!r}") from None
 
 # ICOMP NOISE
 
@@ -545,7 +565,7 @@ def main(argv=None):
     compensation.add_argument("--off", required=True, nargs="+", help="temperature sweeps without Icomp")
     compensation.add_argument("--codes", required=True, help="R0 code, Icomp at 125 C, output at 27 C, r0 node")
     compensation.add_argument("--netlists", required=True, nargs=2, help="the run's netlist and its copy")
-    compensation.add_argument("--sink", required=True, help="instance whose gate the copy puts on vss")
+    compensation.add_argument("--sink", required=True, help="instance that the copy makes 1000 times narrower")
     compensation.add_argument("--off-deck", required=True, help="deck that loads the copy")
     compensation.add_argument("--low", type=float, default=-40.0)
     compensation.add_argument("--high", type=float, default=125.0)
@@ -679,8 +699,8 @@ def main(argv=None):
             print(f"core_psrr_1k_db = {rejection_db(core_re, core_im):.5g}")
             print(f"buffer_psrr_1k_db = {rejection_db(vref_re - gain * core_re, vref_im - gain * core_im):.5g}")
         elif args.what == "compensation":
-            grounded_gate(read_text(place(args.netlists[0]), "netlist"), read_text(place(args.netlists[1]), "netlist"),
-                          args.sink)
+            narrowed_device(read_text(place(args.netlists[0]), "netlist"), read_text(place(args.netlists[1]), "netlist"),
+                            args.sink)
             copy_name = os.path.basename(args.netlists[1])
             includes = [line.split() for line in read_text(place(args.off_deck), "deck").splitlines()
                         if line.lower().startswith(".include")]

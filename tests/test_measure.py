@@ -540,7 +540,8 @@ class CompensationTest(unittest.TestCase):
         self.curve("off", bow_off)
         self.write("codes.dat", [(code, current, 1.2, 0.15 + 0.07 * code) for code, current in enumerate(currents)])
         self.write_text("cells.spice", self.NETLIST)
-        self.write_text("cells_off.spice", self.NETLIST.replace("XMFN2 r0 fold_n", "XMFN2 r0 vss"))
+        self.write_text("cells_off.spice", self.NETLIST.replace("XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u",
+                                                                "XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40n"))
         self.write_text("off.sp", "title\n.include cells_off.spice\n.end\n")
 
     def test_parabola_known_answer(self):
@@ -580,10 +581,18 @@ class CompensationTest(unittest.TestCase):
         self.write("off_cold.dat", [(t, 1.2) for t in range(25, -36, -5)])
         self.assertEqual(self.run_main()[0], 1)
 
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(measure.spice_number("40u"), 40e-6, delta=1e-18)
+        self.assertAlmostEqual(measure.spice_number("40n"), 40e-9, delta=1e-21)
+        self.assertAlmostEqual(measure.spice_number("2meg"), 2e6, delta=1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.spice_number("4x0u")
+
     def test_copy_that_removes_or_moves_more_fails(self):
         for copy in (self.NETLIST.replace("XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u\n", ""),
-                     self.NETLIST.replace("XMFN2 r0 fold_n", "XMFN2 vss vss"),
-                     self.NETLIST.replace("XMFN1 fold_n fold_n", "XMFN1 fold_n vss"),
+                     self.NETLIST.replace("XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u", "XMFN2 vss fold_n vss vss sg13_hv_nmos w=40n"),
+                     self.NETLIST.replace("XMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u", "XMFN2 r0 fold_n vss vss sg13_hv_nmos w=4u"),
+                     self.NETLIST.replace("XMFN1 fold_n fold_n vss vss sg13_hv_nmos w=40u", "XMFN1 fold_n fold_n vss vss sg13_hv_nmos w=40n"),
                      self.NETLIST):
             self.prepare()
             self.write_text("cells_off.spice", copy)

@@ -82,19 +82,23 @@ TC there stays well inside its limit).
 ================================================= =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         0.25        1.21        1.49
-Curvature without Icomp (mV)                      2.21        2.63        1.83
-Curvature ratio (row at tt, at most 0.4)          0.113       0.46        0.81
-Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   75.0 / 75.9 273 / 277
-Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
-``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
-``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
-                                                  1.2010      1.2002      1.2003
+Curvature with Icomp (mV)                         TT_ON       1.16        1.64
+Curvature without Icomp (mV)                      TT_OFF      2.61        1.81
+Curvature ratio (row at tt, at most 0.4)          TT_RATIO    0.444       0.904
+Icomp at 125 C, R0 code 0 / 3 (nA)                TT_ICOMP    77.5 / 78.5 286 / 290
+Icomp spread over R0 codes (row, at most 0.10)    TT_SPREAD   0.012       0.014
+``r0`` at 125 C, R0 code 0 / 3 (mV)               TT_R0       149 / 370   148 / 367
+``vref`` at 27 C, R0 codes 0 to 3 (V)             TT_V27      1.2004 to   1.2005 to
+                                                              1.2002      1.2003
 ================================================= =========== =========== ===========
 
-The ss_cold and ff_hot columns are from the 48-unit, 3:1 first cut of the same sizing, which gave the same Icomp
-within 5% (see the design failures). The 27 C output moves by 0.2 mV over the four R0 codes, so R0 no longer uses up the
-R1 range (CR4).
+The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
+at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 times the typical gain Icomp removes
+56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
+flattest of the three.
+
+The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.4 ppm/C at tt, 5.8 ppm/C at
+ss_cold and 16.3 ppm/C at ff_hot, against 9.0, 13.9 and 7.0 ppm/C for the first circuit over the full range.
 
 Characterisation
 ----------------
@@ -142,14 +146,17 @@ and the same with the card's flicker density (kfn 2.4e-9 for Nx=10, afn 1.8) in 
 Noise bench, ff_hot, 1 kHz (nV/rtHz)            Value
 =============================================== ============
 Compensation pair, all devices                  91.5
-Qgain, all terms                                74.1
+Qgain, all terms                                74.0
 Qgain base flicker                              51.6
 Qleak units (leakage shot noise)                52.4
 Fold and cascode                                12.0
-Hand figure, leakage shot                       51.0
-Hand figure, Qgain flicker                      49.8
+Hand figure, leakage shot                       50.9
+Hand figure, Qgain flicker                      49.7
 Whole circuit (row, at most 300)                262.8
 =============================================== ============
+
+At ss_cold the pair adds nothing (0.004 nV/rtHz) and the whole circuit gives 284.5 nV/rtHz. Below 1 pA of leakage the
+bench prints no hand figure.
 
 The simulated and hand figures agree within 3%. The 48-unit, 3:1 first cut gave 115.9 nV/rtHz for the pair, above the
 100 nV/rtHz share, which is why the leakage was doubled behind a 6:1 fold.
