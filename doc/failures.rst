@@ -66,8 +66,9 @@ Simulation
   ran at -40 C. Fix: the search temperature is set after every ``reset``.
 - **Device names cut to 21 characters** in ngspice's ``show`` output, which made the first headroom figure useless.
   Fix: the headroom measurement reads node voltages and finds every npn13G2's terminals in the flattened netlist.
-- **Icomp-off copy did not converge below -20 C** (``compensation``, tt). The copy without the sink MFN2 left the fold
-  nodes floating on femtoamperes. Fix: the copy keeps MFN2 with its gate on vss.
+- **Icomp-off copy did not converge in the cold sweep** (``compensation``, tt). The copy without the sink MFN2 failed
+  below -20 C, and later the copy with MFN2's gate on vss failed at 0 C. Fix: the copy keeps MFN2 1000 times narrower,
+  which leaves every node of the circuit in place and Icomp at 0.1%.
 - **ngspice rewrote the shell lines** of the compensation bench. Quotes, commas, dollars and redirections are its own,
   so sed saw broken expressions and its output went to the log. Fix: plain arguments and in-place edits of copies.
 - **Operating point at ss_cold failed once the leak clamp was added** (``startup`` range 0 and ``noise``, ss_cold).

@@ -51,7 +51,7 @@ Curvature compensation
 ----------------------
 
 With rhigh the base voltage left after its best straight line is concave up. The compensation bench, with Icomp
-removed in its own copy of the netlist, measured 2.21 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
+cut to 0.1% in its own copy of the netlist (MFN2 1000 times narrower), measured 2.21 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
 residual rising steeply above 85 C. Qgain must therefore lower the base voltage at the hot end, so it sinks Icomp from
 the R0 node. R1 carries the whole PTAT current 2I and R0 carries 2I less Icomp, which gives
 
@@ -76,7 +76,7 @@ The chain is built as follows:
 
 Icomp grows about as fast as the leakage, so it is negligible below 85 C (under 1 nA at 27 C, about 20 uV at
 ``vref``). At 125 C and tt it is 148 nA and Icomp R0 is about 2.9 mV at ``vref``. The hbt corners do not scale the
-leakage but do scale Qgain's gain, so Icomp is 75 nA at ss_cold and 290 nA at ff_hot (bcs over-corrects, and the box
+leakage but do scale Qgain's gain, so Icomp is 78 nA at ss_cold and 290 nA at ff_hot (bcs over-corrects, and the box
 TC there stays well inside its limit).
 
 ================================================= =========== =========== ===========
@@ -129,7 +129,8 @@ That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway
 Qgain collector-base voltage
 ----------------------------
 
-The cascode holds Qgain's collector-base voltage at 0.036 V at ff_hot (``headroom``, 3.6 V, 125 C), with VCE 0.458 V.
+The cascode holds Qgain's collector-base voltage at 0.036 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C),
+with VCE 0.458 V and 0.415 V.
 ``benches/blocks/core_qgain_vcb.sp`` drives Qgain alone from 2.4 nA at ff_hot and sweeps its collector. The collector
 current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V, where avalanche sets in. The design
 review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.26 V to spare, but the
@@ -190,8 +191,8 @@ Start-up, 10 us ramp                                Value       Run
 =================================================== =========== ===================================
 settle_supply, ff_hot, R0 code 3, 1.2 V range       79.8 us     ``block_core_startup_code3``
 ``leak`` at the clamp release, ff_hot               0.423 V     same (operating point 0.451 V)
-settle_supply, ff_hot, R0 code 2, both ranges       66.7, 67.1  ``startup``
-settle_supply, ss_cold, R0 code 2, both ranges      see below   ``startup``
+settle_supply, ff_hot, R0 code 2, both ranges       70.6, 71.0  ``startup``
+settle_supply, ss_cold, R0 code 2, both ranges      61.7, 57.0  ``startup``
 =================================================== =========== ===================================
 
 Sizes
