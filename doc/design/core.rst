@@ -129,11 +129,11 @@ That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway
 Qgain collector-base voltage
 ----------------------------
 
-The cascode holds Qgain's collector-base voltage at 0.036 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C),
-with VCE 0.458 V and 0.415 V.
+The cascode holds Qgain's collector-base voltage at -0.023 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C),
+with VCE 0.426 V and 0.415 V. The largest npn VCE is 0.919 V at ff_hot.
 ``benches/blocks/core_qgain_vcb.sp`` drives Qgain alone from 2.4 nA at ff_hot and sweeps its collector. The collector
 current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V, where avalanche sets in. The design
-review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.26 V to spare, but the
+review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.32 V to spare, but the
 0.5 V figure is a property of the device at 125 C and is not met.
 
 Noise of Icomp
