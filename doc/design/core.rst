@@ -82,14 +82,14 @@ TC there stays well inside its limit).
 ================================================= =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         TT_ON       1.16        1.64
-Curvature without Icomp (mV)                      TT_OFF      2.61        1.81
-Curvature ratio (row at tt, at most 0.4)          TT_RATIO    0.444       0.904
-Icomp at 125 C, R0 code 0 / 3 (nA)                TT_ICOMP    77.5 / 78.5 286 / 290
-Icomp spread over R0 codes (row, at most 0.10)    TT_SPREAD   0.012       0.014
-``r0`` at 125 C, R0 code 0 / 3 (mV)               TT_R0       149 / 370   148 / 367
-``vref`` at 27 C, R0 codes 0 to 3 (V)             TT_V27      1.2004 to   1.2005 to
-                                                              1.2002      1.2003
+Curvature with Icomp (mV)                         0.25        1.16        1.64
+Curvature without Icomp (mV)                      2.21        2.61        1.81
+Curvature ratio (row at tt, at most 0.4)          0.113       0.444       0.904
+Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   77.5 / 78.5 286 / 290
+Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
+``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
+``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
+                                                  1.2010      1.2002      1.2003
 ================================================= =========== =========== ===========
 
 The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
