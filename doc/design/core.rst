@@ -83,8 +83,8 @@ TC there stays well inside its limit).
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
 Curvature with Icomp (mV)                         0.25        1.16        1.64
-Curvature without Icomp (mV)                      2.21        2.61        1.81
-Curvature ratio (row at tt, at most 0.4)          0.113       0.444       0.904
+Curvature without Icomp (mV)                      2.21        2.62        1.82
+Curvature ratio (row at tt, at most 0.4)          0.113       0.443       0.902
 Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   77.5 / 78.5 286 / 290
 Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
 ``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
