@@ -52,7 +52,7 @@ Curvature compensation
 ----------------------
 
 With rhigh the base voltage left after its best straight line is concave up. The compensation bench, with Icomp
-removed in its own copy of the netlist, measured 2.21 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
+cut to 0.1% in its own copy of the netlist (MFN2 1000 times narrower), measured 2.21 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
 residual rising steeply above 85 C. Qgain must therefore lower the base voltage at the hot end, so it sinks Icomp from
 the R0 node. R1 carries the whole PTAT current 2I and R0 carries 2I less Icomp, which gives
 
@@ -77,25 +77,29 @@ The chain is built as follows:
 
 Icomp grows about as fast as the leakage, so it is negligible below 85 C (under 1 nA at 27 C, about 20 uV at
 ``vref``). At 125 C and tt it is 148 nA and Icomp R0 is about 2.9 mV at ``vref``. The hbt corners do not scale the
-leakage but do scale Qgain's gain, so Icomp is 75 nA at ss_cold and 290 nA at ff_hot (bcs over-corrects, and the box
+leakage but do scale Qgain's gain, so Icomp is 78 nA at ss_cold and 290 nA at ff_hot (bcs over-corrects, and the box
 TC there stays well inside its limit).
 
 ================================================= =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         0.25        1.21        1.49
-Curvature without Icomp (mV)                      2.21        2.63        1.83
-Curvature ratio (row at tt, at most 0.4)          0.113       0.46        0.81
-Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   75.0 / 75.9 273 / 277
+Curvature with Icomp (mV)                         0.25        1.16        1.64
+Curvature without Icomp (mV)                      2.21        2.62        1.82
+Curvature ratio (row at tt, at most 0.4)          0.113       0.443       0.902
+Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   77.5 / 78.5 286 / 290
 Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
 ``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
 ``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
                                                   1.2010      1.2002      1.2003
 ================================================= =========== =========== ===========
 
-The ss_cold and ff_hot columns are from the 48-unit, 3:1 first cut of the same sizing, which gave the same Icomp
-within 5% (see the design failures). The 27 C output moves by 0.2 mV over the four R0 codes, so R0 no longer uses up the
-R1 range (CR4).
+The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
+at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 times the typical gain Icomp removes
+56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
+flattest of the three.
+
+The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.4 ppm/C at tt, 5.8 ppm/C at
+ss_cold and 16.3 ppm/C at ff_hot, against 9.0, 13.9 and 7.0 ppm/C for the first circuit over the full range.
 
 Characterisation
 ----------------
@@ -126,10 +130,11 @@ That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway
 Qgain collector-base voltage
 ----------------------------
 
-The cascode holds Qgain's collector-base voltage at 0.036 V at ff_hot (``headroom``, 3.6 V, 125 C), with VCE 0.458 V.
+The cascode holds Qgain's collector-base voltage at -0.023 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C),
+with VCE 0.426 V and 0.415 V. The largest npn VCE is 0.919 V at ff_hot.
 ``benches/blocks/core_qgain_vcb.sp`` drives Qgain alone from 2.4 nA at ff_hot and sweeps its collector. The collector
 current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V, where avalanche sets in. The design
-review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.26 V to spare, but the
+review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.32 V to spare, but the
 0.5 V figure is a property of the device at 125 C and is not met.
 
 Noise of Icomp
@@ -143,14 +148,17 @@ and the same with the card's flicker density (kfn 2.4e-9 for Nx=10, afn 1.8) in 
 Noise bench, ff_hot, 1 kHz (nV/rtHz)            Value
 =============================================== ============
 Compensation pair, all devices                  91.5
-Qgain, all terms                                74.1
+Qgain, all terms                                74.0
 Qgain base flicker                              51.6
 Qleak units (leakage shot noise)                52.4
 Fold and cascode                                12.0
-Hand figure, leakage shot                       51.0
-Hand figure, Qgain flicker                      49.8
+Hand figure, leakage shot                       50.9
+Hand figure, Qgain flicker                      49.7
 Whole circuit (row, at most 300)                262.8
 =============================================== ============
+
+At ss_cold the pair adds nothing (0.004 nV/rtHz) and the whole circuit gives 284.5 nV/rtHz. Below 1 pA of leakage the
+bench prints no hand figure.
 
 The simulated and hand figures agree within 3%. The 48-unit, 3:1 first cut gave 115.9 nV/rtHz for the pair, above the
 100 nV/rtHz share, which is why the leakage was doubled behind a 6:1 fold.
@@ -184,8 +192,8 @@ Start-up, 10 us ramp                                Value       Run
 =================================================== =========== ===================================
 settle_supply, ff_hot, R0 code 3, 1.2 V range       79.8 us     ``block_core_startup_code3``
 ``leak`` at the clamp release, ff_hot               0.423 V     same (operating point 0.451 V)
-settle_supply, ff_hot, R0 code 2, both ranges       66.7, 67.1  ``startup``
-settle_supply, ss_cold, R0 code 2, both ranges      see below   ``startup``
+settle_supply, ff_hot, R0 code 2, both ranges       70.6, 71.0  ``startup``
+settle_supply, ss_cold, R0 code 2, both ranges      61.7, 57.0  ``startup``
 =================================================== =========== ===================================
 
 Sizes
