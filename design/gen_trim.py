@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from gen_core_array import Sheet  # noqa: E402
+from gen_core_array import SYMBOLS, Sheet  # noqa: E402
 
-PORTS = ["vdd", "vss", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r1_1", "trim_r1_0", "trim_r0_1", "trim_r0_0",
+PORTS = ["vdd", "vss", "ib_trim", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r1_1", "trim_r1_0", "trim_r0_1", "trim_r0_0",
          "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 # pin, top node, bottom node, switch width, fingers, pull (up or down)
 BITS = [
@@ -24,19 +24,38 @@ MATCHED = [
     ("trim_r0_1", "r1_f", "r1_g", "60u", 3),
     ("trim_r0_0", "r1_g", "r0", "120u", 6),
 ]
-s = Sheet()
+INVERTER = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
+RAIL_CAP = "w=50e-6 l=50e-6"
+
+
+class TrimSheet(Sheet):
+    def cmim(self, name, x, y, p, m, size):
+        self.lines.append(f"C {{{SYMBOLS['cmim']}}} {x} {y} 0 0 {{name={name} model=cap_cmim {size} m=1 spiceprefix=X}}")
+        self.pins("cap", x, y, {"p": p, "m": m})
+
+
+s = TrimSheet()
 for i, n in enumerate(PORTS):
     s.port(i, n)
 s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
-s.text("switch widths hold Ron under 1% of the shorted segment at 125 C and 2.5 V gate drive", 0, -200)
+s.text("switch widths hold Ron under 1% of the shorted segment at 125 C with the gate on the rail", 0, -200)
 s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
+s.text("GATE RAIL", -400, -600)
+s.text("the inverters run from ib_trim, 1 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
+       "do not follow vdd ripple", -400, -570)
+s.text("long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current", -400, -540)
+s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "1u", "10u")
+s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "1u", "10u")
+s.text("50 x 50 um, 3.7 pF against the stack's 0.7 MOhm puts the rail pole near 60 kHz", -200, -520)
+s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
+s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
 for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):
     x = 0
     y = 400 * k
     name = pin.replace("trim_", "")
     gate = f"on_{name}"
-    s.mos("pmos", f"MIP_{name}", x, y, gate, pin, "vdd", "vdd", "2u", "0.5u")
-    s.mos("nmos", f"MIN_{name}", x + 200, y, gate, pin, "vss", "vss", "1u", "0.5u")
+    s.mos("pmos", f"MIP_{name}", x, y, gate, pin, "ib_trim", "ib_trim", *INVERTER)
+    s.mos("nmos", f"MIN_{name}", x + 200, y, gate, pin, "vss", "vss", *INVERTER)
     s.mos("nmos", f"MSW_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
     if pull == "up":
         nodes = ["vdd", f"pu_{name}", pin]
@@ -51,8 +70,8 @@ for k, (pin, top, bottom, width, fingers) in enumerate(MATCHED):
     y = 400 * (len(BITS) + k)
     name = pin.replace("trim_", "")
     gate = f"off_{name}"
-    s.mos("pmos", f"MMP_{name}", x, y, gate, f"on_{name}", "vdd", "vdd", "2u", "0.5u")
-    s.mos("nmos", f"MMN_{name}", x + 200, y, gate, f"on_{name}", "vss", "vss", "1u", "0.5u")
+    s.mos("pmos", f"MMP_{name}", x, y, gate, f"on_{name}", "ib_trim", "ib_trim", *INVERTER)
+    s.mos("nmos", f"MMN_{name}", x + 200, y, gate, f"on_{name}", "vss", "vss", *INVERTER)
     s.mos("nmos", f"MSWM_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
 s.text("matched R1 switches: a second inverter drives them the other way from the R0 switch of the same bit, "
        "and the sources sit up to 0.6 V above vss, so they are 1.5 times wider for the same Ron share", 0, 400 * len(BITS) - 100)

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=kick}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=ib_loop}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=ib_buf}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=ib_trim}
 T {PMOS MIRROR} -40 -520 0 0 0.3 0.3 {}
 T {self-cascode, 2u/8u under 4u/2u, keeps both branches matched across 1.3 V of Vds difference} 360 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MPA1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -31,6 +32,18 @@ C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=ptap_diode}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=pgate}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
+T {TRIM RAIL SOURCE} 560 -520 0 0 0.3 0.3 {}
+T {same self-cascode as the mirror, so it sources one branch current (1 uA) into the trim cell's diode stack whatever vdd does} 560 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MPT1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l102 lab=pgate}
+C {lab_pin.sym} 620 -370 0 0 {name=l103 lab=ptap_trim}
+C {lab_pin.sym} 620 -400 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPT2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l105 lab=ptap_trim}
+C {lab_pin.sym} 580 -200 0 0 {name=l106 lab=pgate}
+C {lab_pin.sym} 620 -170 0 0 {name=l107 lab=ib_trim}
+C {lab_pin.sym} 620 -200 0 0 {name=l108 lab=vdd}
 T {NMOS UNITS} -40 20 0 0 0.3 0.3 {}
 T {unit is 32u/4u over 2u/4u, the upper half holds the lower one near 0.17 V, so Rout stays above 100 MOhm up to 2.7 V} -40 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1T l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -149,3 +162,6 @@ C {sg13g2_pr/cap_cpara.sym} 2100 620 0 0 {name=C5 model=cparasitic C=30f spicepr
 C {lab_pin.sym} 2100 590 0 0 {name=l99 lab=ib_buf}
 C {lab_pin.sym} 2100 650 0 0 {name=l100 lab=vss}
 T {kick spans the output row and the start-up leg} 1180 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 620 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2400 590 0 0 {name=l109 lab=ib_trim}
+C {lab_pin.sym} 2400 650 0 0 {name=l110 lab=vss}
