@@ -11,18 +11,18 @@ PORTS = ["vdd", "vss", "ib_trim", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r
          "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 # pin, top node, bottom node, switch width, fingers, pull (up or down)
 BITS = [
-    ("trim_r1_4", "r1_a", "r1_b", "62u", 3, "up"),
-    ("trim_r1_3", "r1_b", "r1_c", "124u", 6, "down"),
-    ("trim_r1_2", "r1_c", "r1_d", "248u", 12, "down"),
-    ("trim_r1_1", "r1_d", "r1_e", "496u", 24, "down"),
-    ("trim_r1_0", "r1_e", "r1_f", "992u", 48, "down"),
-    ("trim_r0_1", "r0", "r0_a", "40u", 2, "up"),
-    ("trim_r0_0", "r0_a", "r0_b", "80u", 4, "down"),
+    ("trim_r1_4", "r1_a", "r1_b", "110u", 5, "up"),
+    ("trim_r1_3", "r1_b", "r1_c", "220u", 10, "down"),
+    ("trim_r1_2", "r1_c", "r1_d", "440u", 20, "down"),
+    ("trim_r1_1", "r1_d", "r1_e", "880u", 40, "down"),
+    ("trim_r1_0", "r1_e", "r1_f", "1760u", 80, "down"),
+    ("trim_r0_1", "r0", "r0_a", "70u", 3, "up"),
+    ("trim_r0_0", "r0_a", "r0_b", "140u", 6, "down"),
 ]
 # R0 pin, matched R1 segment (top, bottom), switch width, fingers; shorted while the R0 bit is 1
 MATCHED = [
-    ("trim_r0_1", "r1_f", "r1_g", "60u", 3),
-    ("trim_r0_0", "r1_g", "r0", "120u", 6),
+    ("trim_r0_1", "r1_f", "r1_g", "105u", 5),
+    ("trim_r0_0", "r1_g", "r0", "210u", 10),
 ]
 INVERTER = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
 RAIL_CAP = "w=50e-6 l=50e-6"
@@ -38,7 +38,7 @@ s = TrimSheet()
 for i, n in enumerate(PORTS):
     s.port(i, n)
 s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
-s.text("switch widths hold Ron under 1% of the shorted segment at 125 C with the gate on the rail", 0, -200)
+s.text("switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.8 V rail), 22 um fingers", 0, -200)
 s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
 s.text("GATE RAIL", -400, -600)
 s.text("the inverters run from ib_trim, 1 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
