@@ -10,7 +10,7 @@ Vmeter_buf vsup vdd_buf 0
 Vmeter_stub vsup vdd_stub 0
 
 * CELLS UNDER TEST
-Xbias vdd_bias 0 kick ib_loop ib_buf viogap_bias
+Xbias vdd_bias 0 kick ib_loop ib_buf ib_trim viogap_bias
 Xstartup vdd_startup 0 vcore kick kick_core viogap_startup
 
 * CORE STAND-IN
@@ -19,17 +19,25 @@ XMloop ib_loop ib_loop vdd_loop vdd_loop sg13_hv_pmos w=2u l=4u ng=1
 XMcopy vcore ib_loop vdd_stub vdd_stub sg13_hv_pmos w=2u l=4u ng=1
 XRcore vcore 0 0 rhigh w=0.5e-6 l=185e-6 b=0
 XMbuf ib_buf ib_buf vdd_buf vdd_buf sg13_hv_pmos w=2u l=4u ng=1
+
 Vnodec nodec_drive 0 {vnodec}
 Rnodec nodec_drive kick_core 1k
+
+* TRIM RAIL STAND-IN
+* The diode stack of the trim cell, so ib_trim sees its real compliance.
+Vmeter_trim ib_trim rail 0
+XMrail_p rail_mid rail_mid rail rail sg13_hv_pmos w=1u l=10u ng=1
+XMrail_n rail_mid rail_mid 0 0 sg13_hv_nmos w=1u l=10u ng=1
 
 * STUCK CORE
 * A second pair sees vcore held at 0 V, which keeps the start-up asserted and gives the kick_core current
 * into node C at 1.0 V, about where vcore reaches the trip point.
-Xbias_stuck vsup 0 kick_stuck ib_loop_stuck ib_buf_stuck viogap_bias
+Xbias_stuck vsup 0 kick_stuck ib_loop_stuck ib_buf_stuck ib_trim_stuck viogap_bias
 Xstartup_stuck vdd_stuck 0 vcore_stuck kick_stuck kick_core_stuck viogap_startup
 Vmeter_stuck vsup vdd_stuck 0
 XMloop_stuck ib_loop_stuck ib_loop_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
 XMbuf_stuck ib_buf_stuck ib_buf_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
+XMrail_stuck ib_trim_stuck ib_trim_stuck 0 0 sg13_hv_nmos w=1u l=10u ng=1
 Vhold hold_drive 0 0
 Rhold hold_drive vcore_stuck 1k
 Vnodec_stuck nodec_stuck_drive 0 {vstuck}
@@ -37,7 +45,7 @@ Rnodec_stuck nodec_stuck_drive kick_core_stuck 1k
 
 .control
 set num_threads=1
-save vcore i(Vmeter_bias) i(Vmeter_startup) i(Vmeter_loop) i(Vmeter_buf) i(Vnodec) i(Vnodec_stuck) i(Vmeter_stuck)
+save vcore rail i(Vmeter_trim) i(Vmeter_bias) i(Vmeter_startup) i(Vmeter_loop) i(Vmeter_buf) i(Vnodec) i(Vnodec_stuck) i(Vmeter_stuck)
 
 * POWER-UP, 10 US RAMP
 tran 10n 80u
@@ -49,6 +57,8 @@ let window = count - 1001
 let ib_loop = mean(iloop[window,last])
 let ib_buf = 1e6*mean(i(Vmeter_buf)[window,last])
 let ibias_pin = 1e6*mean(i(Vmeter_bias)[window,last])
+let ib_trim = 1e6*mean(i(Vmeter_trim)[window,last])
+let rail_level = mean(rail[window,last])
 let idd_bias = ibias_pin + ib_loop + ib_buf
 let idd_startup = 1e6*mean(i(Vmeter_startup)[window,last])
 let leak_kick_core = 1e9*mean(i(Vnodec)[window,last])
@@ -68,6 +78,8 @@ let start = 1e6*time[index+1]
 
 echo "ib_loop_ua = $&ib_loop"
 echo "ib_buf_ua = $&ib_buf"
+echo "ib_trim_ua = $&ib_trim"
+echo "trim_rail_v = $&rail_level"
 echo "idd_bias_ua = $&idd_bias"
 echo "idd_startup_ua = $&idd_startup"
 echo "start_us = $&start"
