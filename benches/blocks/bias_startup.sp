@@ -19,7 +19,6 @@ XMloop ib_loop ib_loop vdd_loop vdd_loop sg13_hv_pmos w=2u l=4u ng=1
 XMcopy vcore ib_loop vdd_stub vdd_stub sg13_hv_pmos w=2u l=4u ng=1
 XRcore vcore 0 0 rhigh w=0.5e-6 l=185e-6 b=0
 XMbuf ib_buf ib_buf vdd_buf vdd_buf sg13_hv_pmos w=2u l=4u ng=1
-
 Vnodec nodec_drive 0 {vnodec}
 Rnodec nodec_drive kick_core 1k
 
