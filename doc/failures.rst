@@ -56,6 +56,15 @@ Core and loop
   the bias current follow the supply near 100 kHz, but it holds the gate line at vdd at power-up. Fix: removed.
 - **Supply settling 80 us at ss_cold with a 40 pF node C capacitor** (``startup``), against 100 us allowed. Fix:
   20 pF, 48 us.
+- **psrr at 1 kHz fell to 54.3 dB at tt** (``psrr``, 2.4 V range, core 60.4 dB) once R0 was a third of the string
+  and the matched R1 switches were in. The trim inverters drove the switch gates from vdd, so every closed switch's
+  on-resistance moved with the supply, and with it ``vcore`` by about 1 mV per volt. Fix: the inverters run from a
+  rail of their own, 1 uA from the bias into a PMOS and an NMOS diode with a 3.7 pF capacitor (76.3 dB at tt, 61.4 dB
+  at ss_cold). The lower gate drive took the switches 1.75 times wider.
+- **Trim switches at 1.5% of their segments at ff_hot** (scratch Ron runs at the rail and string voltages of
+  ``psrr``). The widths had been set against typical rhigh, but at ff_hot the segments are bcs at 125 C, 0.6 times
+  their typical value, and the rail gives 2.8 V of gate drive instead of 3.6 V (the old vdd drive was already at
+  1.2%). Fix: 1.75 times the width in 22 um fingers, 0.85% at ff_hot.
 
 Buffer
 ------
@@ -77,6 +86,11 @@ Buffer
 - **Longer Schmitt input devices raised the mid-rail current** (``block_range_input``, tt). With the input stack at
   12 um and the feedback pair at 6 um instead of 4 and 2 um, ``range_n`` no longer reached the rails during a slow
   pin ramp, the switch drivers conducted, and the peak supply current rose from 52 to 137 uA. Reverted.
+- **psrr_100k 34.5 dB at tt** (``psrr``, 2.4 V range, after the trim rail). The bias generator's ``pgate`` fell
+  behind vdd by 27 dB at 100 kHz, because roughly 0.1 pF from ``pgate`` to vss sits in a positive-feedback loop, and
+  the buffer's 30 uA source MPO copied that ripple onto ``vref``. A 5.6 pF capacitor on ``kick`` gave 36.7 dB, and a
+  1 MOhm, 1.35 pF filter on the output units' gate line gave 34.0 to 34.8 dB (scratch AC runs, tt). Fix: 0.17 pF from
+  vdd to the degeneration node, which cancels the ripple current (43.6, 41.9 and 42.4 dB at tt, ss_cold and ff_hot).
 
 Layout
 ------

@@ -43,6 +43,8 @@ viogap_bias kick          NMOS gate line of the reference, pulled up by the
                           start-up
 viogap_bias ib_loop       sinks 2.0 uA to vss, 0.6 V to vdd
 viogap_bias ib_buf        sinks 2.0 uA to vss, 0.6 V to vdd
+viogap_bias ib_trim       sources 1.0 uA into the trim cell's gate rail,
+                          up to vdd - 0.45 V
 startup     vdd, vss      supply and ground
 startup     vcore         sense input, gate load only
 startup     kick_bias     to ``kick`` of the bias, sources current while
@@ -75,6 +77,12 @@ MKB                        0.5u/100u            limits the bias kick
 MKS                        1u/4u                core kick follower, 16 to
                                                 29 uA into node C at 1.0 V,
                                                 off once vcore is up
+MPT1, MPT2                 2u/8u under 4u/2u    trim rail source, a copy of
+                                                the PMOS self-cascode, 1 uA
+C7 (cap_cmim)              10.5u x 10.5u        0.17 pF from vdd to
+                                                ``degen``, cancels the
+                                                ripple on ``pgate`` near
+                                                100 kHz
 ========================== ==================== ===========================
 
 The NMOS units run in moderate inversion (``kick`` at 0.80 V against a
@@ -191,11 +199,58 @@ Scratch DC sweeps of the same netlists at tt and 3.3 V gave:
 
 The 10 us start-up rises without overshoot.
 
+Trim rail output
+----------------
+
+``ib_trim`` is a third PMOS self-cascode beside the mirror pair, so it
+sources one branch current (1 uA at tt, about 0.8 uA at ss_cold and
+1.5 uA at ff_hot) whatever vdd does. It feeds the diode stack that powers
+the trim inverters (see the trim notes in the core document). At ss_cold
+the stack sits at 2.52 V and the upper device MPT2 keeps 0.27 V across it,
+enough to stay saturated at 3.0 V.
+
+Supply rejection near 100 kHz
+-----------------------------
+
+The beta multiplier is a positive-feedback loop with a gain below one, so
+the impedance at ``pgate`` is 1/gm of the PMOS diode divided by one less
+that gain. The drains of the ratio units, their overlap to ``kick`` and
+the wiring put roughly 0.1 pF from ``pgate`` to vss. Supply ripple drives a
+current through that capacitance, and ``pgate`` fell behind vdd by 27 dB
+at 100 kHz (45 mV per volt, rising 20 dB a decade from 1 kHz). Every
+output current carried that ripple, and through the buffer's 30 uA source
+MPO it set the 100 kHz rejection of the whole circuit (``psrr``, tt,
+34.5 dB with the trim rail already in).
+
+C7 from vdd to the degeneration node feeds in the opposite current. A
+rise of ``degen`` turns the ratio units down, so the ratio side draws less
+from ``pgate`` just when its own capacitance draws more. The size is a
+cancellation, so we checked the window in scratch AC runs of the ``psrr``
+bench (``vref`` at 100 kHz, 2.4 V range):
+
+============ ======= ======= =======
+C7 side      tt      ss_cold ff_hot
+============ ======= ======= =======
+none         34.5    40.6    35.0
+9 um         40.2    47.6    39.7
+10 um        42.3    43.5    41.3
+11 um        45.2    40.3    43.6
+13 um        51.1    35.5    52.3
+============ ======= ======= =======
+
+Figures are in dB. We chose 10.5 um, which gives 43.6, 41.9 and 42.4 dB in
+``psrr`` at tt, ss_cold and ff_hot. Note that a layout of the bias cell
+will change the capacitance on ``pgate``, so C7 must be checked again on
+the extracted cell. Two plainer fixes did less. A 5.6 pF ``kick``
+capacitor gave 36.7 dB at tt, and an RC filter (1 MOhm rhigh, 1.35 pF) on
+the gate line of the output units gave 34.0 to 34.8 dB, because its pole
+sits near 60 kHz and a lower one would hold back the outputs at power-up.
+At 1 kHz C7 changes nothing (``psrr`` 76.3 dB at tt).
+
 Not run
 -------
 
 - Mismatch of the outputs and of the ratio units.
 - Noise of the output currents.
-- AC supply rejection of the outputs alone. In the whole circuit the output
-  current carries about 2% of the supply ripple at 100 kHz (``kick`` line),
-  which sets part of the buffer's rejection there (see the core loop notes).
+- AC supply rejection of the outputs alone, apart from the whole-circuit
+  runs above.
