@@ -24,8 +24,8 @@ Cell            Ports, in order                                          Notes
 viogap_core     vdd vss vcore c1 c2 r1_a r1_b r1_c r1_d r1_e r1_f r1_g   ``vcore`` is the divider top
                 r0 r0_a r0_b
 viogap_loop     vdd vss ib_loop vcore nodec c1 c2                        ``vcore`` is the driver output
-viogap_trim     vdd vss trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1          switch nodes match the core
-                trim_r1_0 trim_r0_1 trim_r0_0 r1_a r1_b r1_c r1_d r1_e
+viogap_trim     vdd vss ib_trim trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1  switch nodes match the core,
+                trim_r1_0 trim_r0_1 trim_r0_0 r1_a r1_b r1_c r1_d r1_e   ``ib_trim`` from the bias
                 r1_f r1_g r0 r0_a r0_b
 =============== ======================================================== ===============================
 
@@ -208,9 +208,12 @@ MGC                            NMOS 10/1 um                                VCB o
 Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um  6:1, sink in weak inversion
 Leak clamp                     MCL 1/1 um, CT 4 pF, MTC 2 x 0.45/100 um    releases ``leak`` 35 us after the ramp at
                                                                            ff_hot
-R1 switches                    62 to 992 um, L 0.45 um                     Ron under 1% of the segment at 125 C
-R0 switches                    40 and 80 um, L 0.45 um                     same rule
-Matched R1 switches            60 and 120 um, L 0.45 um                    same rule, sources up to 0.6 V
+R1 switches                    110 to 1760 um, L 0.45 um, 22 um fingers    Ron under 1% of the segment at ff_hot
+R0 switches                    70 and 140 um, L 0.45 um                    same rule
+Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V
+Trim inverters                 NMOS and PMOS 0.45/40 um                    weak, nA from the rail at mid-rail pins
+Gate rail stack                PMOS and NMOS diodes 1/10 um                near their zero-TC point, 2.5 to 2.8 V
+Gate rail capacitor            cap_cmim 50 x 50 um (3.7 pF)                rail pole near 60 kHz
 Pulls                          5 x NMOS 0.45/100 um, 2 x PMOS 0.45/100 um  0.44 uA and 0.3 uA worst case
 Mirror                         PMOS 20/16 um, cascodes 10/2 um             5 uA a side, overdrive near 0.45 V, flicker
 Compensation                   cap_cmim 260 x 260 um on nodec (100 pF)     dominant pole at node C
@@ -220,6 +223,36 @@ Filter capacitors              cap_cmim on vbp, vpc, vcn, vcf, vbn         outsi
 
 A switch shorts its segment when its bit is 0, so code 16 (``trim_r1_4`` high) leaves only the 16 LSB segment in the
 string. Each R0 bit also drives a second inverter, whose output shorts the matched R1 segment while the bit is 1.
+
+Trim switch drive
+-----------------
+
+The inverters that drive the switch gates run from a rail of their own, ``ib_trim``, not from vdd. A closed switch's
+on-resistance moves with its gate drive, so with the gates on vdd every closed switch turned supply ripple into a
+change of the R1 string, and ``vcore`` moved by about 1 mV per volt (``psrr`` 54.3 dB at 1 kHz at tt). The bias
+sources 1 uA into ``ib_trim`` through a PMOS self-cascode, and a PMOS and an NMOS diode (both 1/10 um) with a 3.7 pF
+capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
+temperature, so the rail is highest at ff_hot, where the switches need it most.
+
+The inverters are 0.45/40 um on both sides, and the PMOS devices sit in a well on the rail. A pin driven to vdd turns
+its PMOS off (gate 0.5 to 0.8 V above the rail), and a pin at vdd/2 leaves the PMOS near its threshold, so its
+inverter output is low and draws nanoamperes from the rail. The weak pulls are unchanged, so an open pin still reads
+the nominal code. At power-up the rail comes up with the bias, before the core has settled.
+
+=============================================== =========== =========== ===========
+Gate rail (``psrr`` operating point)            tt          ss_cold     ff_hot
+=============================================== =========== =========== ===========
+``ib_trim`` (V)                                 2.576       2.518       2.807
+Headroom of the rail source to vdd (V)          0.72        0.48        0.79
+Ron of the 16 LSB switch over its segment (%)   0.41        0.23        0.85
+psrr at 1 kHz, 2.4 V range (dB)                 76.3        61.4        79.2
+=============================================== =========== =========== ===========
+
+Ron comes from scratch runs of one switch at the rail voltage with its source at ``r1_a`` (0.32, 0.24 and 0.43 V),
+against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times typical). Every R1 switch is
+scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
+have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
+runs out of headroom. The switches still close, but the rail then follows vdd.
 
 Results at tt
 -------------
