@@ -24,8 +24,9 @@ MATCHED = [
     ("trim_r0_1", "r1_f", "r1_g", "105u", 5),
     ("trim_r0_0", "r1_g", "r0", "210u", 10),
 ]
-INVERTER = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
-RAIL_CAP = "w=50e-6 l=50e-6"
+INVERTER_P = ("1u", "10u")     # keeps up with the rail at power-up, near threshold with a pin at vdd/2
+INVERTER_N = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
+RAIL_CAP = "w=25e-6 l=25e-6"
 
 
 class TrimSheet(Sheet):
@@ -41,11 +42,11 @@ s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
 s.text("switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.8 V rail), 22 um fingers", 0, -200)
 s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
 s.text("GATE RAIL", -400, -600)
-s.text("the inverters run from ib_trim, 1 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
+s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
        "do not follow vdd ripple", -400, -570)
 s.text("long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current", -400, -540)
-s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "1u", "10u")
-s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "1u", "10u")
+s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "2u", "10u")
+s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "2u", "10u")
 s.text("50 x 50 um, 3.7 pF against the stack's 0.7 MOhm puts the rail pole near 60 kHz", -200, -520)
 s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
 s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
@@ -54,8 +55,8 @@ for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):
     y = 400 * k
     name = pin.replace("trim_", "")
     gate = f"on_{name}"
-    s.mos("pmos", f"MIP_{name}", x, y, gate, pin, "ib_trim", "ib_trim", *INVERTER)
-    s.mos("nmos", f"MIN_{name}", x + 200, y, gate, pin, "vss", "vss", *INVERTER)
+    s.mos("pmos", f"MIP_{name}", x, y, gate, pin, "ib_trim", "ib_trim", *INVERTER_P)
+    s.mos("nmos", f"MIN_{name}", x + 200, y, gate, pin, "vss", "vss", *INVERTER_N)
     s.mos("nmos", f"MSW_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
     if pull == "up":
         nodes = ["vdd", f"pu_{name}", pin]
@@ -70,8 +71,8 @@ for k, (pin, top, bottom, width, fingers) in enumerate(MATCHED):
     y = 400 * (len(BITS) + k)
     name = pin.replace("trim_", "")
     gate = f"off_{name}"
-    s.mos("pmos", f"MMP_{name}", x, y, gate, f"on_{name}", "ib_trim", "ib_trim", *INVERTER)
-    s.mos("nmos", f"MMN_{name}", x + 200, y, gate, f"on_{name}", "vss", "vss", *INVERTER)
+    s.mos("pmos", f"MMP_{name}", x, y, gate, f"on_{name}", "ib_trim", "ib_trim", *INVERTER_P)
+    s.mos("nmos", f"MMN_{name}", x + 200, y, gate, f"on_{name}", "vss", "vss", *INVERTER_N)
     s.mos("nmos", f"MSWM_{name}", x + 400, y, top, gate, bottom, "vss", width, "0.45u", fingers)
 s.text("matched R1 switches: a second inverter drives them the other way from the R0 switch of the same bit, "
        "and the sources sit up to 0.6 V above vss, so they are 1.5 times wider for the same Ron share", 0, 400 * len(BITS) - 100)

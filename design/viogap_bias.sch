@@ -33,7 +33,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=pgate}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
 T {TRIM RAIL SOURCE} 560 -520 0 0 0.3 0.3 {}
-T {same self-cascode as the mirror, so it sources one branch current (1 uA) into the trim cell's diode stack whatever vdd does} 560 -440 0 0 0.2 0.2 {}
+T {two copies of the mirror's self-cascode, repeated so each draws its own mismatch, source 2 uA into the trim cell's diode stack whatever vdd does} 560 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MPT1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l102 lab=pgate}
@@ -44,6 +44,16 @@ C {lab_pin.sym} 620 -230 0 0 {name=l105 lab=ptap_trim}
 C {lab_pin.sym} 580 -200 0 0 {name=l106 lab=pgate}
 C {lab_pin.sym} 620 -170 0 0 {name=l107 lab=ib_trim}
 C {lab_pin.sym} 620 -200 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MPT3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 880 -400 0 0 {name=l114 lab=pgate}
+C {lab_pin.sym} 920 -370 0 0 {name=l115 lab=ptap_trim2}
+C {lab_pin.sym} 920 -400 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MPT4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 0 {name=l117 lab=ptap_trim2}
+C {lab_pin.sym} 880 -200 0 0 {name=l118 lab=pgate}
+C {lab_pin.sym} 920 -170 0 0 {name=l119 lab=ib_trim}
+C {lab_pin.sym} 920 -200 0 0 {name=l120 lab=vdd}
 T {NMOS UNITS} -40 20 0 0 0.3 0.3 {}
 T {unit is 32u/4u over 2u/4u, the upper half holds the lower one near 0.17 V, so Rout stays above 100 MOhm up to 2.7 V} -40 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1T l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

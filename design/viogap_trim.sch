@@ -28,26 +28,26 @@ T {typed out by design/gen_trim.py, do not edit by hand} -400 -1100 0 0 0.2 0.2 
 T {switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.8 V rail), 22 um fingers} 0 -200 0 0 0.2 0.2 {}
 T {pulls stay under 0.5 uA when driven against at -40 C and 3.6 V} 0 -170 0 0 0.2 0.2 {}
 T {GATE RAIL} -400 -600 0 0 0.2 0.2 {}
-T {the inverters run from ib_trim, 1 uA from the bias into a PMOS and an NMOS diode, so the switch gates do not follow vdd ripple} -400 -570 0 0 0.2 0.2 {}
+T {the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates do not follow vdd ripple} -400 -570 0 0 0.2 0.2 {}
 T {long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current} -400 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=MRP l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=MRP l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -420 0 0 {name=l1 lab=rail_mid}
 C {lab_pin.sym} -420 -450 0 0 {name=l2 lab=rail_mid}
 C {lab_pin.sym} -380 -480 0 0 {name=l3 lab=ib_trim}
 C {lab_pin.sym} -380 -450 0 0 {name=l4 lab=ib_trim}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=MRN l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=MRN l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 0 {name=l5 lab=rail_mid}
 C {lab_pin.sym} -420 -300 0 0 {name=l6 lab=rail_mid}
 C {lab_pin.sym} -380 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -300 0 0 {name=l8 lab=vss}
 T {50 x 50 um, 3.7 pF against the stack's 0.7 MOhm puts the rail pole near 60 kHz} -200 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l9 lab=ib_trim}
 C {lab_pin.sym} -200 -370 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -100 -400 0 0 {name=CW_ib_trim model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} -100 -430 0 0 {name=l11 lab=ib_trim}
 C {lab_pin.sym} -100 -370 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP_r1_4 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP_r1_4 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=on_r1_4}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=trim_r1_4}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=ib_trim}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l29 lab=trim_r1_4}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l31 lab=pu_r1_4}
 C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MIP_r1_3 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MIP_r1_3 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l33 lab=on_r1_3}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=trim_r1_3}
 C {lab_pin.sym} 20 370 0 0 {name=l35 lab=ib_trim}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1520 370 0 0 {name=l61 lab=pd_r1_3_4}
 C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1520 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MIP_r1_2 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MIP_r1_2 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l65 lab=on_r1_2}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=trim_r1_2}
 C {lab_pin.sym} 20 770 0 0 {name=l67 lab=ib_trim}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1520 770 0 0 {name=l93 lab=pd_r1_2_4}
 C {lab_pin.sym} 1480 800 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 1520 830 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MIP_r1_1 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MIP_r1_1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l97 lab=on_r1_1}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=trim_r1_1}
 C {lab_pin.sym} 20 1170 0 0 {name=l99 lab=ib_trim}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1520 1170 0 0 {name=l125 lab=pd_r1_1_4}
 C {lab_pin.sym} 1480 1200 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 1520 1230 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1520 1200 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MIP_r1_0 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MIP_r1_0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l129 lab=on_r1_0}
 C {lab_pin.sym} -20 1600 0 0 {name=l130 lab=trim_r1_0}
 C {lab_pin.sym} 20 1570 0 0 {name=l131 lab=ib_trim}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1520 1570 0 0 {name=l157 lab=pd_r1_0_4}
 C {lab_pin.sym} 1480 1600 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 1520 1630 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1520 1600 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MIP_r0_1 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MIP_r0_1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l161 lab=on_r0_1}
 C {lab_pin.sym} -20 2000 0 0 {name=l162 lab=trim_r0_1}
 C {lab_pin.sym} 20 1970 0 0 {name=l163 lab=ib_trim}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 920 2030 0 0 {name=l177 lab=trim_r0_1}
 C {lab_pin.sym} 880 2000 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 920 1970 0 0 {name=l179 lab=pu_r0_1}
 C {lab_pin.sym} 920 2000 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MIP_r0_0 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MIP_r0_0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l181 lab=on_r0_0}
 C {lab_pin.sym} -20 2400 0 0 {name=l182 lab=trim_r0_0}
 C {lab_pin.sym} 20 2370 0 0 {name=l183 lab=ib_trim}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 1520 2370 0 0 {name=l209 lab=pd_r0_0_4}
 C {lab_pin.sym} 1480 2400 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 1520 2430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1520 2400 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MMP_r0_1 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MMP_r0_1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l213 lab=off_r0_1}
 C {lab_pin.sym} -20 2800 0 0 {name=l214 lab=on_r0_1}
 C {lab_pin.sym} 20 2770 0 0 {name=l215 lab=ib_trim}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 420 2770 0 0 {name=l221 lab=r1_f}
 C {lab_pin.sym} 380 2800 0 0 {name=l222 lab=off_r0_1}
 C {lab_pin.sym} 420 2830 0 0 {name=l223 lab=r1_g}
 C {lab_pin.sym} 420 2800 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MMP_r0_0 l=40u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MMP_r0_0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3230 0 0 {name=l225 lab=off_r0_0}
 C {lab_pin.sym} -20 3200 0 0 {name=l226 lab=on_r0_0}
 C {lab_pin.sym} 20 3170 0 0 {name=l227 lab=ib_trim}
