@@ -47,7 +47,7 @@ s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NM
 s.text("long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current", -400, -540)
 s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "2u", "10u")
 s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "2u", "10u")
-s.text("50 x 50 um, 3.7 pF against the stack's 0.7 MOhm puts the rail pole near 60 kHz", -200, -520)
+s.text("0.94 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
 s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
 s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
 for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):

@@ -59,8 +59,12 @@ Core and loop
 - **psrr at 1 kHz fell to 54.3 dB at tt** (``psrr``, 2.4 V range, core 60.4 dB) once R0 was a third of the string
   and the matched R1 switches were in. The trim inverters drove the switch gates from vdd, so every closed switch's
   on-resistance moved with the supply, and with it ``vcore`` by about 1 mV per volt. Fix: the inverters run from a
-  rail of their own, 1 uA from the bias into a PMOS and an NMOS diode with a 3.7 pF capacitor (76.3 dB at tt, 61.4 dB
-  at ss_cold). The lower gate drive took the switches 1.75 times wider.
+  rail of their own, a current from the bias into a PMOS and an NMOS diode (76.2 dB at tt, 61.4 dB at ss_cold). The
+  lower gate drive took the switches 1.75 times wider.
+- **settle_supply 83.5 us at ff_hot** (``startup``, against 72.0 us before the trim rail). With 1 uA into a 3.7 pF
+  rail and 0.45/40 um inverter PMOS devices the largest R1 switch closed 40 to 50 us after the ramp. ``vcore`` was
+  still falling when the leak clamp let go, so the bootstrap dragged ``leak`` low and Icomp recovered slowly. A
+  0.94 pF capacitor alone gave 80.3 us. Fix: 2 uA into 2/10 um diodes and 1/10 um inverter PMOS devices (72.5 us).
 - **Trim switches at 1.5% of their segments at ff_hot** (scratch Ron runs at the rail and string voltages of
   ``psrr``). The widths had been set against typical rhigh, but at ff_hot the segments are bcs at 125 C, 0.6 times
   their typical value, and the rail gives 2.8 V of gate drive instead of 3.6 V (the old vdd drive was already at

@@ -43,7 +43,7 @@ viogap_bias kick          NMOS gate line of the reference, pulled up by the
                           start-up
 viogap_bias ib_loop       sinks 2.0 uA to vss, 0.6 V to vdd
 viogap_bias ib_buf        sinks 2.0 uA to vss, 0.6 V to vdd
-viogap_bias ib_trim       sources 1.0 uA into the trim cell's gate rail,
+viogap_bias ib_trim       sources 2.0 uA into the trim cell's gate rail,
                           up to vdd - 0.45 V
 startup     vdd, vss      supply and ground
 startup     vcore         sense input, gate load only
@@ -77,8 +77,9 @@ MKB                        0.5u/100u            limits the bias kick
 MKS                        1u/4u                core kick follower, 16 to
                                                 29 uA into node C at 1.0 V,
                                                 off once vcore is up
-MPT1, MPT2                 2u/8u under 4u/2u    trim rail source, a copy of
-                                                the PMOS self-cascode, 1 uA
+MPT1 to MPT4               2u/8u under 4u/2u    trim rail source, two copies
+                                                of the PMOS self-cascode,
+                                                2 uA
 C7 (cap_cmim)              10.5u x 10.5u        0.17 pF from vdd to
                                                 ``degen``, cancels the
                                                 ripple on ``pgate`` near
@@ -202,9 +203,9 @@ The 10 us start-up rises without overshoot.
 Trim rail output
 ----------------
 
-``ib_trim`` is a third PMOS self-cascode beside the mirror pair, so it
-sources one branch current (1 uA at tt, about 0.8 uA at ss_cold and
-1.5 uA at ff_hot) whatever vdd does. It feeds the diode stack that powers
+``ib_trim`` is two more PMOS self-cascodes beside the mirror pair, so it
+sources two branch currents (2 uA at tt, about 1.5 uA at ss_cold and
+2.9 uA at ff_hot) whatever vdd does. It feeds the diode stack that powers
 the trim inverters (see the trim notes in the core document). At ss_cold
 the stack sits at 2.52 V and the upper device MPT2 keeps 0.27 V across it,
 enough to stay saturated at 3.0 V.
