@@ -158,6 +158,8 @@ Settling counts from the start of the 100 ns range edge to the last sample outsi
 
 The supply rejection of 120 dB holds only with the ideal bias sink, whose current does not move with vdd. With a 100 MOhm shunt across the sink it falls to 118 dB at tt. In the chip the bias output impedance and the core set the figure, so the buffer is far from the 72 dB it is allowed.
 
+In the whole circuit the buffer's share of the 100 kHz rejection (``vref`` less twice ``vcore`` in ``psrr``, 2.4 V range) is 49.5, 35.8 and 47.7 dB at tt, ss_cold and ff_hot. It is set by ripple on the bias current, which MPO copies 15 times onto the output node. The fix sits in the bias block (a small capacitor from vdd to its degeneration node, see the bias notes), because filtering the gate line here delays the buffer at power-up (see the design failures).
+
 Scratch runs outside the benches, all on the schematic netlist:
 
 - Offset at gain 1 with the kit's MOS mismatch at tt, 40 fixed seeds: 0.60 mV sigma and -0.08 mV mean, against 1.5 mV allowed.

@@ -81,16 +81,30 @@ The first circuit's path was ``vcore`` itself: a high-impedance node between a c
 line ``ib_loop``, and a cascoded driver. Ripple on the bias current went straight onto it. The follower now holds
 ``vcore`` at a few kilohms.
 
-The 100 kHz row is still missed. We traced the rest with AC runs in which one block at a time was fed from a quiet
-copy of the supply (scratch copies of the ``psrr`` bench at tt, CC 10 pF):
+We traced the rest of the 100 kHz path with AC runs in which one block at a time was fed from a quiet copy of the
+supply (scratch copies of the ``psrr`` bench at tt). Two paths remained, and both are now closed:
 
-- The trim cell and its pins. The switch gates swing to vdd and couple supply ripple into the R1 string, which the
-  loop treats as a change of the reference. With the trim cell on a quiet supply ``vcore`` improves from 36.3 to
-  46.8 dB at 100 kHz. The bias, start-up, mirror and follower supplies each change it by less than 2 dB.
-- The buffer's output source. The bias current carries ripple near 100 kHz (the ``kick`` line moves about 2% of the
-  supply ripple there), and the 30 uA source MPO turns it into output current. With its gate tied to a copy of vdd
-  the buffer alone reaches 54 dB. An RC filter on the gate line (1 MOhm, 10 pF) gave 46.5 dB but delayed the buffer's
-  bias at power-up by about 40 us at ss_cold, and vref then overshot to 1.26 times its value. It was taken out.
+- The trim switch gates. They swung to vdd, so supply ripple changed the on-resistance in the R1 string, which the
+  loop treats as a change of the reference. With the trim cell on a quiet supply ``vcore`` improved from 36.3 to
+  46.8 dB at 100 kHz. The inverters now run from a rail of their own (see the trim switch drive in the core notes).
+- The buffer's output source. The bias generator's ``pgate`` fell behind vdd near 100 kHz, every output current
+  carried that ripple, and the 30 uA source MPO turned it into output current. A small capacitor from vdd to the
+  bias degeneration now cancels it (see the bias notes). An RC filter on the buffer's gate line had given 46.5 dB for
+  the buffer alone, but it delayed the buffer's bias at power-up by about 40 us at ss_cold and vref overshot to 1.26
+  times its value, so it was not kept.
+
+With both in, ``psrr`` gives the following on the 2.4 V range (dB). The core and buffer parts are ``vcore`` and
+``vref`` less twice ``vcore``, so they add in phase only roughly.
+
+===================== ========= ========= =========
+psrr, 100 kHz         tt        ss_cold   ff_hot
+===================== ========= ========= =========
+psrr_100k (vref)      43.2      42.3      42.0
+core (vcore)          49.4      40.0      53.2
+buffer                49.5      35.8      47.7
+===================== ========= ========= =========
+
+At ss_cold the core and buffer parts partly cancel, and the core part is the one left to improve there.
 
 Operating point
 ---------------
