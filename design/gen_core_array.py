@@ -12,7 +12,6 @@ PIN_OFFSETS = {
     "pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     "npn": {"c": (20, -30), "b": (-20, 0), "e": (20, 30), "bn": (20, 0)},
     "res": {"p": (0, -30), "m": (0, 30)},
-    "cap": {"p": (0, -30), "m": (0, 30)},
 }
 
 SYMBOLS = {
@@ -21,7 +20,6 @@ SYMBOLS = {
     "npn": "sg13g2_pr/npn13G2.sym",
     "rhigh": "sg13g2_pr/rhigh.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
-    "cpara": "sg13g2_pr/cap_cpara.sym",
 }
 
 PORTS = ["vdd", "vss", "vcore", "c1", "c2",
@@ -75,10 +73,6 @@ class Sheet:
         self.lines.append(f"C {{{SYMBOLS['rhigh']}}} {x} {y} 0 0 {{name={name} {size} model=rhigh "
                           f"body=vss spiceprefix=X b=0 m=1}}")
         self.pins("res", x, y, {"p": p, "m": m})
-
-    def cpara(self, name, x, y, p, m, value):
-        self.lines.append(f"C {{{SYMBOLS['cpara']}}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
-        self.pins("cap", x, y, {"p": p, "m": m})
 
     def chain(self, prefix, x, y, top, bottom, count, size, inner):
         nodes = [top] + [f"{inner}{k}" for k in range(1, count)] + [bottom]
@@ -147,11 +141,6 @@ def build():
         sheet.npn(f"QL_{unit}", comp_x + 200 * (unit % LEAK_COLUMNS), comp_y - 1000 + 250 * (unit // LEAK_COLUMNS),
                   "vcore", "leak", "leak", nx=10)
 
-    # WIRE LOADS
-    sheet.text("estimated wire loads across the array", comp_x, comp_y + 900)
-    for k, (net, value) in enumerate([("vb", "50f"), ("e", "30f"), ("e2", "30f"), ("c1", "30f"),
-                                      ("c2", "30f"), ("vcore", "20f"), ("r0", "10f")]):
-        sheet.cpara(f"CW_{net}", comp_x + 200 * k, comp_y + 1100, net, "vss", value)
     return sheet.lines[:head], sheet.lines[head:]
 
 
