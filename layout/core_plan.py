@@ -12,8 +12,8 @@ RING = ["nw", "n", "ne", "e", "se", "s", "sw", "w"]
 RING_OFFSETS = {"nw": (-1, 1), "n": (0, 1), "ne": (1, 1), "e": (1, 0),
                 "se": (1, -1), "s": (0, -1), "sw": (-1, -1), "w": (-1, 0)}
 TERMINALS = {"npn13G2": ["c", "b", "e", "s"], "rhigh": ["p", "m", "body"],
-             "sg13_hv_nmos": ["d", "g", "s", "b"], "sg13_hv_pmos": ["d", "g", "s", "b"]}
-IGNORED = {"cparasitic"}
+             "sg13_hv_nmos": ["d", "g", "s", "b"], "sg13_hv_pmos": ["d", "g", "s", "b"],
+             "cap_cmim": ["p", "m"]}
 NPN_PITCH = 6.56                 # um, an Nx=1 npn13G2 cell
 NPN_EMITTER_PITCH = 1.85         # um added by each further emitter
 RESISTOR_PITCH = 5.7             # um, a 4.5 um wide rhigh with its gap
@@ -36,8 +36,8 @@ class Device:
     def size(self):
         if self.model == "npn13G2":
             return ("npn", int(float(self.params.get("Nx", "1"))))
-        if self.model == "rhigh":
-            return ("rhigh", self.params["w"], self.params["l"])
+        if self.model in ("rhigh", "cap_cmim"):
+            return (self.model, self.params["w"], self.params["l"])
         return (self.model, self.params["w"], self.params["l"], self.params.get("ng", "1"))
 
 
@@ -94,8 +94,6 @@ def flatten(subcircuits, name, prefix="", mapping=None):
             if len(ports) != len(nets):
                 raise PlanError(f"{words[0]}: {len(nets)} nodes for {len(ports)} ports of {model}")
             devices += flatten(subcircuits, model, instance + "_", dict(zip(ports, nets)))
-        elif model in IGNORED:
-            continue
         elif model in TERMINALS:
             if len(nets) != len(TERMINALS[model]):
                 raise PlanError(f"{words[0]}: {len(nets)} nodes for {model}")
@@ -217,6 +215,9 @@ def compensation_rows(devices, width):
         rows.append({"kind": "npn", "units": others})
     if mos:
         rows.append({"kind": "mos", "units": mos})
+    caps = [d for d in devices if d.model == "cap_cmim"]
+    if caps:
+        rows.append({"kind": "cap", "units": caps})
     return rows
 
 
@@ -254,11 +255,18 @@ def tcl_device(device):
     elif size[0] == "rhigh":
         cell = "rhigh"
         params = f"w {si(size[1])} l {si(size[2])}"
+    elif size[0] == "cap_cmim":
+        cell = plate_name(size)
+        params = ""
     else:
         cell = size[0]
         params = f"w {si(size[1])} l {si(size[2])} nf {size[3]}"
     nets = " ".join(f"{t} {n}" for t, n in device.nets.items())
     return f"{{{device.name} {cell} {{{params}}} {{{nets}}}}}"
+
+
+def plate_name(size):
+    return f"cap_cmim_{si(size[1])}x{si(size[2])}".replace(".", "p")
 
 
 def si(value):
@@ -285,7 +293,8 @@ def write_tcl(ports, rows, pair, target):
     sizes = sorted({u.size()[1] for row in rows for u in row["units"] if u is not None and u.model == "npn13G2"} | {1})
     lines.append(f"set npn_sizes {{{' '.join(str(s) for s in sizes)}}}")
     Path(target).write_text("\n".join(lines) + "\n")
-    return sizes
+    plates = sorted({u.size() for row in rows for u in row["units"] if u is not None and u.model == "cap_cmim"})
+    return sizes, plates
 
 
 # KIT CELLS AND GDS REPAIR
@@ -305,8 +314,9 @@ def pin_boxes(cell, layer):
             if not s.shape().is_text()]
 
 
-def npn_cells(sizes, gds, pins):
-    """The kit's npn13G2 PCell for each emitter count, and the anchors that the routing takes."""
+def kit_cells(sizes, plates, gds, pins):
+    """The kit's npn13G2 PCell for each emitter count and cmim PCell for each plate, and the anchors
+    that the routing takes."""
     db, _ = kit_library()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -334,8 +344,18 @@ def npn_cells(sizes, gds, pins):
                      f"b {{0 {base.bottom:.3f} m1}} e {{-0.65 {emitter[0].center().y:.3f} m2}}}}")
         lines.append(f"set npn_ring({nx}) {{{outline.left:.3f} {outline.bottom:.3f} {outline.right:.3f} "
                      f"{base.bottom:.3f}}}")
+    mim = layout.layer(36, 0)
+    for size in plates:
+        variant = layout.create_cell("cmim", "SG13_dev", {"w": si(size[1]) + "u", "l": si(size[2]) + "u"})
+        cell = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        cell.name = plate_name(size)
+        plate = db.Region(cell.begin_shapes_rec(mim)).bbox().to_dtype(layout.dbu)
+        if abs(plate.width() - float(si(size[1]))) > 0.01 or abs(plate.height() - float(si(size[2]))) > 0.01:
+            raise PlanError(f"{cell.name}: the kit's cmim gave a {plate.width()} x {plate.height()} um plate")
+        lines.append(f"set cap_plate({cell.name}) {{{plate.left:.3f} {plate.bottom:.3f} {plate.right:.3f} {plate.top:.3f}}}")
+    kept = ("npn13G2_nx", "cap_cmim_")
     for index in list(layout.each_top_cell()):
-        if not layout.cell(index).name.startswith("npn13G2_nx"):
+        if not layout.cell(index).name.startswith(kept):
             layout.delete_cell(index)
     layout.write(str(gds))
     Path(pins).write_text("\n".join(lines) + "\n")
@@ -372,7 +392,7 @@ def picture(source, target):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="viogap_core rows for Magic, kit npn cells and GDS repair")
+    parser = argparse.ArgumentParser(description="viogap_core rows for Magic, kit cells and GDS repair")
     commands = parser.add_subparsers(dest="command", required=True)
     plan_command = commands.add_parser("plan")
     plan_command.add_argument("netlist")
@@ -389,8 +409,8 @@ def main(argv=None):
             build = Path(args.build)
             ports, devices = read_netlist(args.netlist)
             rows = plan(devices)
-            sizes = write_tcl(ports, rows, collector_pair(devices), build / "plan.tcl")
-            npn_cells(sizes, build / "npn_cells.gds", build / "npn_pins.tcl")
+            sizes, plates = write_tcl(ports, rows, collector_pair(devices), build / "plan.tcl")
+            kit_cells(sizes, plates, build / "kit_cells.gds", build / "kit_pins.tcl")
         elif args.command == "finish":
             finish_gds(args.source, args.target)
         else:

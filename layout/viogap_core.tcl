@@ -1,6 +1,6 @@
 set build $env(LAYOUT_DIR)
 source $build/plan.tcl
-source $build/npn_pins.tcl
+source $build/kit_pins.tcl
 
 # GEOMETRY (um)
 set track_pitch 0.8
@@ -9,9 +9,10 @@ set stub_width 0.3
 set pad 0.4
 set spine_pitch 1.0
 set channel_margin 0.6
-array set device_gap {npn 0.0 rhigh 1.2 mos 3.0}
-array set up_terminals {npn {c e} rhigh {p} mos {g b}}
-array set down_terminals {npn {b} rhigh {m} mos {d s}}
+set tab_width 2.0
+array set device_gap {npn 0.0 rhigh 1.2 mos 3.0 cap 3.0}
+array set up_terminals {npn {c e} rhigh {p} mos {g b} cap {p}}
+array set down_terminals {npn {b} rhigh {m} mos {d s} cap {m}}
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -36,8 +37,9 @@ proc cell_bbox {cell} {
 # Every distinct device is made once in a scratch cell, so that its size and terminals are known
 # before placement. Magic's own generators draw the resistors and MOS devices. The npn cells come
 # from the kit's PCells, because Magic's npn generator gives GDS that the kit's DRC deck refuses.
+# The MIM plates come from the kit's PCell too, because Magic's generator stops at 30 um a side.
 gds readonly true
-gds read $build/npn_cells.gds
+gds read $build/kit_cells.gds
 load scratch
 
 proc mag_labels {cell} {
@@ -60,6 +62,25 @@ proc mag_labels {cell} {
     return $labels
 }
 
+# The kit's plate has no terminals. TopMetal1 leaves its top edge and drops through TopVia1 onto a
+# Metal5 pad, and the Metal5 plate leaves its bottom edge. Both end on Metal5, where Via4 takes the
+# stubs. The pad stays 1.4 um clear of the plate, above the 0.6 um that wide Metal5 needs.
+proc plate_cell {plate} {
+    global cap_plate tab_width
+    lassign $cap_plate($plate) left bottom right top
+    set x [expr {($left + $right) / 2.0}]
+    set half [expr {$tab_width / 2.0}]
+    load ${plate}_tabs
+    getcell $plate child 0 0 parent 0um 0um
+    rect metal6 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] [expr {$top + 4.4}]
+    rect via5 [expr {$x - 0.6}] [expr {$top + 2.4}] [expr {$x + 0.6}] [expr {$top + 3.6}]
+    rect metal5 [expr {$x - $half}] [expr {$top + 2.0}] [expr {$x + $half}] [expr {$top + 6.0}]
+    rect metal5 [expr {$x - $half}] [expr {$bottom - 4.0}] [expr {$x + $half}] [expr {$bottom - 0.3}]
+    load scratch
+    return [list ${plate}_tabs [dict create p [list $x [expr {$top + 5.0}] m5] \
+                                            m [list $x [expr {$bottom - 3.0}] m5]]]
+}
+
 proc device_cell {kind cell params} {
     global cells npn_pins
     set key "$cell $params"
@@ -69,6 +90,8 @@ proc device_cell {kind cell params} {
     if {$kind eq "npn"} {
         set child $cell
         set pins $npn_pins([string range $cell 10 end])
+    } elseif {$kind eq "cap"} {
+        lassign [plate_cell $cell] child pins
     } else {
         box 0 0 0 0
         if {$kind eq "rhigh"} {
@@ -87,9 +110,15 @@ proc device_cell {kind cell params} {
         } else {
             # B is taken from the top of the guard ring, clear of the gate's Metal2. Gate contacts
             # at both ends keep pSD clear of the gate (pSD.i, pSD.j), so D and S leave on Metal4.
+            # Their vias sit 0.15 um outward of the contact, because on a narrow long device the
+            # gate's Metal2 runs 0.1 um above and below it (M2.b).
             set top [lindex [dict get $labels B] 1]
-            set pins [dict create \
-                d [list {*}[dict get $labels D] m4] s [list {*}[dict get $labels S] m4] \
+            set middle [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+            foreach terminal {D S} {
+                lassign [dict get $labels $terminal] px py
+                set outward($terminal) [list [expr {$px < $middle ? $px - 0.15 : $px + 0.15}] $py m4]
+            }
+            set pins [dict create d $outward(D) s $outward(S) \
                 g [list {*}[dict get $labels G] m2] \
                 b [list [expr {[lindex $bbox 0] + 0.55}] [expr {-$top}] m1]]
         }
@@ -310,7 +339,11 @@ foreach terminal $terminals {
     }
     set low [expr {min($y, $target) - $half_track}]
     set high [expr {max($y, $target) + $half_track}]
-    if {$layer eq "m4"} {
+    if {$layer eq "m5"} {
+        via via4 $x $y
+        rect metal4 [expr {$x - $half_stub}] $low [expr {$x + $half_stub}] $high
+        via via3 $x $target
+    } elseif {$layer eq "m4"} {
         via via2 $x $y
         via via3 $x $y
         rect metal4 [expr {$x - $half_stub}] $low [expr {$x + $half_stub}] $high

@@ -2,7 +2,7 @@ viogap core alone: PTAT voltage across R2 with an ideal loop holding both collec
 
 * CORE WITH TRIM TAPS OPEN
 Vdd vdd 0 {vdd}
-Xcore vdd 0 vcore c1 c2 r1_a r1_b r1_c r1_d r1_e r0 r0_a r0_b viogap_core
+Xcore vdd 0 vcore c1 c2 r1_a r1_b r1_c r1_d r1_e r1_f r1_g r0 r0_a r0_b viogap_core
 
 * IDEAL LOOP
 * Equal collector resistors turn the current difference into a voltage, and the controlled source
