@@ -24,7 +24,12 @@ build/xschem/%.spice: design/%.sch
 
 # DRAWN CORE
 # Magic exits 0 after a script error, so its GDS is removed first and checked after.
-layout: build/layout/viogap_core.gds build/xschem/viogap_core.spice
+layout: build/layout/viogap_core.gds build/layout/viogap_core.spice
+
+# Both configurations read the core's schematic netlist beside its layout.
+build/layout/viogap_core.spice: build/xschem/viogap_core.spice
+	@mkdir -p build/layout
+	cp $< $@
 
 build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py layout/viogap_core.tcl
 	@mkdir -p build/layout
@@ -39,7 +44,7 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 # back the whole-circuit operating points stall in gmin stepping, so it is put back here.
 layout-extracted: build/layout/viogap_core.extracted.spice
 
-build/layout/viogap_core.extracted.spice: build/layout/viogap_core.gds build/xschem/viogap_core.spice
+build/layout/viogap_core.extracted.spice: build/layout/viogap_core.gds build/layout/viogap_core.spice
 	signoff extract signoff/viogap_core.toml viogap_core
 	sed '/ npn13g2 /s/$$/ selft=0/' build/extracted/viogap_core.spice >$@
 	@grep -q ' npn13g2 .*selft=0$$' $@ || { echo "no npn13g2 in $@"; rm -f $@; exit 1; }

@@ -129,7 +129,21 @@ proc device_cell {kind cell params} {
 
 # ROWS
 # Each row holds one kind of device, bounding boxes side by side. The rows stack upwards with a
-# routing channel below, between and above them.
+# routing channel below, between and above them. MOS devices wrap onto further rows at the width
+# of the widest other row, because the 100 um timer devices would otherwise set the core's width.
+set widest 0.0
+foreach row $rows {
+    set kind [lindex $row 0]
+    if {$kind eq "mos"} continue
+    set x 0.0
+    foreach unit [lindex $row 1] {
+        lassign $unit name cell params
+        set bbox [lindex [device_cell $kind $cell $params] 1]
+        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap($kind)}]
+    }
+    set widest [expr {max($widest, $x)}]
+}
+
 set row_data {}
 foreach row $rows {
     set kind [lindex $row 0]
@@ -140,6 +154,12 @@ foreach row $rows {
         lassign $unit name cell params nets
         lassign [device_cell $kind $cell $params] child bbox pins
         set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        if {$kind eq "mos" && $placed ne {} && $x + $width > $widest} {
+            lappend row_data [list $kind $placed $height]
+            set placed {}
+            set x 0.0
+            set height 0.0
+        }
         set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
         lappend placed [list $name $child $bbox $pins $nets $x]
         set x [expr {$x + $width + $device_gap($kind)}]

@@ -23,9 +23,12 @@ class NetlistTest(unittest.TestCase):
         ports, devices = core_plan.read_netlist(CASE)
         self.assertEqual(ports, ["vdd", "vss", "vcore", "c1", "c2", "r0"])
         names = {d.name for d in devices}
-        self.assertEqual(len(devices), 2 + 16 + 8 + 3 + 2)
+        self.assertEqual(len(devices), 2 + 16 + 8 + 3 + 2 + 1)
         self.assertIn("fold_MN2", names)
-        self.assertNotIn("CW_vb", names)
+        timer = next(d for d in devices if d.name == "CT")
+        self.assertEqual(timer.nets, {"p": "vdd", "m": "start"})
+        self.assertEqual(timer.size(), ("cap_cmim", "58e-6", "58e-6"))
+        self.assertEqual(core_plan.plate_name(timer.size()), "cap_cmim_58x58")
         fold = next(d for d in devices if d.name == "fold_MN2")
         self.assertEqual(fold.nets, {"d": "r0", "g": "fold_mid", "s": "vss", "b": "vss"})
         gain = next(d for d in devices if d.name == "QG")
@@ -42,6 +45,7 @@ class NetlistTest(unittest.TestCase):
             "no ends": text.replace(".ends\n.subckt viogap_core", ".subckt viogap_core"),
             "other cell": text.replace("viogap_core", "viogap_other"),
             "unknown device": text.replace("sg13_hv_nmos w=2u", "sg13_lv_nmos w=2u"),
+            "wire load": text.replace("Xfold vdd", "XCW_vb vb vss cparasitic C=50f\nXfold vdd"),
             "multiplied": text.replace("XR1_5 r1_5 r0 vss rhigh w=4.5e-6 l=8.66e-6 m=1",
                                        "XR1_5 r1_5 r0 vss rhigh w=4.5e-6 l=8.66e-6 m=2"),
             "lost Q2": text.replace("XQ2_15 c2 vb e2 vss npn13G2 Nx=1 selft=0\n", ""),
@@ -118,15 +122,17 @@ class PlacementTest(unittest.TestCase):
         rows = core_plan.plan(self.devices)
         placed = [u.name for row in rows for u in row["units"] if u is not None]
         self.assertEqual(sorted(placed), sorted(d.name for d in self.devices))
-        self.assertEqual(rows[-1]["kind"], "mos")
+        self.assertEqual([row["kind"] for row in rows[-2:]], ["mos", "cap"])
 
     def test_plan_file_lists_dummies_on_vss(self):
         rows = core_plan.plan(self.devices)
         with tempfile.TemporaryDirectory() as build:
             target = os.path.join(build, "plan.tcl")
-            sizes = core_plan.write_tcl(["vdd"], rows, core_plan.collector_pair(self.devices), target)
+            sizes, plates = core_plan.write_tcl(["vdd"], rows, core_plan.collector_pair(self.devices), target)
             text = Path(target).read_text()
         self.assertEqual(sizes, [1, 10])
+        self.assertEqual(plates, [("cap_cmim", "58e-6", "58e-6")])
+        self.assertIn("{CT cap_cmim_58x58 {} {p vdd m start}}", text)
         self.assertIn("set collector_pair {c2 c1}", text)
         self.assertIn("{dummy npn13G2_nx1 {} {c vss b vss e vss s vss}}", text)
         self.assertIn("{QG npn13G2_nx10 {} {c gain_c b leak e vss s vss}}", text)

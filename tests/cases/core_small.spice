@@ -1,4 +1,4 @@
-** small core for the layout planner: two tiles, a child cell and one wire load
+** small core for the layout planner: two tiles, a child cell and a MIM capacitor
 .subckt fold vdd vss in out
 XMP1 mid in vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 XMN2 out mid vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -35,5 +35,5 @@ XQL_1 vcore leak leak vss npn13G2 Nx=10 selft=0
 XQG gain_c leak vss vss npn13G2
 + Nx=10 selft=0
 Xfold vdd vss gain_c r0 fold
-XCW_vb vb vss cparasitic C=50f
+XCT vdd start cap_cmim w=58e-6 l=58e-6 m=1
 .ends
