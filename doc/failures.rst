@@ -104,6 +104,18 @@ Layout
   psrr is 56.4 dB and pm_core 53.9 deg.
 - **LVS refused the schematic** for its ideal wire loads (``CW_*``). Fix: layout versus schematic reads a copy of the
   netlist without them, made by ``make layout``.
+- **``make layout`` stopped at the timer capacitor** (``core_plan: XCT: unknown device cap_cmim``). Magic's cmim
+  generator stops at 30 um a side, and XCT is 58 um. Fix: the plate is the kit's cmim PCell, read into Magic like the npn
+  cells, with a TopMetal1 tab and TopVia1 onto a Metal5 pad for the plus terminal and a Metal5 tab for the minus one.
+- **TV1.d at the capacitor tab** (DRC, core configuration, 6 markers). The TopVia1 contact filled the whole 2 um
+  TopMetal1 tab, which left less than the 0.42 um enclosure. Fix: a 1.2 um contact inside the tab.
+- **M2.b at the timer bleeds** (DRC, core configuration, 24 markers). On the 0.45 um wide, 100 um long MTD devices the
+  gate Metal2 runs 0.1 um above and below the drain and source contacts, and the 0.4 um stub via reached it. Fix: the
+  drain and source vias sit 0.15 um outward of the contact.
+- **Core 546 um wide** (``make layout``, 342,100 um2). The three 100 um timer bleeds and the fold shared one row.
+  Fix: MOS devices wrap at the width of the widest other row, which gives 244 by 651 um (158,600 um2).
+- **The layout fault stopped applying** (faults, core configuration, ``patch exited with 1``) after the plan script
+  changed around its hunk. Fix: the patch was made again against the current script.
 
 Simulation
 ----------

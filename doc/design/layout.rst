@@ -4,8 +4,8 @@ Core layout
 The core (``viogap_core``) is drawn by Magic from its schematic netlist. ``layout/core_plan.py`` reads
 ``build/xschem/viogap_core.spice``, flattens any child subcircuit, and orders every device into rows. Magic then runs
 ``layout/viogap_core.tcl``, which makes each distinct device once, places the rows and routes them. Nothing about the
-device counts or sizes is typed into either script, so a new Qleak count, a new Qgain Nx, other R0 and R1 segments or
-other fold devices are drawn as the netlist holds them after ``make layout``.
+device counts or sizes is typed into either script, so a new Qleak count, a new Qgain Nx, other R0 and R1 segments,
+other fold devices or another timer capacitor are drawn as the netlist holds them after ``make layout``.
 
 Devices come from three sources:
 
@@ -15,6 +15,10 @@ Devices come from three sources:
   (111/0) and nSD (7/0), so ``core_plan.py finish`` adds both over every rhigh body and head, 0.18 um wider.
 - The HV MOS devices are Magic's generator with a guard ring and gate contacts at both ends. A device of ng fingers
   is drawn as ng single-finger devices of w/ng side by side, which LVS merges back into one.
+- The timer capacitor (``XCT``, cap_cmim 58 x 58 um) is the kit's cmim PCell, made by KLayout beside the npn cells.
+  Magic's own generator stops at 30 um a side, and with ``guard 1`` it would give a cap_rfcmim. The PCell has no
+  terminals, so the script adds a TopMetal1 tab with a TopVia1 onto a Metal5 pad above the plate (plus terminal,
+  ``vdd``) and a Metal5 tab below it (minus terminal, ``start``). Both pads take a Via4 to the Metal4 stubs.
 
 Floorplan
 ---------
@@ -27,16 +31,17 @@ Rows                         Contents
 pair array                   40 tiles in 5 rows of 8, each 3 x 3 units, inside a ring of dummy units
 ratio resistors              one row for each unit size (trim T, ratio U, divider D), shortest first, split into
                              rows no wider than the pair array
-compensation                 Qleak units, then Qgain
-fold                         MGC and the fold mirrors
+compensation                 96 Qleak units in 14 rows, then Qgain
+clamp and fold               MCL, the three 100 um timer bleeds MTD, MGC and the fold mirrors, in four rows
+timer capacitor              XCT
 ============================ ======================================================================================
 
 Each row is a line of equal cells, bounding box to bounding box (npn units abut, resistors 1.2 um apart, MOS devices
-3 um apart). A routing channel lies below, between and above the rows. The Metal4 spines of the ports and of every net
-that reaches more than one channel run on the left, and each port is labelled at the top of its spine. The core
-measures 245 by 435 um (106,400 um2), of which the spines take about 44 um of width. With 24 Qleak units of Nx=10, a
-Qgain of Nx=12 and a two-finger fold device (a trial netlist, not the design) the same script gave 245 by 455 um,
-DRC clean and matched.
+and the capacitor 3 um apart). MOS devices wrap onto a further row where they would pass the widest other row, so the
+timer bleeds do not set the width of the core. A routing channel lies below, between and above the rows. The Metal4
+spines of the ports and of every net that reaches more than one channel run on the left, and each port is labelled at
+the top of its spine. The core measures 244 by 651 um (158,600 um2) and holds 534 devices and 88 dummies. Before the
+MOS rows wrapped it was 546 by 626 um (342,100 um2).
 
 Matching
 --------
@@ -70,10 +75,12 @@ Device    Up                           Down
 npn13G2   collector, emitter           base
 rhigh     R1 head                      R2 head
 HV MOS    gate, guard ring             drain, source
+cap_cmim  plus (TopMetal1)             minus (Metal5)
 ========= ============================ ======================
 
 Drain and source stubs run on Metal4, because the gate contacts at both ends of an HV MOS leave no Metal2 path past
-them. Tracks are 0.4 um wide on a 0.8 um pitch, which keeps the wide-metal spacing of Metal3. Nets
+them. Their vias sit 0.15 um outward of the contact, because on the 0.45 um wide timer bleeds the gate Metal2 passes
+0.1 um above and below it. The capacitor's stubs also run on Metal4. Tracks are 0.4 um wide on a 0.8 um pitch, which keeps the wide-metal spacing of Metal3. Nets
 reached only from below a channel take its lower tracks and nets reached only from above its upper ones, so stubs from
 the two sides do not meet. Where rows of unequal pitch would still put two stubs on one spot, the upper row moves right
 in 0.6 um steps. The script stops with an error if it finds no clear place or if any two stubs come closer than the
@@ -87,8 +94,9 @@ current, and psrr at ss_cold on the 2.4 V range fell from 56.8 dB (schematic) to
 side and no gaps, psrr rose to 58.1 dB, but the 402 fF between them took pm_core at ff_hot down to 52.1 deg. The empty
 tracks leave 575 and 396 fF with 152 fF between them, which gives 56.4 dB and 53.9 deg.
 
-The estimated wire loads of the schematic (``CW_*``) are not drawn. ``make layout`` writes
-``build/layout/viogap_core.spice``, the schematic netlist without them, for layout versus schematic.
+The core sheet holds no estimated wire loads, because every bench simulates the extracted core. ``make layout``
+copies the schematic netlist to ``build/layout/viogap_core.spice``, where both configurations read it, and the
+planner refuses any device it cannot draw.
 
 Verification
 ------------
@@ -102,28 +110,30 @@ extremes (wcs and bcs), at 27 C.
 Check (``signoff run``)          Result
 ================================ ============================================
 DRC, kit KLayout deck            clean
-LVS                              match, 464 devices and 90 dummies
-extracted wiring                 5,214 fF
-core_ptat at tt, ss, ff          54.95 to 54.98 mV (limit 51 to 56.5 mV)
+LVS                              match, 534 devices and 15 ports
+extracted wiring                 8,153 fF
+core_ptat at tt, ss, ff          54.94 to 54.97 mV (limit 51 to 56.5 mV)
 planted fault                    caught by LVS
+``make kitrules``                0 violations
 ================================ ============================================
 
-Magic's extraction (capacitance only) gives much more on the pair nodes than the schematic's estimates, mostly the
-Metal2 inside each npn cell and the long tracks across the array. The ``c1`` and ``c2`` figures include the 152 fF
+Magic's extraction (capacitance only) puts most of the wiring on the pair nodes, from the Metal2 inside each npn cell
+and the long tracks across the array, and on the Qleak nodes. The ``c1`` and ``c2`` figures include the 169 fF
 between them:
 
-======== ============= ==============
-Node     Extracted     Estimate
-======== ============= ==============
-e2       1,043 fF      30 fF
-vb       766 fF        50 fF
-c2       575 fF        30 fF
-c1       396 fF        30 fF
-e        322 fF        30 fF
-r0       104 fF        10 fF
-vcore    100 fF        20 fF
-leak     96 fF         none
-======== ============= ==============
+======== =============
+Node     Extracted
+======== =============
+e2       1,076 fF
+leak     866 fF
+vb       814 fF
+vcore    781 fF
+c2       613 fF
+c1       433 fF
+e        371 fF
+r0       156 fF
+start    70 fF
+======== =============
 
 Whole circuit
 -------------
