@@ -78,15 +78,15 @@ crossings: $(CROSSING_RUNS)
 
 build/crossings/%.log: $(NETLISTS)
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) -j 1 \
 	    --out build/crossings/$* >$@ 2>&1 || echo "FAILED $*" >>$@
 
 mismatch: $(NETLISTS)
 	@mkdir -p build/mismatch
-	signoff sim $(CONFIG) mismatch --samples 200 --out build/mismatch/all >build/mismatch/all.log 2>&1
+	signoff sim $(CONFIG) mismatch --samples 200 -j 3 --out build/mismatch/all >build/mismatch/all.log 2>&1
 	python3 benches/mismatch/spread.py vout_mv build/mismatch/all/spec/mismatch/*/post.log
 	python3 benches/mismatch/pair_only.py build/xschem build/mismatch/netlists
-	signoff sim $(CONFIG) mismatch --schematic --samples 200 -D netlists=build/mismatch/netlists \
+	signoff sim $(CONFIG) mismatch --schematic --samples 200 -j 3 -D netlists=build/mismatch/netlists \
 	    --out build/mismatch/pair >build/mismatch/pair.log 2>&1
 	python3 benches/mismatch/spread.py vout_mv build/mismatch/pair/spec/mismatch/*/post.log
 
