@@ -75,8 +75,9 @@ Simulation
   Every node went to NaN in gmin and source stepping. Variants with and without the timer's inverter and without MCL
   failed or passed with no pattern, and the same netlist converged with the clamp devices listed ahead of the pair
   array, and then failed again when signoff appended its unused parameter lines, so no device is at fault. The
-  femtoampere nodes of the compensation leave the matrix ill-conditioned at -40 C. abstol 1e-15 and rshunt 1e15 did not
-  help. Fix: rshunt 1e14 in the sign-off options, which converged the same deck.
+  femtoampere nodes of the compensation leave the matrix ill-conditioned at -40 C. abstol 1e-15, itl1 1000 and rshunt
+  1e15 did not help, and rshunt 1e14 fixed ``startup`` but not an operating point of ``tc`` at ss_cold. Fix: rshunt
+  1e13 in the sign-off options.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

@@ -122,9 +122,10 @@ core runs with gmin 1e-15 (DR4).
 The leakage and fold nodes carry femtoamperes below 0 C, less than ngspice's default abstol of 1 pA, so Newton
 accepts almost any voltage there. A temperature sweep then wanders between points and can stall near -30 C, and the
 whole-circuit operating point at ss_cold converged or failed depending on unrelated lines of the deck. The tc and
-compensation benches set abstol to 1e-15, and the sign-off options add rshunt 1e14 (10 fS from every node to ground).
-That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway, and takes 0.09% of the leakage at
-27 C and 2 ppm at 125 C, inside the 1% that the design review allows for simulator conductances (DR4).
+compensation benches set abstol to 1e-15, and the sign-off options add rshunt 1e13 (0.1 pS from every node to
+ground). That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway, and takes 0.9% of the
+leakage at 27 C and 20 ppm at 125 C, inside the 1% that the design review allows for simulator conductances (DR4).
+With 1e14 the tc bench still failed an operating point at ss_cold, and with 1e15 the start-up bench did.
 
 Qgain collector-base voltage
 ----------------------------
