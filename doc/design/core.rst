@@ -274,6 +274,8 @@ Not run
   copy of the netlist (FC4, CR2).
 - The clamp release time at tt and ss_cold, and a supply dip, which the timer resets only in part (to one junction
   drop above 0 V).
+- The function, supply, line, psrr, core_loop, range_step, startup_slow and mismatch benches on the re-sized core,
+  and tc at R0 codes 0, 1 and 3 (DR3).
 - The mismatch run on the re-sized compensation. The Qleak and Qgain area sigma moves Icomp, which is negligible at
   27 C, so the sigma row should not move.
 - Start-up with the real bias and start-up blocks. In ``core_dc.sp`` the loop came up from a 10 us supply ramp
