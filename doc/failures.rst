@@ -28,7 +28,7 @@ Core and loop
   pole. Fix: the node C capacitor grew to 100 pF (260 um square), giving 65.8, 68.0 and 61.3 deg at tt, ss_cold and
   ff_hot.
 - **Curvature compensation inert** (FC1). Icomp was 28 nA at 125 C and removed 2 to 6% of the curvature. Fix: 96 Qleak
-  units (Nx=10), Qgain Nx=10 and a 6:1 fold give 148 nA at tt, and the curvature ratio is 0.113 (``compensation``, tt).
+  units (Nx=10), Qgain Nx=10 and a 6:1 fold give 147 nA at tt, and the curvature ratio is 0.116 (``compensation``, tt).
 - **Sink at r0 out of saturation** (FC5, CR3). With R0 at 4.2 kOhm the R0 node sat at 29 to 73 mV at 125 C and Icomp
   grew 1.6 times from R0 code 0 to 3. Fix: R0 of 4 to 10 U with matched R1 segments, which puts ``r0`` at 149 mV at code 0.
   The spread is now 1.3% (``compensation``, tt).

@@ -82,17 +82,18 @@ TC there stays well inside its limit).
 ================================================= =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         0.25        1.16        1.64
+Curvature with Icomp (mV)                         0.26        1.16        1.64
 Curvature without Icomp (mV)                      2.21        2.62        1.82
-Curvature ratio (row at tt, at most 0.4)          0.113       0.443       0.902
-Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   77.5 / 78.5 286 / 290
+Curvature ratio (row at tt, at most 0.4)          0.116       0.443       0.902
+Icomp at 125 C, R0 code 0 / 3 (nA)                145 / 147   77.5 / 78.5 286 / 290
 Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
 ``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
 ``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
                                                   1.2010      1.2002      1.2003
 ================================================= =========== =========== ===========
 
-The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
+The tt column is from the final sign-off options (rshunt 1e13), the other two from rshunt 1e14, which moved the tt
+figures by under 3%. The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
 at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 times the typical gain Icomp removes
 56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
 flattest of the three.
