@@ -98,7 +98,7 @@ at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 
 56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
 flattest of the three.
 
-The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.4 ppm/C at tt, 5.8 ppm/C at
+The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.35 ppm/C at tt, 5.82 ppm/C at
 ss_cold and 16.3 ppm/C at ff_hot, against 9.0, 13.9 and 7.0 ppm/C for the first circuit over the full range.
 
 Characterisation
