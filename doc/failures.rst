@@ -28,7 +28,7 @@ Core and loop
   pole. Fix: the node C capacitor grew to 100 pF (260 um square), giving 65.8, 68.0 and 61.3 deg at tt, ss_cold and
   ff_hot.
 - **Curvature compensation inert** (FC1). Icomp was 28 nA at 125 C and removed 2 to 6% of the curvature. Fix: 96 Qleak
-  units (Nx=10), Qgain Nx=10 and a 6:1 fold give 148 nA at tt, and the curvature ratio is 0.113 (``compensation``, tt).
+  units (Nx=10), Qgain Nx=10 and a 6:1 fold give 147 nA at tt, and the curvature ratio is 0.116 (``compensation``, tt).
 - **Sink at r0 out of saturation** (FC5, CR3). With R0 at 4.2 kOhm the R0 node sat at 29 to 73 mV at 125 C and Icomp
   grew 1.6 times from R0 code 0 to 3. Fix: R0 of 4 to 10 U with matched R1 segments, which puts ``r0`` at 149 mV at code 0.
   The spread is now 1.3% (``compensation``, tt).
@@ -160,8 +160,9 @@ Simulation
   Every node went to NaN in gmin and source stepping. Variants with and without the timer's inverter and without MCL
   failed or passed with no pattern, and the same netlist converged with the clamp devices listed ahead of the pair
   array, and then failed again when signoff appended its unused parameter lines, so no device is at fault. The
-  femtoampere nodes of the compensation leave the matrix ill-conditioned at -40 C. abstol 1e-15 and rshunt 1e15 did not
-  help. Fix: rshunt 1e14 in the sign-off options, which converged the same deck.
+  femtoampere nodes of the compensation leave the matrix ill-conditioned at -40 C. abstol 1e-15, itl1 1000 and rshunt
+  1e15 did not help, and rshunt 1e14 fixed ``startup`` but not an operating point of ``tc`` at ss_cold. Fix: rshunt
+  1e13 in the sign-off options.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

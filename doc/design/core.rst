@@ -83,22 +83,23 @@ TC there stays well inside its limit).
 ================================================= =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot
 ================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         0.25        1.16        1.64
+Curvature with Icomp (mV)                         0.26        1.16        1.64
 Curvature without Icomp (mV)                      2.21        2.62        1.82
-Curvature ratio (row at tt, at most 0.4)          0.113       0.443       0.902
-Icomp at 125 C, R0 code 0 / 3 (nA)                146 / 148   77.5 / 78.5 286 / 290
+Curvature ratio (row at tt, at most 0.4)          0.116       0.443       0.902
+Icomp at 125 C, R0 code 0 / 3 (nA)                145 / 147   77.5 / 78.5 286 / 290
 Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
 ``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
 ``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
                                                   1.2010      1.2002      1.2003
 ================================================= =========== =========== ===========
 
-The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
+The tt column is from the final sign-off options (rshunt 1e13), the other two from rshunt 1e14, which moved the tt
+figures by under 3%. The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
 at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 times the typical gain Icomp removes
 56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
 flattest of the three.
 
-The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.4 ppm/C at tt, 5.8 ppm/C at
+The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.35 ppm/C at tt, 5.82 ppm/C at
 ss_cold and 16.3 ppm/C at ff_hot, against 9.0, 13.9 and 7.0 ppm/C for the first circuit over the full range.
 
 Characterisation
@@ -123,9 +124,10 @@ core runs with gmin 1e-15 (DR4).
 The leakage and fold nodes carry femtoamperes below 0 C, less than ngspice's default abstol of 1 pA, so Newton
 accepts almost any voltage there. A temperature sweep then wanders between points and can stall near -30 C, and the
 whole-circuit operating point at ss_cold converged or failed depending on unrelated lines of the deck. The tc and
-compensation benches set abstol to 1e-15, and the sign-off options add rshunt 1e14 (10 fS from every node to ground).
-That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway, and takes 0.09% of the leakage at
-27 C and 2 ppm at 125 C, inside the 1% that the design review allows for simulator conductances (DR4).
+compensation benches set abstol to 1e-15, and the sign-off options add rshunt 1e13 (0.1 pS from every node to
+ground). That shunt pulls ``leak`` towards 0 V at -40 C, where Icomp is negligible anyway, and takes 0.9% of the
+leakage at 27 C and 20 ppm at 125 C, inside the 1% that the design review allows for simulator conductances (DR4).
+With 1e14 the tc bench still failed an operating point at ss_cold, and with 1e15 the start-up bench did.
 
 Qgain collector-base voltage
 ----------------------------
@@ -312,6 +314,8 @@ Not run
   copy of the netlist (FC4, CR2).
 - The clamp release time at tt and ss_cold, and a supply dip, which the timer resets only in part (to one junction
   drop above 0 V).
+- The function, supply, line, psrr, core_loop, range_step, startup_slow and mismatch benches on the re-sized core,
+  and tc at R0 codes 0, 1 and 3 (DR3).
 - The mismatch run on the re-sized compensation. The Qleak and Qgain area sigma moves Icomp, which is negligible at
   27 C, so the sigma row should not move.
 - Start-up with the real bias and start-up blocks. In ``core_dc.sp`` the loop came up from a 10 us supply ramp
