@@ -28,7 +28,9 @@ foreach code 0 1 2 3
   alterparam r0code = $code
   reset
   op
-  if abs(v(vref)/1.2 - 1) > 0.1
+  if abs(v(vref)/1.2 - 1) < 0.1
+    echo "vref at R0 code $code is near 1.2 V"
+  else
     echo "vref at R0 code $code is not near 1.2 V"
     quit 1
   end

@@ -16,7 +16,9 @@ Rrange range_drive range 1k
 .control
 set num_threads=1
 op
-if abs(v(vref)/v(target) - 1) > 0.1
+if abs(v(vref)/v(target) - 1) < 0.1
+  echo "vref at the operating point is near its target"
+else
   echo "vref at the operating point is not near its target"
   quit 1
 end
