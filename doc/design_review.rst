@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, and a second reading of the plan added
-case R1. The table keeps every failing case, how the design answers it, and the test or run in this repository that
-covers it. Figures come from the clean ``.ci/run`` named in the README unless another run is named. "Open" means the covering run is not built yet, and the item
-stands in ``signoff/pending``.
+The plan, the first circuit and the re-planned compensation were each reviewed by readers who had no part in them,
+and a reading of the plan added case R1. The tables keep every failing case, how the design answers it, and the test
+or run in this repository that covers it. Row figures are from the clean ``.ci/run`` named in the README (tt, ss_cold
+and ff_hot, in that order, extracted core) unless another run is named. Items still open stand in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -19,85 +22,186 @@ stands in ``signoff/pending``.
      - The kit's rising emission coefficient and rhigh's TC put the zero-TC base voltage near 1.025 V, so a divider
        sized for 1.07 to 1.10 V leaves 150 to 250 ppm/C.
      - blocks tc
-     - Divider and R0 + R1 sized from a simulated sweep. The zero-TC base voltage is 1.0212 V at 25 C, the divider
-       is 3 over 17 units (0.176).
-     - ``benches/blocks/core_char_vbg.sp`` (tt). Row tc (bench ``tc``): 7.1, 11.3 and 7.1 ppm/C at tt, ss_cold and
-       ff_hot on the schematics.
+     - Divider and R0 + R1 sized from a simulated sweep. The divider is 3 over 17 units (0.176).
+     - ``benches/blocks/core_char_vbg.sp`` (tt). Row tc (bench ``tc``), see the README.
    * - DR2
      - One Q1 against eight Q2 gives about 23 mV of output sigma from the 10% per-instance area sigma.
      - blocks sigma
-     - Q1 is 40 and Q2 320 unit instances, no m, in common-centroid tile order. Ratio resistors are 4.5 um wide.
-     - ``tests/test_design.py`` counts the units. Row sigma (bench ``mismatch``, 50 samples): 5.05 mV. A pair-only
-       mismatch run is open.
+     - Q1 is 40 and Q2 320 unit instances, no m, in common-centroid tiles, drawn with a dummy ring. Ratio resistors
+       are 4.5 um wide.
+     - ``tests/test_design.py`` counts the units. Row sigma (bench ``mismatch``). ``make mismatch``: 200 samples and
+       a pair-only run, recorded in ``doc/sweeps.rst``.
    * - DR3
      - With rhigh the residual is concave up, so a sourced Icomp makes the hot end worse, and one leakage device
        gives only microvolts.
      - blocks the technique
-     - Residual measured (+0.30 mV at -40 C, +1.37 mV at 125 C, tt), so Qgain sinks Icomp from the R0 node. 32 Qleak
-       units in parallel, single beta.
-     - ``benches/blocks/core_char_vbg.sp`` (tt). The tc row at R0 codes 0 to 3 and the Icomp-off run at the
-       corners are open.
+     - The residual without Icomp rises at the hot end, so Qgain sinks Icomp from the R0 node. 96 Qleak units
+       (Nx=10) in parallel, single beta.
+     - Bench ``compensation`` prints the curve with and without Icomp at every corner it runs. tc at R0 codes 0, 1
+       and 3 is open.
    * - DR4
      - gmin across every junction passes more than the leakage below 100 C.
      - blocks tc, model
-     - Every sign-off run uses gmin 1e-16.
-     - ``benches/blocks/core_char_leak.sp`` (tt): gmin 1e-15 and 1e-17 agree within 0.03% at 125 C but differ by
-       11% at 27 C and a factor of 50 at -40 C. The 1% agreement at the cold end is open. The effect on ``vb`` is
-       nanovolts.
+     - Every sign-off run uses gmin 1e-15 and rshunt 1e13.
+     - ``block_core_leak`` (tt): gmin 1e-15 and 1e-17 agree at 125 C, differ by 1.1% at 27 C and by a factor of 10
+       at -40 C, where gmin is larger than the leakage. That moves ``vref`` by about 0.3 uV at -40 C, where Icomp is
+       negligible, so no figure changes. rshunt takes 0.9% of the leakage at 27 C.
    * - DR5
      - The leakage node charges over hundreds of microseconds at 125 C, so a large Icomp R0 spoils the 0.1% band at
        100 us.
      - blocks settle_supply
-     - Icomp R0 is 0.094 mV at ``vb`` at 125 C, tt, R0 code 2, against the 0.5 mV bound at ff_hot with code 3.
-     - Row settle_supply at every corner, R0 code 2. Start-up at ff_hot with R0 code 3 and the 3 ms start-up at
-       125 C are open.
+     - The bound on Icomp R0 is withdrawn (FC1). The start-up clamp on ``leak`` keeps the small-signal time constant.
+     - ``block_core_startup_code3`` (ff_hot, R0 code 3): 79.8 us. The 3 ms start-up at 125 C and the forced
+       overshoot run are open.
    * - DR6
-     - Icomp carries the shot noise of a picoampere leakage; 1 mV of Icomp R0 adds about 470 nV/rtHz at ff_hot.
+     - Icomp carries the shot noise of a picoampere leakage.
      - blocks noise
-     - Same 0.5 mV bound, 32 Qleak units.
-     - Row noise at every corner, printed by block (``vn_xcore_nv`` holds Qleak and Qgain): 247 nV/rtHz at ff_hot,
-       172 of it from the core.
+     - 2.3 nA of leakage behind a 6:1 fold.
+     - Row noise at every corner; the noise bench prints the pair's share (CR1).
    * - DR7
      - Qgain's VCB of 0.7 to 0.9 V lets avalanche multiply Icomp at 125 C.
      - blocks tc at ff_hot
-     - Qgain's collector sits under a cascode gated from ``vb``, so VCB stays near 0.1 to 0.15 V.
-     - Bench ``headroom`` prints ``qgain_vcb_v`` at 3.6 V and 125 C for R0 codes 0 to 3. The sweep of Icomp against
-       VCB at ff_hot is open.
+     - Qgain's collector sits under a cascode gated from ``vb``, so its VCB is -0.02 V.
+     - ``headroom`` prints ``qgain_vcb_v``. ``block_qgain_vcb`` (ff_hot): Qgain's current rises 1.3% from 0 to
+       0.3 V and 7.5% at 0.5 V, beyond the 5% asked. Open: the 0.5 V figure is the device's own avalanche.
    * - DR8
      - A filter capacitor on the mirror gate adds a right-half-plane zero and leaves under 23 deg.
      - blocks pm_core
-     - No capacitor on the mirror gate. Filter capacitors sit on ``ib_loop``, ``vpc``, ``vcn``, ``vcf`` and ``vbn``.
-     - Row pm_core (bench ``core_loop``, every capacitor in place): 65.8, 68.0 and 61.3 deg. The 10 mV supply step
-       with a 1 us edge is open.
+     - No capacitor on the mirror gate. Filter capacitors sit on bias and cascode-gate nodes.
+     - Row pm_core with every capacitor in place. Row supply_ringing (bench ``supply_step``, 10 mV with a 1 us
+       edge, both ranges): at most one swing about the settled value.
    * - DR9
      - The PSRR split adds in phase to 61.7 dB, short of the 65 dB target.
      - loses margin
-     - Rejection from cascodes and loop gain.
-     - Row psrr (bench ``psrr``) prints ``core_psrr_1k_db`` and ``buffer_psrr_1k_db`` beside the total: 71.6 and
-       102.7 dB at tt, 62.9 and 97.8 dB at ss_cold (total 56.8 dB, the least margin).
+     - Rejection from cascodes, loop gain and the trim gate rail (FC7).
+     - Row psrr prints ``core_psrr_1k_db`` and ``buffer_psrr_1k_db`` beside the total.
    * - DR10
      - The white floor is 165 nV/rtHz, and narrow rhigh adds about 310 nV/rtHz of flicker noise.
      - blocks noise
-     - Ratio resistors 4.5 um wide.
-     - Row noise (bench ``noise``), by block: 255, 283 and 247 nV/rtHz. The mirror was enlarged to 20/16 um after
-       it gave 176 nV/rtHz a device (see the design failures).
+     - Ratio resistors 4.5 um wide, mirror 20/16 um.
+     - Row noise (bench ``noise``), by block.
    * - DR11
-     - At 15 uA the buffer slews and settles in 16 us against 12 us, and 60 deg needs about 330 uS.
+     - At 15 uA the buffer slews and settles in 16 us against 12 us.
      - loses margin
-     - 30 uA output stage, 18 pF Miller capacitor with an 18 kOhm nulling resistor.
-     - Rows settle_range (10.0, 15.7 and 6.8 us) and pm_buffer (56.7 deg at least) at every corner, both
-       directions and both gains.
+     - 30 uA output stage, 23 pF Miller capacitor with an 18 kOhm nulling resistor.
+     - Rows settle_range and pm_buffer at every corner, both directions and both gains.
    * - DR12
      - A pin at mid-rail puts its inverter in shoot-through, and plain pull-downs read R1 code 0.
      - minor
-     - Weak pulls read the nominal codes (R1 16, R0 2) and the 1.2 V range. Range inverter is long and narrow.
-     - Range pin open and at vdd/2: ``benches/blocks/buffer_step.sp`` scratch runs (open pin reads 0, 2 uA extra at
-       mid-rail). The trim pins open and at vdd/2 are open.
+     - Weak pulls read the nominal codes and the 1.2 V range. The range input is a Schmitt trigger and the trim
+       inverters are long devices on the gate rail.
+     - ``make pins`` (bench ``pins_mid``, tt): each pin at vdd/2, all at vdd/2 and all open, recorded in
+       ``doc/sweeps.rst``.
    * - R1
-     - A sinking Qgain with its emitter on vss sees the R0 node voltage as its VCE (30 to 70 mV at 125 C), so it
-       saturates and its current gain collapses from 365 to 6.
+     - A sinking Qgain with its emitter on vss sees the R0 node voltage as its VCE, so it saturates.
      - blocks the technique
-     - Qgain's collector sits under an NMOS cascode gated from ``vb`` and its current is folded by two mirrors into a
-       sink at the R0 node. Minimum VCE at 125 C is 0.506 V (R0 code 0, tt, transient).
-     - Bench ``headroom`` prints ``qgain_vce_v`` over R0 codes 0 to 3 at 3.6 V and 125 C, and a row in
-       ``signoff/viogap.toml`` (qgain_vce) holds it at 0.3 V or more: 0.45 V at the least.
+     - Qgain collects under an NMOS cascode and a fold sinks one sixth of its current at the R0 node.
+     - Row qgain_vce (bench ``headroom``, 3.6 V and 125 C, R0 codes 0 to 3).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - FC1
+     - Icomp removed only 2 to 6% of the curvature.
+     - blocks the technique
+     - Icomp sized with the divider to cancel the hot end at tt with R0 code 2: 148 nA at 125 C, 96 Nx=10 Qleak
+       units, Nx=10 Qgain, 6:1 fold, sinking at the R0 node because the residual rises at the hot end.
+     - Row curvature_ratio (bench ``compensation``, Icomp cut to 0.1% in the bench's own copy of the netlist),
+       at most 0.4 at tt. ss_cold and ff_hot are printed by the stretch row curvature_ratio_corners.
+   * - FC2
+     - The tc sweep stopped at 122 C and -38 C.
+     - blocks tc
+     - The sweep walks from 25 C to -40 C and to 125 C in 5 C steps. The measurement refuses a sweep that does not
+       reach both ends.
+     - Row tc. ``tests/test_measure.py`` (SpanAndPeakTest): a short sweep fails.
+   * - FC3
+     - vref rose towards the rail at every power-up and after every dip.
+     - blocks use
+     - The mirror output moved to the Q1 side and an npn emitter follower drives ``vcore``, so the loop starts from
+       below. The start-up lifts node C.
+     - Rows startup_peak, startup_slow_peak and dip_peak (whole waveform, both ranges, every corner), at most 1.05.
+   * - FC4
+     - ``leak`` was dragged low by the ``vcore`` overshoot and recharged on picoamperes, so Icomp took 0.45 to 0.6 ms.
+     - blocks settle_supply
+     - A clamp ties ``leak`` to the divider tap ``rb_10`` during start-up, released by a core-local timer.
+     - ``block_core_startup_code3`` prints ``leak`` and Icomp (ff_hot, R0 code 3, 79.8 us). The 3 ms run at 125 C
+       and the forced overshoot run are open (DR5).
+   * - FC5
+     - The sink at ``r0`` left saturation, so Icomp grew 1.6 times from R0 code 0 to 3.
+     - loses trim accuracy
+     - R0 is a third of the string, so ``r0`` sits at 149 mV at code 0 and 125 C. The sink runs in weak inversion.
+     - Row icomp_spread (bench ``compensation``, tt and ff_hot), at most 0.10.
+   * - FC6
+     - A range pin at mid-supply opened both feedback switches.
+     - blocks use
+     - The range input is a Schmitt trigger with full-swing complementary gates, so one tap is always closed.
+     - Rows range_edge_low and range_edge_high (bench ``range_edge``, 10 us edges both ways, 10 and 100 pF).
+       Pins at vdd/2: ``make pins`` (DR12).
+   * - FC7
+     - A 0.6 V supply step moved vref by 120 to 350 mV.
+     - loses use beside switching logic
+     - Three paths closed: the loop now starts from below (FC3), the trim switch gates run from a rail of their own
+       instead of vdd (their on-resistance followed the supply), and the bias current to the buffer output stage is
+       cancelled near 100 kHz.
+     - Row psrr_100k (2.4 V range, every corner), at least 40 dB. ``supply_step --at step=0.6`` moves vref by
+       13 to 19 mV (loop branch run, before the trim rail).
+   * - FC8
+     - Icomp's shot noise would use up the noise margin at ff_hot.
+     - blocks noise at ff_hot
+     - 2.3 nA of leakage behind a 6:1 fold, Qgain Nx=10.
+     - Bench ``noise`` prints the pair's share beside the hand figures: 91.5 nV/rtHz at ff_hot against 100.
+   * - FC9
+     - The loop sheet and Qgain's fold were typed out by a script without size reasons.
+     - loses reviewability
+     - The loop sheet is drawn by hand with wires, Qgain, the fold and the clamp are hand-written in the core sheet,
+       and ``design/gen_loop.py`` is gone. Every sheet has size reasons.
+     - Reading the sheets. ``tests/test_design.py`` checks that the generated sheets are current.
+
+Review of the revised compensation
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - CR1
+     - An Nx=1 Qgain's base flicker would put noise near 324 nV/rtHz at ff_hot.
+     - blocks noise at ff_hot
+     - Qgain Nx=10.
+     - Bench ``noise`` prints Qgain's flicker (51.6 nV/rtHz at ff_hot, hand figure 49.7) and the leakage shot
+       noise (52.4, hand figure 50.9) apart.
+   * - CR2
+     - A 5% ``vcore`` overshoot leaves Icomp at a fifth of its value for 90 us.
+     - blocks settle_supply
+     - Start-up clamp on ``leak`` (FC4).
+     - ``block_core_startup_code3`` (ff_hot, R0 code 3) prints ``leak`` and Icomp. The forced 5% overshoot run is
+       open (DR5).
+   * - CR3
+     - The R0 node sat at 27 to 67 mV, so no sink saturated.
+     - blocks icomp_spread
+     - R0 about a third of R0 + R1 at code 0.
+     - Row icomp_spread; ``compensation`` prints ``r0`` at each code.
+   * - CR4
+     - Each R0 step moved the PTAT term by four R1 LSBs.
+     - loses trim range
+     - Each R0 bit switches a matched R1 segment the other way.
+     - ``compensation`` prints the 27 C output for R0 codes 0 to 3: within 0.2 mV at every corner.
+   * - CR5
+     - Hundreds of Nx=1 Qleak units would be needed.
+     - minor
+     - 96 Nx=10 units.
+     - ``block_core_leak`` (23.7 pA a unit at 125 C). The CI time is in the README.
