@@ -114,6 +114,11 @@ Layout
   drain and source vias sit 0.15 um outward of the contact.
 - **Core 546 um wide** (``make layout``, 342,100 um2). The three 100 um timer bleeds and the fold shared one row.
   Fix: MOS devices wrap at the width of the widest other row, which gives 244 by 651 um (158,600 um2).
+- **tc operating point failed at ss_cold on the extracted core** (``tc``, ss_cold, ``Transient op failed, timestep too
+  small`` at the fourth R1 code of the search), while the schematic gave 9.18 ppm/C. Magic lists the leak clamp and its
+  timer among the fold devices, and the schematic needed them first for the same operating point. Fix:
+  ``make layout-extracted`` moves the devices on ``start``, ``timer_1`` and ``timer_2`` to the head of the core, which
+  gives 9.18 ppm/C.
 - **The layout fault stopped applying** (faults, core configuration, ``patch exited with 1``) after the plan script
   changed around its hunk. Fix: the patch was made again against the current script.
 

@@ -138,8 +138,8 @@ start    70 fF
 Whole circuit
 -------------
 
-The whole circuit simulates the extracted core once ``signoff/viogap.toml`` holds the entry below and
-``make layout layout-extracted`` has run before sign-off::
+The whole circuit simulates the extracted core through the entry below in ``signoff/viogap.toml``, so
+``make layout layout-extracted`` must run before sign-off::
 
     [[cell]]
     name = "viogap_core"
