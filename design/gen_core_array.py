@@ -12,6 +12,7 @@ PIN_OFFSETS = {
     "pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     "npn": {"c": (20, -30), "b": (-20, 0), "e": (20, 30), "bn": (20, 0)},
     "res": {"p": (0, -30), "m": (0, 30)},
+    "cap": {"p": (0, -30), "m": (0, 30)},
 }
 
 SYMBOLS = {
@@ -20,6 +21,7 @@ SYMBOLS = {
     "npn": "sg13g2_pr/npn13G2.sym",
     "rhigh": "sg13g2_pr/rhigh.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
+    "cpara": "sg13g2_pr/cap_cpara.sym",
 }
 
 PORTS = ["vdd", "vss", "vcore", "c1", "c2",
@@ -73,6 +75,10 @@ class Sheet:
         self.lines.append(f"C {{{SYMBOLS['rhigh']}}} {x} {y} 0 0 {{name={name} {size} model=rhigh "
                           f"body=vss spiceprefix=X b=0 m=1}}")
         self.pins("res", x, y, {"p": p, "m": m})
+
+    def cpara(self, name, x, y, p, m, value):
+        self.lines.append(f"C {{{SYMBOLS['cpara']}}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
+        self.pins("cap", x, y, {"p": p, "m": m})
 
     def chain(self, prefix, x, y, top, bottom, count, size, inner):
         nodes = [top] + [f"{inner}{k}" for k in range(1, count)] + [bottom]
