@@ -40,21 +40,14 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 	@test -s build/layout/viogap_core_magic.gds || { grep -i error build/layout/magic.log; exit 1; }
 	python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
 
-# The extraction loses the schematic's selft=0 on every npn13G2, and with the self-heating node
-# back the whole-circuit operating points stall in gmin stepping, so it is put back here.
-# The leak clamp and its timer are moved to the head of the core, as the schematic lists them,
-# because in Magic's order the tc operating point at ss_cold failed to converge.
+# Benches probe core devices by their schematic names, so the extracted devices take them back where
+# the nets tell them apart, and fingers are merged into their device. selft=0, which the extraction
+# drops, is put back on every npn13G2, and the leak clamp leads the core as in the schematic.
 layout-extracted: build/layout/viogap_core.extracted.spice
-
-CLAMP_DEVICE := ^X.* (start|timer_1|timer_2) 
 
 build/layout/viogap_core.extracted.spice: build/layout/viogap_core.gds build/layout/viogap_core.spice
 	signoff extract signoff/viogap_core.toml viogap_core
-	sed '/ npn13g2 /s/$$/ selft=0/' build/extracted/viogap_core.spice >$@.tmp
-	{ sed -n '1,/^\.subckt viogap_core /p' $@.tmp; grep -E '$(CLAMP_DEVICE)' $@.tmp; \
-	  sed '1,/^\.subckt viogap_core /d' $@.tmp | grep -v -E '$(CLAMP_DEVICE)'; } >$@
-	rm $@.tmp
-	@grep -A1 '^\.subckt viogap_core ' $@ | grep -q -E '$(CLAMP_DEVICE)' || { echo "no clamp at the head of $@"; rm -f $@; exit 1; }
+	python3 layout/core_plan.py extracted build/extracted/viogap_core.spice build/layout/viogap_core.spice $@
 	@grep -q ' npn13g2 .*selft=0$$' $@ || { echo "no npn13g2 in $@"; rm -f $@; exit 1; }
 
 # The picture is committed beside the script, so it is made on request only.

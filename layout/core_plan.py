@@ -297,6 +297,92 @@ def write_tcl(ports, rows, pair, target):
     return sizes, plates
 
 
+# EXTRACTED NETLIST
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    if text.endswith("meg"):
+        return float(text[:-3]) * 1e6
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def device_key(model, nodes):
+    """Model and nets of a device, with drain and source (or the two heads) in either order."""
+    model = model.lower()
+    if model.startswith("sg13_hv_"):
+        return (model, tuple(sorted(nodes[0:3:2])), nodes[1], nodes[3])
+    if model == "rhigh":
+        return (model, tuple(sorted(nodes[:2])), nodes[2])
+    return (model, tuple(nodes))
+
+
+def extracted_device(line):
+    words = line.split()
+    nodes = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    return words[0], nodes[:-1], nodes[-1], params
+
+
+def merged_line(device, fingers_found):
+    """One line for a schematic device, in its own node order, from the extracted fingers that make it up."""
+    _, _, model, params = extracted_device(fingers_found[0])
+    params = dict(params)
+    for key in SUMMED:
+        if key in params and len(fingers_found) > 1:
+            params[key] = f"{sum(spice_number(extracted_device(f)[3][key]) for f in fingers_found):.6g}"
+    if len(fingers_found) > 1:
+        params["ng"] = str(len(fingers_found))
+    nodes = " ".join(device.nets[t] for t in TERMINALS[device.model])
+    return f"X{device.name} {nodes} {model} " + " ".join(f"{k}={v}" for k, v in params.items())
+
+
+def name_extracted(text, devices):
+    """Give the extracted core the schematic's instance names where the nets tell devices apart.
+
+    Benches probe devices by name (Qgain, the fold output), so each schematic device takes an extracted one of the
+    same model and nets, and a device of ng fingers takes ng of them merged back into one line. The devices that the
+    schematic lists ahead of the pair array lead the core, as there, because the ss_cold operating point depends on it."""
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {CELL} ")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
+        raise PlanError(f"no .subckt {CELL} with its .ends in the extracted netlist")
+    body = lines[heads[0] + 1:ends[-1]]
+    if any(line.startswith("+") for line in body):
+        raise PlanError("continuation lines in the extracted netlist")
+    pool = {}
+    for index, line in enumerate(body):
+        if line[:1] in "xX":
+            _, nodes, model, _ = extracted_device(line)
+            pool.setdefault(device_key(model, nodes), []).append(index)
+    named, taken, missing = {}, set(), []
+    for device in devices:
+        count = int(device.params.get("ng", "1"))
+        found = pool.get(device_key(device.model, [device.nets[t] for t in TERMINALS[device.model]]), [])
+        if len(found) < count:
+            if device.model != "rhigh":
+                missing.append(device.name)
+            continue
+        chosen, found[:] = found[:count], found[count:]
+        named[device.name] = (chosen[0], merged_line(device, [body[k] for k in chosen]))
+        taken.update(chosen)
+    if missing:
+        raise PlanError(f"no extracted device for {' '.join(missing)}")
+    first_npn = next((k for k, d in enumerate(devices) if d.model == "npn13G2"), 0)
+    lead = [named[d.name][1] for d in devices[:first_npn] if d.name in named]
+    at = {index: line for index, line in (named[d.name] for d in devices[first_npn:] if d.name in named)}
+    rest = [at.get(index, line) for index, line in enumerate(body) if index in at or index not in taken]
+    result = lines[:heads[0] + 1] + lead + rest + lines[ends[-1]:]
+    # The extraction drops selft=0, and with the self-heating node back the whole-circuit operating points stall.
+    result = [line + " selft=0" if " npn13g2 " in line.lower() and "selft=" not in line else line for line in result]
+    return "\n".join(result) + "\n"
+
+
 # KIT CELLS AND GDS REPAIR
 def kit_library():
     import klayout.db as db
@@ -397,6 +483,10 @@ def main(argv=None):
     plan_command = commands.add_parser("plan")
     plan_command.add_argument("netlist")
     plan_command.add_argument("build")
+    extracted_command = commands.add_parser("extracted")
+    extracted_command.add_argument("extracted")
+    extracted_command.add_argument("netlist")
+    extracted_command.add_argument("target")
     finish_command = commands.add_parser("finish")
     finish_command.add_argument("source")
     finish_command.add_argument("target")
@@ -411,6 +501,12 @@ def main(argv=None):
             rows = plan(devices)
             sizes, plates = write_tcl(ports, rows, collector_pair(devices), build / "plan.tcl")
             kit_cells(sizes, plates, build / "kit_cells.gds", build / "kit_pins.tcl")
+        elif args.command == "extracted":
+            source = Path(args.extracted)
+            if not source.is_file():
+                raise PlanError(f"{source} is missing; run signoff extract")
+            text = name_extracted(source.read_text(), read_netlist(args.netlist)[1])
+            Path(args.target).write_text(text)
         elif args.command == "finish":
             finish_gds(args.source, args.target)
         else:

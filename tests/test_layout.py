@@ -139,5 +139,45 @@ class PlacementTest(unittest.TestCase):
         self.assertIn("{fold_MN2 sg13_hv_nmos {w 2 l 4 nf 1} {d r0 g fold_mid s vss b vss}}", text)
 
 
+class ExtractedTest(unittest.TestCase):
+    def setUp(self):
+        self.devices = core_plan.read_netlist(os.path.join(ROOT, "tests", "cases", "core_tiny.spice"))[1]
+        self.text = Path(ROOT, "tests", "cases", "core_tiny_extracted.spice").read_text()
+
+    def test_schematic_names_fingers_merged_clamp_first(self):
+        lines = core_plan.name_extracted(self.text, self.devices).splitlines()
+        body = lines[lines.index(".subckt viogap_core vdd vss vcore r0") + 1:lines.index(".ends")]
+        self.assertEqual([line.split()[0] for line in body], ["XMCL", "XMFN2", "XQ1_0", "X2", "X5", "XQG", "Cw0"])
+        self.assertEqual(body[0].split()[1:5], ["rb", "start", "leak", "vss"])
+        fold = dict(w.split("=") for w in body[1].split() if "=" in w)
+        self.assertEqual(body[1].split()[1:5], ["r0", "fold_n", "vss", "vss"])
+        self.assertEqual((fold["w"], fold["ng"], fold["l"]), ("2e-05", "2", "4u"))
+        self.assertAlmostEqual(float(fold["ad"]), 6.8e-12)
+        self.assertAlmostEqual(float(fold["ps"]), 41.36e-6)
+        self.assertTrue(body[2].endswith("nx=1 selft=0"))
+        self.assertTrue(body[3].endswith("selft=0"))
+        self.assertEqual(body[4], "X5 net_1 e2 vss rhigh l=8.66u w=4.5u")
+
+    def test_missing_finger_fails(self):
+        text = "\n".join(line for line in self.text.splitlines() if not line.startswith("X3 "))
+        with self.assertRaises(core_plan.PlanError):
+            core_plan.name_extracted(text, self.devices)
+
+    def test_garbled_extraction_fails(self):
+        for label, text in {"no ends": self.text.replace(".ends", ""),
+                            "other cell": self.text.replace("viogap_core", "viogap_other"),
+                            "continued": self.text.replace(" pre_layout=0\nX1", "\n+ pre_layout=0\nX1"),
+                            "empty": ""}.items():
+            with self.subTest(label), self.assertRaises(core_plan.PlanError):
+                core_plan.name_extracted(text, self.devices)
+
+    def test_main_fails_on_missing_extraction(self):
+        with tempfile.TemporaryDirectory() as build:
+            target = os.path.join(build, "named.spice")
+            netlist = os.path.join(ROOT, "tests", "cases", "core_tiny.spice")
+            self.assertEqual(core_plan.main(["extracted", os.path.join(build, "none.spice"), netlist, target]), 1)
+            self.assertFalse(os.path.exists(target))
+
+
 if __name__ == "__main__":
     unittest.main()
