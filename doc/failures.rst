@@ -116,9 +116,13 @@ Layout
   Fix: MOS devices wrap at the width of the widest other row, which gives 244 by 651 um (158,600 um2).
 - **tc operating point failed at ss_cold on the extracted core** (``tc``, ss_cold, ``Transient op failed, timestep too
   small`` at the fourth R1 code of the search), while the schematic gave 9.18 ppm/C. Magic lists the leak clamp and its
-  timer among the fold devices, and the schematic needed them first for the same operating point. Fix:
-  ``make layout-extracted`` moves the devices on ``start``, ``timer_1`` and ``timer_2`` to the head of the core, which
-  gives 9.18 ppm/C.
+  timer among the fold devices, and the schematic needed them first for the same operating point. Fix: the extracted
+  core leads with the devices that the schematic lists ahead of the pair array, which gives 9.18 ppm/C.
+- **noise could not probe the extracted core** (``noise``, ss_cold and ff_hot, ``no such device or model name
+  n.xdut.xchip.xcore.xmfn2``). Magic names its devices by number and draws MFN2 as four fingers, while the bench reads
+  Icomp from MFN2 and the measurement groups Qgain, Qleak and the fold by name. Fix: ``make layout-extracted`` gives
+  every extracted device the schematic's name where model and nets tell it apart, and merges the fingers of a device
+  back into one line of ng fingers, with w, ad, as, pd and ps summed.
 - **The layout fault stopped applying** (faults, core configuration, ``patch exited with 1``) after the plan script
   changed around its hunk. Fix: the patch was made again against the current script.
 

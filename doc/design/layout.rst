@@ -148,9 +148,18 @@ The whole circuit simulates the extracted core through the entry below in ``sign
     parasitics = "c"
     extracted = "build/layout/{cell}.extracted.spice"
 
-The extracted netlist is Magic's (``signoff extract``) with ``selft=0`` put back on every npn13G2, as the schematic has
-it. Without it every npn13G2 gets its thermal node back, and the operating points of tc and startup_slow stall in gmin
-stepping for over 20 minutes.
+The extracted netlist is Magic's (``signoff extract``), rewritten by ``core_plan.py extracted`` in three ways:
+
+- Every device whose model and nets match a schematic device takes that device's name, and the fingers of a device of
+  ng fingers are merged back into one line with w, ad, as, pd and ps summed. The noise bench reads Icomp from MFN2 and
+  groups Qgain, Qleak and the fold by name. Drain and source are written in the schematic's order, because the bench
+  needs a positive drain current. The dummies and the resistors on unnamed inner nets keep Magic's names.
+- ``selft=0`` is put back on every npn13G2, as the schematic has it. Without it every npn13G2 gets its thermal node
+  back, and the operating points of tc and startup_slow stall in gmin stepping for over 20 minutes.
+- The devices that the schematic lists ahead of the pair array (the leak clamp and its timer) lead the core. In
+  Magic's order the tc operating point at ss_cold did not converge.
+
+Any schematic device other than a resistor without an extracted match stops the step with an error.
 
 With that entry, ``signoff sim signoff/viogap.toml BENCH --corner C`` gives:
 
