@@ -92,7 +92,8 @@ between the emitter tracks and ``c1`` in 5, which left 887 fF on ``c2`` against 
 the sources of the loop's NMOS cascodes and follow supply ripple, so the difference turned ripple into an error
 current, and psrr at ss_cold on the 2.4 V range fell from 56.8 dB (schematic) to 54.2 dB. With the two tracks side by
 side and no gaps, psrr rose to 58.1 dB, but the 402 fF between them took pm_core at ff_hot down to 52.1 deg. The empty
-tracks leave 575 and 396 fF with 152 fF between them, which gives 56.4 dB and 53.9 deg.
+tracks left 575 and 396 fF with 152 fF between them, which gave 56.4 dB and 53.9 deg. On the repaired core they
+carry 613 and 433 fF with 169 fF between them.
 
 The core sheet holds no estimated wire loads, because every bench simulates the extracted core. ``make layout``
 copies the schematic netlist to ``build/layout/viogap_core.spice``, where both configurations read it, and the
@@ -161,20 +162,24 @@ The extracted netlist is Magic's (``signoff extract``), rewritten by ``core_plan
 
 Any schematic device other than a resistor without an extracted match stops the step with an error.
 
-With that entry, ``signoff sim signoff/viogap.toml BENCH --corner C`` gives:
+With that entry, ``signoff sim signoff/viogap.toml BENCH --corner C`` gives on the extracted core:
 
-=============== ============ ============ ============ ==============================
-Row             tt           ss_cold      ff_hot       Schematic (tt, ss_cold, ff_hot)
-=============== ============ ============ ============ ==============================
-tc              9.02 ppm/C   13.94 ppm/C  7.05 ppm/C   7.13, 11.33, 7.14
-pm_core         58.0 deg     60.3 deg     53.9 deg     65.8, 68.0, 61.3
-psrr            65.5 dB      56.4 dB      64.8 dB      65.5, 56.8, 64.7
-startup_slow    94.4 us                                94.2
-function_tt     0.188 %                                0.188
-=============== ============ ============ ============ ==============================
+=============== ============ ============ ============ ==========
+Row             tt           ss_cold      ff_hot       Limit
+=============== ============ ============ ============ ==========
+tc              8.72 ppm/C   9.18 ppm/C   18.36 ppm/C  40 ppm/C
+pm_core                      92.7 deg     93.5 deg     50 deg
+psrr (1 kHz)                 49.1 dB      57.3 dB      55 dB
+psrr_100k                    21.6 dB      21.8 dB      40 dB
+noise (1 kHz)                             256.9 nV     300 nV
+=============== ============ ============ ============ ==========
 
-The loop margin falls by 7 to 8 degrees at every corner, from the capacitance on the pair nodes (``c1``, ``c2``,
-``e``, ``e2`` and ``vb``).
+The psrr rows are on the 2.4 V range. On the schematic, tc at ss_cold is 9.18 ppm/C and psrr at ss_cold 49.4 dB and
+21.8 dB at 100 kHz, so the drawn core costs 0.3 dB of rejection and nothing of tc. The misses at ss_cold and 100 kHz
+belong to the circuit, not to the drawing. At ff_hot the compensation pair adds 89.7 nV/rtHz to the noise (72.5 nV
+Qgain, of which 50.6 nV flicker, and 51.4 nV Qleak shot), beside hand figures of 49.7 and 50.9 nV. The noise bench
+stops at ss_cold on the schematic as well, because at -40 C the Qgain base current is -1 fA and the hand figure
+refuses it.
 
 Planted fault
 -------------
