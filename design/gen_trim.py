@@ -26,7 +26,7 @@ MATCHED = [
 ]
 INVERTER_P = ("1u", "10u")     # keeps up with the rail at power-up, near threshold with a pin at vdd/2
 INVERTER_N = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
-RAIL_CAP = "w=25e-6 l=25e-6"
+RAIL_CAP = "w=26e-6 l=26e-6"
 
 
 class TrimSheet(Sheet):
@@ -47,7 +47,7 @@ s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NM
 s.text("long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current", -400, -540)
 s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "2u", "10u")
 s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "2u", "10u")
-s.text("0.94 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
+s.text("1 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
 s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
 s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
 for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):

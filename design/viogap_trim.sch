@@ -40,8 +40,8 @@ C {lab_pin.sym} -380 -330 0 0 {name=l5 lab=rail_mid}
 C {lab_pin.sym} -420 -300 0 0 {name=l6 lab=rail_mid}
 C {lab_pin.sym} -380 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -300 0 0 {name=l8 lab=vss}
-T {0.94 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+T {1 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l9 lab=ib_trim}
 C {lab_pin.sym} -200 -370 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -100 -400 0 0 {name=CW_ib_trim model=cparasitic C=30f spiceprefix=X}

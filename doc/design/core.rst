@@ -213,7 +213,7 @@ R0 switches                    70 and 140 um, L 0.45 um                    same 
 Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V
 Trim inverters                 NMOS 0.45/40 um, PMOS 1/10 um               nA at mid-rail pins, PMOS follows the rail
 Gate rail stack                PMOS and NMOS diodes 2/10 um                near their zero-TC point, 2.5 to 2.8 V
-Gate rail capacitor            cap_cmim 25 x 25 um (0.94 pF)               beside about 4 pF of switch gates
+Gate rail capacitor            cap_cmim 26 x 26 um (1.0 pF)                beside about 4 pF of switch gates
 Pulls                          5 x NMOS 0.45/100 um, 2 x PMOS 0.45/100 um  0.44 uA and 0.3 uA worst case
 Mirror                         PMOS 20/16 um, cascodes 10/2 um             5 uA a side, overdrive near 0.45 V, flicker
 Compensation                   cap_cmim 260 x 260 um on nodec (100 pF)     dominant pole at node C
@@ -231,7 +231,7 @@ The inverters that drive the switch gates run from a rail of their own, ``ib_tri
 on-resistance moves with its gate drive, so with the gates on vdd every closed switch turned supply ripple into a
 change of the R1 string, and ``vcore`` moved by about 1 mV per volt (``psrr`` 54.3 dB at 1 kHz at tt). The bias
 sources 2 uA into ``ib_trim`` through two PMOS self-cascodes, and a PMOS and an NMOS diode (both 2/10 um) with a
-0.94 pF capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
+1.0 pF capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
 temperature, so the rail is highest at ff_hot, where the switches need it most.
 
 The inverters have a 0.45/40 um NMOS and a 1/10 um PMOS, and the PMOS devices sit in a well on the rail. A pin driven
@@ -242,7 +242,7 @@ pin still reads the nominal code.
 The rail and the switch gates must be up before the leak clamp lets go (about 35 us after the ramp at ff_hot). A
 first cut with 1 uA, a 3.7 pF capacitor and 0.45/40 um PMOS devices closed the largest switch only 40 to 50 us after
 the ramp, and ``vcore`` was still falling when the clamp released ``leak``. The bootstrap then dragged ``leak`` low
-and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, 0.94 pF and the 1/10 um PMOS it is back at 72.5 us.
+and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, about 1 pF and the 1/10 um PMOS it is back at 72.5 us.
 
 =============================================== =========== =========== ===========
 Gate rail (``psrr`` operating point)            tt          ss_cold     ff_hot
