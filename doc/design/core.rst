@@ -253,9 +253,9 @@ Ron of the 16 LSB switch over its segment (%)   0.41        0.23        0.85
 psrr at 1 kHz, 2.4 V range (dB)                 76.3        61.4        79.2
 =============================================== =========== =========== ===========
 
-Ron comes from scratch runs of one switch at the rail voltage with its source at ``r1_a`` (0.32, 0.24 and 0.43 V),
-against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times typical). Every R1 switch is
-scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
+Ron comes from scratch runs of a 62 um switch, scaled to 110 um, at the rail voltage with its source at ``r1_a``
+(0.32, 0.24 and 0.43 V), against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times
+typical). Every R1 switch is scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
 have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
 runs out of headroom. The switches still close, but the rail then follows vdd.
 
