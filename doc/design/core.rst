@@ -259,6 +259,33 @@ typical). Every R1 switch is scaled with its segment, so they all share the same
 have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
 runs out of headroom. The switches still close, but the rail then follows vdd.
 
+Pins open and at half supply
+----------------------------
+
+``make pins`` powers the whole circuit up at tt (3.3 V, 27 C, 100 pF) with one pin, every pin or no pin at vdd/2
+through 1 kOhm, the others at their nominal level, and reads the supply current and ``vref`` over the last 50 us of a
+400 us run. A pin at vdd/2 reads as 1 on every input. With the inverters on vdd this cost about 72 uA a pin and 569 uA
+with every pin at mid-rail. The weak inverters on the rail have closed that (DR12).
+
+==================== ========= ========= =================================================
+Pin at vdd/2         Idd (uA)  vref (V)  Reads
+==================== ========= ========= =================================================
+none, all driven     61.9      1.2031    nominal codes, 1.2 V range (the same as all open)
+range                63.4      2.4061    2.4 V range
+trim_r1_4            62.1      1.2031    1, its nominal value
+trim_r1_3            62.0      1.2283    1, R1 code 24
+trim_r1_2            61.9      1.2157    1, R1 code 20
+trim_r1_1            61.9      1.2094    1, R1 code 18
+trim_r1_0            61.9      1.2062    1, R1 code 17
+trim_r0_1            62.1      1.2031    1, its nominal value
+trim_r0_0            61.9      1.2030    1, R0 code 3
+every pin            64.0      2.5004    R1 code 31, R0 code 3, 2.4 V range
+every pin open       61.9      1.2031    nominal codes, 1.2 V range
+==================== ========= ========= =================================================
+
+The first row is ``supply`` at tt (61.9 uA). The highest ``vref`` during the power-up stays within 0.6% of its final
+value in every case.
+
 Results at tt
 -------------
 
