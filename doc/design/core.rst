@@ -283,8 +283,8 @@ every pin            64.0      2.5004    R1 code 31, R0 code 3, 2.4 V range
 every pin open       61.9      1.2031    nominal codes, 1.2 V range
 ==================== ========= ========= =================================================
 
-The first row is ``supply`` at tt (61.9 uA). The highest ``vref`` during the power-up stays within 0.6% of its final
-value in every case.
+The first row is ``supply`` at tt (61.9 uA). The highest ``vref`` during the power-up stays close to its final
+value in every case (0.34% at most, with every pin open).
 
 Results at tt
 -------------
