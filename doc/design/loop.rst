@@ -117,39 +117,50 @@ the QF1 collector at 2.10 V and ``vcn`` at 2.03 V. At ss_cold node C is at 1.99 
 Results
 -------
 
-Whole-circuit benches through ``signoff sim``, schematics with estimated wire loads. Where a row runs at several
-settings the worst value is given.
+Whole-circuit benches through ``signoff sim``, schematics with estimated wire loads, run one bench at a time at tt,
+ss_cold and ff_hot on the circuit with the trim gate rail and the bias cancellation capacitor. Where a row runs at
+several settings the worst value is given. pm_core, line_regulation and tc ran on the same circuit with a 0.94 pF
+instead of 1.0 pF trim rail capacitor, which does not enter their DC or loop figures.
 
 ===================== ====================== ========= ========= =========
 Row or figure         Limit                  tt        ss_cold   ff_hot
 ===================== ====================== ========= ========= =========
-startup_peak          at most 1.05           1.000     1.000     1.000
-startup_slow_peak     at most 1.05           1.020     1.000     1.000
-dip_peak              at most 1.05           1.000     1.000     1.000
-settle_supply         at most 100 us         31.3      46.3      22.5
-startup_slow          at most 100 us         0         13.9      0
-dip settling          none                   15.3      45.2      8.2
-pm_core               at least 50 deg        92.1      91.7      93.1
-core crossing         none                   75 kHz    47 kHz    140 kHz
-supply_ringing        at most 1              0         0         1
-step peak, 10 mV      none                   296 uV    320 uV    280 uV
-psrr                  at least 55 dB         68.0      58.1      72.2
-psrr_100k             at least 40 dB         32.2      36.0      32.1
-core rejection 100k   none                   38.7      35.7      40.5
-range_edge_low        at least 1.14 V        1.2008    1.2025    1.2062
-range_edge_high       at most 2.52 V         2.4264    2.4217    2.4512
-settle_range          at most 20 us          10.6      13.4      8.1
+startup_peak          at most 1.05           1.002     1.000     1.020
+startup_slow_peak     at most 1.05           1.008     1.000     1.000
+dip_peak              at most 1.05           1.001     1.000     1.009
+settle_supply         at most 100 us         34.1      52.7      72.5
+startup_slow          at most 100 us         0         148.2     0
+dip settling          none                   11.6      151.9     48.5
+pm_core               at least 50 deg        94.2      94.2      94.5
+core crossing         none                   77 kHz    49 kHz    158 kHz
+supply_ringing        at most 1              1         0         1
+step peak, 10 mV      none                   116 uV    152 uV    112 uV
+psrr                  at least 55 dB         76.2      61.4      79.2
+psrr_100k             at least 40 dB         43.2      42.3      42.0
+core rejection 100k   none                   49.4      40.0      53.3
+range_edge_low        at least 1.14 V        1.2025    1.2043    1.2037
+range_edge_high       at most 2.52 V         2.4299    2.4253    2.4445
+settle_range          at most 20 us          10.6      13.5      8.1
 pm_buffer             at least 50 deg        76.0      77.9      73.0
-noise                 at most 300 nV/rtHz    236       233       242
-idd                   at most 120 uA         59.8      42.1      97.9
-line_regulation       at most 0.3 mV/V       0.095     0.098     0.045
-vce_max               at most 1.2 V          0.948     0.962     0.933
+noise                 at most 300 nV/rtHz    236.8     234.2     258.0
+idd                   at most 120 uA         61.9      43.7      102.7
+line_regulation       at most 0.3 mV/V       0.190     0.063     0.042
+tc                    at most 40 ppm/C       11.2      11.3      21.1
+vce_max               at most 1.2 V          0.913     0.925     0.901
 ===================== ====================== ========= ========= =========
 
 The dip is 3.3 V (or the corner's supply) to 1.5 V for 20 us with 1 us edges, on both ranges. Its settling counts
-from the end of the rising edge. The one swing at ff_hot on range 0 is a single overshoot of the 10 mV step
-response. The operating point at ss, 3.6 V and -40 C on the 2.4 V range converges (``psrr --corner ss_cold --at
-vdd=3.6``, 63.8 dB at 1 kHz), and every deck's operating-point check tests for the good case, so a NaN fails.
+from the end of the rising edge. The single swings at tt and ff_hot on range 0 are one overshoot of the 10 mV step
+response. Two rows do not pass at ss_cold, and both do the same on the circuit before the trim rail (b01067f):
+
+- startup_slow is 147.5 and 148.2 us (148.2 and 148.9 us before). On the 1 ms ramp at -40 C ``vcore`` waits near the
+  start-up trip point (0.65 V) until the supply reaches 3.0 V, then climbs in about 50 us and creeps into the band.
+- The noise row gives no value, because its measurement refuses the hand figure when the leakage current comes out
+  negative (-1e-15 A at -40 C, where the shunt option pulls ``leak`` down). The simulated noise is 234.2 nV/rtHz.
+
+The tc figure at ff_hot rose from 18.4 ppm/C before the trim rail to 21.1 ppm/C (``tc``, ff_hot), because the closed
+switches now see 2.8 V of gate drive instead of 3.6 V and their share of the string changes more with temperature.
+The operating point at ss, 3.6 V and -40 C on the 2.4 V range was not run again.
 
 Not run
 -------
