@@ -158,8 +158,10 @@ response. Two rows do not pass at ss_cold, and both do the same on the circuit b
 - The noise row gives no value, because its measurement refuses the hand figure when the leakage current comes out
   negative (-1e-15 A at -40 C, where the shunt option pulls ``leak`` down). The simulated noise is 234.2 nV/rtHz.
 
-The tc figure at ff_hot rose from 18.4 ppm/C before the trim rail to 21.1 ppm/C (``tc``, ff_hot), because the closed
-switches now see 2.8 V of gate drive instead of 3.6 V and their share of the string changes more with temperature.
+The tc row rose at every corner with the trim rail, from 8.7, 9.2 and 18.4 ppm/C on the circuit before it to 11.2,
+11.3 and 21.1 ppm/C, with the same R1 codes. The closed switches now take their gate drive from a rail that rises by
+about 0.3 V from -40 to 125 C instead of a fixed vdd, so their share of the string follows temperature differently.
+We have not separated that from other causes, and the row keeps a wide margin.
 The operating point at ss, 3.6 V and -40 C on the 2.4 V range was not run again.
 
 Not run
