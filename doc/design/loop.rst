@@ -160,7 +160,7 @@ response. Two rows do not pass at ss_cold, and both do the same on the circuit b
 
 The tc row rose at every corner with the trim rail, from 8.7, 9.2 and 18.4 ppm/C on the circuit before it to 11.2,
 11.3 and 21.1 ppm/C, with the same R1 codes. The closed switches now take their gate drive from a rail that rises by
-about 0.3 V from -40 to 125 C instead of a fixed vdd, so their share of the string follows temperature differently.
+about 0.35 V from -40 to 125 C instead of a fixed vdd, so their share of the string follows temperature differently.
 We have not separated that from other causes, and the row keeps a wide margin.
 The operating point at ss, 3.6 V and -40 C on the 2.4 V range was not run again.
 
