@@ -259,6 +259,10 @@ typical). Every R1 switch is scaled with its segment, so they all share the same
 have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
 runs out of headroom. The switches still close, but the rail then follows vdd.
 
+The switch on-resistance also enters the box TC, because its positive TC offsets part of the residual curvature. The
+1.75 times wider switches took ``tc`` at tt from 7.6 to 11.2 ppm/C (scratch copies of ``tc`` on the rail, 13.5 ppm/C
+at 3.5 times), so Icomp sized on the earlier switches slightly under-corrects now.
+
 Pins open and at half supply
 ----------------------------
 

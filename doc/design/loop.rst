@@ -158,10 +158,13 @@ response. Two rows do not pass at ss_cold, and both do the same on the circuit b
 - The noise row gives no value, because its measurement refuses the hand figure when the leakage current comes out
   negative (-1e-15 A at -40 C, where the shunt option pulls ``leak`` down). The simulated noise is 234.2 nV/rtHz.
 
-The tc row rose at every corner with the trim rail, from 8.7, 9.2 and 18.4 ppm/C on the circuit before it to 11.2,
-11.3 and 21.1 ppm/C, with the same R1 codes. The closed switches now take their gate drive from a rail that rises by
-about 0.35 V from -40 to 125 C instead of a fixed vdd, so their share of the string follows temperature differently.
-We have not separated that from other causes, and the row keeps a wide margin.
+The tc row rose at every corner with the trim work, from 8.7, 9.2 and 18.4 ppm/C on the circuit before it to 11.2,
+11.3 and 21.1 ppm/C, with the same R1 codes. The cause is the wider switches, not the rail. Scratch copies of ``tc``
+at tt on the rail gave 7.6 ppm/C with the old switch widths, 11.2 with 1.75 times (as built) and 13.5 with 3.5 times.
+The change is linear in the switch on-resistance, whose positive TC offsets part of the residual curvature. The
+1% Ron rule at ff_hot needs the wider switches, and the row keeps a wide margin, so we kept them. The compensation
+bench on this circuit gives a curvature ratio of 0.146 at tt (row at most 0.4) and an Icomp spread of 1.3% (tt) and
+1.5% (ff_hot).
 The operating point at ss, 3.6 V and -40 C on the 2.4 V range was not run again.
 
 Not run
