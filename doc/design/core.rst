@@ -261,7 +261,7 @@ runs out of headroom. The switches still close, but the rail then follows vdd.
 
 The switch on-resistance also enters the box TC, because its positive TC offsets part of the residual curvature. The
 1.75 times wider switches took ``tc`` at tt from 7.6 to 11.2 ppm/C (scratch copies of ``tc`` on the rail, 13.5 ppm/C
-at 3.5 times), so Icomp sized on the earlier switches slightly under-corrects now.
+at 3.5 times). Icomp was sized with the narrower switches.
 
 Pins open and at half supply
 ----------------------------
