@@ -25,8 +25,8 @@ Rnodec nodec_drive kick_core 1k
 * TRIM RAIL STAND-IN
 * The diode stack of the trim cell, so ib_trim sees its real compliance.
 Vmeter_trim ib_trim rail 0
-XMrail_p rail_mid rail_mid rail rail sg13_hv_pmos w=1u l=10u ng=1
-XMrail_n rail_mid rail_mid 0 0 sg13_hv_nmos w=1u l=10u ng=1
+XMrail_p rail_mid rail_mid rail rail sg13_hv_pmos w=2u l=10u ng=1
+XMrail_n rail_mid rail_mid 0 0 sg13_hv_nmos w=2u l=10u ng=1
 
 * STUCK CORE
 * A second pair sees vcore held at 0 V, which keeps the start-up asserted and gives the kick_core current
@@ -36,7 +36,7 @@ Xstartup_stuck vdd_stuck 0 vcore_stuck kick_stuck kick_core_stuck viogap_startup
 Vmeter_stuck vsup vdd_stuck 0
 XMloop_stuck ib_loop_stuck ib_loop_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
 XMbuf_stuck ib_buf_stuck ib_buf_stuck vsup vsup sg13_hv_pmos w=2u l=4u ng=1
-XMrail_stuck ib_trim_stuck ib_trim_stuck 0 0 sg13_hv_nmos w=1u l=10u ng=1
+XMrail_stuck ib_trim_stuck ib_trim_stuck 0 0 sg13_hv_nmos w=2u l=10u ng=1
 Vhold hold_drive 0 0
 Rhold hold_drive vcore_stuck 1k
 Vnodec_stuck nodec_stuck_drive 0 {vstuck}

@@ -139,9 +139,11 @@ Figure                tt      ss_cold ff_hot
 ===================== ======= ======= =======
 ib_loop_ua            2.011   1.536   2.916
 ib_buf_ua             2.011   1.536   2.916
-idd_bias_ua           6.03    4.61    8.74
+ib_trim_ua            2.005   1.532   2.907
+trim_rail_v           2.579   2.522   2.808
+idd_bias_ua           8.04    6.14    11.65
 idd_startup_ua        0.148   0.075   0.213
-start_us              11.6    12.5    11.2
+start_us              11.8    12.8    11.6
 start_slow_us         420     537     417
 vcore_stub_v          1.208   1.341   1.045
 ikick_core_ua         24.4    15.7    29.1
@@ -150,9 +152,12 @@ leak_kick_core_na     3.7e-7  9.3e-7  -5.0e-5
 ib_loop_line_pct_v    0.51    0.62    0.36
 ===================== ======= ======= =======
 
-Note that idd_bias_ua is 8.74 uA at ff_hot. The 8 uA budget holds at tt
-only, and the current rises with temperature because the reference is
-close to PTAT over a resistor of small TC.
+Note that idd_bias_ua is 11.65 uA at ff_hot. With the 2 uA trim rail the
+8 uA budget is just exceeded at tt (8.04 uA), and the current rises with
+temperature because the reference is close to PTAT over a resistor of
+small TC. The ib_trim, trim_rail_v, idd_bias_ua and start_us rows come
+from a run with the trim cell's diode stack as the load, the other rows
+from the earlier run.
 
 The same testbench at two crossings outside the project corners gave:
 
