@@ -223,7 +223,7 @@ R0 switches                    70 and 140 um, L 0.45 um                    same 
 Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V
 Trim inverters                 NMOS 0.45/40 um, PMOS 1/10 um               nA at mid-rail pins, PMOS follows the rail
 Gate rail stack                PMOS and NMOS diodes 2/10 um                near their zero-TC point, 2.5 to 2.8 V
-Gate rail capacitor            cap_cmim 25 x 25 um (0.94 pF)               beside about 4 pF of switch gates
+Gate rail capacitor            cap_cmim 26 x 26 um (1.0 pF)                beside about 4 pF of switch gates
 Pulls                          5 x NMOS 0.45/100 um, 2 x PMOS 0.45/100 um  0.44 uA and 0.3 uA worst case
 Mirror                         PMOS 20/16 um, cascodes 10/2 um             5 uA a side, overdrive near 0.45 V, flicker
 Compensation                   cap_cmim 260 x 260 um on nodec (100 pF)     dominant pole at node C
@@ -241,7 +241,7 @@ The inverters that drive the switch gates run from a rail of their own, ``ib_tri
 on-resistance moves with its gate drive, so with the gates on vdd every closed switch turned supply ripple into a
 change of the R1 string, and ``vcore`` moved by about 1 mV per volt (``psrr`` 54.3 dB at 1 kHz at tt). The bias
 sources 2 uA into ``ib_trim`` through two PMOS self-cascodes, and a PMOS and an NMOS diode (both 2/10 um) with a
-0.94 pF capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
+1.0 pF capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
 temperature, so the rail is highest at ff_hot, where the switches need it most.
 
 The inverters have a 0.45/40 um NMOS and a 1/10 um PMOS, and the PMOS devices sit in a well on the rail. A pin driven
@@ -252,7 +252,7 @@ pin still reads the nominal code.
 The rail and the switch gates must be up before the leak clamp lets go (about 35 us after the ramp at ff_hot). A
 first cut with 1 uA, a 3.7 pF capacitor and 0.45/40 um PMOS devices closed the largest switch only 40 to 50 us after
 the ramp, and ``vcore`` was still falling when the clamp released ``leak``. The bootstrap then dragged ``leak`` low
-and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, 0.94 pF and the 1/10 um PMOS it is back at 72.5 us.
+and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, about 1 pF and the 1/10 um PMOS it is back at 72.5 us.
 
 =============================================== =========== =========== ===========
 Gate rail (``psrr`` operating point)            tt          ss_cold     ff_hot
@@ -263,11 +263,42 @@ Ron of the 16 LSB switch over its segment (%)   0.41        0.23        0.85
 psrr at 1 kHz, 2.4 V range (dB)                 76.3        61.4        79.2
 =============================================== =========== =========== ===========
 
-Ron comes from scratch runs of one switch at the rail voltage with its source at ``r1_a`` (0.32, 0.24 and 0.43 V),
-against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times typical). Every R1 switch is
-scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
+Ron comes from scratch runs of a 62 um switch, scaled to 110 um, at the rail voltage with its source at ``r1_a``
+(0.32, 0.24 and 0.43 V), against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times
+typical). Every R1 switch is scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
 have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
 runs out of headroom. The switches still close, but the rail then follows vdd.
+
+The switch on-resistance also enters the box TC, because its positive TC offsets part of the residual curvature. The
+1.75 times wider switches took ``tc`` at tt from 7.6 to 11.2 ppm/C (scratch copies of ``tc`` on the rail, 13.5 ppm/C
+at 3.5 times). Icomp was sized with the narrower switches.
+
+Pins open and at half supply
+----------------------------
+
+``make pins`` powers the whole circuit up at tt (3.3 V, 27 C, 100 pF) with one pin, every pin or no pin at vdd/2
+through 1 kOhm, the others at their nominal level, and reads the supply current and ``vref`` over the last 50 us of a
+400 us run. A pin at vdd/2 reads as 1 on every input. With the inverters on vdd this cost about 72 uA a pin and 569 uA
+with every pin at mid-rail. The weak inverters on the rail have closed that (DR12).
+
+==================== ========= ========= =================================================
+Pin at vdd/2         Idd (uA)  vref (V)  Reads
+==================== ========= ========= =================================================
+none, all driven     61.9      1.2031    nominal codes, 1.2 V range (the same as all open)
+range                63.4      2.4061    2.4 V range
+trim_r1_4            62.1      1.2031    1, its nominal value
+trim_r1_3            62.0      1.2283    1, R1 code 24
+trim_r1_2            61.9      1.2157    1, R1 code 20
+trim_r1_1            61.9      1.2094    1, R1 code 18
+trim_r1_0            61.9      1.2062    1, R1 code 17
+trim_r0_1            62.1      1.2031    1, its nominal value
+trim_r0_0            61.9      1.2030    1, R0 code 3
+every pin            64.0      2.5004    R1 code 31, R0 code 3, 2.4 V range
+every pin open       61.9      1.2031    nominal codes, 1.2 V range
+==================== ========= ========= =================================================
+
+The first row is ``supply`` at tt (61.9 uA). The highest ``vref`` during the power-up stays close to its final
+value in every case (0.34% at most, with every pin open).
 
 Results at tt
 -------------
