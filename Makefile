@@ -8,7 +8,7 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins clean
+.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag clean
 
 all: netlists
 
@@ -93,6 +93,14 @@ mismatch: $(NETLISTS)
 
 pins: $(NETLISTS)
 	signoff sim $(CONFIG) pins_mid --corner tt --at pin=0,1,2,3,4,5,6,7,8,9 -j 2 --out build/pins
+
+# tc at R0 codes 0, 1 and 3 (code 2 is the tc row)
+tc-codes: $(NETLISTS)
+	signoff sim $(CONFIG) tc --at r0code=0,1,3 -j 3 --out build/tc_codes
+
+# Icomp to 99% after a 10 us ramp at 125 C with tt models, then with a forced vcore overshoot
+icomp-lag: $(NETLISTS)
+	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,5.5e-6 -j 2 --out build/icomp_lag
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 viogap box TC on the 1.2 V range with R1 trimmed at 27 C
-.param vdd=3.3 range=0 cload=100p r1code=16
+.param vdd=3.3 range=0 cload=100p r1code=16 r0code=2
 .include design/viogap.spice
 
 * The leakage and fold nodes carry femtoamperes below 0 C, under the default
@@ -22,8 +22,13 @@ Rtrim13 trim13_drive trim_r1_3 1k
 Rtrim12 trim12_drive trim_r1_2 1k
 Rtrim11 trim11_drive trim_r1_1 1k
 Rtrim10 trim10_drive trim_r1_0 1k
-Rtrim01 vdd trim_r0_1 1k
-Rtrim00 0 trim_r0_0 1k
+* R0 pins from r0code (2 unless make tc-codes sets it)
+.param r0bit1={floor(r0code/2)}
+.param r0bit0={r0code - 2*floor(r0code/2)}
+Vtrim01 trim01_drive 0 {vdd*r0bit1}
+Vtrim00 trim00_drive 0 {vdd*r0bit0}
+Rtrim01 trim01_drive trim_r0_1 1k
+Rtrim00 trim00_drive trim_r0_0 1k
 
 Vdd vdd 0 {vdd}
 Brange range_drive 0 v={range}*v(vdd)

@@ -69,6 +69,16 @@ Core and loop
   ``psrr``). The widths had been set against typical rhigh, but at ff_hot the segments are bcs at 125 C, 0.6 times
   their typical value, and the rail gives 2.8 V of gate drive instead of 3.6 V (the old vdd drive was already at
   1.2%). Fix: 1.75 times the width in 22 um fingers, 0.85% at ff_hot.
+- **startup_slow 198 us at ss_cold** (``startup_slow``, ss_cold, extracted core; 144 us on the schematic), against
+  100 us, once Icomp was sized. At 3.0 V and -40 C the core starts only near the end of the 1 ms ramp, and the rise of
+  ``vcore`` lifts ``leak`` through the Qleak collector-base capacitance to 0.70 V, against 0.54 V in operation. Qgain
+  then draws about 130 nA of Icomp, and ``leak`` discharges through Qgain's own base current, so ``vref`` crept up by
+  3.4 mV over 200 us. The timer bled its capacitor from the start of the ramp, so on a slow ramp the clamp never held.
+  Tried: 0.6 to 3 pF from ``leak`` to vss (the slow ramp settled at 13 us with 2 and 3 pF, but ``block_core_startup_code3``
+  took 122 and 143 us at ff_hot); a bleed gated from ``vcore`` with a weak pull-up (clamp left on, Icomp halved).
+  Fix: one 0.45/10 um bleed gated from ``vcore``, so the clamp holds until the core is up on any ramp (10.9 us at
+  ss_cold, settle_supply 87 us at ff_hot on the extracted core). A 0.45/5 um bleed settled no faster and lost the tt
+  operating point of ``startup_slow``.
 
 Buffer
 ------
