@@ -153,7 +153,7 @@ end
 * The shell lines hold no quotes, commas, redirections or dollars, which ngspice
 * would take for its own; the post checks that only the sink width changed.
 shell cp cells.spice cells_off.spice
-shell sed -i /^xmfn2./Is/w=40u/w=40n/ cells_off.spice
+shell sed -i /^xmfn2./Is/w=[^[:space:]]*/w=40n/ cells_off.spice
 shell cp run.sp off.sp
 shell sed -i -e /^.include/s/cells.spice/cells_off.spice/ -e /^.control/i.end -e /^.control/Q off.sp
 source off.sp

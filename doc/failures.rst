@@ -105,6 +105,10 @@ Buffer
   the buffer's 30 uA source MPO copied that ripple onto ``vref``. A 5.6 pF capacitor on ``kick`` gave 36.7 dB, and a
   1 MOhm, 1.35 pF filter on the output units' gate line gave 34.0 to 34.8 dB (scratch AC runs, tt). Fix: 0.17 pF from
   vdd to the degeneration node, which cancels the ripple current (43.6, 41.9 and 42.4 dB at tt, ss_cold and ff_hot).
+- **psrr_100k 39.7 dB at ss_cold on the extracted core** (first clean CI run of the drawn core, 2.4 V range), against
+  42.3 dB on the schematic. The 100 kHz figure is a cancellation of the bias ripple by C7, and the extracted core
+  moves the core's share (38.7 dB at ss_cold). Fix: C7 from 10.5 to 10 um, which trades tt and ff_hot margin for
+  ss_cold (41.3, 40.8 and 40.5 dB, ``psrr``).
 
 Layout
 ------

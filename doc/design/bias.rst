@@ -80,7 +80,7 @@ MKS                        1u/4u                core kick follower, 16 to
 MPT1 to MPT4               2u/8u under 4u/2u    trim rail source, two copies
                                                 of the PMOS self-cascode,
                                                 2 uA
-C7 (cap_cmim)              10.5u x 10.5u        0.17 pF from vdd to
+C7 (cap_cmim)              10u x 10u            0.16 pF from vdd to
                                                 ``degen``, cancels the
                                                 ripple on ``pgate`` near
                                                 100 kHz
@@ -244,8 +244,12 @@ none         34.5    40.6    35.0
 13 um        51.1    35.5    52.3
 ============ ======= ======= =======
 
-Figures are in dB. We chose 10.5 um, which gives 43.6, 41.9 and 42.4 dB in
-``psrr`` at tt, ss_cold and ff_hot. Note that a layout of the bias cell
+Figures are in dB, on the schematic core. We first chose 10.5 um, which gave
+43.6, 41.9 and 42.4 dB in ``psrr`` at tt, ss_cold and ff_hot on the schematic
+but 39.7 dB at ss_cold with the extracted core. With the extracted core, 9,
+10 and 10.5 um give 39.2, 41.3 and 42.8 dB at tt, 42.7, 40.8 and 39.7 dB at
+ss_cold, and 38.7, 40.5 and 41.6 dB at ff_hot, so C7 is 10 um. The margin is
+under 1 dB at ss_cold and ff_hot. Note that a layout of the bias cell
 will change the capacitance on ``pgate``, so C7 must be checked again on
 the extracted cell. Two plainer fixes did less. A 5.6 pF ``kick``
 capacitor gave 36.7 dB at tt, and an RC filter (1 MOhm rhigh, 1.35 pF) on

@@ -2,23 +2,24 @@
 
 viogap is a curvature-compensated bandgap reference for IHP SG13G2. It runs from one 3.0 to 3.6 V supply and gives a
 buffered 1.2 V or 2.4 V on `vref` for the ADC and sensor bias of a sensor-interface chip. The core is an op-amp-free
-Brokaw cell with 40 Q1 and 320 Q2 npn13G2 units in common-centroid order. A beta-multiplied collector-base leakage
-(Icomp) bends the hot end of its curve, R1 and R0 are trimmed from static pins, and a two-stage Miller buffer with an
-rppd ladder sets gain 1 or 2 and drives 10 to 100 pF.
+Brokaw cell with 40 Q1 and 320 Q2 npn13G2 units in a common centroid, drawn in Magic and simulated from its
+extraction. A beta-multiplied collector-base leakage (Icomp, 96 Qleak units into one Qgain, both Nx=10) cancels most
+of the hot-end curvature, R1 and R0 are trimmed from static pins, and a two-stage Miller buffer with an rppd ladder
+sets gain 1 or 2 and drives 10 to 100 pF.
 
 ```
  vdd ──┬───────────────┬──────────────────────────────┬───────────────────┐
        │               │                              │                   │
   ┌────┴─────┐   ┌─────┴──────────────┐   ┌───────────┴─────────┐  ┌──────┴───────┐
-  │ bias     │──>│ loop               │   │ core                │  │ buffer       │
+  │ bias     │──>│ loop               │   │ core (drawn)        │  │ buffer       │
   │ self-    │   │ PMOS mirror, NMOS  │<─>│ Q1 40, Q2 320       │  │ 2-stage      │──> vref
-  │ cascode  │   │ cascodes, CC-CC    │   │ Qleak 32, Qgain     │  │ Miller,      │    10-100 pF
-  └────┬─────┘   │ follower, driver,  │   │ R2, R1, R0, divider │  │ rppd ladder  │
-  ┌────┴─────┐   │ filter capacitors  │   └──────────┬──────────┘  └──────┬───────┘
-  │ start-up │──>│        nodec       │              │                    │
-  └──────────┘   └─────────┬──────────┘       ┌──────┴──────┐             │
-                           └──── vcore 1.2 V ─┤ trim        ├─────────────┘
-                                              │ R1 5 bits,  │        range ──> buffer
+  │ cascode  │   │ cascodes, npn      │   │ Qleak 96, Qgain,    │  │ Miller,      │    10-100 pF
+  └──┬────┬──┘   │ follower, filter   │   │ fold, leak clamp,   │  │ rppd ladder  │
+  ┌──┴──┐ │      │ capacitors         │   │ R2, R1, R0, divider │  └──────┬───────┘
+  │start│─┼─────>│        nodec       │   └──────────┬──────────┘         │
+  │ -up │ │      └─────────┬──────────┘       ┌──────┴──────┐             │
+  └─────┘ │                └──── vcore 1.2 V ─┤ trim        ├─────────────┘
+          └── ib_trim (gate rail) ───────────>│ R1 5 bits,  │        range ──> buffer
           trim_r1[4:0], trim_r0[1:0] ────────>│ R0 2 bits   │
                                               └─────────────┘
 ```
@@ -66,14 +67,27 @@ The main job builds the netlists from the schematics and runs the function bench
 
     make function
 
-The project's own tests (measurement code, netlist structure, generated schematics):
+The project's own tests (measurement code, netlist structure, generated schematics, layout planner, kit-rule script):
 
     make test
 
-Both need the machine's tools: ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's
-sign-off command (`signoff help`). `.ci/run` builds everything, runs the tests, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off.
-Until every open item is closed the verdict is SIGNOFF OPEN, with each open item in `signoff/pending`.
+Both need the machine's tools: ngspice, xschem, magic, netgen, KLayout's Python module, the IHP SG13G2 PDK under
+`PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). `.ci/run` builds the netlists, runs the
+tests, draws and extracts the core (`make layout layout-extracted`), measures its kit rules (`make kitrules`), prints
+`signoff/pending`, and then runs `signoff run` on `signoff/viogap_core.toml` and last on `signoff/viogap.toml`, so
+its last line is the verdict of the whole circuit. Only a run whose last line is SIGNOFF PASS is signed off. Until
+every open item is closed the verdict is SIGNOFF OPEN, with each open item in `signoff/pending`.
+
+Longer sweeps run outside CI, and their results, failures too, are kept in `doc/sweeps.rst`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at ss 3.0 V -40 C, ff 3.0 V 125 C, ss 3.0 V 125 C, ss 3.6 V -40 C and passives against transistors |
+| `make mismatch` | 200 fixed-seed samples at tt, then 200 with only the Q1 and Q2 units mismatched |
+| `make pins` | each pin at vdd/2, all of them at vdd/2 and all open |
+| `make tc-codes` | tc at R0 codes 0, 1 and 3 at the three corners |
+| `make icomp-lag` | Icomp after a 10 us ramp at 125 C over 3 ms, then with a forced 5% vcore overshoot |
+| `make layout-picture` | the picture of the drawn core, `layout/viogap_core.png` |
 
 ## Ports
 
@@ -94,8 +108,10 @@ trim_r0_0` in `design/viogap.spice`.
 | Folder | Contents |
 |---|---|
 | design | leaf schematics (xschem), their generators where typed out by script, the top-level SPICE |
-| benches | ngspice decks for every row, shared includes, `measure.py` (settling, TC, margin, headroom, noise) |
-| benches/blocks | block benches of the first cut, with ideal stand-ins for neighbouring blocks |
+| benches | ngspice decks for every row, shared includes, `measure.py` (settling, peaks, TC, curvature, margin, headroom, noise) |
+| benches/blocks | block and characterisation benches, some with ideal stand-ins for neighbouring blocks |
+| benches/crossings, benches/mismatch | the crossing corners and the mismatch tools of the longer sweeps |
+| layout | the core's layout planner and Magic script, the kit-rule script, the picture of the drawn core |
 | signoff | configuration, copy of the locked limits, open items |
 | tests | own tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | doc | design notes by block, design review, design failures |
