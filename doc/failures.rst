@@ -190,6 +190,8 @@ Simulation
   flips on the falling edge). Nothing in the circuit moved before that point, a maximum step of 0.1 us did not help,
   and the same deck ran with a 1.0 pF instead of 0.94 pF trim rail capacitor (the circuit before the trim rail ran
   too). We took 1.0 pF. The failure is numerical, but another small change of the netlist can bring it back.
+  It came back in the clean CI run once the leak clamp's timer bled from ``vcore`` (same time, trouble at
+  ``start``). Fix: the range_edge transient has a 50 ns step limit, with which every corner runs.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.
