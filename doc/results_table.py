@@ -30,6 +30,12 @@ def worst(values, row):
     return max(values)
 
 
+def drawn(config):
+    """Cells that the configuration simulates from their layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+
+
 def table(config, values_csv):
     measured, netlists = {}, {}
     with open(values_csv) as handle:
@@ -51,6 +57,8 @@ def table(config, values_csv):
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row.get("figure", "").split(".")[0]
         netlist = ", ".join(sorted(netlists.get(row["name"], [])))
+        if netlist == "schematic" and drawn(config):
+            netlist = f"{', '.join(drawn(config))} extracted, other blocks schematic"
         lines.append(f"| {row['name']}{stretch} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {bench} | {netlist} |")
     return "\n".join(lines)

@@ -10,9 +10,9 @@ curvature at tt.
 
 The three cells are ``viogap_core`` (pair array, compensation devices, R2, R1, R0 and the divider), ``viogap_loop``
 (mirror, cascodes, follower, driver, bias and capacitors) and ``viogap_trim`` (switches, inverters and pulls).
-``design/gen_core_array.py`` types out the regular part of the core sheet (pair array, Qleak units, resistor strings and
-wire loads) and copies the hand-written part below its marker unchanged. Qgain, its fold and the leak clamp are drawn by
-hand there, each with its size reason beside it. The trim sheet is typed out by ``design/gen_trim.py``. The loop
+``design/gen_core_array.py`` types out the regular part of the core sheet (pair array, Qleak units and resistor strings)
+and copies the hand-written parts (the leak clamp block and everything below its marker) unchanged. Qgain, its fold
+and the leak clamp are drawn by hand there, each with its size reason beside it. The trim sheet is typed out by ``design/gen_trim.py``. The loop
 schematic is drawn by hand.
 
 Ports
@@ -178,8 +178,10 @@ A clamp with a core-local timer now holds ``leak`` during start-up:
 - MCL connects ``leak`` to the divider tap ``rb_10`` (7/17 of ``vb``, 0.42 V) while its gate ``start`` is high. The
   operating point of ``leak`` is 0.43 to 0.45 V at 125 C (0.45 V at 27 C, 0.54 V at -40 C), so the clamp holds it a
   little below and Icomp then settles with its small-signal time constant of about 21 us at ff_hot.
-- CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and three long NMOS devices in series bleed it to vss.
-  MCL lets go about 35 us after the ramp at ff_hot. Once ``start`` sits at vss nothing in the timer draws current, and
+- CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and MTD (0.45/10 um), gated from ``vcore``, bleeds it
+  to vss once the core is up. A bleed gated from ``vdd`` (the first cut, three 0.45/100 um devices) let go during a
+  1 ms ramp long before the core started at ss_cold, and the rise of ``vcore`` then lifted ``leak`` to 0.70 V, which
+  held ``vref`` 3.4 mV high for 200 us (startup_slow 198 us). Once ``start`` sits at vss nothing in the timer draws current, and
   MCL is off with its gate 0.4 V below both ends, so nothing loads ``leak`` in normal operation. A supply dip pushes
   ``start`` below vss and the next ramp lifts it again.
 
@@ -190,13 +192,15 @@ converge before the shunt option was added (see the design failures).
 The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
 
 =================================================== =========== ===================================
-Start-up, 10 us ramp                                Value       Run
+Start-up, extracted core, commit 4c4f8c4            Value       Run
 =================================================== =========== ===================================
-settle_supply, ff_hot, R0 code 3, 1.2 V range       79.8 us     ``block_core_startup_code3``
-``leak`` at the clamp release, ff_hot               0.423 V     same (operating point 0.451 V)
-settle_supply, ff_hot, R0 code 2, both ranges       70.6, 71.0  ``startup``
-settle_supply, ss_cold, R0 code 2, both ranges      61.7, 57.0  ``startup``
+settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    ``block_core_startup_code3``
+settle_supply, worst of three corners, R0 code 2    87.4 us     ``startup`` (CI, ff_hot)
+startup_slow, worst of three corners                10.9 us     ``startup_slow`` (CI, ss_cold)
 =================================================== =========== ===================================
+
+The R0 code 3 start-up at ff_hot misses the 100 us band by 0.7 us on the extracted core (79.8 us on the schematic
+with the first timer) and stays open under DR5.
 
 Sizes
 -----
@@ -216,8 +220,8 @@ Qleak                          96 npn13G2, Nx=10                           2.3 n
 Qgain                          npn13G2, Nx=10                              base flicker (CR1), kit limit Nx 10
 MGC                            NMOS 10/1 um                                VCB of Qgain near 0 V (DR7)
 Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um  6:1, sink in weak inversion
-Leak clamp                     MCL 1/1 um, CT 4 pF, MTC 2 x 0.45/100 um    releases ``leak`` 35 us after the ramp at
-                                                                           ff_hot
+Leak clamp                     MCL 1/1 um, CT 5 pF, MTD 0.45/10 um         releases ``leak`` once ``vcore`` is up, on
+                                                                           any ramp
 R1 switches                    110 to 1760 um, L 0.45 um, 22 um fingers    Ron under 1% of the segment at ff_hot
 R0 switches                    70 and 140 um, L 0.45 um                    same rule
 Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V

@@ -1,0 +1,118 @@
+Longer sweeps
+=============
+
+These runs are make targets outside CI. Each was run once on commit 4c4f8c4 (the commit of the clean CI run in the
+README), with the core simulated from its extraction unless a run says otherwise. Failures are kept as they came out.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossing corners of
+``benches/crossings/crossings.toml``. The resistor, capacitor and bipolar corners follow the MOS corner except in the
+last two columns, where the passives go against the transistors (res and cap wcs with mos ff and hbt bcs, res and cap
+bcs with mos ss and hbt wcs, both at 3.3 V and 27 C).
+
+=============================== ========== ========== ========== ========== ========== ==========
+Figure                          ss 3.0 V   ff 3.0 V   ss 3.0 V   ss 3.6 V   mos ff,    mos ss,
+                                -40 C      125 C      125 C      -40 C      res wcs    res bcs
+=============================== ========== ========== ========== ========== ========== ==========
+function, vout error (%)        0.372      0.421      0.552      0.371      -0.974     1.870
+core_loop, pm_core (deg)        92.96      93.07      92.75      92.95      92.62      93.21
+buffer_loop, pm_buffer (deg)    77.86      72.93      78.80      78.00      79.00      72.55
+buffer step, up / down (us)     9.5 / 8.5  11.5 / 8.6 10.7 / 8.8 9.4 / 8.5  8.3 / 8.8  10.6 / 7.9
+bias, ib_loop (uA)              1.54       2.91       2.23       1.54       1.69       2.44
+bias, trim rail (V)             2.52       2.66       2.69       2.52       2.34       2.84
+start-up, R0 code 3 (us)        51.2       98.7       28.9       38.0       30.3       31.3
+=============================== ========== ========== ========== ========== ========== ==========
+
+- Every block works at every crossing. Every locked row that these benches feed holds its limit.
+- With passives against transistors the untrimmed output moves by -0.97% and +1.87%. The function row (3%) holds;
+  the make target also prints function_tt, which is a typical-corner row (1%), as missed at mos ss with res bcs.
+  The trim covers -4% to +4%.
+- The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) takes 98.7 us at ff, 3.0 V, 125 C, at the
+  edge of the 100 us band. See DR5 below.
+
+Mismatch
+--------
+
+``make mismatch`` runs the mismatch bench (untrimmed output after power-up, tt, 1.2 V range) with 200 fixed-seed
+samples, then 200 samples with mismatch switched off (``mm_ok=0``) on every kit device but the 360 Q1 and Q2 units
+(``benches/mismatch/pair_only.py``, schematic core).
+
+================================ ========== ========== ========== ==========
+Run                              mean (mV)  sigma (mV) min (mV)   max (mV)
+================================ ========== ========== ========== ==========
+Every device, 200 samples        1203.30    4.76       1193.32    1215.67
+Q1 and Q2 only, 200 samples      1203.88    4.60       1191.84    1217.15
+================================ ========== ========== ========== ==========
+
+The every-device run was made on commit ff4325d, before the trim gate rail, the C7 change and the clamp timer change,
+none of which touches a matched device; the pair-only run is on 4c4f8c4. The pair alone gives 4.60 mV, against the
+3.5 mV of the plan's budget, and dominates the 6 mV limit (DR2). The 50-sample sigma row gives 5.76 mV in the CI run.
+
+Pins at half supply (DR12)
+--------------------------
+
+``make pins`` powers the whole circuit up at tt (3.3 V, 27 C, 100 pF) with pins driven through 1 kOhm and measures
+the supply current and ``vref`` over the last 50 us of 400 us.
+
+========================== ========== ========== ==========
+Pins                       Idd (uA)   vref (V)   peak (V)
+========================== ========== ========== ==========
+range at vdd/2             63.4       2.4062     2.4122
+trim_r1_4 at vdd/2         62.1       1.2031     1.2057
+trim_r1_3 at vdd/2         62.0       1.2283     1.2290
+trim_r1_2 at vdd/2         61.9       1.2157     1.2161
+trim_r1_1 at vdd/2         61.9       1.2094     1.2094
+trim_r1_0 at vdd/2         61.9       1.2062     1.2063
+trim_r0_1 at vdd/2         62.1       1.2031     1.2057
+trim_r0_0 at vdd/2         61.9       1.2031     1.2058
+every pin at vdd/2         64.0       2.5005     2.5005
+every pin open             61.9       1.2031     1.2080
+========================== ========== ========== ==========
+
+Every input reads a pin at vdd/2 as 1, so the output stays defined, and no input draws more than 1.6 uA there. Open
+pins read the nominal codes and the 1.2 V range.
+
+tc at R0 codes 0, 1 and 3 (DR3)
+-------------------------------
+
+``make tc-codes`` runs the tc bench (R1 trimmed at 27 C for 1.200 V, -40 to 125 C) with the R0 pins at codes 0, 1
+and 3. Code 2 is the tc row of the CI run (11.14, 11.27 and 20.96 ppm/C).
+
+========== ========== ========== ==========
+R0 code    tt         ss_cold    ff_hot
+========== ========== ========== ==========
+0          6.75       9.49       9.29
+1          8.41       10.25      14.99
+3          14.96      4.46       26.92
+========== ========== ========== ==========
+
+Figures are box TC in ppm/C. Every code holds the 40 ppm/C row at every corner. The Icomp-off curve at each corner
+is printed by the compensation bench in every CI run (curvature_off_mv).
+
+Icomp after power-up at 125 C (DR5, FC4, CR2)
+---------------------------------------------
+
+``make icomp-lag`` powers the whole circuit up at 125 C with tt models (10 us ramp, 3 ms, 1.2 V range, R0 code 2)
+and times Icomp to within 1% of its DC value. A second run lifts ``vcore`` with a current pulse into it from 15 to
+35 us in the bench's own top level (``benches/icomp_lag.sp``).
+
+=============================== ========== ============ ============ ==========
+Pulse into vcore                vcore peak lowest       Icomp 99%    vref 0.1%
+                                over DC    ``leak``     (us)         (us)
+=============================== ========== ============ ============ ==========
+none                            1.006      0 V          226          41.1
+6.6 uA                          1.039      -0.039 V     259          69.9
+7.0 uA                          1.103      -0.337 V     182          53.4
+=============================== ========== ============ ============ ==========
+
+Icomp is 147 nA at 125 C and ``leak`` sits at 0.435 V. Both times count from the start of the ramp, and ``leak``
+starts at 0 V. Icomp takes 226 us to come within 1% even without a pulse, while ``vref`` is inside its 0.1% band after
+41 us, because the last percent of Icomp is about 30 uV at ``vref``. A pulse that lifts ``vcore`` by 3.9% after the
+clamp has let go drags ``leak`` below ground through the Qleak collector-base capacitance, and ``vref`` then takes
+70 us. The pulse current was chosen from a sweep (``signoff sim signoff/viogap.toml icomp_lag --corner tt --at
+temp=125 --at kick=...``): 6.2 uA lifted ``vcore`` by 0.5%, 6.6 uA by 3.9%, 7 uA by 10.3% and 8 uA by 26%, which took
+``vref`` 184 us to settle. Overshoots of that size are excluded by the start-up peak rows (at most 2.2% in the CI
+run). The clamp holds only during start-up, so this case stays open in ``signoff/pending`` under DR5 together with
+the R0 code 3 start-up at ff_hot (100.7 us, ``block_core_startup_code3``).

@@ -26,40 +26,60 @@ sets gain 1 or 2 and drives 10 to 100 pF.
 
 ## Results
 
-Every row of the specification at each corner, worst value over the row's settings, from `.ci/run` in a clean
-clone of commit c82b194 (`signoff run signoff/viogap.toml`, all blocks as schematics with estimated wire loads; sigma is
-over 50 fixed-seed mismatch samples). The table is typed out by `doc/results_table.py` from that run's
-`build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors
-and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each corner's models.
+Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 4c4f8c4
+with an empty HOME (`signoff run signoff/viogap.toml`; 9 min 33 s on 8 cores, the whole of `.ci/run` including the core's
+own configuration). In every row the core is its Magic extraction (capacitance only) and the other blocks are
+schematics. sigma is over 50 fixed-seed mismatch samples. The table is typed out by `doc/results_table.py` from that
+run's `build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
+capacitors and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each
+corner's models.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_tt | -1.0 to 1.0 | % | 0.1877 |  |  |
-| function | -3.0 to 3.0 | % | 0.1877 | 0.2993 | 0.7401 |
-| tc | at most 40 | ppm/C | 7.134 | 11.33 | 7.135 |
-| sigma | at most 6.0 | mV | 5.046 |  |  |
-| psrr | at least 55 | dB | 65.48 | 56.81 | 64.71 |
-| noise | at most 300 | nV/rtHz | 255.4 | 283.2 | 247 |
-| settle_supply | at most 100 | us | 37.81 | 60.5 | 24.31 |
-| startup_slow | at most 100 | us | 94.2 | 4.7 | 0 |
-| settle_range | at most 20 | us | 9.964 | 15.68 | 6.834 |
-| pm_buffer | at least 50 | deg | 56.9 | 58.5 | 56.69 |
-| pm_core | at least 50 | deg | 65.83 | 68.01 | 61.31 |
-| vce_max | at most 1.2 | V | 0.8883 | 0.8765 | 0.9219 |
-| idd | at most 120 | uA | 67.88 |  |  |
-| model_agreement | at most 2.0 | mV | not run | not run | not run |
-| tc_trimmed (stretch) | at most 10 | ppm/C | not run |  |  |
-| line_regulation (stretch) | at most 0.3 | mV/V | 0.172 | 0.2262 | 0.669 |
-| qgain_vce | at least 0.3 | V | 0.4665 | 0.4529 | 0.485 |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | -1.0 to 1.0 | % | 0.2575 |  |  | function | viogap_core extracted, other blocks schematic |
+| function | -3.0 to 3.0 | % | 0.2575 | 0.3722 | 0.422 | function | viogap_core extracted, other blocks schematic |
+| tc | at most 40 | ppm/C | 11.14 | 11.27 | 20.96 | tc | viogap_core extracted, other blocks schematic |
+| sigma | at most 6.0 | mV | 5.756 |  |  | mismatch | viogap_core extracted, other blocks schematic |
+| psrr | at least 55 | dB | 75.38 | 60.25 | 80.72 | psrr | viogap_core extracted, other blocks schematic |
+| noise | at most 300 | nV/rtHz | 236.8 | 234.2 | 256.8 | noise | viogap_core extracted, other blocks schematic |
+| settle_supply | at most 100 | us | 34.31 | 52.01 | 87.41 | startup | viogap_core extracted, other blocks schematic |
+| startup_slow | at most 100 | us | 0 | 10.86 | 0 | startup_slow | viogap_core extracted, other blocks schematic |
+| settle_range | at most 20 | us | 10.63 | 13.45 | 8.051 | range_step | viogap_core extracted, other blocks schematic |
+| pm_buffer | at least 50 | deg | 75.95 | 77.86 | 73.04 | buffer_loop | viogap_core extracted, other blocks schematic |
+| pm_core | at least 50 | deg | 92.8 | 92.96 | 92.61 | core_loop | viogap_core extracted, other blocks schematic |
+| vce_max | at most 1.2 | V | 0.9132 | 0.9252 | 0.9008 | headroom | viogap_core extracted, other blocks schematic |
+| idd | at most 120 | uA | 61.85 |  |  | supply | viogap_core extracted, other blocks schematic |
+| model_agreement | at most 2.0 | mV | not run | not run | not run | model |  |
+| tc_trimmed (stretch) | at most 10 | ppm/C | not run |  |  | model |  |
+| line_regulation (stretch) | at most 0.3 | mV/V | 0.1922 | 0.05415 | 0.04449 | line | viogap_core extracted, other blocks schematic |
+| qgain_vce | at least 0.3 | V | 0.4138 | 0.4037 | 0.4255 | headroom | viogap_core extracted, other blocks schematic |
+| startup_peak | at most 1.05 |  | 1.003 | 1 | 1.022 | startup | viogap_core extracted, other blocks schematic |
+| startup_slow_peak | at most 1.05 |  | 1.021 | 1 | 1 | startup_slow | viogap_core extracted, other blocks schematic |
+| dip_peak | at most 1.05 |  | 1.001 | 1 | 1.01 | dip | viogap_core extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 41.34 | 40.8 | 40.51 | psrr | viogap_core extracted, other blocks schematic |
+| supply_ringing | at most 1 |  | 0 | 0 | 1 | supply_step | viogap_core extracted, other blocks schematic |
+| range_edge_low | at least 1.14 | V | 1.203 | 1.204 | 1.203 | range_edge | viogap_core extracted, other blocks schematic |
+| range_edge_high | at most 2.52 | V | 2.43 | 2.425 | 2.444 | range_edge | viogap_core extracted, other blocks schematic |
+| curvature_ratio | at most 0.4 |  | 0.1486 |  |  | compensation | viogap_core extracted, other blocks schematic |
+| icomp_spread | at most 0.1 |  | 0.01304 |  | 0.01461 | compensation | viogap_core extracted, other blocks schematic |
+| curvature_ratio_corners (stretch) | at most 0.4 |  |  | 0.438 | 1.006 | compensation | viogap_core extracted, other blocks schematic |
 
-- The run ends SIGNOFF OPEN. Every binding row is met on the schematics except model_agreement, whose model is not
-  built yet. The tc row is met on the schematic, and its figure on the extracted core waits for the drawn core.
-- The stretch row line_regulation misses at ff_hot on the 2.4 V range (0.669 mV/V).
-- qgain_vce is the project's own row: Qgain stays out of saturation at 125 C for R0 codes 0 to 3.
-- The planted fault (`tests/faults/r2_label_typo.patch`, an R2 unit left hanging by a label typo) fails function_tt.
-- Noise contributions by block at tt (nV/rtHz at 1 kHz): core 177, loop 142, bias 100, buffer 65.
-- Thin margins: startup_slow at tt (94.2 us, a 1.4 mV dip when the 1 ms ramp stops), psrr at ss_cold (56.8 dB),
-  noise at ss_cold (283 nV/rtHz).
+- The run ends SIGNOFF OPEN. Every binding row is met except model_agreement, whose model is not built yet. The
+  core's own configuration (`signoff/viogap_core.toml`: DRC, LVS, the core_ptat row at three corners and the layout
+  fault) ends SIGNOFF PASS.
+- The project's own rows follow the locked ones: qgain_vce, the start-up peaks (FC3), psrr_100k (FC7), supply_ringing
+  (DR8), the range-edge rows (FC6), curvature_ratio and icomp_spread (FC1, FC5). The stretch row
+  curvature_ratio_corners prints the ratio at ss_cold (0.438) and ff_hot (1.006, where Icomp over-corrects a curve that
+  is already flat) and gates nothing.
+- Both planted faults are caught: `tests/faults/r2_label_typo.patch` (an R2 unit left hanging, the core redrawn from
+  the patched sheet) fails function_tt, and `tests/faults/npn_strips_swapped.patch` (collector and base strips swapped
+  in the layout script) fails LVS in the core's configuration.
+- The drawn core is 244 by 651 um with 88 dummies (`doc/design/layout.rst`); `make kitrules` finds no latch-up or
+  wide-metal spacing violation in it.
+- Thin margins: psrr_100k (0.5 dB at ff_hot, a cancellation by C7 in the bias, `doc/design/bias.rst`), settle_supply at
+  ff_hot (87.4 us), psrr at ss_cold (60.3 dB).
+- The longer sweeps (crossings, 200-sample and pair-only mismatch, pins at vdd/2, tc at every R0 code, Icomp after
+  power-up at 125 C) are recorded in `doc/sweeps.rst`.
 
 ## Running it
 
