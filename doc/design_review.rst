@@ -29,16 +29,16 @@ Review of the plan
      - blocks sigma
      - Q1 is 40 and Q2 320 unit instances, no m, in common-centroid tiles, drawn with a dummy ring. Ratio resistors
        are 4.5 um wide.
-     - ``tests/test_design.py`` counts the units. Row sigma (bench ``mismatch``). ``make mismatch``: 200 samples and
-       a pair-only run, recorded in ``doc/sweeps.rst``.
+     - ``tests/test_design.py`` counts the units. Row sigma (bench ``mismatch``). ``make mismatch``: sigma 4.76 mV over
+       200 samples, 4.60 mV with only Q1 and Q2 mismatched (``doc/sweeps.rst``).
    * - DR3
      - With rhigh the residual is concave up, so a sourced Icomp makes the hot end worse, and one leakage device
        gives only microvolts.
      - blocks the technique
      - The residual without Icomp rises at the hot end, so Qgain sinks Icomp from the R0 node. 96 Qleak units
        (Nx=10) in parallel, single beta.
-     - Bench ``compensation`` prints the curve with and without Icomp at every corner it runs. tc at R0 codes 0, 1
-       and 3 is open.
+     - Bench ``compensation`` prints the curve with and without Icomp at each corner. ``make tc-codes``: tc at R0
+       codes 0, 1 and 3 is 4.5 to 26.9 ppm/C over the three corners (``doc/sweeps.rst``).
    * - DR4
      - gmin across every junction passes more than the leakage below 100 C.
      - blocks tc, model
@@ -51,8 +51,8 @@ Review of the plan
        100 us.
      - blocks settle_supply
      - The bound on Icomp R0 is withdrawn (FC1). The start-up clamp on ``leak`` keeps the small-signal time constant.
-     - ``block_core_startup_code3`` (ff_hot, R0 code 3): 79.8 us. The 3 ms start-up at 125 C and the forced
-       overshoot run are open.
+     - ``block_core_startup_code3`` (ff_hot, R0 code 3, extracted core): 100.7 us, open. ``make icomp-lag``
+       (3 ms at 125 C, with and without a forced vcore overshoot) in ``doc/sweeps.rst``.
    * - DR6
      - Icomp carries the shot noise of a picoampere leakage.
      - blocks noise
@@ -90,8 +90,8 @@ Review of the plan
      - minor
      - Weak pulls read the nominal codes and the 1.2 V range. The range input is a Schmitt trigger and the trim
        inverters are long devices on the gate rail.
-     - ``make pins`` (bench ``pins_mid``, tt): each pin at vdd/2, all at vdd/2 and all open, recorded in
-       ``doc/sweeps.rst``.
+     - ``make pins`` (bench ``pins_mid``, tt): 64.0 uA with every pin at vdd/2 (569 uA before the trim inverters
+       were made long), 61.9 uA with every pin open, output defined in every case (``doc/sweeps.rst``).
    * - R1
      - A sinking Qgain with its emitter on vss sees the R0 node voltage as its VCE, so it saturates.
      - blocks the technique
@@ -133,8 +133,9 @@ Review of the first circuit
      - ``leak`` was dragged low by the ``vcore`` overshoot and recharged on picoamperes, so Icomp took 0.45 to 0.6 ms.
      - blocks settle_supply
      - A clamp ties ``leak`` to the divider tap ``rb_10`` during start-up, released by a core-local timer.
-     - ``block_core_startup_code3`` prints ``leak`` and Icomp (ff_hot, R0 code 3, 79.8 us). The 3 ms run at 125 C
-       and the forced overshoot run are open (DR5).
+     - ``block_core_startup_code3`` prints ``leak`` and Icomp (ff_hot, R0 code 3). ``make icomp-lag``: Icomp
+       within 1% 226 us after the ramp at 125 C, ``vref`` within 0.1% after 41 us. The clamp also holds on a 1 ms
+       ramp (startup_slow).
    * - FC5
      - The sink at ``r0`` left saturation, so Icomp grew 1.6 times from R0 code 0 to 3.
      - loses trim accuracy
@@ -188,8 +189,8 @@ Review of the revised compensation
      - A 5% ``vcore`` overshoot leaves Icomp at a fifth of its value for 90 us.
      - blocks settle_supply
      - Start-up clamp on ``leak`` (FC4).
-     - ``block_core_startup_code3`` (ff_hot, R0 code 3) prints ``leak`` and Icomp. The forced 5% overshoot run is
-       open (DR5).
+     - ``make icomp-lag``: a forced 3.9% ``vcore`` overshoot after the clamp lets go takes ``vref`` 70 us to
+       settle at 125 C; a 10% one 53 us, a 26% one 184 us. The start-up peak rows keep the overshoot under 2.2%.
    * - CR3
      - The R0 node sat at 27 to 67 mV, so no sink saturated.
      - blocks icomp_spread
