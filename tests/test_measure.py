@@ -274,7 +274,7 @@ class NoiseTest(unittest.TestCase):
             measure.noise_by_block(text, "xdut.xchip.")
 
 
-class CommandTest(unittest.TestCase):
+class RunFolderCase(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         os.environ["SIGNOFF_DIR"] = self.folder
@@ -294,6 +294,8 @@ class CommandTest(unittest.TestCase):
             code = measure.main(argv)
         return code, out.getvalue()
 
+
+class CommandTest(RunFolderCase):
     def two_steps(self, tau_first, tau_second):
         times = [index * 1e-8 for index in range(20001)]
         values = []
@@ -670,26 +672,7 @@ onoise_spectrum = 1.5e-07
             measure.named_values("ileak = x\n", ["ileak"])
 
 
-class SupplyCommandTest(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        os.environ["SIGNOFF_DIR"] = self.folder
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-        os.environ.pop("SIGNOFF_DIR")
-
-    def write(self, name, rows):
-        with open(os.path.join(self.folder, name), "w") as handle:
-            for row in rows:
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-    def run_main(self, argv):
-        out, err = io.StringIO(), io.StringIO()
-        with redirect_stdout(out), redirect_stderr(err):
-            code = measure.main(argv)
-        return code, out.getvalue()
-
+class SupplyCommandTest(RunFolderCase):
     def figures(self, text):
         return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
 
