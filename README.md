@@ -28,7 +28,8 @@ sets gain 1 or 2 and drives 10 to 100 pF.
 
 Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 4c4f8c4
 with an empty HOME (`signoff run signoff/viogap.toml`; 9 min 33 s on 8 cores, the whole of `.ci/run` including the core's
-own configuration). In every row the core is its Magic extraction (capacitance only) and the other blocks are
+own configuration). The clean run of commit 3ce688e (documents and tests changed only) gave the same
+figures in 10 min 33 s. In every row the core is its Magic extraction (capacitance only) and the other blocks are
 schematics. sigma is over 50 fixed-seed mismatch samples. The table is typed out by `doc/results_table.py` from that
 run's `build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
 capacitors and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each
