@@ -497,21 +497,8 @@ class LoopGainDeckTest(unittest.TestCase):
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
 
-class CompensationTest(unittest.TestCase):
+class CompensationTest(RunFolderCase):
     NETLIST = "* cells\nXMFN1 fold_n fold_n vss vss sg13_hv_nmos w=40u\nXMFN2 r0 fold_n vss vss sg13_hv_nmos w=40u\n"
-
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        os.environ["SIGNOFF_DIR"] = self.folder
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-        os.environ.pop("SIGNOFF_DIR")
-
-    def write(self, name, rows):
-        with open(os.path.join(self.folder, name), "w") as handle:
-            for row in rows:
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
     def write_text(self, name, text):
         Path(os.path.join(self.folder, name)).write_text(text)
