@@ -26,7 +26,7 @@ build/xschem/%.spice: design/%.sch
 # Magic exits 0 after a script error, so its GDS is removed first and checked after.
 layout: build/layout/viogap_core.gds build/layout/viogap_core.spice
 
-# Both configurations read the core's schematic netlist beside its layout.
+# The core's own configuration reads its schematic netlist beside its layout.
 build/layout/viogap_core.spice: build/xschem/viogap_core.spice
 	@mkdir -p build/layout
 	cp $< $@

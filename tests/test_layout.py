@@ -142,7 +142,7 @@ class PlacementTest(unittest.TestCase):
 class ExtractedTest(unittest.TestCase):
     def setUp(self):
         self.devices = core_plan.read_netlist(os.path.join(ROOT, "tests", "cases", "core_tiny.spice"))[1]
-        self.text = Path(ROOT, "tests", "cases", "core_tiny_extracted.spice").read_text()
+        self.text = Path(ROOT, "tests", "cases", "core_tiny_magic_form.spice").read_text()
 
     def test_schematic_names_fingers_merged_clamp_first(self):
         lines = core_plan.name_extracted(self.text, self.devices).splitlines()

@@ -1,4 +1,4 @@
-* viogap_core, extracted by Magic
+* viogap_core test case, hand-written in the form of a Magic extraction (numbered devices, split fingers)
 .subckt viogap_core vdd vss vcore r0
 X0 vss fold_n r0 vss sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=4u pre_layout=0
 X1 c1 vb e vss npn13g2 nx=1
