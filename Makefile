@@ -100,7 +100,7 @@ tc-codes: $(NETLISTS)
 
 # Icomp to 99% after a 10 us ramp at 125 C with tt models, then with a forced vcore overshoot
 icomp-lag: $(NETLISTS)
-	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,7e-6 -j 3 --out build/icomp_lag
+	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,6.7e-6,7e-6 -j 4 --out build/icomp_lag
 
 clean:
 	rm -rf build

@@ -51,8 +51,9 @@ Review of the plan
        100 us.
      - blocks settle_supply
      - The bound on Icomp R0 is withdrawn (FC1). The start-up clamp on ``leak`` keeps the small-signal time constant.
-     - ``block_core_startup_code3`` (ff_hot, R0 code 3, extracted core): 100.7 us, open. ``make icomp-lag``
-       (3 ms at 125 C, with and without a forced vcore overshoot) in ``doc/sweeps.rst``.
+     - ``block_core_startup_code3`` (R0 code 3, extracted core, two-tap clamp): 64.5 us on the 1.2 V range and
+       65.1 us on the 2.4 V range at ff_hot. Row settle_supply (R0 code 2) at every corner in CI. ``make icomp-lag``
+       (3 ms at 125 C): ``vref`` within 0.1% after 32.5 us, 51 us with a forced 5.2% vcore overshoot.
    * - DR6
      - Icomp carries the shot noise of a picoampere leakage.
      - blocks noise
@@ -63,7 +64,8 @@ Review of the plan
      - blocks tc at ff_hot
      - Qgain's collector sits under a cascode gated from ``vb``, so its VCB is -0.02 V.
      - ``headroom`` prints ``qgain_vcb_v``. ``block_qgain_vcb`` (ff_hot): Qgain's current rises 1.3% from 0 to
-       0.3 V and 7.5% at 0.5 V, beyond the 5% asked. Open: the 0.5 V figure is the device's own avalanche.
+       0.3 V and 7.5% at 0.5 V, beyond the 5% asked. Open after three attempts (cascode, larger units, a
+       base-emitter diode), each in ``doc/design/core.rst``: the 0.5 V figure is avalanche times a gain of 720.
    * - DR8
      - A filter capacitor on the mirror gate adds a right-half-plane zero and leaves under 23 deg.
      - blocks pm_core
@@ -132,9 +134,10 @@ Review of the first circuit
    * - FC4
      - ``leak`` was dragged low by the ``vcore`` overshoot and recharged on picoamperes, so Icomp took 0.45 to 0.6 ms.
      - blocks settle_supply
-     - A clamp ties ``leak`` to the divider tap ``rb_10`` during start-up, released by a core-local timer.
+     - A clamp holds ``leak`` between the divider taps ``rb_10`` and ``rb_9`` (0.443 to 0.445 V) during start-up,
+       released by a core-local timer.
      - ``block_core_startup_code3`` prints ``leak`` and Icomp (ff_hot, R0 code 3). ``make icomp-lag``: Icomp
-       within 1% 226 us after the ramp at 125 C, ``vref`` within 0.1% after 41 us. The clamp also holds on a 1 ms
+       within 1% 134 us after the ramp at 125 C, ``vref`` within 0.1% after 32.5 us. The clamp also holds on a 1 ms
        ramp (startup_slow).
    * - FC5
      - The sink at ``r0`` left saturation, so Icomp grew 1.6 times from R0 code 0 to 3.
@@ -189,8 +192,8 @@ Review of the revised compensation
      - A 5% ``vcore`` overshoot leaves Icomp at a fifth of its value for 90 us.
      - blocks settle_supply
      - Start-up clamp on ``leak`` (FC4).
-     - ``make icomp-lag``: a forced 3.9% ``vcore`` overshoot after the clamp lets go takes ``vref`` 70 us to
-       settle at 125 C; a 10% one 53 us, a 26% one 184 us. The start-up peak rows keep the overshoot under 2.2%.
+     - ``make icomp-lag``: a forced 5.2% ``vcore`` overshoot after the clamp lets go takes ``vref`` 51 us to
+       settle at 125 C, a 10% one 98 us. The start-up peak rows keep the overshoot under 2.2%.
    * - CR3
      - The R0 node sat at 27 to 67 mV, so no sink saturated.
      - blocks icomp_spread

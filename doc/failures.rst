@@ -37,7 +37,8 @@ Core and loop
   (91.5 nV/rtHz).
 - **Icomp lost at every power-up** (FC4). The ``vcore`` overshoot dragged ``leak`` through the Qleak collector-base
   capacitance to about 0 V, and it recharged on 2.4 nA. ``vref`` stayed 5.5 mV high for 250 us at ff_hot with R0 code 3
-  (``block_core_startup_code3``). Fix: a timer-released clamp from the divider tap ``rb_10`` (79.8 us).
+  (``block_core_startup_code3``). Fix: a timer-released clamp from the divider tap ``rb_10`` (79.8 us on the schematic, later 100.7 us on the
+  extracted core; see the two-tap clamp below).
 - **vref rose to 2.39 V at power-up** (``startup``, tt, range 0; 1.95 to 3.42 V over the corners and ranges). The
   inverting driver's 10 uA pull-up took ``vcore`` to the rail while node C charged from 0 V on 100 pF, and the buffer
   followed. Fix: the mirror output moved to the Q1 side and an npn emitter follower replaced the driver, so node C at
@@ -79,6 +80,15 @@ Core and loop
   Fix: one 0.45/10 um bleed gated from ``vcore``, so the clamp holds until the core is up on any ramp (10.9 us at
   ss_cold, settle_supply 87 us at ff_hot on the extracted core). A 0.45/5 um bleed settled no faster and lost the tt
   operating point of ``startup_slow``.
+- **R0 code 3 start-up at ff_hot 100.7 us** (``block_core_startup_code3``, extracted core, CI commit 4c4f8c4),
+  against 100 us (DR5). The clamp held ``leak`` at the tap ``rb_10``, 0.42 V, which is 31 mV under its 0.451 V
+  operating point at ff_hot, so Icomp started at 45% of its value and recovered on the leakage with a time constant
+  of about 60 us. Fix: a second clamp device from the next tap up, ``rb_9`` (0.48 V), with the two on-resistances
+  (0.45/10 and 0.45/16 um) putting ``leak`` at 0.443 to 0.445 V: 64.5 us on the 1.2 V range and 65.1 us on the
+  2.4 V range at ff_hot, 32.5 us at tt and 125 C (``signoff sim`` of the same bench on the extracted core).
+- **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
+  times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
+  but a gain of 10, so 75 times the leakage). Not fixed; the circuit holds VCB at -0.02 V, where the device is flat.
 
 Buffer
 ------

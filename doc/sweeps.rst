@@ -29,8 +29,10 @@ start-up, R0 code 3 (us)        51.2       98.7       28.9       38.0       30.3
 - With passives against transistors the untrimmed output moves by -0.97% and +1.87%. The function row (3%) holds;
   the make target also prints function_tt, which is a typical-corner row (1%), as missed at mos ss with res bcs.
   The trim covers -4% to +4%.
-- The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) takes 98.7 us at ff, 3.0 V, 125 C, at the
-  edge of the 100 us band. See DR5 below.
+- The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) took 98.7 us at ff, 3.0 V, 125 C, at the
+  edge of the 100 us band. With the two-tap leak clamp it takes 63.7 us there and 38.6 us at ss, 3.0 V, 125 C
+  (``signoff sim benches/crossings/crossings.toml block_core_startup_code3``, one corner each). The other columns of
+  this table were not rerun after the clamp change.
 
 Mismatch
 --------
@@ -102,17 +104,17 @@ and times Icomp to within 1% of its DC value. A second run lifts ``vcore`` with 
 Pulse into vcore                vcore peak lowest       Icomp 99%    vref 0.1%
                                 over DC    ``leak``     (us)         (us)
 =============================== ========== ============ ============ ==========
-none                            1.006      0 V          226          41.1
-6.6 uA                          1.039      -0.039 V     259          69.9
-7.0 uA                          1.103      -0.337 V     182          53.4
+none                            1.005      0 V          134          32.5
+6.6 uA                          1.036      -0.028 V     222          48.2
+6.7 uA                          1.052      -0.185 V     241          51.0
+7.0 uA                          1.100      -0.341 V     288          98.0
 =============================== ========== ============ ============ ==========
 
 Icomp is 147 nA at 125 C and ``leak`` sits at 0.435 V. Both times count from the start of the ramp, and ``leak``
-starts at 0 V. Icomp takes 226 us to come within 1% even without a pulse, while ``vref`` is inside its 0.1% band after
-41 us, because the last percent of Icomp is about 30 uV at ``vref``. A pulse that lifts ``vcore`` by 3.9% after the
-clamp has let go drags ``leak`` below ground through the Qleak collector-base capacitance, and ``vref`` then takes
-70 us. The pulse current was chosen from a sweep (``signoff sim signoff/viogap.toml icomp_lag --corner tt --at
-temp=125 --at kick=...``): 6.2 uA lifted ``vcore`` by 0.5%, 6.6 uA by 3.9%, 7 uA by 10.3% and 8 uA by 26%, which took
-``vref`` 184 us to settle. Overshoots of that size are excluded by the start-up peak rows (at most 2.2% in the CI
-run). The clamp holds only during start-up, so this case stays open in ``signoff/pending`` under DR5 together with
-the R0 code 3 start-up at ff_hot (100.7 us, ``block_core_startup_code3``).
+starts at 0 V. The table is the run with the two-tap leak clamp (extracted core). Icomp takes 134 us to come within 1%
+even without a pulse, while ``vref`` is inside its 0.1% band after 32.5 us, because the last percent of Icomp is about
+30 uV at ``vref``. A pulse that lifts ``vcore`` by 5.2% after the clamp has let go (the case of CR2) drags ``leak``
+below ground through the Qleak collector-base capacitance, and ``vref`` then takes 51 us. A 10% overshoot, twice what
+the start-up peak rows allow, takes 98 us. The pulse current was chosen from a sweep of ``kick`` (6.2 uA lifted
+``vcore`` by 0.5%, 8 uA by 26%). With the first clamp, from the tap ``rb_10`` alone, the same runs gave 41.1 us
+without a pulse and 69.9 us with a 3.9% overshoot.

@@ -24,7 +24,7 @@ Cload vref 0 {cload}
 set num_threads=1
 save v(vref) v(xdut.xchip.xcore.leak) v(xdut.xchip.xcore.start) @n.xdut.xchip.xcore.xmfn2.nsg13_hv_nmos[ids]
 op
-if abs(v(vref)/1.2 - 1) < 0.1
+if abs(v(vref)/1.2 - 1) < 0.1 | abs(v(vref)/2.4 - 1) < 0.1
   print v(vref) > dc.txt
   let leak_dc = v(xdut.xchip.xcore.leak)
   let icomp_dc = @n.xdut.xchip.xcore.xmfn2.nsg13_hv_nmos[ids]

@@ -139,6 +139,21 @@ current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V
 review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.32 V to spare, but the
 0.5 V figure is a property of the device at 125 C and is not met.
 
+The rise is the Early effect (about 1.2% at 0.5 V) plus avalanche fed back through the base: with a current-source
+base drive the avalanche current adds to the base current, so the collector current rises by beta (M - 1). Qgain's
+beta at ff_hot and 125 C is 720 at 1.7 uA, so M - 1 at 0.5 V is about 9e-5. Three attempts, each run with
+``block_qgain_vcb`` at ff_hot:
+
+- a cascode gated from ``vb`` holds the circuit's VCB at -0.02 V (as built), which leaves the 0.5 V sweep at 7.5%;
+- larger Qgain units (``--at nx=20,40``) lower the current density but raise the Early and high-injection part:
+  8.2% and 9.8% at 0.5 V (2.2% and 4.0% at 0.3 V);
+- a diode-connected npn13G2 Nx=1 across Qgain's base and emitter (a copy of the deck, not kept) takes the change to
+  1.25%, because it cuts the current gain from 720 to about 10; Icomp then needs 75 times the leakage, about 7,200
+  Qleak units, which CR5 rules out.
+
+Under 5% at 0.5 V needs a gain under about 440 at ff_hot, that is a base-emitter shunt that takes 40% of 2.4 nA
+without its own temperature law, and no kit device does that. DR7 stays open with its best figure, 7.5% at 0.5 V.
+
 Noise of Icomp
 --------------
 
@@ -175,9 +190,14 @@ recharges on 2.4 nA. Without a clamp the R0 code 3 start-up at ff_hot had ``vref
 
 A clamp with a core-local timer now holds ``leak`` during start-up:
 
-- MCL connects ``leak`` to the divider tap ``rb_10`` (7/17 of ``vb``, 0.42 V) while its gate ``start`` is high. The
-  operating point of ``leak`` is 0.43 to 0.45 V at 125 C (0.45 V at 27 C, 0.54 V at -40 C), so the clamp holds it a
-  little below and Icomp then settles with its small-signal time constant of about 21 us at ff_hot.
+- MCL (0.45/10 um) and MCL2 (0.45/16 um) connect ``leak`` to the divider taps ``rb_10`` (0.42 V) and ``rb_9``
+  (0.48 V) while their common gate ``start`` is high. Their on-resistances split the 60 mV between the taps, so the
+  clamp holds ``leak`` at 0.443 V at 125 C with tt models and 0.445 V at ff_hot. The operating point of ``leak`` is
+  0.435 V and 0.451 V there (0.423 V at ss, 3.0 V, 125 C), so Icomp starts within about 20% of its value and settles
+  with its small-signal time constant. In series the two devices pass 2% of the current of segment RB_9, which moves
+  ``rb_10`` by 1 mV while the clamp holds (``op`` at ff_hot with ``start`` forced high) and not at all once it lets
+  go. The first clamp, MCL 1/1 um from ``rb_10`` alone, held ``leak`` 15 mV (tt, 125 C) and 31 mV (ff_hot) low, and
+  the R0 code 3 start-up at ff_hot took 100.7 us (DR5).
 - CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and MTD (0.45/10 um), gated from ``vcore``, bleeds it
   to vss once the core is up. A bleed gated from ``vdd`` (the first cut, three 0.45/100 um devices) let go during a
   1 ms ramp long before the core started at ss_cold, and the rise of ``vcore`` then lifted ``leak`` to 0.70 V, which
@@ -191,16 +211,19 @@ converge before the shunt option was added (see the design failures).
 
 The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
 
-=================================================== =========== ===================================
-Start-up, extracted core, commit 4c4f8c4            Value       Run
-=================================================== =========== ===================================
-settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    ``block_core_startup_code3``
-settle_supply, worst of three corners, R0 code 2    87.4 us     ``startup`` (CI, ff_hot)
-startup_slow, worst of three corners                10.9 us     ``startup_slow`` (CI, ss_cold)
-=================================================== =========== ===================================
+=================================================== =========== =========== ===================================
+Start-up, extracted core                            one tap     two taps    Run
+=================================================== =========== =========== ===================================
+settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    64.5 us     ``block_core_startup_code3``
+settle_supply, ff_hot, R0 code 3, 2.4 V range       --          65.1 us     same, ``--at range=1``
+settle_supply, ff 3.0 V 125 C, R0 code 3            98.7 us     63.7 us     same, crossing ``ff_low_hot``
+settle_supply, ss 3.0 V 125 C, R0 code 3            --          38.6 us     same, crossing ``ss_low_hot``
+settle_supply, tt 125 C, R0 code 3                  53.2 us     32.5 us     same, ``--corner tt --at temp=125``
+=================================================== =========== =========== ===================================
 
-The R0 code 3 start-up at ff_hot misses the 100 us band by 0.7 us on the extracted core (79.8 us on the schematic
-with the first timer) and stays open under DR5.
+The one-tap column is the CI run at commit 4c4f8c4 and ``make crossings`` (ff 3.0 V), and one ``signoff sim`` run
+at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extracted core after the change. The
+rows settle_supply and startup_slow at the three corners (R0 code 2) come from the CI run named in the README.
 
 Sizes
 -----
@@ -220,8 +243,8 @@ Qleak                          96 npn13G2, Nx=10                           2.3 n
 Qgain                          npn13G2, Nx=10                              base flicker (CR1), kit limit Nx 10
 MGC                            NMOS 10/1 um                                VCB of Qgain near 0 V (DR7)
 Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um  6:1, sink in weak inversion
-Leak clamp                     MCL 1/1 um, CT 5 pF, MTD 0.45/10 um         releases ``leak`` once ``vcore`` is up, on
-                                                                           any ramp
+Leak clamp                     MCL 0.45/10 um, MCL2 0.45/16 um, CT 5 pF,   holds ``leak`` near 0.44 V, releases it once
+                               MTD 0.45/10 um                              ``vcore`` is up, on any ramp
 R1 switches                    110 to 1760 um, L 0.45 um, 22 um fingers    Ron under 1% of the segment at ff_hot
 R0 switches                    70 and 140 um, L 0.45 um                    same rule
 Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V
@@ -341,18 +364,12 @@ about 0.07 mV.
 Not run
 -------
 
-- The testbenches at ss_cold and ff_hot, the crossings and mismatch. Only the two single transients in the table
-  above were run there. At ss_cold node C sits at 2.51 V, 40 mV inside the limit of vdd - 0.45 V.
+The benches at the three corners run in CI, the crossings, mismatch, pins, tc codes and Icomp lag as make targets
+(``doc/sweeps.rst``). Not run on this core:
+
+- The clamp release time at tt and ss_cold as a printed figure. The code 3 bench prints ``start`` only in its
+  waveform file.
+- A supply dip with R0 code 3 at ff_hot. The timer is reset by a dip only in part (to one junction drop above 0 V);
+  the dip bench in CI runs R0 code 2 at the three corners and prints the settling and the peak.
 - The supply current is 3 uA over the 25 uA planned for core and loop, because the driver pull-up had to grow to 10 uA
-  so that it still feeds the divider (8.6 uA) at ff_hot.
-- The 3 ms start-up at 125 C with tt models timing Icomp to 99%, and the run with a 5% ``vcore`` overshoot forced in a
-  copy of the netlist (FC4, CR2).
-- The clamp release time at tt and ss_cold, and a supply dip, which the timer resets only in part (to one junction
-  drop above 0 V).
-- The function, supply, line, psrr, core_loop, range_step, startup_slow and mismatch benches on the re-sized core,
-  and tc at R0 codes 0, 1 and 3 (DR3).
-- The mismatch run on the re-sized compensation. The Qleak and Qgain area sigma moves Icomp, which is negligible at
-  27 C, so the sigma row should not move.
-- Start-up with the real bias and start-up blocks. In ``core_dc.sp`` the loop came up from a 10 us supply ramp
-  without help at -40, 27 and 125 C.
-- The dummy ring around the pair array, which is not yet in the schematic.
+  so that it still feeds the divider (8.6 uA) at ff_hot. That is a budget note, not a run.
