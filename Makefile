@@ -42,7 +42,8 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 
 # Benches probe core devices by their schematic names, so the extracted devices take them back where
 # the nets tell them apart, and fingers are merged into their device. selft=0, which the extraction
-# drops, is put back on every npn13G2, and the leak clamp leads the core as in the schematic.
+# drops, is put back on every npn13G2, and the leak clamp leads the core as in the schematic. Dummies, with
+# every terminal on one net, are left out.
 layout-extracted: build/layout/viogap_core.extracted.spice
 
 build/layout/viogap_core.extracted.spice: build/layout/viogap_core.gds build/layout/viogap_core.spice

@@ -202,6 +202,12 @@ Simulation
   too). We took 1.0 pF. The failure is numerical, but another small change of the netlist can bring it back.
   It came back in the clean CI run once the leak clamp's timer bled from ``vcore`` (same time, trouble at
   ``start``). Fix: the range_edge transient has a 50 ns step limit, with which every corner runs.
+- **Operating points at tt failed once the leak clamp had two taps** (clean CI run of commit 39304b7: tc, noise,
+  startup_slow, buffer_loop and compensation at tt). Gmin and source stepping and the transient op all failed, with
+  singular-matrix warnings at the inner nodes of dummy npn13G2 units, whose every terminal is on vss. Fix: the
+  extracted core leaves out devices with all terminals on one net (88 dummies, no current and no capacitance to
+  any other net), and the benches guess ``leak`` at 0.3 V and ``start`` at 0 V (at 27 C ``leak`` sits near 0.2 V
+  on femtoamperes). Either alone left the compensation bench failing in its Icomp-off copy.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

@@ -346,7 +346,8 @@ def name_extracted(text, devices):
 
     Benches probe devices by name (Qgain, the fold output), so each schematic device takes an extracted one of the
     same model and nets, and a device of ng fingers takes ng of them merged back into one line. The devices that the
-    schematic lists ahead of the pair array lead the core, as there, because the ss_cold operating point depends on it."""
+    schematic lists ahead of the pair array lead the core, as there, because the ss_cold operating point depends on it.
+    Dummies, whose terminals all sit on one net, are left out."""
     lines = text.splitlines()
     heads = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {CELL} ")]
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -377,6 +378,9 @@ def name_extracted(text, devices):
     lead = [named[d.name][1] for d in devices[:first_npn] if d.name in named]
     at = {index: line for index, line in (named[d.name] for d in devices[first_npn:] if d.name in named)}
     rest = [at.get(index, line) for index, line in enumerate(body) if index in at or index not in taken]
+    # A dummy with every terminal on one net carries no current, and its floating inner nodes left the 27 C
+    # operating point singular once the leak clamp had two taps.
+    rest = [line for line in rest if line[:1] not in "xX" or len(set(extracted_device(line)[1])) > 1]
     result = lines[:heads[0] + 1] + lead + rest + lines[ends[-1]:]
     # The extraction drops selft=0, and with the self-heating node back the whole-circuit operating points stall.
     result = [line + " selft=0" if " npn13g2 " in line.lower() and "selft=" not in line else line for line in result]

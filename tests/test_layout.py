@@ -144,10 +144,10 @@ class ExtractedTest(unittest.TestCase):
         self.devices = core_plan.read_netlist(os.path.join(ROOT, "tests", "cases", "core_tiny.spice"))[1]
         self.text = Path(ROOT, "tests", "cases", "core_tiny_magic_form.spice").read_text()
 
-    def test_schematic_names_fingers_merged_clamp_first(self):
+    def test_schematic_names_fingers_merged_clamp_first_dummies_dropped(self):
         lines = core_plan.name_extracted(self.text, self.devices).splitlines()
         body = lines[lines.index(".subckt viogap_core vdd vss vcore r0") + 1:lines.index(".ends")]
-        self.assertEqual([line.split()[0] for line in body], ["XMCL", "XMFN2", "XQ1_0", "X2", "X5", "XQG", "Cw0"])
+        self.assertEqual([line.split()[0] for line in body], ["XMCL", "XMFN2", "XQ1_0", "X5", "XQG", "Cw0"])
         self.assertEqual(body[0].split()[1:5], ["rb", "start", "leak", "vss"])
         fold = dict(w.split("=") for w in body[1].split() if "=" in w)
         self.assertEqual(body[1].split()[1:5], ["r0", "fold_n", "vss", "vss"])
@@ -155,8 +155,8 @@ class ExtractedTest(unittest.TestCase):
         self.assertAlmostEqual(float(fold["ad"]), 6.8e-12)
         self.assertAlmostEqual(float(fold["ps"]), 41.36e-6)
         self.assertTrue(body[2].endswith("nx=1 selft=0"))
-        self.assertTrue(body[3].endswith("selft=0"))
-        self.assertEqual(body[4], "X5 net_1 e2 vss rhigh l=8.66u w=4.5u")
+        self.assertEqual(body[3], "X5 net_1 e2 vss rhigh l=8.66u w=4.5u")
+        self.assertTrue(body[4].endswith("selft=0"))
 
     def test_missing_finger_fails(self):
         text = "\n".join(line for line in self.text.splitlines() if not line.startswith("X3 "))
