@@ -207,7 +207,7 @@ Simulation
   singular-matrix warnings at the inner nodes of dummy npn13G2 units, whose every terminal is on vss. Fix: the
   extracted core leaves out devices with all terminals on one net (88 dummies, no current and no capacitance to
   any other net), and the benches guess ``leak`` at 0.3 V and ``start`` at 0 V (at 27 C ``leak`` sits near 0.2 V
-  on femtoamperes). Either alone left the compensation bench failing in its Icomp-off copy.
+  on femtoamperes). The guesses alone left the compensation bench failing at 27 C.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.
