@@ -7,8 +7,7 @@ Vtarget target 0 {1.2*(1+range)}
 
 * Operating-point guesses near the live state. Without them a mismatch sample
 * can spend many minutes in source stepping; the op still solves the circuit.
-* The leak and start guesses matter most: at 27 C leak sits near 0.2 V on femtoamperes, and
-* from 0 V the op failed at tt once the clamp had two taps.
+* At 27 C leak sits near 0.2 V on femtoamperes.
 .nodeset v(xdut.vcore)=1.2 v(xdut.xchip.nodec)=2.1 v(xdut.xchip.kick)=0.8
 + v(xdut.xchip.ib_loop)=2.1 v(xdut.xchip.ib_buf)=2.5 v(xdut.xchip.core_c1)=1.3 v(xdut.xchip.core_c2)=1.3
-+ v(xdut.xchip.xcore.leak)=0.3 v(xdut.xchip.xcore.start)=0
++ v(xdut.xchip.xcore.leak)=0.3

@@ -84,7 +84,7 @@ Core and loop
   against 100 us (DR5). The clamp held ``leak`` at the tap ``rb_10``, 0.42 V, which is 31 mV under its 0.451 V
   operating point at ff_hot, so Icomp started at 45% of its value and recovered on the leakage with a time constant
   of about 60 us. Fix: a second clamp device from the next tap up, ``rb_9`` (0.48 V), with the two on-resistances
-  (0.45/10 and 0.45/16 um) putting ``leak`` at 0.443 to 0.445 V: 64.5 us on the 1.2 V range and 65.1 us on the
+  (0.72/10 and 0.45/10 um) putting ``leak`` at 0.443 to 0.445 V: 64.5 us on the 1.2 V range and 65.1 us on the
   2.4 V range at ff_hot, 32.5 us at tt and 125 C (``signoff sim`` of the same bench on the extracted core).
 - **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
   times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
@@ -202,12 +202,15 @@ Simulation
   too). We took 1.0 pF. The failure is numerical, but another small change of the netlist can bring it back.
   It came back in the clean CI run once the leak clamp's timer bled from ``vcore`` (same time, trouble at
   ``start``). Fix: the range_edge transient has a 50 ns step limit, with which every corner runs.
-- **Operating points at tt failed once the leak clamp had two taps** (clean CI run of commit 39304b7: tc, noise,
-  startup_slow, buffer_loop and compensation at tt). Gmin and source stepping and the transient op all failed, with
-  singular-matrix warnings at the inner nodes of dummy npn13G2 units, whose every terminal is on vss. Fix: the
-  extracted core leaves out devices with all terminals on one net (88 dummies, no current and no capacitance to
-  any other net), and the benches guess ``leak`` at 0.3 V and ``start`` at 0 V (at 27 C ``leak`` sits near 0.2 V
-  on femtoamperes). The guesses alone left the compensation bench failing at 27 C.
+- **Operating points at tt failed once the leak clamp had two taps** (clean CI runs of commits 39304b7 and aca2045:
+  tc, noise, startup_slow, buffer_loop and compensation at tt in the first, startup, dip, supply_step, line and
+  buffer_loop in the second). Every node went to NaN in gmin and source stepping and in the transient op. Which
+  benches failed moved with every change tried: the second clamp device 16 or 10 um long, the 88 dummy devices in or
+  out of the extracted core, node guesses for ``leak`` and ``start``, even the drain and source order of the clamp
+  devices. The direct Newton iteration at 27 C needed more than ngspice's default 100 steps, and the fallbacks did
+  not recover. Fix: ``itl1=1000`` in the sign-off options, with which every bench at tt solved. The clamp devices
+  stay 10 um long (MCL 0.72 um wide, MCL2 0.45 um, the same 1:1.6 split), the extracted core leaves out the dummies
+  (no current, no capacitance to another net) and the benches guess ``leak`` at 0.3 V.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

@@ -378,8 +378,8 @@ def name_extracted(text, devices):
     lead = [named[d.name][1] for d in devices[:first_npn] if d.name in named]
     at = {index: line for index, line in (named[d.name] for d in devices[first_npn:] if d.name in named)}
     rest = [at.get(index, line) for index, line in enumerate(body) if index in at or index not in taken]
-    # A dummy with every terminal on one net carries no current, and its floating inner nodes left the 27 C
-    # operating point singular once the leak clamp had two taps.
+    # A dummy with every terminal on one net carries no current. Left in, its inner nodes filled the
+    # singular-matrix warnings of the failed 27 C operating points.
     rest = [line for line in rest if line[:1] not in "xX" or len(set(extracted_device(line)[1])) > 1]
     result = lines[:heads[0] + 1] + lead + rest + lines[ends[-1]:]
     # The extraction drops selft=0, and with the self-heating node back the whole-circuit operating points stall.

@@ -190,7 +190,7 @@ recharges on 2.4 nA. Without a clamp the R0 code 3 start-up at ff_hot had ``vref
 
 A clamp with a core-local timer now holds ``leak`` during start-up:
 
-- MCL (0.45/10 um) and MCL2 (0.45/16 um) connect ``leak`` to the divider taps ``rb_10`` (0.42 V) and ``rb_9``
+- MCL (0.72/10 um) and MCL2 (0.45/10 um) connect ``leak`` to the divider taps ``rb_10`` (0.42 V) and ``rb_9``
   (0.48 V) while their common gate ``start`` is high. Their on-resistances split the 60 mV between the taps, so the
   clamp holds ``leak`` at 0.443 V at 125 C with tt models and 0.445 V at ff_hot. The operating point of ``leak`` is
   0.435 V and 0.451 V there (0.423 V at ss, 3.0 V, 125 C), so Icomp starts within about 20% of its value and settles
@@ -243,7 +243,7 @@ Qleak                          96 npn13G2, Nx=10                           2.3 n
 Qgain                          npn13G2, Nx=10                              base flicker (CR1), kit limit Nx 10
 MGC                            NMOS 10/1 um                                VCB of Qgain near 0 V (DR7)
 Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um  6:1, sink in weak inversion
-Leak clamp                     MCL 0.45/10 um, MCL2 0.45/16 um, CT 5 pF,   holds ``leak`` near 0.44 V, releases it once
+Leak clamp                     MCL 0.72/10 um, MCL2 0.45/10 um, CT 5 pF,   holds ``leak`` near 0.44 V, releases it once
                                MTD 0.45/10 um                              ``vcore`` is up, on any ramp
 R1 switches                    110 to 1760 um, L 0.45 um, 22 um fingers    Ron under 1% of the segment at ff_hot
 R0 switches                    70 and 140 um, L 0.45 um                    same rule
