@@ -15,7 +15,6 @@ Cload vref 0 {cload}
 .control
 set num_threads=1
 set wr_singlescale
-save v(vref)
 
 * 1.2 V RANGE: OPERATING POINT, NOISE, SUPPLY RAMP
 op
@@ -29,6 +28,9 @@ print v(vref) > dc.txt
 noise v(vref) vdd dec 1 1k 1k 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* The noise analysis needs every node saved, so the record is cut only from here.
+save v(vref)
 tran 0.2u 150u
 wrdata wave.dat v(vref)
 
