@@ -298,6 +298,14 @@ def run_spice(folder):
     return folder, result.returncode
 
 
+def sweep_files(folder):
+    """The one upward sweep if it ran through, else the two walks out from 25 C."""
+    upward = os.path.join(folder, "sweep_up.dat")
+    if os.path.isfile(upward):
+        return [upward]
+    return [os.path.join(folder, "sweep_cold.dat"), os.path.join(folder, "sweep_hot.dat")]
+
+
 def sweep_values(temperatures, nodes):
     return {round(t, 6): v for t, v in zip(temperatures, nodes["vref"])}
 
@@ -326,7 +334,7 @@ def bench(args):
     # core, divider and trim from the nominal sweep
     place = lambda run, name: os.path.join(folder, run, name)
     nominal = f"sweep_{NOMINAL_R1}"
-    temperatures, nodes = read_sweep([place(nominal, "sweep_cold.dat"), place(nominal, "sweep_hot.dat")])
+    temperatures, nodes = read_sweep(sweep_files(os.path.join(folder, nominal)))
     params = fit_core(temperatures, nodes)
 
     tables = {0: {}, 1: {}}
@@ -348,7 +356,7 @@ def bench(args):
     transistors = {}
     for code in COMPARE_CODES:
         run = f"sweep_{code}"
-        sweep_t, sweep_nodes = read_sweep([place(run, "sweep_cold.dat"), place(run, "sweep_hot.dat")])
+        sweep_t, sweep_nodes = read_sweep(sweep_files(os.path.join(folder, run)))
         for temperature, vref in sweep_values(sweep_t, sweep_nodes).items():
             transistors[(code, temperature)] = vref
     model = run_model(params_path, folder)
