@@ -28,10 +28,9 @@ save v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.x
 + v(xdut.xchip.core_r0) v(xdut.xchip.core_r0_a) v(xdut.xchip.core_r0_b)
 
 * TEMPERATURE SWEEPS
-* One sweep from -40 C upward, each point starting from its neighbour. Where a
-* point fails on the way (seen at ss_cold, R1 code 31, near 30 C) the sweep is
-* run again as two walks out from 25 C, which fail at other points (tt, where a
-* fresh operating point at -40 C has no solution).
+* One sweep from -40 C upward, each point starting from its neighbour. Two walks
+* out from 25 C (the tc bench's way) stopped near 30 C at ss_cold with R1 code 31,
+* so they are only the fallback for a sweep that stops short.
 set wr_singlescale
 dc temp -40 125 5
 if length(v(vref)) = 34
