@@ -205,3 +205,27 @@ Simulation
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.
+- **Operating point without a solution at tt with the trim pins on sources of their own** (``model``, and ``tc`` at
+  tt on the same netlist). Every node went to NaN in gmin and source stepping and in the transient operating point,
+  with the pins on voltage sources or on behavioural sources that follow vdd. The same circuit with each pin through
+  1 kOhm to vdd or ground, as in ``benches/pins.inc``, converged in 11 s. Fix: the model bench writes its pins that
+  way for each code.
+- **Model sweep stopped near 30 C at ss_cold with R1 code 31** (``model``). The two walks out from 25 C, the tc
+  bench's way, failed at 30 C and at the first point of the cold walk. Fix: one sweep from -40 C upward, which ran
+  through at every corner and code, with the two walks kept as the fallback.
+- **No noise in the model bench's circuit deck.** A ``save v(vref)`` ahead of the noise analysis left it no data
+  ("no data saved for Noise analysis"), and ngspice still exited 0. Fix: the save comes after the noise analysis, and
+  the fit refuses a missing ``noise.dat``.
+
+Model
+-----
+
+- **vref was NaN for every trim code in the first model.** Icarus 13 returned 1 from ``$isunknown`` on a fully known
+  vector in this use. Fix: the unknown test is a reduction XOR compared with ``1'bx``.
+- **0.7 to 1.0 mV between model and transistors at 125 C** (``model``, tt) with VBE1 in its usual three-term form and
+  a quadratic PTAT gain. The pair's currents bend at the hot end with the shape of the leakage, so neither term could
+  follow it. Fix: a term shaped like the fitted Icomp leakage in both, which brought the agreement to 0.26 mV.
+- **Segment ratios over the PTAT drop moved by 0.1% over temperature**, which cost 0.6 mV at 125 C even with every
+  measured curve put back. The string current is the sum of both emitter currents, and their ratio moves. Fix: every
+  resistor is counted in units of the matched R1 segment, whose drop V_U carries the PTAT gain, so the ratios are flat
+  to 2e-6.
