@@ -19,6 +19,7 @@ LOW_C, HIGH_C, STEP_C = -40.0, 125.0, 5.0
 
 SWEEP_COLUMNS = ("vref", "vcore", "vb", "e", "e2", "r1_a", "r1_b", "r1_f", "r1_g", "r0", "r0_a", "r0_b")
 COMPARE_CODES = (0, 16, 31)
+CHECK_R0_CODES = (0, 3)
 NOMINAL_R1, NOMINAL_R0 = 16, 2
 OTHER_CELLS = ("viogap_bias", "viogap_startup", "viogap_loop", "viogap_trim", "viogap_buffer")
 PIN_NAMES = ("trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r1_1", "trim_r1_0", "trim_r0_1", "trim_r0_0")
@@ -226,7 +227,7 @@ def format_params(params, sources):
 # MODEL RUN
 
 def run_model(params_path, folder):
-    """Model vref (V) on the 1.2 V range at R0 code 2: {(R1 code, temperature in C): vref}."""
+    """Model vref (V) on the 1.2 V range: {(R1 code, R0 code, temperature in C): vref}."""
     program = os.path.join(folder, "agree_tb.vvp")
     compile_command = ["iverilog", "-g2012", "-Wall", "-I", os.path.dirname(os.path.abspath(params_path)),
                        "-o", program, str(ROOT / "model" / "viogap.sv"), str(ROOT / "model" / "agree_tb.sv")]
@@ -245,28 +246,28 @@ def parse_model_output(text):
         fields = line.split()
         if not fields or fields[0] != "model":
             continue
-        if len(fields) != 4:
+        if len(fields) != 5:
             raise MeasureError(f"model line garbled: {line!r}")
         try:
-            code, temperature, vref = int(fields[1]), float(fields[2]), float(fields[3])
+            r1_code, r0_code, temperature, vref = int(fields[1]), int(fields[2]), float(fields[3]), float(fields[4])
         except ValueError:
             raise MeasureError(f"model line garbled: {line!r}") from None
         if not math.isfinite(vref):
-            raise MeasureError(f"model gives {vref} at code {code}, {temperature:g} C")
-        values[(code, round(temperature, 6))] = vref
+            raise MeasureError(f"model gives {vref} at codes {r1_code} and {r0_code}, {temperature:g} C")
+        values[(r1_code, r0_code, round(temperature, 6))] = vref
     if not values:
         raise MeasureError("the model printed no values")
     return values
 
 
 def agreement_mv(model, transistors):
-    """Largest |model - transistors| in mV over every (code, temperature) of the transistor runs."""
+    """Largest |model - transistors| in mV over every (codes, temperature) of the transistor runs."""
     if not transistors:
         raise MeasureError("no transistor values to compare")
     worst = 0.0
     for key, value in transistors.items():
         if key not in model:
-            raise MeasureError(f"the model has no value at code {key[0]}, {key[1]:g} C")
+            raise MeasureError(f"the model has no value at {key}")
         worst = max(worst, abs(model[key] - value) * 1e3)
     return worst
 
@@ -317,11 +318,12 @@ def bench(args):
     if not folder or not header or not netlist:
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     decks = ROOT / "model" / "decks"
-    runs = {f"sweep_{code}": (decks / "sweep.sp", code) for code in COMPARE_CODES}
-    runs["buffer"] = (decks / "buffer.sp", NOMINAL_R1)
-    runs["circuit"] = (decks / "circuit.sp", NOMINAL_R1)
-    for name, (deck, code) in runs.items():
-        prepare_run(os.path.join(folder, name), deck, header, netlist, code)
+    runs = {f"sweep_{code}": (decks / "sweep.sp", code, NOMINAL_R0) for code in COMPARE_CODES}
+    runs.update({f"sweep_r0_{code}": (decks / "sweep.sp", NOMINAL_R1, code) for code in CHECK_R0_CODES})
+    runs["buffer"] = (decks / "buffer.sp", NOMINAL_R1, NOMINAL_R0)
+    runs["circuit"] = (decks / "circuit.sp", NOMINAL_R1, NOMINAL_R0)
+    for name, (deck, r1_code, r0_code) in runs.items():
+        prepare_run(os.path.join(folder, name), deck, header, netlist, r1_code, r0_code)
 
     # two simulations at a time, the longest first
     order = ["circuit", f"sweep_{NOMINAL_R1}"] + [n for n in runs if n not in ("circuit", f"sweep_{NOMINAL_R1}")]
@@ -353,17 +355,21 @@ def bench(args):
         print(f"{name.lower()} = {value:.6g}")
 
     # model against transistors
-    transistors = {}
-    for code in COMPARE_CODES:
-        run = f"sweep_{code}"
-        sweep_t, sweep_nodes = read_sweep(sweep_files(os.path.join(folder, run)))
-        for temperature, vref in sweep_values(sweep_t, sweep_nodes).items():
-            transistors[(code, temperature)] = vref
     model = run_model(params_path, folder)
-    worst = agreement_mv(model, transistors)
+    transistors = {}
+    for name, (_, r1_code, r0_code) in runs.items():
+        if name.startswith("sweep_"):
+            sweep_t, sweep_nodes = read_sweep(sweep_files(os.path.join(folder, name)))
+            for temperature, vref in sweep_values(sweep_t, sweep_nodes).items():
+                transistors[(r1_code, r0_code, temperature)] = vref
     for code in COMPARE_CODES:
-        code_worst = agreement_mv(model, {k: v for k, v in transistors.items() if k[0] == code})
+        code_worst = agreement_mv(model, {k: v for k, v in transistors.items() if k[:2] == (code, NOMINAL_R0)})
         print(f"agree_code{code}_mv = {code_worst:.4f}")
+    # R0 codes 0 and 3 are printed beside the row, which holds R0 at its nominal code
+    for code in CHECK_R0_CODES:
+        code_worst = agreement_mv(model, {k: v for k, v in transistors.items() if k[:2] == (NOMINAL_R1, code)})
+        print(f"agree_r0code{code}_mv = {code_worst:.4f}")
+    worst = agreement_mv(model, {k: v for k, v in transistors.items() if k[1] == NOMINAL_R0})
     print(f"agree_mv = {worst:.4f}")
     sys.stdout.flush()
 

@@ -82,17 +82,24 @@ class ModelWithFittedParameters(unittest.TestCase):
 
     def test_r1_code_step(self):
         # one LSB raises vref by about 0.26% (R1 LSB over the string, times the PTAT share)
-        step = self.values[(17, 25.0)] - self.values[(16, 25.0)]
+        step = self.values[(17, 2, 25.0)] - self.values[(16, 2, 25.0)]
         self.assertGreater(step, 0)
-        self.assertAlmostEqual(step / self.values[(16, 25.0)], 0.0026, delta=0.0004)
-        average = (self.values[(31, 25.0)] - self.values[(0, 25.0)]) / 31
+        self.assertAlmostEqual(step / self.values[(16, 2, 25.0)], 0.0026, delta=0.0004)
+        average = (self.values[(31, 2, 25.0)] - self.values[(0, 2, 25.0)]) / 31
         self.assertAlmostEqual(step, average, delta=0.01 * average)
 
+    def test_r0_code_moves_the_hot_end(self):
+        # a higher R0 code adds Icomp R0 (about 25% a step) and barely moves 25 C
+        hot = [self.values[(16, code, 125.0)] for code in range(4)]
+        self.assertTrue(all(later < earlier for earlier, later in zip(hot, hot[1:])))
+        self.assertAlmostEqual(hot[3] - hot[2], -0.25 * 2.5e-3 * 1.18, delta=0.3e-3)
+        self.assertAlmostEqual(self.values[(16, 3, 25.0)], self.values[(16, 2, 25.0)], delta=0.2e-3)
+
     def test_nominal_code_near_target(self):
-        self.assertAlmostEqual(self.values[(16, 25.0)], 1.2, delta=0.012)
+        self.assertAlmostEqual(self.values[(16, 2, 25.0)], 1.2, delta=0.012)
 
     def test_every_code_and_temperature(self):
-        self.assertEqual(len(self.values), 32 * 34)
+        self.assertEqual(len(self.values), 128 * 34)
         self.assertTrue(all(math.isfinite(v) for v in self.values.values()))
 
     def test_missing_parameter_file_fails(self):
@@ -224,21 +231,24 @@ class SweepData(unittest.TestCase):
 
 class Agreement(unittest.TestCase):
     def test_largest_difference_in_both_orders(self):
-        model = {(0, 25.0): 1.2000, (16, 25.0): 1.2100}
-        self.assertAlmostEqual(fit.agreement_mv(model, {(0, 25.0): 1.2003, (16, 25.0): 1.2090}), 1.0, delta=1e-9)
-        self.assertAlmostEqual(fit.agreement_mv(model, {(0, 25.0): 1.2010, (16, 25.0): 1.2097}), 1.0, delta=1e-9)
+        model = {(0, 2, 25.0): 1.2000, (16, 2, 25.0): 1.2100}
+        self.assertAlmostEqual(fit.agreement_mv(model, {(0, 2, 25.0): 1.2003, (16, 2, 25.0): 1.2090}), 1.0,
+                               delta=1e-9)
+        self.assertAlmostEqual(fit.agreement_mv(model, {(0, 2, 25.0): 1.2010, (16, 2, 25.0): 1.2097}), 1.0,
+                               delta=1e-9)
 
     def test_missing_model_point_fails(self):
         with self.assertRaises(MeasureError):
-            fit.agreement_mv({(0, 25.0): 1.2}, {(0, 25.0): 1.2, (0, 30.0): 1.2})
+            fit.agreement_mv({(0, 2, 25.0): 1.2}, {(0, 2, 25.0): 1.2, (0, 2, 30.0): 1.2})
 
     def test_model_output_parsing(self):
-        values = fit.parse_model_output("model 3 -40.00 1.190000000\nother line\nmodel 3 125.00 1.2\n")
-        self.assertEqual(values[(3, -40.0)], 1.19)
+        values = fit.parse_model_output("model 3 2 -40.00 1.190000000\nother line\nmodel 3 1 125.00 1.2\n")
+        self.assertEqual(values[(3, 2, -40.0)], 1.19)
+        self.assertEqual(values[(3, 1, 125.0)], 1.2)
         with self.assertRaises(MeasureError):
-            fit.parse_model_output("model 3 25.00 nan\n")
+            fit.parse_model_output("model 3 2 25.00 nan\n")
         with self.assertRaises(MeasureError):
-            fit.parse_model_output("model 3 25.00\n")
+            fit.parse_model_output("model 3 2 25.00\n")
         with self.assertRaises(MeasureError):
             fit.parse_model_output("")
 
