@@ -81,13 +81,15 @@ schematic netlists of the other cells after each deck's title, and writes the tr
 - ``circuit.sp`` is the whole circuit at the nominal codes. It gives the operating point, the noise at 1 kHz and a
   150 us record after a 10 us supply ramp on the 1.2 V range, then the supply rejection at 1 kHz on the 2.4 V range.
 
-Five simulations run two at a time, and a corner takes about 70 s.
+Seven simulations run two at a time, and a corner takes about 80 to 90 s.
 
 Agreement
 ---------
 
-The bench runs ``model/agree_tb.sv`` with the corner's parameters at every R1 code, R0 code 2 and the 1.2 V range, from
--40 to 125 C in 5 C steps, and prints the largest difference from the transistor sweeps at R1 codes 0, 16 and 31.
+The bench runs ``model/agree_tb.sv`` with the corner's parameters at every trim code on the 1.2 V range, from -40 to
+125 C in 5 C steps. ``agree_mv`` is the largest difference from the transistor sweeps at R1 codes 0, 16 and 31 with R0
+code 2. The sweeps at R0 codes 0 and 3 (R1 code 16) check the Icomp R0 scaling that the production trim relies on, and
+their figures are printed beside the row.
 
 =================== =========== =========== =========== =========================================
 Figure              tt          ss_cold     ff_hot      Limit
@@ -96,6 +98,8 @@ agree_mv            0.263       0.431       0.164       model_agreement, at most
 R1 code 0           0.263       0.431       0.147
 R1 code 16          0.127       0.200       0.081
 R1 code 31          0.258       0.383       0.164
+R0 code 0, R1 16    0.141       0.195       0.096       printed beside the row
+R0 code 3, R1 16    0.120       0.204       0.073       printed beside the row
 T_START_US          34.0        50.6        51.0
 VN_1K_NV            236.8       234.2       256.7
 PSRR_1K_DB          75.5        60.3        82.1
