@@ -38,6 +38,9 @@ module trim_case #(
   real   tc_ppm;
   real   sweep_curvature[4];    // fine-sweep curvature (mV) at the final R1, by R0 code
   int    flattest_r0;
+  bit    r1_held;               // walk stopped by the end of the R1 range
+  int    r1_wanted;
+  real   r1_error_mv;
 
   // TESTER ACCESS
   task automatic apply(input int r1, input int r0);
@@ -71,6 +74,10 @@ module trim_case #(
     end
   endtask
 
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // Peak-to-peak residual after the least-squares line, in volts.
   function automatic real curvature(input real temps[], input real values[]);
     real mean_t, mean_v, spread, slope, residual, low, high;
@@ -100,31 +107,33 @@ module trim_case #(
   endfunction
 
   // R1 TRIM
-  // Walk from the present code towards the target until a step no longer helps. A die that
-  // still wants a step at either end of the range is out of trim range.
+  // Walk from the present code towards the target until a step no longer helps. A walk that
+  // still wants a step at either end of the range is held there, and fails the die if the
+  // codes settle that way.
   task automatic trim_r1_step();
     real error, next_error, step;
     int  direction, next;
     level_at(r1_code, error);
     error -= TARGET_V;
     direction = error > 0.0 ? -1 : 1;
+    r1_held = 0;
     forever begin
       next = r1_code + direction;
       if (next < 0 || next > 31) begin
         level_at(r1_code - direction, step);
-        step = step - TARGET_V - error;
-        if (step < 0.0) step = -step;
-        if (2.0 * (error < 0.0 ? -error : error) > step)
-          $fatal(1, "%s: R1 code %0d outside 0 to 31 (%.2f mV from target at code %0d)",
-                 name, next, 1e3 * error, r1_code);
+        step = magnitude(step - TARGET_V - error);
+        if (2.0 * magnitude(error) > step) begin
+          r1_held     = 1;
+          r1_wanted   = next;
+          r1_error_mv = 1e3 * error;
+        end
         break;
       end
       level_at(next, next_error);
       next_error -= TARGET_V;
-      if ((next_error < 0.0 ? -next_error : next_error) >= (error < 0.0 ? -error : error)) begin
-        step = next_error - error;
-        if (step < 0.0) step = -step;
-        if (2.0 * (error < 0.0 ? -error : error) > step * 1.000001)
+      if (magnitude(next_error) >= magnitude(error)) begin
+        step = magnitude(next_error - error);
+        if (2.0 * magnitude(error) > step * 1.000001)
           $fatal(1, "%s: R1 code %0d misses the target by %.2f mV, step %.2f mV", name, r1_code,
                  1e3 * error, 1e3 * step);
         break;
@@ -200,6 +209,9 @@ module trim_case #(
       trim_r0_step();
       $display("pass %0d of %s: R1 code %0d, R0 code %0d", passes, name, r1_code, r0_code);
     end while (r1_code != last_r1 || r0_code != last_r0);
+    if (r1_held)
+      $fatal(1, "%s: R1 code %0d outside 0 to 31 (%.2f mV from target at code %0d)",
+             name, r1_wanted, r1_error_mv, r1_code);
 
     // flattest R0 by the fine sweep, for the checks only
     least = 1e9;
