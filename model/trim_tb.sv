@@ -32,18 +32,20 @@ module trim_case #(
 
   // RESULTS
   string name;
-  int    r1_code;
-  int    r0_code;
+  integer r1_code;              // four-state, so a code never set reads X
+  integer r0_code;
   int    passes;
   real   tc_ppm;
   real   sweep_curvature[4];    // fine-sweep curvature (mV) at the final R1, by R0 code
   int    flattest_r0;
   bit    r1_held;               // walk stopped by the end of the R1 range
-  int    r1_wanted;
+  integer r1_wanted;
   real   r1_error_mv;
 
   // TESTER ACCESS
-  task automatic apply(input int r1, input int r0);
+  task automatic apply(input integer r1, input integer r0);
+    if ($isunknown(r1) || $isunknown(r0))
+      $fatal(1, "%s: unknown trim code r1 %0d r0 %0d", name, r1, r0);
     if (r1 < 0 || r1 > 31)
       $fatal(1, "%s: R1 code %0d outside 0 to 31", name, r1);
     if (r0 < 0 || r0 > 3)
@@ -64,7 +66,7 @@ module trim_case #(
     value = vref;
   endtask
 
-  task automatic level_at(input int r1, output real value);
+  task automatic level_at(input integer r1, output real value);
     real sample;
     apply(r1, r0_code);
     value = 0.0;
@@ -112,7 +114,7 @@ module trim_case #(
   // codes settle that way.
   task automatic trim_r1_step();
     real error, next_error, step;
-    int  direction, next;
+    integer direction, next;
     level_at(r1_code, error);
     error -= TARGET_V;
     direction = error > 0.0 ? -1 : 1;
@@ -192,7 +194,7 @@ module trim_case #(
 
   // WHOLE TRIM
   task automatic run(input string case_name);
-    int  last_r1, last_r0;
+    integer last_r1, last_r0;
     real box, bow, least;
     name    = case_name;
     r1_code = 16;

@@ -7,6 +7,7 @@ module viogap #(
   parameter integer R0_BEST_HIGH = 2,     // same with R1 at 16 or above
   parameter real R0_LEVEL_MV     = 0.0,   // level per R0 step away from the flattest code
   parameter real CURVE_MV        = 2.0,   // bow with Icomp removed
+  parameter real TILT_UV_PER_C   = 0.0,   // slope per R0 step below code 3
   parameter real PTAT_MV_PER_PCT = 5.2,
   parameter real NAN_BELOW_C     = -1000.0,
   parameter real DIE_VBE_MV      = 0.0,
@@ -31,7 +32,7 @@ module viogap #(
     cancel = (1.0 + DIE_ICOMP_PCT / 100.0) * (4.0 + 2.0 * r0) / (4.0 + 2.0 * best);
     bow    = ((temperature - 42.5) / 82.5) ** 2 - 1.0 / 3.0;
     level  = LSB_MV * (r1 - target) + PTAT_MV_PER_PCT * DIE_PTAT_PCT + 1.176 * DIE_VBE_MV
-             + R0_LEVEL_MV * (r0 - best);
+             + R0_LEVEL_MV * (r0 - best) + 1e-3 * TILT_UV_PER_C * (r0 - 3) * (temperature - 27.0);
     return 1.2 + 1e-3 * (level + CURVE_MV * (1.0 - cancel) * bow);
   endfunction
 
