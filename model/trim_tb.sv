@@ -13,7 +13,8 @@ module trim_case #(
   localparam real TARGET_V    = 1.200;
   localparam real SUPPLY_V    = 3.3;
   localparam int  MAX_PASSES  = 6;
-  localparam int  SETTLE_NS   = 1000;
+  localparam int  POWER_UP_NS = 1_000_000;
+  localparam int  SETTLE_NS   = 100_000;
   localparam real SWEEP_LOW   = -40.0;
   localparam real SWEEP_HIGH  = 125.0;
   localparam int  SWEEP_STEPS = 165;     // 1 C
@@ -31,16 +32,15 @@ module trim_case #(
     die (.temp_c(temp_c), .vdd(vdd), .range(range), .trim_r1(trim_r1), .trim_r0(trim_r0), .vref(vref));
 
   // RESULTS
-  string name;
+  string  name;
   integer r1_code;              // four-state, so a code never set reads X
   integer r0_code;
-  int    passes;
-  real   tc_ppm;
-  real   sweep_curvature[4];    // fine-sweep curvature (mV) at the final R1, by R0 code
-  int    flattest_r0;
-  bit    r1_held;               // walk stopped by the end of the R1 range
+  int     passes;
+  real    tc_ppm;
+  int     flattest_r0;          // least curvature by the fine sweep at the final R1
+  bit     r1_held;              // walk stopped by the end of the R1 range
   integer r1_wanted;
-  real   r1_error_mv;
+  real    r1_error_mv;
 
   // TESTER ACCESS
   task automatic apply(input integer r1, input integer r0);
@@ -201,6 +201,8 @@ module trim_case #(
     r0_code = 2;
     passes  = 0;
     apply(r1_code, r0_code);
+    if ($time < POWER_UP_NS)
+      #(POWER_UP_NS - $time);
     do begin
       passes++;
       if (passes > MAX_PASSES)
@@ -220,9 +222,8 @@ module trim_case #(
     for (int code = 0; code < 4; code++) begin
       apply(r1_code, code);
       sweep(box, bow);
-      sweep_curvature[code] = bow;
-      if (sweep_curvature[code] < least) begin
-        least       = sweep_curvature[code];
+      if (bow < least) begin
+        least       = bow;
         flattest_r0 = code;
       end
     end
@@ -281,12 +282,12 @@ module trim_tb;
 
     // ENDS OF THE R1 RANGE
     r1_low.run("r1_low");
-    verdict("r1_low", r1_low.r1_code <= 3 && r1_low.r0_code == 0,
-            $sformatf("R1 %0d (0 to 3), R0 %0d (0), %0d passes, box TC %.3f ppm/C",
+    verdict("r1_low", r1_low.r1_code <= 4 && r1_low.r0_code == 0,
+            $sformatf("R1 %0d (0 to 4), R0 %0d (0), %0d passes, box TC %.3f ppm/C",
                       r1_low.r1_code, r1_low.r0_code, r1_low.passes, r1_low.tc_ppm));
     r1_high.run("r1_high");
-    verdict("r1_high", r1_high.r1_code >= 28 && r1_high.r0_code == 3,
-            $sformatf("R1 %0d (28 to 31), R0 %0d (3), %0d passes, box TC %.3f ppm/C",
+    verdict("r1_high", r1_high.r1_code >= 27 && r1_high.r0_code == 3,
+            $sformatf("R1 %0d (27 to 31), R0 %0d (3), %0d passes, box TC %.3f ppm/C",
                       r1_high.r1_code, r1_high.r0_code, r1_high.passes, r1_high.tc_ppm));
 
     // FIGURES

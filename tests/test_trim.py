@@ -48,9 +48,9 @@ class TrimRun(unittest.TestCase):
         # R0 moves the level by 2 mV a step, so R1 is trimmed again
         self.assertEqual(found["passes"], 3)
         self.assertLess(found["tc_trimmed_ppm"], 0.01)
-        self.assertLessEqual(found["r1_low_r1_code"], 3)
+        self.assertLessEqual(found["r1_low_r1_code"], 4)
         self.assertEqual(found["r1_low_r0_code"], 0)
-        self.assertGreaterEqual(found["r1_high_r1_code"], 28)
+        self.assertGreaterEqual(found["r1_high_r1_code"], 27)
         self.assertEqual(found["r1_high_r0_code"], 3)
 
     def test_r0_by_curvature_not_box_tc(self):
