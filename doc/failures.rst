@@ -205,3 +205,18 @@ Simulation
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.
+
+Production trim
+---------------
+
+- **The r1_low die failed as out of range in its first pass** (``model/trim.py`` on the stand-in with 2 mV of level
+  per R0 step, tt). At the nominal R0 code the die needed 3.4 mV more than R1 code 0 gives, and only the R0 code
+  chosen in the same pass brought it back in range. Fix: a walk that reaches an end of the R1 range is held there,
+  and the die fails only if the settled codes still want a step beyond it.
+- **vvp crashed with a segmentation fault** (Icarus 13, every case) on a task call whose output argument was an
+  element of a dynamic or unpacked array. Fix: the measurement goes to a scalar, which is then copied into the array.
+- **Icarus refused the test temperatures as parameters** (``sorry: unpacked array parameters are not supported
+  yet``). Fix: they are dynamic arrays in the testbench module.
+- **A model file without a time unit drew a warning** once the testbench declared its own (``iverilog -Wall``), and
+  ``trim.py`` fails on any compiler output. Fix: every module of the testbench and of the stand-in declares
+  ``timeunit`` and ``timeprecision``. The model must do the same.

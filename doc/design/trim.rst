@@ -1,0 +1,118 @@
+Production trim
+===============
+
+The production trim sets the two trim codes of a die from what a tester sees, the output at a few test
+temperatures. R1 sets the level and, because it scales the PTAT term, the slope. R0 scales Icomp R0 and with it the
+hot-end curvature, and leaves the PTAT term alone because each R0 bit switches a matched R1 segment the other way
+(review finding CR4). The trim is run on the real-number model by the testbench ``model/trim_tb.sv`` in Icarus, and
+``model/trim.py`` compiles and runs it for one corner's parameter file.
+
+Flow
+----
+
+Every die starts at the nominal codes, R1 16 and R0 2, on the 1.2 V range at 3.3 V. A pass has two steps:
+
+- R1 is walked one code at a time from its present value towards the target, the mean of ``vref`` at 27 C and 85 C
+  equal to 1.200 V, and stops at the first step that does not bring the mean closer. It then lies within half a step
+  of the target.
+- R0 is tried at all four codes with R1 held. At each code ``vref`` is measured at -40, 27, 85 and 125 C, the
+  least-squares straight line through the four points is removed, and the peak-to-peak residual is the curvature.
+  The code with the least curvature is kept.
+
+Passes repeat until one leaves both codes as they were. Icomp R0 adds a little level at 27 C and 85 C, so a new R0
+code can move R1 by a step. A die whose codes move in the first pass takes at least two.
+
+We choose R0 by the curvature and not by the level or the box TC of the four points. R0 barely moves the level
+(0.2 mV over its four codes at 27 C), and a slope that R0 leaves is R1's to remove, so a choice by level never moves
+R0 and a choice by box TC picks the code with the least tilt instead of the flattest curve.
+
+=========================== ======================== =============================================
+Setting                     Value                    Reason
+=========================== ======================== =============================================
+R1 temperatures             27 C, 85 C               room and hot insertion, mean to 1.200 V
+R0 temperatures             -40, 27, 85, 125 C       both ends of the range and the two R1 points
+Supply, range               3.3 V, 1.2 V             tester conditions
+Pass limit                  6                        a die that settles takes two or three
+Power-up wait               1 ms                     past the model's start-up delay
+Settling per point          100 us                   the model is static, so any wait is free
+Fine sweep                  -40 to 125 C in 1 C      box TC of the trimmed die
+=========================== ======================== =============================================
+
+The testbench fails (``$fatal``, non-zero exit) on any of these:
+
+- an unknown trim code, before it is driven or at the model's input;
+- ``vref`` NaN or infinite at any point;
+- a code outside 0 to 31 or 0 to 3;
+- a die whose settled R1 walk still wants a step beyond either end of the range;
+- an R1 walk that stops more than half a step from the target, which means R1 is not monotonic;
+- codes still moving after six passes;
+- a case that misses its expected outcome (below).
+
+A walk that reaches the end of the R1 range in an early pass is held there, because the next R0 code can bring the
+die back in range. Only the settled codes count.
+
+Cases
+-----
+
+Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
+``DIE_ICOMP_PCT``). The end dice have the PTAT gain 9% high or low, which moves the R1 code by about 14 codes at tt,
+and Icomp three times or a third of its value, which sends R0 to its ends at every corner (the kit's bipolar corners
+scale Icomp by 0.55 to 1.86).
+
+=========== ================================ ========================================================
+Case        Die                              Expected outcome
+=========== ================================ ========================================================
+nominal     the corner's own die             box TC at most 40 ppm/C, printed as ``tc_trimmed_ppm``
+bcs         the nominal die at ff_hot        R0 leaves code 2 and is the flattest code by the sweep
+r1_low      PTAT +9%, Icomp x3               R1 0 to 4, R0 0
+r1_high     PTAT -9%, Icomp x1/3             R1 27 to 31, R0 3
+=========== ================================ ========================================================
+
+The bcs case runs only with the ff_hot parameter file, where the hbt corner is bcs and Icomp is 1.86 times its
+typical value, so the best R0 code is below 2. The flattest code by the fine sweep is worked out after the trim
+for this check only. The trim itself never reads it.
+
+The bench prints the nominal die's ``tc_trimmed_ppm``, ``r1_code``, ``r0_code`` and ``passes``, and the codes and
+passes of the end dice, as ``name = number`` lines, with one line per case and one per pass beside them.
+
+Running it
+----------
+
+::
+
+    python3 model/trim.py --params build/.../viogap_params.svh --corner tt [--out DIR]
+
+The corner defaults to ``SIGNOFF_CORNER``, so the model bench needs only ``--params``. The script copies the parameter
+file into the run folder as ``viogap_params.svh``, compiles ``model/viogap.sv`` and the testbench with
+``iverilog -g2012 -Wall``, runs ``vvp`` and prints the figures again. It fails on a compile error or warning, a
+non-zero exit of ``vvp``, a missing or repeated figure and any output line that is neither a figure nor a pass or
+passed case line. ``--model`` and ``--bench`` take other files in place of the two sources, for the tests.
+
+Every module of the testbench declares its own time unit. A model file without one then draws a warning from
+Icarus, which fails the run, so ``model/viogap.sv`` must declare its time unit too.
+
+Results
+-------
+
+The trim has run on stand-in models only (``tests/cases/trim_standin.sv``, a known parabola in temperature whose
+flattest R0 code and R1 target are set by its parameter file). ``make test`` runs these cases through ``trim.py``:
+
+=================================== ========== ========== ======== ==========================================
+Stand-in die                        R1         R0         Passes   Outcome
+=================================== ========== ========== ======== ==========================================
+known codes (R1 15, R0 1)           15         1          3        box TC 0.000 ppm/C, exact codes
+R0 flattest at 1, tilt on 0 to 2    15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
+known codes at ff_hot               15         1          3        bcs case passes, R0 left code 2
+nominal stand-in at ff_hot          16         2          1        bcs case fails, as it must
+known codes, r1_low die             0          0          2        in range
+known codes, r1_high die            29         3          3        in range
+codes that flip on every pass       10 / 20    3 / 0      6        fails on the pass limit
+die that needs R1 code 36           31         2          2        fails, R1 code 32 outside 0 to 31
+NaN below -20 C                     16                             fails at the first R0 point at -40 C
+R0 code never set (planted bug)                                    fails, unknown trim code
+missing or garbled parameter file                                  fails before the bench runs
+=================================== ========== ========== ======== ==========================================
+
+The figures on the model itself (``tc_trimmed_ppm`` at tt, ss_cold and ff_hot, the bcs die's R0 code and the end
+dice) are not run yet, because the model has not landed. The end dice's 9% PTAT error was set on the stand-in and
+must be checked on the model at every corner.
