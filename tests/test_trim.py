@@ -10,6 +10,7 @@ from contextlib import redirect_stderr, redirect_stdout
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 STANDIN = os.path.join(CASES, "trim_standin.sv")
+BANDGAP = os.path.join(CASES, "trim_bandgap_standin.sv")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import trim  # noqa: E402
 
@@ -25,9 +26,9 @@ class TrimRun(unittest.TestCase):
         self.folder = tempfile.mkdtemp(prefix="trim_")
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def run_trim(self, params, corner="tt", bench=None):
+    def run_trim(self, params, corner="tt", bench=None, model=STANDIN):
         argv = ["--params", params, "--out", os.path.join(self.folder, "run"), "--corner", corner,
-                "--model", STANDIN]
+                "--model", model]
         if bench:
             argv += ["--bench", bench]
         out, err = io.StringIO(), io.StringIO()
@@ -77,6 +78,21 @@ class TrimRun(unittest.TestCase):
         self.assertEqual(code, 0, err)
         found = self.figures(out)
         self.assertEqual((found["r1_code"], found["r0_code"], found["passes"]), (16, 2, 1))
+
+    def test_bandgap_die_stays_on_nominal_codes(self):
+        code, out, err = self.run_trim(case("trim_bandgap_params.svh"), model=BANDGAP)
+        self.assertEqual(code, 0, err)
+        found = self.figures(out)
+        self.assertEqual((found["r1_code"], found["r0_code"], found["passes"]), (16, 2, 1))
+        self.assertAlmostEqual(found["tc_trimmed_ppm"], 12.48, delta=0.05)
+        self.assertEqual((found["r1_low_r1_code"], found["r1_low_r0_code"]), (2, 0))
+        self.assertEqual((found["r1_high_r1_code"], found["r1_high_r0_code"]), (30, 3))
+
+    def test_bandgap_bcs_die_leaves_code_2(self):
+        code, out, err = self.run_trim(case("trim_bandgap_bcs_params.svh"), corner="ff_hot", model=BANDGAP)
+        self.assertEqual(code, 0, err)
+        self.assertEqual(self.figures(out)["r0_code"], 0)
+        self.assertIn("case bcs: R0 0, nominal 2, flattest by sweep 0, ok", self.log())
 
     def log(self):
         with open(os.path.join(self.folder, "run", "trim.log")) as handle:

@@ -1,6 +1,7 @@
 // Stand-in for the viogap model with a known parabola, for the production-trim tests.
 module viogap #(
-  parameter real LSB_MV          = 3.1,   // R1 step at vcore
+  parameter real PTAT_SHARE      = 0.4,   // PTAT part of vcore
+  parameter real LSB_FRACTION    = 0.00647, // R0 + R1 change per R1 code
   parameter real R1_TARGET_LOW   = 16.0,  // R1 code for 1.200 V with R0 code 0 or 1
   parameter real R1_TARGET_HIGH  = 16.0,  // same with R0 code 2 or 3
   parameter integer R0_BEST_LOW  = 2,     // flattest R0 code with R1 below 16
@@ -8,7 +9,6 @@ module viogap #(
   parameter real R0_LEVEL_MV     = 0.0,   // level per R0 step away from the flattest code
   parameter real CURVE_MV        = 2.0,   // bow with Icomp removed
   parameter real TILT_UV_PER_C   = 0.0,   // slope per R0 step below code 3
-  parameter real PTAT_MV_PER_PCT = 5.2,
   parameter real NAN_BELOW_C     = -1000.0,
   parameter real DIE_VBE_MV      = 0.0,
   parameter real DIE_PTAT_PCT    = 0.0,
@@ -25,13 +25,14 @@ module viogap #(
   timeprecision 1ps;
 
   function automatic real vcore(input real temperature, input integer r1, input integer r0);
-    real target, bow, cancel, level;
+    real target, bow, cancel, gain, level;
     integer best;
     target = r0 >= 2 ? R1_TARGET_HIGH : R1_TARGET_LOW;
     best   = r1 >= 16 ? R0_BEST_HIGH : R0_BEST_LOW;
     cancel = (1.0 + DIE_ICOMP_PCT / 100.0) * (4.0 + 2.0 * r0) / (4.0 + 2.0 * best);
     bow    = ((temperature - 42.5) / 82.5) ** 2 - 1.0 / 3.0;
-    level  = LSB_MV * (r1 - target) + PTAT_MV_PER_PCT * DIE_PTAT_PCT + 1.176 * DIE_VBE_MV
+    gain   = (1.0 + DIE_PTAT_PCT / 100.0) * (1.0 + LSB_FRACTION * (r1 - 16)) / (1.0 + LSB_FRACTION * (target - 16));
+    level  = 1.2e3 * PTAT_SHARE * (gain - 1.0) + 1.176 * DIE_VBE_MV
              + R0_LEVEL_MV * (r0 - best) + 1e-3 * TILT_UV_PER_C * (r0 - 3) * (temperature - 27.0);
     return 1.2 + 1e-3 * (level + CURVE_MV * (1.0 - cancel) * bow);
   endfunction
