@@ -55,17 +55,18 @@ Cases
 -----
 
 Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
-``DIE_ICOMP_PCT``). The end dice have the PTAT gain 9% high or low, which moves the R1 code by about 14 codes at tt,
-and Icomp three times or a third of its value, which sends R0 to its ends at every corner (the kit's bipolar corners
-scale Icomp by 0.55 to 1.86).
+``DIE_ICOMP_PCT``). R1 scales the PTAT term, so the end dice need a larger PTAT error on the high side: a PTAT gain
+10% high takes about 14 codes off R1 and one 8% low adds about 13, with R1's step at 0.65% of R0 + R1. Icomp three
+times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners scale Icomp by
+0.55 to 1.86 only.
 
 =========== ================================ ========================================================
 Case        Die                              Expected outcome
 =========== ================================ ========================================================
 nominal     the corner's own die             box TC at most 40 ppm/C, printed as ``tc_trimmed_ppm``
 bcs         the nominal die at ff_hot        R0 leaves code 2 and is the flattest code by the sweep
-r1_low      PTAT +9%, Icomp x3               R1 0 to 4, R0 0
-r1_high     PTAT -9%, Icomp x1/3             R1 27 to 31, R0 3
+r1_low      PTAT +10%, Icomp x3              R1 0 to 4, R0 0
+r1_high     PTAT -8%, Icomp x1/3             R1 27 to 31, R0 3
 =========== ================================ ========================================================
 
 The bcs case runs only with the ff_hot parameter file, where the hbt corner is bcs and Icomp is 1.86 times its
@@ -94,18 +95,23 @@ Icarus, which fails the run, so ``model/viogap.sv`` must declare its time unit t
 Results
 -------
 
-The trim has run on stand-in models only (``tests/cases/trim_standin.sv``, a known parabola in temperature whose
-flattest R0 code and R1 target are set by its parameter file). ``make test`` runs these cases through ``trim.py``:
+The trim has run on two stand-in models only, both in ``tests/cases``. The first is a parabola in temperature whose
+flattest R0 code and R1 target are set by its parameter file. The second follows the core equation, VBE1 with its
+VT ln T bow, a PTAT term scaled by R1 and an Icomp R0 that grows 2 times every 10 C, with Icomp R0 at 125 C set so
+that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. ``make test`` runs every row below
+through ``trim.py``:
 
 =================================== ========== ========== ======== ==========================================
 Stand-in die                        R1         R0         Passes   Outcome
 =================================== ========== ========== ======== ==========================================
-known codes (R1 15, R0 1)           15         1          3        box TC 0.000 ppm/C, exact codes
-R0 flattest at 1, tilt on 0 to 2    15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
-known codes at ff_hot               15         1          3        bcs case passes, R0 left code 2
-nominal stand-in at ff_hot          16         2          1        bcs case fails, as it must
-known codes, r1_low die             0          0          2        in range
-known codes, r1_high die            29         3          3        in range
+parabola, known codes R1 15, R0 1   15         1          3        box TC 0.000 ppm/C, exact codes
+same, r1_low die                    2          0          3        in range
+same, r1_high die                   27         3          3        in range
+parabola, R0 1 flattest but tilted  15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
+parabola, known codes at ff_hot     15         1          3        bcs case passes, R0 left code 2
+parabola on 16 and 2 at ff_hot      16         2          1        bcs case fails, as it must
+core equation, tt                   16         2          1        box TC 12.48 ppm/C, end dice at 2 and 30
+core equation, bcs die at ff_hot    16         0          2        box TC 12.48 ppm/C, bcs case passes
 codes that flip on every pass       10 / 20    3 / 0      6        fails on the pass limit
 die that needs R1 code 36           31         2          2        fails, R1 code 32 outside 0 to 31
 NaN below -20 C                     16                             fails at the first R0 point at -40 C
@@ -113,6 +119,7 @@ R0 code never set (planted bug)                                    fails, unknow
 missing or garbled parameter file                                  fails before the bench runs
 =================================== ========== ========== ======== ==========================================
 
-The figures on the model itself (``tc_trimmed_ppm`` at tt, ss_cold and ff_hot, the bcs die's R0 code and the end
-dice) are not run yet, because the model has not landed. The end dice's 9% PTAT error was set on the stand-in and
-must be checked on the model at every corner.
+The core-equation stand-in keeps 12.5 ppm/C at every R0 code, because its bow at the cold end, which Icomp does not
+reach, sets the box. The figures on the model itself (``tc_trimmed_ppm`` at tt, ss_cold and ff_hot, the bcs die's
+R0 code and the end dice) are not run yet, because the model has not landed. The end dice's PTAT errors were set on
+the stand-ins and must be checked on the model at every corner.
