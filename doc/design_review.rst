@@ -202,8 +202,12 @@ Review of the revised compensation
    * - CR4
      - Each R0 step moved the PTAT term by four R1 LSBs.
      - loses trim range
-     - Each R0 bit switches a matched R1 segment the other way.
-     - ``compensation`` prints the 27 C output for R0 codes 0 to 3: within 0.2 mV at every corner.
+     - Each R0 bit switches a matched R1 segment the other way. The production trim chooses R0 by the curvature
+       left after the best straight line through four temperatures.
+     - ``compensation`` prints the 27 C output for R0 codes 0 to 3: within 0.2 mV at every corner. The trim
+       testbench on the model (``model/trim.py``) has dice at both ends of the R1 range with R0 codes 0 and 3 and,
+       at ff_hot, a bcs die that must leave code 2. ``tests/test_trim.py`` has a stand-in die whose flattest code
+       tilts, which a choice by box TC would miss. The model runs are not made yet.
    * - CR5
      - Hundreds of Nx=1 Qleak units would be needed.
      - minor
