@@ -60,7 +60,8 @@ class TrimRun(unittest.TestCase):
         found = self.figures(out)
         self.assertEqual(found["r0_code"], 1)
         self.assertEqual(found["r1_code"], 15)
-        self.assertAlmostEqual(found["tc_trimmed_ppm"], 33.35, delta=0.1)
+        # 40 uV/C of tilt on 1.2 V is 33.3 ppm/C, and code 1 leaves no bow
+        self.assertAlmostEqual(found["tc_trimmed_ppm"], 33.33, delta=0.1)
 
     def test_bcs_die_leaves_code_2(self):
         code, out, err = self.run_trim(case("trim_known_params.svh"), corner="ff_hot")
