@@ -76,7 +76,7 @@ def trim(params, out, corner, model, bench):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="fitted parameters of one corner (viogap_params.svh)")
-    parser.add_argument("--out", help="run folder (default build/trim/CORNER)")
+    parser.add_argument("--out", help="run folder (default SIGNOFF_DIR/trim, else build/trim/CORNER)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), choices=CORNERS,
                         help="corner of the parameter file (default SIGNOFF_CORNER)")
     parser.add_argument("--model", default=os.path.join(ROOT, "model", "viogap.sv"))
@@ -84,7 +84,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.corner:
         parser.error("no corner: give --corner or set SIGNOFF_CORNER")
-    out = args.out or os.path.join(ROOT, "build", "trim", args.corner)
+    out = args.out
+    if not out:
+        run_folder = os.environ.get("SIGNOFF_DIR")
+        out = os.path.join(run_folder, "trim") if run_folder else os.path.join(ROOT, "build", "trim", args.corner)
 
     try:
         found = trim(args.params, out, args.corner, args.model, args.bench)
