@@ -239,13 +239,13 @@ module trim_tb;
   timeprecision 1ps;
 
   // Test dice. Icomp three times and a third of its own value sends R0 to its ends at every corner.
-  // R1 scales the PTAT term, so a PTAT gain 10% high takes about 14 codes off R1 and one 8% low
-  // adds about 13.
+  // R1 scales the PTAT term, so a PTAT gain 10% high takes about 14 codes off R1 and one 9% low
+  // adds about 14.
   localparam real TC_LIMIT_PPM = 40.0;
 
   trim_case nominal ();
   trim_case #(.DIE_PTAT_PCT(10.0), .DIE_ICOMP_PCT(200.0)) r1_low ();
-  trim_case #(.DIE_PTAT_PCT(-8.0), .DIE_ICOMP_PCT(-66.7)) r1_high ();
+  trim_case #(.DIE_PTAT_PCT(-9.0), .DIE_ICOMP_PCT(-66.7)) r1_high ();
 
   string corner;
   int    failures = 0;

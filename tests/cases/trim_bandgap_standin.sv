@@ -1,6 +1,6 @@
 // Stand-in for the viogap model built from the core equation, for trying the trim on a bandgap curve.
 module viogap #(
-  parameter real VBE_V       = 0.6104,  // VBE1 at 27 C
+  parameter real VBE_V       = 0.6131,  // VBE1 at 27 C
   parameter real PTAT_V      = 0.4100,  // PTAT term at 27 C, R1 code 16
   parameter real BOW_GAIN    = 3.0,     // VBE curvature, in VT ln T
   parameter real LSB_FRACTION = 0.00647, // R0 + R1 change per R1 code
