@@ -56,7 +56,7 @@ Cases
 
 Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
 ``DIE_ICOMP_PCT``). R1 scales the PTAT term, so the end dice need a larger PTAT error on the high side: a PTAT gain
-10% high takes about 14 codes off R1 and one 8% low adds about 13, with R1's step at 0.65% of R0 + R1. Icomp three
+10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1. Icomp three
 times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners scale Icomp by
 0.55 to 1.86 only.
 
@@ -66,7 +66,7 @@ Case        Die                              Expected outcome
 nominal     the corner's own die             box TC at most 40 ppm/C, printed as ``tc_trimmed_ppm``
 bcs         the nominal die at ff_hot        R0 leaves code 2 and is the flattest code by the sweep
 r1_low      PTAT +10%, Icomp x3              R1 0 to 4, R0 0
-r1_high     PTAT -8%, Icomp x1/3             R1 27 to 31, R0 3
+r1_high     PTAT -9%, Icomp x1/3             R1 27 to 31, R0 3
 =========== ================================ ========================================================
 
 The bcs case runs only with the ff_hot parameter file, where the hbt corner is bcs and Icomp is 1.86 times its
@@ -95,31 +95,50 @@ Icarus, which fails the run, so ``model/viogap.sv`` must declare its time unit t
 Results
 -------
 
-The trim has run on two stand-in models only, both in ``tests/cases``. The first is a parabola in temperature whose
+The model has run once at each corner, with its parameters fitted from the schematic core, not the extracted one.
+The model bench (``signoff sim signoff/viogap.toml model --corner CORNER --schematic``, model of the first model
+commit) stopped at its whole-circuit fit, so the core, trim and buffer parameters were fitted from its sweeps with
+the fit script's own functions, and the model was compiled from a copy with a time unit added. The last column is
+the least box TC found by a fine sweep at R1 codes 10 to 21 and every R0 code, for comparison.
+
+=========== ===== ===== ====== ============= ========== ========== ========================================
+Corner      R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
+                               (ppm/C)
+=========== ===== ===== ====== ============= ========== ========== ========================================
+tt          15    2     2      11.35         1, R0 0    30, R0 3   2.14 ppm/C at R1 16, R0 1 (1.2032 V)
+ss_cold     15    3     2      3.87          1, R0 0    30, R0 3   3.87 ppm/C, the trimmed codes
+ff_hot      14    0     2      9.27          1, R0 0    29, R0 3   0.20 ppm/C at R1 15, R0 0 (1.2030 V)
+=========== ===== ===== ====== ============= ========== ========== ========================================
+
+Every case passes at every corner, and at ff_hot the bcs die leaves R0 code 2 for code 0, the flattest by the
+sweep. The tt figure misses the stretch row (10 ppm/C). The output is flattest at 1.2032 V at tt and 1.2030 V at
+ff_hot, one R1 step above the target, so a trim that holds the output at 1.200 V leaves the slope of one R1 step,
+about 9 ppm/C. R0 code 0 would take 5 ppm/C of that slope away at tt (6.32 ppm/C), but R0 is chosen by its
+curvature, and code 2 is the flattest. The tc bench on the transistors shows the same at tt (11.14 ppm/C with R1 set
+at 27 C and R0 code 2, 6.75 with code 0). A divider 0.27% lower (``vcore`` over the base voltage) would put the
+flattest output on 1.200 V.
+
+Stand-in models
+---------------
+
+The tests run the trim on two stand-in models, both in ``tests/cases``. The first is a parabola in temperature whose
 flattest R0 code and R1 target are set by its parameter file. The second follows the core equation, VBE1 with its
 VT ln T bow, a PTAT term scaled by R1 and an Icomp R0 that grows 2 times every 10 C, with Icomp R0 at 125 C set so
-that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. ``make test`` runs every row below
-through ``trim.py``:
+that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. Like the model, it is flattest one R1
+step above the target. ``make test`` runs every row below through ``trim.py``:
 
 =================================== ========== ========== ======== ==========================================
 Stand-in die                        R1         R0         Passes   Outcome
 =================================== ========== ========== ======== ==========================================
 parabola, known codes R1 15, R0 1   15         1          3        box TC 0.000 ppm/C, exact codes
-same, r1_low die                    2          0          3        in range
-same, r1_high die                   27         3          3        in range
 parabola, R0 1 flattest but tilted  15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
 parabola, known codes at ff_hot     15         1          3        bcs case passes, R0 left code 2
 parabola on 16 and 2 at ff_hot      16         2          1        bcs case fails, as it must
-core equation, tt                   16         2          1        box TC 12.48 ppm/C, end dice at 2 and 30
-core equation, bcs die at ff_hot    16         0          2        box TC 12.48 ppm/C, bcs case passes
+core equation, tt                   15         2          2        box TC 13.6 ppm/C, end dice at 1 and 31
+core equation, bcs die at ff_hot    15         0          2        bcs case passes
 codes that flip on every pass       10 / 20    3 / 0      6        fails on the pass limit
 die that needs R1 code 36           31         2          2        fails, R1 code 32 outside 0 to 31
 NaN below -20 C                     16                             fails at the first R0 point at -40 C
 R0 code never set (planted bug)                                    fails, unknown trim code
 missing or garbled parameter file                                  fails before the bench runs
 =================================== ========== ========== ======== ==========================================
-
-The core-equation stand-in keeps 12.5 ppm/C at every R0 code, because its bow at the cold end, which Icomp does not
-reach, sets the box. The figures on the model itself (``tc_trimmed_ppm`` at tt, ss_cold and ff_hot, the bcs die's
-R0 code and the end dice) are not run yet, because the model has not landed. The end dice's PTAT errors were set on
-the stand-ins and must be checked on the model at every corner.
