@@ -134,6 +134,15 @@ class TrimRun(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertIn("compile failed", err)
 
+    def test_signoff_run_folder_and_corner(self):
+        environment = dict(os.environ, SIGNOFF_CORNER="ff_hot", SIGNOFF_DIR=self.folder)
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "trim.py"), "--params",
+                                 case("trim_known_params.svh"), "--model", STANDIN],
+                                env=environment, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(os.path.join(self.folder, "trim", "trim.log")) as handle:
+            self.assertIn("+corner=ff_hot", handle.readline())
+
     def test_no_corner_fails(self):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_CORNER", None)
