@@ -55,8 +55,9 @@ Cases
 -----
 
 Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
-``DIE_ICOMP_PCT``). R1 scales the PTAT term, so the end dice need a larger PTAT error on the high side: a PTAT gain
-10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1. Icomp three
+``DIE_ICOMP_PCT``). Because R1 scales the PTAT term, a low PTAT gain moves R1 further than a high one of the same
+size. A gain 10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1.
+Icomp three
 times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners scale Icomp by
 0.55 to 1.86 only.
 
@@ -95,10 +96,10 @@ Icarus, which fails the run, so ``model/viogap.sv`` must declare its time unit t
 Results
 -------
 
-The model has run once at each corner, with its parameters fitted from the schematic core, not the extracted one.
-The model bench (``signoff sim signoff/viogap.toml model --corner CORNER --schematic``, model of the first model
-commit) stopped at its whole-circuit fit, so the core, trim and buffer parameters were fitted from its sweeps with
-the fit script's own functions, and the model was compiled from a copy with a time unit added. The last column is
+The first commit of the model has run once at each corner, with its parameters fitted from the schematic core, not
+the extracted one. Its bench (``signoff sim signoff/viogap.toml model --corner CORNER --schematic``) stopped at the
+whole-circuit fit, so the core, trim and buffer parameters were fitted from the bench's sweeps with the fit script's
+own functions, and the model was compiled from a copy with a time unit added. A run takes under a second. The last column is
 the least box TC found by a fine sweep at R1 codes 10 to 21 and every R0 code, for comparison.
 
 =========== ===== ===== ====== ============= ========== ========== ========================================
