@@ -57,9 +57,8 @@ Cases
 Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
 ``DIE_ICOMP_PCT``). Because R1 scales the PTAT term, a low PTAT gain moves R1 further than a high one of the same
 size. A gain 10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1.
-Icomp three
-times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners scale Icomp by
-0.55 to 1.86 only.
+Icomp three times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners
+scale Icomp by 0.55 to 1.86 only.
 
 =========== ================================ ========================================================
 Case        Die                              Expected outcome
