@@ -6,15 +6,12 @@ module trim_case #(
   parameter real DIE_PTAT_PCT  = 0.0,
   parameter real DIE_ICOMP_PCT = 0.0
 );
-  timeunit 1ns;
-  timeprecision 1ps;
 
   // TEST CONDITIONS
   localparam real TARGET_V    = 1.200;
   localparam real SUPPLY_V    = 3.3;
   localparam int  MAX_PASSES  = 6;
-  localparam int  POWER_UP_NS = 1_000_000;
-  localparam int  SETTLE_NS   = 100_000;
+  localparam int  SETTLE      = 1;       // the model is static
   localparam real SWEEP_LOW   = -40.0;
   localparam real SWEEP_HIGH  = 125.0;
   localparam int  SWEEP_STEPS = 165;     // 1 C
@@ -56,7 +53,7 @@ module trim_case #(
 
   task automatic measure(input real temperature, output real value);
     temp_c = temperature;
-    #(SETTLE_NS);
+    #(SETTLE);
     if ($isunknown(trim_r1) || $isunknown(trim_r0) || $isunknown(range))
       $fatal(1, "%s: unknown input r1 %b r0 %b range %b", name, trim_r1, trim_r0, range);
 
@@ -201,8 +198,6 @@ module trim_case #(
     r0_code = 2;
     passes  = 0;
     apply(r1_code, r0_code);
-    if ($time < POWER_UP_NS)
-      #(POWER_UP_NS - $time);
     do begin
       passes++;
       if (passes > MAX_PASSES)
@@ -235,8 +230,6 @@ endmodule
 
 
 module trim_tb;
-  timeunit 1ns;
-  timeprecision 1ps;
 
   // Test dice. Icomp three times and a third of its own value sends R0 to its ends at every corner.
   // R1 scales the PTAT term, so a PTAT gain 10% high takes about 14 codes off R1 and one 9% low

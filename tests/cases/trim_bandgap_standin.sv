@@ -18,8 +18,6 @@ module viogap #(
   input  logic [1:0] trim_r0,
   output real        vref
 );
-  timeunit 1ns;
-  timeprecision 1ps;
 
   localparam real ROOM_K = 300.15;
   localparam real BOLTZMANN_Q = 8.617333e-5;

@@ -21,8 +21,6 @@ module viogap #(
   input  logic [1:0] trim_r0,
   output real        vref
 );
-  timeunit 1ns;
-  timeprecision 1ps;
 
   function automatic real vcore(input real temperature, input integer r1, input integer r0);
     real target, bow, cancel, gain, level;
