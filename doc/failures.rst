@@ -217,10 +217,9 @@ Production trim
   element of a dynamic or unpacked array. Fix: the measurement goes to a scalar, which is then copied into the array.
 - **Icarus refused the test temperatures as parameters** (``sorry: unpacked array parameters are not supported
   yet``). Fix: they are dynamic arrays in the testbench module.
-- **A model file without a time unit drew a warning** once the testbench declared its own (``iverilog -Wall``), and
-  ``trim.py`` fails on any compiler output. Fix: every module of the testbench and of the stand-in declares
-  ``timeunit`` and ``timeprecision``. The model must do the same. The first model file declares none, so the
-  first trim runs on the model used a copy with ``timeunit 1ns; timeprecision 1ps;`` added.
+- **The model drew a time-unit warning** (``iverilog -Wall``) once the testbench declared ``timeunit`` in its
+  modules, and ``trim.py`` fails on any compiler output. The model declares none, and Icarus warns when only some
+  files do. Fix: the testbench and its stand-ins declare no time unit either, and wait one time step a point.
 - **tc_trimmed 11.35 ppm/C at tt** (``model/trim.py`` on the model fitted from the schematic core), against the
   10 ppm/C stretch row. The output is flattest at 1.2032 V, one R1 step above the target, so the trim that holds
   1.200 V leaves one step of slope. Not fixed here: the divider sets that point (0.27% high), and R0 stays chosen

@@ -33,8 +33,7 @@ R1 temperatures             27 C, 85 C               room and hot insertion, mea
 R0 temperatures             -40, 27, 85, 125 C       both ends of the range and the two R1 points
 Supply, range               3.3 V, 1.2 V             tester conditions
 Pass limit                  6                        a die that settles takes two or three
-Power-up wait               1 ms                     past the model's start-up delay
-Settling per point          100 us                   the model is static, so any wait is free
+Wait per point              one time step            the model is static
 Fine sweep                  -40 to 125 C in 1 C      box TC of the trimmed die
 =========================== ======================== =============================================
 
@@ -89,8 +88,8 @@ file into the run folder as ``viogap_params.svh``, compiles ``model/viogap.sv`` 
 non-zero exit of ``vvp``, a missing or repeated figure and any output line that is neither a figure nor a pass or
 passed case line. ``--model`` and ``--bench`` take other files in place of the two sources, for the tests.
 
-Every module of the testbench declares its own time unit. A model file without one then draws a warning from
-Icarus, which fails the run, so ``model/viogap.sv`` must declare its time unit too.
+Neither the testbench nor the model declares a time unit. Icarus warns when only some files declare one, and that
+warning fails the run, so a time unit added to one file must be added to the other as well.
 
 Results
 -------
