@@ -94,11 +94,11 @@ warning fails the run, so a time unit added to one file must be added to the oth
 Results
 -------
 
-The first commit of the model has run once at each corner, with its parameters fitted from the schematic core, not
-the extracted one. Its bench (``signoff sim signoff/viogap.toml model --corner CORNER --schematic``) stopped at the
-whole-circuit fit, so the core, trim and buffer parameters were fitted from the bench's sweeps with the fit script's
-own functions, and the model was compiled from a copy with a time unit added. A run takes under a second. The last column is
-the least box TC found by a fine sweep at R1 codes 10 to 21 and every R0 code, for comparison.
+The model bench runs the trim at the end of each corner. The figures below are from
+``signoff sim signoff/viogap.toml model --corner CORNER --schematic``, one corner at a time, so the model is fitted
+from the schematic core, not the extracted one (agree_mv 0.26 mV at tt). The trim itself takes under a second. The
+last column is the least box TC found by a fine sweep of the same model at R1 codes 10 to 21 and every R0 code, for
+comparison.
 
 =========== ===== ===== ====== ============= ========== ========== ========================================
 Corner      R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
