@@ -220,7 +220,7 @@ Production trim
 - **The model drew a time-unit warning** (``iverilog -Wall``) once the testbench declared ``timeunit`` in its
   modules, and ``trim.py`` fails on any compiler output. The model declares none, and Icarus warns when only some
   files do. Fix: the testbench and its stand-ins declare no time unit either, and wait one time step a point.
-- **tc_trimmed 11.35 ppm/C at tt** (``model/trim.py`` on the model fitted from the schematic core), against the
-  10 ppm/C stretch row. The output is flattest at 1.2032 V, one R1 step above the target, so the trim that holds
-  1.200 V leaves one step of slope. Not fixed here: the divider sets that point (0.27% high), and R0 stays chosen
-  by its curvature (CR4).
+- **tc_trimmed 11.35 ppm/C at tt** (``model``, tt, extracted core), against the 10 ppm/C stretch row. The output
+  is flattest at 1.2032 V, one R1 step above the target, so the trim that holds 1.200 V leaves one step of slope.
+  Not fixed here: the divider sets that point (0.27% high, 2.17 ppm/C with it lowered in a copy of the parameter
+  file), and R0 stays chosen by its curvature (CR4).
