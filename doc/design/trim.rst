@@ -95,26 +95,26 @@ Results
 -------
 
 The model bench runs the trim at the end of each corner. The figures below are from
-``signoff sim signoff/viogap.toml model --corner CORNER``, one corner at a time, with the model fitted from the
-extracted core at tt and ff_hot. At ss_cold the bench stopped on the extracted core in its own sweep at R1 code 31
-(``vref`` left 1.2 V between 25 and -40 C), so that row is from the same run with ``--schematic``. The schematic
-runs at tt and ff_hot gave the same codes and the same TC within 0.001 ppm/C. The trim itself takes under a second.
-The last column is the least box TC found by a fine sweep of the same model at R1 codes 10 to 21 and every R0 code,
-for comparison.
+``signoff sim signoff/viogap.toml model --corner CORNER``, one corner at a time on the branch that merges the model,
+with the model fitted from the extracted core (agree_mv 0.26, 0.43 and 0.16 mV at tt, ss_cold and ff_hot). Runs
+with ``--schematic``, made before the model's sweep deck last changed, gave the same codes and the same TC within
+0.002 ppm/C. The trim itself takes under a
+second. The last column is the least box TC found by a fine sweep of the same model at R1 codes 10 to 21 and every
+R0 code, for comparison.
 
 =========== ========== ===== ===== ====== ============= ========== ========== ===================================
 Corner      Core       R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
                                           (ppm/C)
 =========== ========== ===== ===== ====== ============= ========== ========== ===================================
 tt          extracted  15    2     2      11.35         1, R0 0    30, R0 3   2.14 ppm/C at R1 16, R0 1 (1.2032 V)
-ss_cold     schematic  15    3     2      3.87          1, R0 0    30, R0 3   3.87 ppm/C, the trimmed codes
+ss_cold     extracted  15    3     2      3.88          1, R0 0    30, R0 3   3.88 ppm/C, the trimmed codes
 ff_hot      extracted  14    0     2      9.27          1, R0 0    29, R0 3   0.20 ppm/C at R1 15, R0 0 (1.2030 V)
 =========== ========== ===== ===== ====== ============= ========== ========== ===================================
 
 Every case passes at every corner, and at ff_hot the bcs die leaves R0 code 2 for code 0, the flattest by the
 sweep. The tt figure misses the stretch row (10 ppm/C). The output is flattest at 1.2032 V at tt and 1.2030 V at
 ff_hot, one R1 step above the target, so a trim that holds the output at 1.200 V leaves the slope of one R1 step,
-about 9 ppm/C. R0 code 0 would take 5 ppm/C of that slope away at tt (6.32 ppm/C), but R0 is chosen by its
+about 9 ppm/C. R0 code 0 would take 5 ppm/C of that slope away at tt (6.33 ppm/C), but R0 is chosen by its
 curvature, and code 2 is the flattest. The tc bench on the transistors shows the same at tt (11.14 ppm/C with R1 set
 at 27 C and R0 code 2, 6.75 with code 0). With the divider (``vcore`` over the base voltage, ``DIV0``) 0.27% lower
 in a copy of the tt parameter file, the flattest output moves onto 1.200 V and the trim lands on R1 16 and R0 2
