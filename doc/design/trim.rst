@@ -98,9 +98,8 @@ The model bench runs the trim at the end of each corner. The figures below are f
 ``signoff sim signoff/viogap.toml model --corner CORNER``, one corner at a time on the branch that merges the model,
 with the model fitted from the extracted core (agree_mv 0.26, 0.43 and 0.16 mV at tt, ss_cold and ff_hot). Runs
 with ``--schematic``, made before the model's sweep deck last changed, gave the same codes and the same TC within
-0.002 ppm/C. The trim itself takes under a
-second. The last column is the least box TC found by a fine sweep of the same model at R1 codes 10 to 21 and every
-R0 code, for comparison.
+0.002 ppm/C. The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
+same model at R1 codes 10 to 21 and every R0 code, for comparison.
 
 =========== ========== ===== ===== ====== ============= ========== ========== ===================================
 Corner      Core       R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
