@@ -238,3 +238,22 @@ Model
   measured curve put back. The string current is the sum of both emitter currents, and their ratio moves. Fix: every
   resistor is counted in units of the matched R1 segment, whose drop V_U carries the PTAT gain, so the ratios are flat
   to 2e-6.
+
+Production trim
+---------------
+
+- **The r1_low die failed as out of range in its first pass** (``model/trim.py`` on the stand-in with 2 mV of level
+  per R0 step, tt). At the nominal R0 code the die needed 3.4 mV more than R1 code 0 gives, and only the R0 code
+  chosen in the same pass brought it back in range. Fix: a walk that reaches an end of the R1 range is held there,
+  and the die fails only if the settled codes still want a step beyond it.
+- **vvp crashed with a segmentation fault** (Icarus 13, every case) on a task call whose output argument was an
+  element of a dynamic or unpacked array. Fix: the measurement goes to a scalar, which is then copied into the array.
+- **Icarus refused the test temperatures as parameters** (``sorry: unpacked array parameters are not supported
+  yet``). Fix: they are dynamic arrays in the testbench module.
+- **The model drew a time-unit warning** (``iverilog -Wall``) once the testbench declared ``timeunit`` in its
+  modules, and ``trim.py`` fails on any compiler output. The model declares none, and Icarus warns when only some
+  files do. Fix: the testbench and its stand-ins declare no time unit either, and wait one time step a point.
+- **tc_trimmed 11.35 ppm/C at tt** (``model``, tt, extracted core), against the 10 ppm/C stretch row. The output
+  is flattest at 1.2032 V, one R1 step above the target, so the trim that holds 1.200 V leaves one step of slope.
+  Not fixed here: the divider sets that point (0.27% high, 2.17 ppm/C with it lowered in a copy of the parameter
+  file), and R0 stays chosen by its curvature (CR4).

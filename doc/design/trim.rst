@@ -1,0 +1,145 @@
+Production trim
+===============
+
+The production trim sets the two trim codes of a die from what a tester sees, the output at a few test
+temperatures. R1 sets the level and, because it scales the PTAT term, the slope. R0 scales Icomp R0 and with it the
+hot-end curvature, and leaves the PTAT term alone because each R0 bit switches a matched R1 segment the other way
+(review finding CR4). The trim is run on the real-number model by the testbench ``model/trim_tb.sv`` in Icarus, and
+``model/trim.py`` compiles and runs it for one corner's parameter file.
+
+Flow
+----
+
+Every die starts at the nominal codes, R1 16 and R0 2, on the 1.2 V range at 3.3 V. A pass has two steps:
+
+- R1 is walked one code at a time from its present value towards the target, the mean of ``vref`` at 27 C and 85 C
+  equal to 1.200 V, and stops at the first step that does not bring the mean closer. It then lies within half a step
+  of the target.
+- R0 is tried at all four codes with R1 held. At each code ``vref`` is measured at -40, 27, 85 and 125 C, the
+  least-squares straight line through the four points is removed, and the peak-to-peak residual is the curvature.
+  The code with the least curvature is kept.
+
+Passes repeat until one leaves both codes as they were. Icomp R0 adds a little level at 27 C and 85 C, so a new R0
+code can move R1 by a step. A die whose codes move in the first pass takes at least two.
+
+We choose R0 by the curvature and not by the level or the box TC of the four points. R0 barely moves the level
+(0.2 mV over its four codes at 27 C), and a slope that R0 leaves is R1's to remove, so a choice by level never moves
+R0 and a choice by box TC picks the code with the least tilt instead of the flattest curve.
+
+=========================== ======================== =============================================
+Setting                     Value                    Reason
+=========================== ======================== =============================================
+R1 temperatures             27 C, 85 C               room and hot insertion, mean to 1.200 V
+R0 temperatures             -40, 27, 85, 125 C       both ends of the range and the two R1 points
+Supply, range               3.3 V, 1.2 V             tester conditions
+Pass limit                  6                        a die that settles takes two or three
+Wait per point              one time step            the model is static
+Fine sweep                  -40 to 125 C in 1 C      box TC of the trimmed die
+=========================== ======================== =============================================
+
+The testbench fails (``$fatal``, non-zero exit) on any of these:
+
+- an unknown trim code, before it is driven or at the model's input;
+- ``vref`` NaN or infinite at any point;
+- a code outside 0 to 31 or 0 to 3;
+- a die whose settled R1 walk still wants a step beyond either end of the range;
+- an R1 walk that stops more than half a step from the target, which means R1 is not monotonic;
+- codes still moving after six passes;
+- a case that misses its expected outcome (below).
+
+A walk that reaches the end of the R1 range in an early pass is held there, because the next R0 code can bring the
+die back in range. Only the settled codes count.
+
+Cases
+-----
+
+Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
+``DIE_ICOMP_PCT``). Because R1 scales the PTAT term, a low PTAT gain moves R1 further than a high one of the same
+size. A gain 10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1.
+Icomp three times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners
+scale Icomp by 0.55 to 1.86 only.
+
+=========== ================================ ========================================================
+Case        Die                              Expected outcome
+=========== ================================ ========================================================
+nominal     the corner's own die             box TC at most 40 ppm/C, printed as ``tc_trimmed_ppm``
+bcs         the nominal die at ff_hot        R0 leaves code 2 and is the flattest code by the sweep
+r1_low      PTAT +10%, Icomp x3              R1 0 to 4, R0 0
+r1_high     PTAT -9%, Icomp x1/3             R1 27 to 31, R0 3
+=========== ================================ ========================================================
+
+The bcs case runs only with the ff_hot parameter file, where the hbt corner is bcs and Icomp is 1.86 times its
+typical value, so the best R0 code is below 2. The flattest code by the fine sweep is worked out after the trim
+for this check only. The trim itself never reads it.
+
+The bench prints the nominal die's ``tc_trimmed_ppm``, ``r1_code``, ``r0_code`` and ``passes``, and the codes and
+passes of the end dice, as ``name = number`` lines, with one line per case and one per pass beside them.
+
+Running it
+----------
+
+::
+
+    python3 model/trim.py --params build/.../viogap_params.svh --corner tt [--out DIR]
+
+The corner defaults to ``SIGNOFF_CORNER``, so the model bench needs only ``--params``. The script copies the parameter
+file into the run folder as ``viogap_params.svh``, compiles ``model/viogap.sv`` and the testbench with
+``iverilog -g2012 -Wall``, runs ``vvp`` and prints the figures again. It fails on a compile error or warning, a
+non-zero exit of ``vvp``, a missing or repeated figure and any output line that is neither a figure nor a pass or
+passed case line. ``--model`` and ``--bench`` take other files in place of the two sources, for the tests.
+
+Neither the testbench nor the model declares a time unit. Icarus warns when only some files declare one, and that
+warning fails the run, so a time unit added to one file must be added to the other as well.
+
+Results
+-------
+
+The model bench runs the trim at the end of each corner. The figures below are from
+``signoff sim signoff/viogap.toml model --corner CORNER``, one corner at a time on the branch that merges the model,
+with the model fitted from the extracted core (agree_mv 0.26, 0.43 and 0.16 mV at tt, ss_cold and ff_hot). Runs
+with ``--schematic``, made before the model's sweep deck last changed, gave the same codes and the same TC within
+0.002 ppm/C. The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
+same model at R1 codes 10 to 21 and every R0 code, for comparison.
+
+=========== ========== ===== ===== ====== ============= ========== ========== ===================================
+Corner      Core       R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
+                                          (ppm/C)
+=========== ========== ===== ===== ====== ============= ========== ========== ===================================
+tt          extracted  15    2     2      11.35         1, R0 0    30, R0 3   2.14 ppm/C at R1 16, R0 1 (1.2032 V)
+ss_cold     extracted  15    3     2      3.88          1, R0 0    30, R0 3   3.88 ppm/C, the trimmed codes
+ff_hot      extracted  14    0     2      9.27          1, R0 0    29, R0 3   0.20 ppm/C at R1 15, R0 0 (1.2030 V)
+=========== ========== ===== ===== ====== ============= ========== ========== ===================================
+
+Every case passes at every corner, and at ff_hot the bcs die leaves R0 code 2 for code 0, the flattest by the
+sweep. The tt figure misses the stretch row (10 ppm/C). The output is flattest at 1.2032 V at tt and 1.2030 V at
+ff_hot, one R1 step above the target, so a trim that holds the output at 1.200 V leaves the slope of one R1 step,
+about 9 ppm/C. R0 code 0 would take 5 ppm/C of that slope away at tt (6.33 ppm/C), but R0 is chosen by its
+curvature, and code 2 is the flattest. The tc bench on the transistors shows the same at tt (11.14 ppm/C with R1 set
+at 27 C and R0 code 2, 6.75 with code 0). With the divider (``vcore`` over the base voltage, ``DIV0``) 0.27% lower
+in a copy of the tt parameter file, the flattest output moves onto 1.200 V and the trim lands on R1 16 and R0 2
+with 2.17 ppm/C.
+
+Stand-in models
+---------------
+
+The tests run the trim on two stand-in models, both in ``tests/cases``. The first is a parabola in temperature whose
+flattest R0 code and R1 target are set by its parameter file. The second follows the core equation, VBE1 with its
+VT ln T bow, a PTAT term scaled by R1 and an Icomp R0 that grows 2 times every 10 C, with Icomp R0 at 125 C set so
+that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. Like the model, it is flattest one R1
+step above the target. ``make test`` runs every row below through ``trim.py``:
+
+=================================== ========== ========== ======== ==========================================
+Stand-in die                        R1         R0         Passes   Outcome
+=================================== ========== ========== ======== ==========================================
+parabola, known codes R1 15, R0 1   15         1          3        box TC 0.000 ppm/C, exact codes
+parabola, R0 1 flattest but tilted  15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
+parabola, known codes at ff_hot     15         1          3        bcs case passes, R0 left code 2
+parabola on 16 and 2 at ff_hot      16         2          1        bcs case fails, as it must
+core equation, tt                   15         2          2        box TC 13.6 ppm/C, end dice at 1 and 31
+core equation, bcs die at ff_hot    15         0          2        bcs case passes
+codes that flip on every pass       10 / 20    3 / 0      6        fails on the pass limit
+die that needs R1 code 36           31         2          2        fails, R1 code 32 outside 0 to 31
+NaN below -20 C                     16                             fails at the first R0 point at -40 C
+R0 code never set (planted bug)                                    fails, unknown trim code
+missing or garbled parameter file                                  fails before the bench runs
+=================================== ========== ========== ======== ==========================================
