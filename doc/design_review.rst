@@ -51,9 +51,9 @@ Review of the plan
        100 us.
      - blocks settle_supply
      - The bound on Icomp R0 is withdrawn (FC1). The start-up clamp on ``leak`` keeps the small-signal time constant.
-     - ``block_core_startup_code3`` (R0 code 3, extracted core, two-tap clamp): 64.5 us on the 1.2 V range and
-       65.1 us on the 2.4 V range at ff_hot. Row settle_supply (R0 code 2) at every corner in CI. ``make icomp-lag``
-       (3 ms at 125 C): ``vref`` within 0.1% after 32.5 us, 51 us with a forced 5.2% vcore overshoot.
+     - ``block_core_startup_code3`` (R0 code 3, extracted core, two-tap clamp): 62.2 us on the 1.2 V range and
+       62.8 us on the 2.4 V range at ff_hot. Row settle_supply (R0 code 2) at every corner in CI. ``make icomp-lag``
+       (3 ms at 125 C): ``vref`` within 0.1% after 32.3 us, 51 us with a forced 5.2% vcore overshoot.
    * - DR6
      - Icomp carries the shot noise of a picoampere leakage.
      - blocks noise
@@ -137,7 +137,7 @@ Review of the first circuit
      - A clamp holds ``leak`` between the divider taps ``rb_10`` and ``rb_9`` (0.443 to 0.445 V) during start-up,
        released by a core-local timer.
      - ``block_core_startup_code3`` prints ``leak`` and Icomp (ff_hot, R0 code 3). ``make icomp-lag``: Icomp
-       within 1% 134 us after the ramp at 125 C, ``vref`` within 0.1% after 32.5 us. The clamp also holds on a 1 ms
+       within 1% 121 us after the ramp at 125 C, ``vref`` within 0.1% after 32.3 us. The clamp also holds on a 1 ms
        ramp (startup_slow).
    * - FC5
      - The sink at ``r0`` left saturation, so Icomp grew 1.6 times from R0 code 0 to 3.
@@ -193,7 +193,7 @@ Review of the revised compensation
      - blocks settle_supply
      - Start-up clamp on ``leak`` (FC4).
      - ``make icomp-lag``: a forced 5.2% ``vcore`` overshoot after the clamp lets go takes ``vref`` 51 us to
-       settle at 125 C, a 10% one 98 us. The start-up peak rows keep the overshoot under 2.2%.
+       settle at 125 C, a 10% one 85 us. The start-up peak rows keep the overshoot under 2.2%.
    * - CR3
      - The R0 node sat at 27 to 67 mV, so no sink saturated.
      - blocks icomp_spread

@@ -84,8 +84,8 @@ Core and loop
   against 100 us (DR5). The clamp held ``leak`` at the tap ``rb_10``, 0.42 V, which is 31 mV under its 0.451 V
   operating point at ff_hot, so Icomp started at 45% of its value and recovered on the leakage with a time constant
   of about 60 us. Fix: a second clamp device from the next tap up, ``rb_9`` (0.48 V), with the two on-resistances
-  (0.72/10 and 0.45/10 um) putting ``leak`` at 0.443 to 0.445 V: 64.5 us on the 1.2 V range and 65.1 us on the
-  2.4 V range at ff_hot, 32.5 us at tt and 125 C (``signoff sim`` of the same bench on the extracted core).
+  (0.72/10 and 0.45/10 um) putting ``leak`` at 0.443 to 0.445 V: 62.2 us on the 1.2 V range and 62.8 us on the
+  2.4 V range at ff_hot, 32.3 us at tt and 125 C (``signoff sim`` of the same bench on the extracted core).
 - **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
   times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
   but a gain of 10, so 75 times the leakage). Not fixed; the circuit holds VCB at -0.02 V, where the device is flat.

@@ -30,7 +30,7 @@ start-up, R0 code 3 (us)        51.2       98.7       28.9       38.0       30.3
   the make target also prints function_tt, which is a typical-corner row (1%), as missed at mos ss with res bcs.
   The trim covers -4% to +4%.
 - The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) took 98.7 us at ff, 3.0 V, 125 C, at the
-  edge of the 100 us band. With the two-tap leak clamp it takes 63.7 us there and 38.6 us at ss, 3.0 V, 125 C
+  edge of the 100 us band. With the two-tap leak clamp it takes 61.0 us there and 40.4 us at ss, 3.0 V, 125 C
   (``signoff sim benches/crossings/crossings.toml block_core_startup_code3``, one corner each). The other columns of
   this table were not rerun after the clamp change.
 
@@ -104,17 +104,17 @@ and times Icomp to within 1% of its DC value. A second run lifts ``vcore`` with 
 Pulse into vcore                vcore peak lowest       Icomp 99%    vref 0.1%
                                 over DC    ``leak``     (us)         (us)
 =============================== ========== ============ ============ ==========
-none                            1.005      0 V          134          32.5
-6.6 uA                          1.036      -0.028 V     222          48.2
-6.7 uA                          1.052      -0.185 V     241          51.0
-7.0 uA                          1.100      -0.341 V     288          98.0
+none                            1.005      0 V          121          32.3
+6.6 uA                          1.036      -0.025 V     219          48.2
+6.7 uA                          1.052      -0.182 V     234          51.0
+7.0 uA                          1.100      -0.338 V     275          85.2
 =============================== ========== ============ ============ ==========
 
 Icomp is 147 nA at 125 C and ``leak`` sits at 0.435 V. Both times count from the start of the ramp, and ``leak``
-starts at 0 V. The table is the run with the two-tap leak clamp (extracted core). Icomp takes 134 us to come within 1%
-even without a pulse, while ``vref`` is inside its 0.1% band after 32.5 us, because the last percent of Icomp is about
+starts at 0 V. The table is the run with the two-tap leak clamp (extracted core, commit d7a5015). Icomp takes 121 us to come
+within 1% even without a pulse, while ``vref`` is inside its 0.1% band after 32.3 us, because the last percent of Icomp is about
 30 uV at ``vref``. A pulse that lifts ``vcore`` by 5.2% after the clamp has let go (the case of CR2) drags ``leak``
 below ground through the Qleak collector-base capacitance, and ``vref`` then takes 51 us. A 10% overshoot, twice what
-the start-up peak rows allow, takes 98 us. The pulse current was chosen from a sweep of ``kick`` (6.2 uA lifted
+the start-up peak rows allow, takes 85 us. The pulse current was chosen from a sweep of ``kick`` (6.2 uA lifted
 ``vcore`` by 0.5%, 8 uA by 26%). With the first clamp, from the tap ``rb_10`` alone, the same runs gave 41.1 us
 without a pulse and 69.9 us with a 3.9% overshoot.

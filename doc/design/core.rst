@@ -214,15 +214,16 @@ The clamp only works if ``vcore`` has finished its overshoot before ``start`` fa
 =================================================== =========== =========== ===================================
 Start-up, extracted core                            one tap     two taps    Run
 =================================================== =========== =========== ===================================
-settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    64.5 us     ``block_core_startup_code3``
-settle_supply, ff_hot, R0 code 3, 2.4 V range       --          65.1 us     same, ``--at range=1``
-settle_supply, ff 3.0 V 125 C, R0 code 3            98.7 us     63.7 us     same, crossing ``ff_low_hot``
-settle_supply, ss 3.0 V 125 C, R0 code 3            --          38.6 us     same, crossing ``ss_low_hot``
-settle_supply, tt 125 C, R0 code 3                  53.2 us     32.5 us     same, ``--corner tt --at temp=125``
+settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    62.2 us     ``block_core_startup_code3``
+settle_supply, ff_hot, R0 code 3, 2.4 V range       --          62.8 us     same, ``--at range=1``
+settle_supply, ff 3.0 V 125 C, R0 code 3            98.7 us     61.0 us     same, crossing ``ff_low_hot``
+settle_supply, ss 3.0 V 125 C, R0 code 3            --          40.4 us     same, crossing ``ss_low_hot``
+settle_supply, tt 125 C, R0 code 3                  53.2 us     32.3 us     same, ``--corner tt --at temp=125``
 =================================================== =========== =========== ===================================
 
 The one-tap column is the CI run at commit 4c4f8c4 and ``make crossings`` (ff 3.0 V), and one ``signoff sim`` run
-at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extracted core after the change. The
+at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extracted core of commit d7a5015 (clamp
+devices 0.72/10 and 0.45/10 um). The
 rows settle_supply and startup_slow at the three corners (R0 code 2) come from the CI run named in the README.
 
 Sizes
