@@ -31,5 +31,12 @@ print ileak icomp runit vbase vout > comp_op.txt
 noise v(vref) vdd dec 1 1k 1k 1
 setplot noise1
 print all > noise.txt
+
+* SPECTRUM
+* The spot analysis above leaves its density in noise1, so this one's is noise2.
+noise v(vref) vdd dec 10 10 1meg
+setplot noise2
+set wr_singlescale
+wrdata noise_sweep.dat onoise_spectrum
 .endc
 .end

@@ -22,5 +22,9 @@ set wr_singlescale
 wrdata psrr.dat v(vref) v(xdut.vcore)
 ac lin 1 100k 100k
 wrdata psrr_100k.dat v(vref) v(xdut.vcore)
+
+* SPECTRUM
+ac dec 10 10 10meg
+wrdata psrr_sweep.dat v(vref) v(xdut.vcore)
 .endc
 .end
