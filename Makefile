@@ -8,7 +8,8 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag clean
+.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag \
+        datasheet clean
 
 all: netlists
 
@@ -101,6 +102,29 @@ tc-codes: $(NETLISTS)
 # Icomp to 99% after a 10 us ramp at 125 C with tt models, then with a forced vcore overshoot
 icomp-lag: $(NETLISTS)
 	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,6.7e-6,7e-6 -j 4 --out build/icomp_lag
+
+# DATASHEET
+# Outside CI. The plots are committed beside doc/plots.py, which alone imports matplotlib, from a venv
+# under build. The mismatch histogram reads the make mismatch run, which is too long to repeat here.
+DATASHEET        := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+MISMATCH_RUN     ?= build/mismatch/all
+MISMATCH_COMMIT  ?=
+PLOT_PYTHON      := build/plot-env/bin/python3
+
+datasheet: netlists layout-extracted layout-picture $(PLOT_PYTHON)
+	@test -d $(MISMATCH_RUN)/spec/mismatch || { echo "no mismatch run in $(MISMATCH_RUN): make mismatch"; exit 1; }
+	signoff sim $(CONFIG) compensation --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/compensation
+	signoff sim $(CONFIG) psrr noise --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/spectra
+	signoff sim $(CONFIG) startup --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/startup
+	signoff sim $(CONFIG) range_step --corner tt --at cload=10p,100p -j 2 --out $(DATASHEET)/range_step
+	signoff sim $(CONFIG) codes --corner tt --out $(DATASHEET)/codes
+	$(PLOT_PYTHON) doc/plots.py --runs $(DATASHEET) --mismatch $(MISMATCH_RUN) \
+	    $(if $(MISMATCH_COMMIT),--mismatch-commit $(MISMATCH_COMMIT)) --out doc/plots
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plot-env
+	build/plot-env/bin/pip install --quiet matplotlib
 
 clean:
 	rm -rf build
