@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
 .PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag \
-        datasheet clean
+        datasheet datasheet-table clean
 
 all: netlists
 
@@ -121,6 +121,14 @@ datasheet: netlists layout-extracted layout-picture $(PLOT_PYTHON)
 	signoff sim $(CONFIG) codes --corner tt --out $(DATASHEET)/codes
 	$(PLOT_PYTHON) doc/plots.py --runs $(DATASHEET) --mismatch $(MISMATCH_RUN) \
 	    $(if $(MISMATCH_COMMIT),--mismatch-commit $(MISMATCH_COMMIT)) --out doc/plots
+
+# The characteristics table of the datasheet, from a whole sign-off run named by RUN_NAME (for example CI 39304b7)
+SIGNOFF_RUN ?= build/signoff/viogap
+RUN_NAME    ?=
+
+datasheet-table:
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	python3 doc/datasheet_table.py --run $(SIGNOFF_RUN) --name "$(RUN_NAME)" --out doc/datasheet_table.inc
 
 $(PLOT_PYTHON):
 	python3 -m venv build/plot-env

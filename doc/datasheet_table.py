@@ -84,6 +84,8 @@ def number(value):
 
 
 def status_text(status, values):
+    if status == "error":
+        return "run failed"
     if not values or status == "not run":
         return "not run"
     return {"pass": "met", "pending": "unmet, pending"}.get(status, "unmet")

@@ -135,7 +135,7 @@ def commit():
     if head.returncode != 0:
         raise MeasureError("the plots must name a commit")
     changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "benches", "design", "signoff",
-                              "layout"], capture_output=True, text=True).stdout.strip()
+                              "Makefile"], capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with local changes" if changed else "")
 
 

@@ -151,11 +151,12 @@ class TableTest(unittest.TestCase):
         self.assertEqual(rows["sigma"][1:4], ["5.2", "5.2", "5.2"])
 
     def test_status_and_source(self):
-        rows = self.rows(["function", "psrr", "noise", "line_regulation"])
+        rows = self.rows(["function", "psrr", "noise", "tc", "line_regulation"])
         self.assertEqual(rows["function"][7], "met")
         self.assertEqual(rows["function"][6], "extracted core, CI abc1234")
         self.assertEqual(rows["psrr"][7], "unmet")
-        self.assertEqual(rows["noise"][7], "not run")
+        self.assertEqual(rows["noise"][7], "run failed")
+        self.assertEqual(rows["tc"][7], "not run")
         self.assertEqual(rows["line_regulation (stretch)"][7], "not run")
 
     def test_model_rows_left_out(self):
