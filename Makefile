@@ -106,6 +106,8 @@ icomp-lag: $(NETLISTS)
 # DATASHEET
 # Outside CI. The plots are committed beside doc/plots.py, which alone imports matplotlib, from a venv
 # under build. The mismatch histogram reads the make mismatch run, which is too long to repeat here.
+# A run that misses a row still leaves its curves, so the runs go on after a failure, and the plot
+# script fails on any curve that a run did not write.
 DATASHEET        := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 MISMATCH_RUN     ?= build/mismatch/all
@@ -114,11 +116,11 @@ PLOT_PYTHON      := build/plot-env/bin/python3
 
 datasheet: netlists layout-extracted layout-picture $(PLOT_PYTHON)
 	@test -d $(MISMATCH_RUN)/spec/mismatch || { echo "no mismatch run in $(MISMATCH_RUN): make mismatch"; exit 1; }
-	signoff sim $(CONFIG) compensation --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/compensation
-	signoff sim $(CONFIG) psrr noise --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/spectra
-	signoff sim $(CONFIG) startup --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/startup
-	signoff sim $(CONFIG) range_step --corner tt --at cload=10p,100p -j 2 --out $(DATASHEET)/range_step
-	signoff sim $(CONFIG) codes --corner tt --out $(DATASHEET)/codes
+	-signoff sim $(CONFIG) compensation --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/compensation
+	-signoff sim $(CONFIG) psrr noise --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/spectra
+	-signoff sim $(CONFIG) startup --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/startup
+	-signoff sim $(CONFIG) range_step --corner tt --at cload=10p,100p -j 2 --out $(DATASHEET)/range_step
+	-signoff sim $(CONFIG) codes --corner tt --out $(DATASHEET)/codes
 	$(PLOT_PYTHON) doc/plots.py --runs $(DATASHEET) --mismatch $(MISMATCH_RUN) \
 	    $(if $(MISMATCH_COMMIT),--mismatch-commit $(MISMATCH_COMMIT)) --out doc/plots
 

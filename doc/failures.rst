@@ -205,9 +205,11 @@ Simulation
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.
-- **Operating point at 27 C failed once the clamp had two taps** (``tc`` at tt and ss_cold, ``noise``, ``buffer_loop``
-  and ``startup_slow`` at tt, in the clean CI run of 39304b7). gmin and source stepping failed and the transient
-  operating point stopped on a time step too small at ``xql_0``. The clamp timer node ``start`` and ``leak`` had no
-  guess, and ``leak`` carries femtoamperes at 27 C. Fix: the benches guess ``start`` at 0 V (``benches/dut.inc``, the
-  loop and headroom benches), and the benches with abstol 1e-15 (``tc``, ``compensation``, ``codes``) also guess
-  ``leak`` at 0.18 V, its value at 27 C and tt.
+- **Operating point near 27 C failed once the clamp had two taps** (``tc`` at tt and ss_cold, ``compensation`` at tt
+  and ss_cold, ``noise``, ``buffer_loop``, ``line`` and ``startup_slow`` at tt, in the clean CI run of 39304b7). gmin
+  and source stepping failed and the transient operating point stopped on a time step too small at ``xql_0``. The
+  clamp timer node ``start`` and ``leak`` had no guess, and ``leak`` carries femtoamperes at 27 C. Guessing ``start``
+  at 0 V (``benches/dut.inc``, the loop and headroom benches) fixed ``noise`` and ``buffer_loop`` at tt. Guessing
+  ``leak`` at 0.18 V, its value at 27 C, and abstol 1e-14 in place of 1e-15 fixed ``tc`` at ss_cold (11.27 ppm/C).
+  Open: at tt the whole circuit still fails its DC solution at 25 C and 30 C, in a fresh operating point and within a
+  1 C temperature sweep that starts from a converged 27 C, so the ``tc`` and ``compensation`` sweeps fail at tt.

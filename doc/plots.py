@@ -279,17 +279,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     here = commit()
     os.makedirs(args.out, exist_ok=True)
-    try:
-        for name, (run_name, draw) in PLOTS.items():
-            if run_name == "mismatch":
-                run, made = args.mismatch, args.mismatch_commit or here
-            else:
-                run, made = os.path.join(args.runs, run_name), here
-            source = f"signoff sim run {os.path.relpath(run, ROOT)}, commit {made}; extracted core, other blocks schematic"
+    failed = []
+    for name, (run_name, draw) in PLOTS.items():
+        if run_name == "mismatch":
+            run, made = args.mismatch, args.mismatch_commit or here
+        else:
+            run, made = os.path.join(args.runs, run_name), here
+        source = f"signoff sim run {os.path.relpath(run, ROOT)}, commit {made}; extracted core, other blocks schematic"
+        try:
             draw(run, os.path.join(args.out, name + ".png"), source)
-            print(f"drew {name}.png from {os.path.relpath(run, ROOT)}")
-    except MeasureError as error:
-        print(f"plots: {error}", file=sys.stderr)
+        except MeasureError as error:
+            print(f"plots: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        print(f"drew {name}.png from {os.path.relpath(run, ROOT)}")
+    if failed:
+        print(f"plots: not drawn: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 
