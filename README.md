@@ -7,6 +7,8 @@ extraction. A beta-multiplied collector-base leakage (Icomp, 96 Qleak units into
 of the hot-end curvature, R1 and R0 are trimmed from static pins, and a two-stage Miller buffer with an rppd ladder
 sets gain 1 or 2 and drives 10 to 100 pF.
 
+The datasheet, with the electrical characteristics and typical curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
  vdd ──┬───────────────┬──────────────────────────────┬───────────────────┐
        │               │                              │                   │
@@ -109,6 +111,7 @@ Longer sweeps run outside CI, and their results, failures too, are kept in `doc/
 | `make tc-codes` | tc at R0 codes 0, 1 and 3 at the three corners |
 | `make icomp-lag` | Icomp after a 10 us ramp at 125 C over 3 ms, then with a forced 5% vcore overshoot |
 | `make layout-picture` | the picture of the drawn core, `layout/viogap_core.png` |
+| `make datasheet` | the datasheet's curves at the three corners, drawn into `doc/plots` (matplotlib in a venv under `build`) |
 
 ## Ports
 
