@@ -140,6 +140,19 @@ def commit():
 
 
 # PLOTS
+# A curve that cannot be read is marked in its picture, the rest are drawn, and the script then fails.
+
+class Missing:
+    def __init__(self):
+        self.errors = []
+
+    def read(self, label, reader, *args, **settings):
+        try:
+            return reader(*args, **settings)
+        except MeasureError as error:
+            self.errors.append(f"{label}: {error}")
+            return None
+
 
 def figure(rows=1, columns=1, width=6.4, height=3.6):
     import matplotlib
@@ -149,88 +162,110 @@ def figure(rows=1, columns=1, width=6.4, height=3.6):
     return pyplot, shape, axes
 
 
-def save(pyplot, shape, path, source):
+def save(pyplot, shape, path, source, missing):
     shape.text(0.01, 0.005, source, fontsize=6, color="0.35", ha="left", va="bottom")
     shape.tight_layout(rect=(0, 0.03, 1, 1))
     shape.savefig(path, dpi=100)
     pyplot.close(shape)
     if os.path.getsize(path) > MAX_BYTES:
         raise MeasureError(f"{path} is over {MAX_BYTES} bytes")
+    if missing.errors:
+        raise MeasureError("; ".join(missing.errors))
+
+
+def mark_failed(axis, label):
+    axis.plot([], [], " ", label=f"{label}: run failed")
 
 
 def plot_temperature(run, out, source):
+    missing = Missing()
     pyplot, shape, axes = figure(1, 3, width=9.0, height=3.4)
     for axis, corner in zip(axes[0], CORNERS):
-        folder = run_folder(run, "compensation", corner)
+        folder = missing.read(corner, run_folder, run, "compensation", corner)
         for prefix, style, label in (("on", "-", "with Icomp"), ("off", "--", "without Icomp")):
-            temperatures, values = temperature_curve(folder, prefix)
-            axis.plot(temperatures, [1e3 * (value - 1.2) for value in values], style, color=COLOURS[corner],
-                      label=label)
+            curve = folder and missing.read(f"{corner} {label}", temperature_curve, folder, prefix)
+            if curve:
+                axis.plot(curve[0], [1e3 * (value - 1.2) for value in curve[1]], style, color=COLOURS[corner],
+                          label=label)
+        if not folder or not axis.lines:
+            axis.text(0.5, 0.5, "run failed", transform=axis.transAxes, ha="center", color="0.35")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("temperature (C)")
+        axis.set_xlim(-45, 130)
         axis.grid(alpha=0.3)
+        if axis.lines:
+            axis.legend(fontsize=7)
     axes[0][0].set_ylabel("vref - 1.2 V (mV)")
-    axes[0][0].legend(fontsize=7)
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, missing)
 
 
-def plot_rejection(run, out, source):
+def plot_spectra(run, out, source, bench, file_name, reader, ylabel, logarithmic):
+    missing = Missing()
     pyplot, shape, axes = figure()
     axis = axes[0][0]
     for corner in CORNERS:
         for rng, style in ((0, "--"), (1, "-")):
-            frequencies, rejection = rejection_curve(os.path.join(run_folder(run, "psrr", corner, range=rng),
-                                                                  "psrr_sweep.dat"))
-            axis.semilogx(frequencies, rejection, style, color=COLOURS[corner],
-                          label=f"{corner}, {1.2 * (1 + rng):.1f} V")
+            label = f"{corner}, {1.2 * (1 + rng):.1f} V"
+            folder = missing.read(label, run_folder, run, bench, corner, range=rng)
+            curve = folder and missing.read(label, reader, os.path.join(folder, file_name))
+            if curve:
+                axis.plot(curve[0], curve[1], style, color=COLOURS[corner], label=label)
+            else:
+                mark_failed(axis, label)
+    axis.set_xscale("log")
+    if logarithmic:
+        axis.set_yscale("log")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR at vref (dB)")
+    axis.set_ylabel(ylabel)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, missing)
+
+
+def plot_rejection(run, out, source):
+    plot_spectra(run, out, source, "psrr", "psrr_sweep.dat", rejection_curve, "PSRR at vref (dB)", False)
 
 
 def plot_noise(run, out, source):
-    pyplot, shape, axes = figure()
-    axis = axes[0][0]
-    for corner in CORNERS:
-        for rng, style in ((0, "-"), (1, "--")):
-            frequencies, density = noise_curve(os.path.join(run_folder(run, "noise", corner, range=rng),
-                                                            "noise_sweep.dat"))
-            axis.loglog(frequencies, density, style, color=COLOURS[corner],
-                        label=f"{corner}, {1.2 * (1 + rng):.1f} V")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("noise at vref (nV/rtHz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    save(pyplot, shape, out, source)
+    plot_spectra(run, out, source, "noise", "noise_sweep.dat", noise_curve, "noise at vref (nV/rtHz)", True)
 
 
 def plot_startup(run, out, source):
+    missing = Missing()
     pyplot, shape, axes = figure(1, 2, width=9.0, height=3.4)
     for axis, rng in zip(axes[0], (0, 1)):
         for corner in CORNERS:
-            times, values = waveform(os.path.join(run_folder(run, "startup", corner, range=rng), "wave.dat"))
-            axis.plot([1e6 * time for time in times], values, color=COLOURS[corner], label=corner)
+            folder = missing.read(f"{corner} range {rng}", run_folder, run, "startup", corner, range=rng)
+            curve = folder and missing.read(f"{corner} range {rng}", waveform, os.path.join(folder, "wave.dat"))
+            if curve:
+                axis.plot([1e6 * time for time in curve[0]], curve[1], color=COLOURS[corner], label=corner)
+            else:
+                mark_failed(axis, corner)
         axis.set_title(f"{1.2 * (1 + rng):.1f} V range", fontsize=9)
         axis.set_xlabel("time from ramp start (us)")
         axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
     axes[0][0].set_ylabel("vref (V)")
-    axes[0][0].legend(fontsize=7)
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, missing)
 
 
 def plot_range_step(run, out, source):
+    missing = Missing()
     pyplot, shape, axes = figure()
     axis = axes[0][0]
     for cload, style in (("10p", "--"), ("100p", "-")):
-        times, values = waveform(os.path.join(run_folder(run, "range_step", "tt", cload=cload), "wave.dat"))
-        axis.plot([1e6 * time for time in times], values, style, color=COLOURS["tt"], label=f"tt, {cload}F")
+        label = f"tt, {cload}F"
+        folder = missing.read(label, run_folder, run, "range_step", "tt", cload=cload)
+        curve = folder and missing.read(label, waveform, os.path.join(folder, "wave.dat"))
+        if curve:
+            axis.plot([1e6 * time for time in curve[0]], curve[1], style, color=COLOURS["tt"], label=label)
+        else:
+            mark_failed(axis, label)
     axis.set_xlabel("time (us), range pin rises at 50 us and falls at 150 us")
     axis.set_ylabel("vref (V)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, missing)
 
 
 def plot_mismatch(run, out, source):
@@ -244,19 +279,19 @@ def plot_mismatch(run, out, source):
     axis.set_xlabel("vref before trim, 1.2 V range, tt (mV)")
     axis.set_ylabel("samples")
     axis.grid(alpha=0.3)
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, Missing())
 
 
 def plot_codes(run, out, source):
     folder = run_folder(run, "codes", "tt")
+    curves = [code_curve(os.path.join(folder, "codes_r1.dat"), 32), code_curve(os.path.join(folder, "codes_r0.dat"), 4)]
     pyplot, shape, axes = figure(1, 2, width=9.0, height=3.4)
-    for axis, (name, count, other) in zip(axes[0], (("r1", 32, "R0 code 2"), ("r0", 4, "R1 code 16"))):
-        codes, values = code_curve(os.path.join(folder, f"codes_{name}.dat"), count)
+    for axis, (codes, values), label in zip(axes[0], curves, ("R1 code (R0 code 2)", "R0 code (R1 code 16)")):
         axis.plot(codes, values, "o-", color=COLOURS["tt"], markersize=3)
-        axis.set_xlabel(f"{name.upper()} code ({other})")
+        axis.set_xlabel(label)
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("vref at 27 C (V)")
-    save(pyplot, shape, out, source)
+    save(pyplot, shape, out, source, Missing())
 
 
 PLOTS = {
@@ -285,14 +320,16 @@ def main(argv=None):
             run, made = args.mismatch, args.mismatch_commit or here
         else:
             run, made = os.path.join(args.runs, run_name), here
-        source = f"signoff sim run {os.path.relpath(run, ROOT)}, commit {made}; extracted core, other blocks schematic"
+        place = os.path.abspath(run)
+        place = "build/" + place.split("/build/", 1)[1] if "/build/" in place else os.path.relpath(place, ROOT)
+        source = f"signoff sim run {place}, commit {made}; extracted core, other blocks schematic"
         try:
             draw(run, os.path.join(args.out, name + ".png"), source)
         except MeasureError as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed.append(name)
             continue
-        print(f"drew {name}.png from {os.path.relpath(run, ROOT)}")
+        print(f"drew {name}.png from {place}")
     if failed:
         print(f"plots: not drawn: {', '.join(failed)}", file=sys.stderr)
         return 1
