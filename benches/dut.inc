@@ -7,9 +7,8 @@ Vtarget target 0 {1.2*(1+range)}
 
 * Operating-point guesses near the live state. Without them a mismatch sample
 * can spend many minutes in source stepping; the op still solves the circuit.
-* The clamp timer node start is guessed at 0 V, its running value, because
-* without it the operating point at 27 C stalled at the Qleak units once the
-* clamp had two taps.
+* start and leak are guessed at their values at 27 C, because without them the
+* operating point at 27 C stalled at the Qleak units once the clamp had two taps.
 .nodeset v(xdut.vcore)=1.2 v(xdut.xchip.nodec)=2.1 v(xdut.xchip.kick)=0.8
 + v(xdut.xchip.ib_loop)=2.1 v(xdut.xchip.ib_buf)=2.5 v(xdut.xchip.core_c1)=1.3 v(xdut.xchip.core_c2)=1.3
-+ v(xdut.xchip.xcore.start)=0
++ v(xdut.xchip.xcore.start)=0 v(xdut.xchip.xcore.leak)=0.18
