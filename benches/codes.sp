@@ -3,7 +3,9 @@ viogap output against the R1 and R0 trim codes at 27 C
 .include design/viogap.spice
 
 * The leakage and fold nodes carry femtoamperes, under the default abstol of 1 pA.
-.option abstol=1e-14
+* gmin stepping starts from the guesses below rather than from a failed Newton
+* run (noopiter), because at tt some codes failed their operating point otherwise.
+.option abstol=1e-14 noopiter
 
 * TRIM PINS FROM THE CODES
 .param bit4={floor(r1code/16) - 2*floor(r1code/32)}
