@@ -46,24 +46,9 @@ set num_threads=1
 set wr_singlescale
 save v(vref)
 
-* R1 CODES AT R0 CODE 2
+* R0 CODES AT R1 CODE 16
 * reset restores the corner's .temp, so the temperature is set after it.
 setplot const
-let r1out = vector(32)
-foreach r1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam r1code = $r1
-  reset
-  option temp = 27
-  op
-  if abs(v(vref)/1.2 - 1) < 0.1
-    let r1out[$r1] = v(vref)
-  else
-    echo "vref at R1 code $r1 is not near 1.2 V"
-    quit 1
-  end
-end
-
-* R0 CODES AT R1 CODE 16
 let r0out = vector(4)
 alterparam r1code = 16
 foreach r0 0 1 2 3
@@ -75,6 +60,23 @@ foreach r0 0 1 2 3
     let r0out[$r0] = v(vref)
   else
     echo "vref at R0 code $r0 is not near 1.2 V"
+    quit 1
+  end
+end
+
+* R1 CODES AT R0 CODE 2
+setplot const
+let r1out = vector(32)
+alterparam r0code = 2
+foreach r1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam r1code = $r1
+  reset
+  option temp = 27
+  op
+  if abs(v(vref)/1.2 - 1) < 0.1
+    let r1out[$r1] = v(vref)
+  else
+    echo "vref at R1 code $r1 is not near 1.2 V"
     quit 1
   end
 end
