@@ -242,6 +242,7 @@ def plot_startup(run, out, source):
             else:
                 mark_failed(axis, corner)
         axis.set_title(f"{1.2 * (1 + rng):.1f} V range", fontsize=9)
+        axis.set_xlim(0, 150)
         axis.set_xlabel("time from ramp start (us)")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
