@@ -3,9 +3,7 @@ viogap output against the R1 and R0 trim codes at 27 C
 .include design/viogap.spice
 
 * The leakage and fold nodes carry femtoamperes, under the default abstol of 1 pA.
-* gmin stepping starts from the guesses below rather than from a failed Newton
-* run (noopiter), because at tt some codes failed their operating point otherwise.
-.option abstol=1e-14 noopiter
+.option abstol=1e-14
 
 * TRIM PINS FROM THE CODES
 .param bit4={floor(r1code/16) - 2*floor(r1code/32)}
@@ -47,7 +45,9 @@ set wr_singlescale
 save v(vref)
 
 * R0 CODES AT R1 CODE 16
-* reset restores the corner's .temp, so the temperature is set after it.
+* reset restores the corner's .temp and options, so the temperature is set after
+* it. At tt some codes failed their operating point from a Newton run and others
+* from gmin stepping alone, so a failed code is tried once more with noopiter.
 setplot const
 let r0out = vector(4)
 alterparam r1code = 16
@@ -59,8 +59,16 @@ foreach r0 0 1 2 3
   if abs(v(vref)/1.2 - 1) < 0.1
     let r0out[$r0] = v(vref)
   else
-    echo "vref at R0 code $r0 is not near 1.2 V"
-    quit 1
+    reset
+    option temp = 27
+    option noopiter
+    op
+    if abs(v(vref)/1.2 - 1) < 0.1
+      let r0out[$r0] = v(vref)
+    else
+      echo "vref at R0 code $r0 is not near 1.2 V"
+      quit 1
+    end
   end
 end
 
@@ -76,8 +84,16 @@ foreach r1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   if abs(v(vref)/1.2 - 1) < 0.1
     let r1out[$r1] = v(vref)
   else
-    echo "vref at R1 code $r1 is not near 1.2 V"
-    quit 1
+    reset
+    option temp = 27
+    option noopiter
+    op
+    if abs(v(vref)/1.2 - 1) < 0.1
+      let r1out[$r1] = v(vref)
+    else
+      echo "vref at R1 code $r1 is not near 1.2 V"
+      quit 1
+    end
   end
 end
 
