@@ -120,7 +120,7 @@ datasheet: netlists layout-extracted layout-picture $(PLOT_PYTHON)
 	-signoff sim $(CONFIG) psrr noise --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/spectra
 	-signoff sim $(CONFIG) startup --corner $(DATASHEET_CORNERS) --at range=0,1 -j 2 --out $(DATASHEET)/startup
 	-signoff sim $(CONFIG) range_step --corner tt --at cload=10p,100p -j 2 --out $(DATASHEET)/range_step
-	-signoff sim $(CONFIG) codes --corner tt --out $(DATASHEET)/codes
+	-signoff sim $(CONFIG) codes_r1 codes_r0 --corner tt -j 2 --out $(DATASHEET)/codes
 	$(PLOT_PYTHON) doc/plots.py --runs $(DATASHEET) --mismatch $(MISMATCH_RUN) \
 	    $(if $(MISMATCH_COMMIT),--mismatch-commit $(MISMATCH_COMMIT)) --out doc/plots
 

@@ -284,8 +284,8 @@ def plot_mismatch(run, out, source):
 
 
 def plot_codes(run, out, source):
-    folder = run_folder(run, "codes", "tt")
-    curves = [code_curve(os.path.join(folder, "codes_r1.dat"), 32), code_curve(os.path.join(folder, "codes_r0.dat"), 4)]
+    curves = [code_curve(os.path.join(run_folder(run, f"codes_{name}", "tt"), f"codes_{name}.dat"), count)
+              for name, count in (("r1", 32), ("r0", 4))]
     pyplot, shape, axes = figure(1, 2, width=9.0, height=3.4)
     for axis, (codes, values), label in zip(axes[0], curves, ("R1 code (R0 code 2)", "R0 code (R1 code 16)")):
         axis.plot(codes, values, "o-", color=COLOURS["tt"], markersize=3)
@@ -311,12 +311,16 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder holding one signoff sim run for each plot")
     parser.add_argument("--mismatch", required=True, help="signoff sim run of make mismatch")
     parser.add_argument("--mismatch-commit", help="commit of the mismatch run, when not this checkout's")
+    parser.add_argument("--commit", help="commit of the runs, when not this checkout's")
+    parser.add_argument("--only", nargs="+", choices=list(PLOTS), help="draw these plots alone")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    here = commit()
+    here = args.commit or commit()
     os.makedirs(args.out, exist_ok=True)
     failed = []
     for name, (run_name, draw) in PLOTS.items():
+        if args.only and name not in args.only:
+            continue
         if run_name == "mismatch":
             run, made = args.mismatch, args.mismatch_commit or here
         else:

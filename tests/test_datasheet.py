@@ -100,17 +100,17 @@ class ReaderTest(unittest.TestCase):
                         plots.rejection_curve(os.path.join(run, relative))
 
     def test_codes_known_answer(self):
-        codes, values = plots.code_curve(os.path.join(RUN, "spec/codes/tt/codes_r1.dat"), 32)
+        codes, values = plots.code_curve(os.path.join(RUN, "spec/codes_r1/tt/codes_r1.dat"), 32)
         self.assertEqual(codes, list(range(32)))
         self.assertAlmostEqual(values[16] - values[0], 0.04, places=9)
-        _, values = plots.code_curve(os.path.join(RUN, "spec/codes/tt/codes_r0.dat"), 4)
+        _, values = plots.code_curve(os.path.join(RUN, "spec/codes_r0/tt/codes_r0.dat"), 4)
         self.assertAlmostEqual(values[3] - values[0], 0.003, places=9)
 
     def test_codes_missing_or_out_of_order_fail(self):
         for text in (" 0  1.2 \n 1  1.201 \n 3  1.203 \n 2  1.202 \n", " 0  1.2 \n 1  1.201 \n 2  1.202 \n"):
-            with self.subTest(text=text), GarbledCopy("spec/codes/tt/codes_r0.dat", text) as run:
+            with self.subTest(text=text), GarbledCopy("spec/codes_r0/tt/codes_r0.dat", text) as run:
                 with self.assertRaises(plots.MeasureError):
-                    plots.code_curve(os.path.join(run, "spec/codes/tt/codes_r0.dat"), 4)
+                    plots.code_curve(os.path.join(run, "spec/codes_r0/tt/codes_r0.dat"), 4)
 
     def test_mismatch_known_answer(self):
         paths = sorted(os.path.join(RUN, "spec/mismatch", name, "post.log")

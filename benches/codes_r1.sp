@@ -1,0 +1,37 @@
+viogap output against the R1 trim code at 27 C, R0 code 2
+.param vdd=3.3 range=0 cload=100p r1code=16 r0code=2
+.include design/viogap.spice
+.include benches/codes.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(vref)
+
+* R1 CODES
+* reset restores the corner's .temp and options, so the temperature is set after
+* it. gmin stepping starts from the guesses (noopiter), because at tt some codes
+* failed their operating point from a Newton run.
+setplot const
+let r1out = vector(32)
+foreach r1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam r1code = $r1
+  reset
+  option temp = 27
+  option noopiter
+  op
+  if abs(v(vref)/1.2 - 1) < 0.1
+    let r1out[$r1] = v(vref)
+  else
+    echo "vref at R1 code $r1 is not near 1.2 V"
+    quit 1
+  end
+end
+
+setplot new
+let r1_code = vector(32)
+setscale r1_code
+let output = r1out
+wrdata codes_r1.dat output
+.endc
+.end
