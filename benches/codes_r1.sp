@@ -3,6 +3,10 @@ viogap output against the R1 trim code at 27 C, R0 code 2
 .include design/viogap.spice
 .include benches/codes.inc
 
+* The leakage and fold nodes carry femtoamperes, under the default abstol of 1 pA.
+.option abstol=1e-14
+Vdd vdd 0 {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,6 +31,9 @@ foreach r1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
     quit 1
   end
 end
+
+let r1_step_mv = 1000*(r1out[31] - r1out[0])/31
+print r1_step_mv
 
 setplot new
 let r1_code = vector(32)
