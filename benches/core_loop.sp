@@ -12,7 +12,7 @@ Cload vref 0 {cload}
 Vbreak loop_load loop_drive dc 0 ac 1
 Iinj 0 loop_drive dc 0 ac 0
 .nodeset v(loop_drive)=1.2 v(xdut.nodec)=2.1 v(xdut.kick)=0.8
-+ v(xdut.ib_loop)=2.1 v(xdut.ib_buf)=2.5 v(xdut.core_c1)=1.3 v(xdut.core_c2)=1.3 v(xdut.xcore.start)=0
++ v(xdut.ib_loop)=2.1 v(xdut.ib_buf)=2.5 v(xdut.core_c1)=1.3 v(xdut.core_c2)=1.3
 
 .control
 set num_threads=1
