@@ -209,7 +209,9 @@ Simulation
   and ss_cold, ``noise``, ``buffer_loop``, ``line`` and ``startup_slow`` at tt, in the clean CI run of 39304b7). gmin
   and source stepping failed and the transient operating point stopped on a time step too small at ``xql_0``. The
   clamp timer node ``start`` and ``leak`` had no guess, and ``leak`` carries femtoamperes at 27 C. Guessing ``start``
-  at 0 V (``benches/dut.inc``, the loop and headroom benches) fixed ``noise`` and ``buffer_loop`` at tt. Guessing
-  ``leak`` at 0.18 V, its value at 27 C, and abstol 1e-14 in place of 1e-15 fixed ``tc`` at ss_cold (11.27 ppm/C).
-  Open: at tt the whole circuit still fails its DC solution at 25 C and 30 C, in a fresh operating point and within a
-  1 C temperature sweep that starts from a converged 27 C, so the ``tc`` and ``compensation`` sweeps fail at tt.
+  at 0 V and ``leak`` at 0.18 V, their values at 27 C, mended ``noise``, ``range_step`` and ``startup_slow`` at tt
+  (``benches/dut.inc``), ``buffer_loop`` at tt (``start`` alone), and with abstol 1e-14 in place of 1e-15 ``tc`` and
+  ``compensation`` at ss_cold (11.27 ppm/C, curvature ratio 0.436). The fix is not robust. ``psrr`` at tt on the
+  2.4 V range, which converged without guesses, fails with them, ``noopiter`` mends some trim codes and breaks others,
+  and at tt the DC solution still fails at 25 C and 30 C, in a fresh operating point and within a 1 C sweep that
+  starts from a converged 27 C, so the ``tc``, ``line`` and ``compensation`` sweeps fail at tt. Open.
