@@ -107,7 +107,8 @@ extracted core with the other blocks as schematics.
 The tt panel is empty because the compensation bench fails its DC solution near 25 C at tt on this design (see
 Design failures, Simulation), so ``make datasheet`` fails until that is mended. In the sign-off run of the tables the operating point failed at
 tt in more benches (the rows marked run failed). The benches now guess ``start`` and ``leak``, which mends noise,
-buffer_loop, range_step and startup_slow at tt but not the DC sweeps of tc, line and compensation.
+buffer_loop, range_step and startup_slow at tt, but not the DC sweeps of tc, line and compensation, and psrr on the
+2.4 V range at tt then fails.
 
 Icomp is sized for the typical corner. It removes most of the hot-end rise at tt and over-corrects at ff_hot, where
 the bipolar corner raises Qgain's gain about 1.9 times and the curve without Icomp is already the flattest.
