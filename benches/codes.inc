@@ -27,8 +27,6 @@ Brange range_drive 0 v={range}*v(vdd)
 Rrange range_drive range 1k
 Xdut vdd 0 vref range trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1 trim_r1_0 trim_r0_1 trim_r0_0 viogap
 Cload vref 0 {cload}
-* start and leak are guessed at their 27 C values, without which the operating
-* point of the R1 search stalled at the Qleak units.
 .nodeset v(xdut.vcore)=1.2 v(xdut.xchip.nodec)=2.1 v(xdut.xchip.kick)=0.8
 + v(xdut.xchip.ib_loop)=2.1 v(xdut.xchip.ib_buf)=2.5 v(xdut.xchip.core_c1)=1.3 v(xdut.xchip.core_c2)=1.3
 + v(xdut.xchip.xcore.start)=0 v(xdut.xchip.xcore.leak)=0.18

@@ -144,9 +144,9 @@ the best straight line at four temperatures, repeating until the codes stop chan
 
 .. figure:: plots/codes.png
 
-   ``vref`` at 27 C and tt on the 1.2 V range against the R1 code at R0 code 2 (left), one operating point for each
-   code, and against the R0 code at R1 code 16 (right), the mean of the last 20 us of a 300 us power-up for each code.
-   Codes benches, ``signoff sim signoff/viogap.toml codes_r1 codes_r0 --corner tt``.
+   ``vref`` at 27 C and tt on the 1.2 V range against the R1 code at R0 code 2 (left) and against the R0 code at R1
+   code 16 (right), each the mean of the last 20 us of a 300 us power-up. Codes benches, ``signoff sim
+   signoff/viogap.toml codes_r1 codes_r0 --corner tt``.
 
 .. figure:: plots/mismatch.png
 
