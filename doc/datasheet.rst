@@ -148,6 +148,9 @@ the best straight line at four temperatures, repeating until the codes stop chan
    code 16 (right), each the mean of the last 20 us of a 300 us power-up. Codes benches, ``signoff sim
    signoff/viogap.toml codes_r1 codes_r0 --corner tt``.
 
+In that run (extracted core, commit fc7a416) the R1 codes span 1.1528 to 1.2503 V, -3.9% to +4.2% of 1.2 V, with a
+mean step of 3.15 mV (``r1_step_mv``), and the four R0 codes move the 27 C output by 0.12 mV in all (``r0_span_mv``).
+
 .. figure:: plots/mismatch.png
 
    Untrimmed ``vref`` on the 1.2 V range at tt after power-up, 200 fixed-seed mismatch samples of every kit device.

@@ -284,14 +284,20 @@ def plot_mismatch(run, out, source):
 
 
 def plot_codes(run, out, source):
-    curves = [code_curve(os.path.join(run_folder(run, f"codes_{name}", "tt"), f"codes_{name}.dat"), count)
-              for name, count in (("r1", 32), ("r0", 4))]
+    codes_r1, values_r1 = code_curve(os.path.join(run_folder(run, "codes_r1", "tt"), "codes_r1.dat"), 32)
+    codes_r0, values_r0 = code_curve(os.path.join(run_folder(run, "codes_r0", "tt"), "codes_r0.dat"), 4)
     pyplot, shape, axes = figure(1, 2, width=9.0, height=3.4)
-    for axis, (codes, values), label in zip(axes[0], curves, ("R1 code (R0 code 2)", "R0 code (R1 code 16)")):
-        axis.plot(codes, values, "o-", color=COLOURS["tt"], markersize=3)
-        axis.set_xlabel(label)
+    left, right = axes[0]
+    left.plot(codes_r1, values_r1, "o-", color=COLOURS["tt"], markersize=3)
+    left.set_xlabel("R1 code (R0 code 2)")
+    left.set_ylabel("vref at 27 C (V)")
+    right.plot(codes_r0, [1e3 * (value - values_r0[2]) for value in values_r0], "o-", color=COLOURS["tt"],
+               markersize=3)
+    right.set_xticks(codes_r0)
+    right.set_xlabel("R0 code (R1 code 16)")
+    right.set_ylabel("vref less its value at code 2 (mV)")
+    for axis in (left, right):
         axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("vref at 27 C (V)")
     save(pyplot, shape, out, source, Missing())
 
 
