@@ -203,12 +203,13 @@ Simulation
   It came back in the clean CI run once the leak clamp's timer bled from ``vcore`` (same time, trouble at
   ``start``). Fix: the range_edge transient has a 50 ns step limit, with which every corner runs.
 - **Operating points at tt failed once the leak clamp had two taps** (clean CI runs of commits 39304b7 and aca2045:
-  tc, noise, startup_slow, buffer_loop and compensation at tt in the first, startup, dip, supply_step, line and
+  tc, noise, startup_slow, buffer_loop and compensation at tt, tc and compensation at ss_cold in the first, startup, dip, supply_step, line and
   buffer_loop in the second). Every node went to NaN in gmin and source stepping and in the transient op. Which
   benches failed moved with every change tried: the second clamp device 16 or 10 um long, the 88 dummy devices in or
   out of the extracted core, node guesses for ``leak`` and ``start``, even the drain and source order of the clamp
   devices. The direct Newton iteration at 27 C needed more than ngspice's default 100 steps, and the fallbacks did
-  not recover. Fix: ``itl1=1000`` in the sign-off options, with which every bench at tt solved. The clamp devices
+  not recover. Guessing ``leak`` and ``start`` with abstol 1e-14 in the tc and compensation benches
+  mended ss_cold but not tt. Fix: ``itl1=1000`` in the sign-off options, with which every bench at tt solved. The clamp devices
   stay 10 um long (MCL 0.72 um wide, MCL2 0.45 um, the same 1:1.6 split), the extracted core leaves out the dummies
   (no current, no capacitance to another net) and the benches guess ``leak`` at 0.3 V.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
