@@ -77,19 +77,11 @@ The tables are generated from the ``spec/values.csv`` and ``report.json`` of one
 signoff/viogap.toml`` in a clean clone). Min and max are taken over the corners and the row's settings, and typ is
 the value at tt that lies nearest the limit. Where a row runs at tt alone, all three are that corner's figures. The
 source of every figure is the whole circuit with the drawn core simulated from its Magic extraction (capacitance
-only) and the other blocks from their schematics, which the source column calls "extracted core". No figure in these
-tables comes from the real-number model.
+only) and the other blocks from their schematics, which the source column calls "extracted core". The two rows of
+the ``model`` bench (model_agreement and tc_trimmed) come from the real-number model, fitted at each corner on that
+same netlist, and say so.
 
 .. include:: datasheet_table.inc
-
-The real-number model's rows are not measured yet and are not in the tables:
-
-- model_agreement: the model against the transistors with the extracted core, 1.2 V range, -40 to 125 C, at every
-  corner. Limit at most 2.0 mV. Not measured.
-- tc_trimmed (stretch): box TC after the two-step production trim, on the model, at tt. Limit at most 10 ppm/C.
-  Not measured.
-
-Both will come from the ``model`` bench and join the specification rows with the model as their source.
 
 Typical curves
 --------------
@@ -103,12 +95,6 @@ extracted core with the other blocks as schematics.
    ``vref`` on the 1.2 V range against temperature at each corner, with R1 trimmed for 1.200 V at 27 C and R0 code 2,
    with Icomp (solid) and with the Icomp sink cut to 0.1% in a copy of the netlist (dashed). Compensation bench,
    ``signoff sim signoff/viogap.toml compensation --corner tt,ss_cold,ff_hot``.
-
-The tt panel is empty because the compensation bench fails its DC solution near 25 C at tt on this design (see
-Design failures, Simulation), so ``make datasheet`` fails until that is mended. In the sign-off run of the tables the operating point failed at
-tt in more benches (the rows marked run failed). The benches now guess ``start`` and ``leak``, which mends noise,
-buffer_loop, range_step and startup_slow at tt, but not the DC sweeps of tc, line and compensation, and psrr on the
-2.4 V range at tt then fails.
 
 Icomp is sized for the typical corner. It removes most of the hot-end rise at tt and over-corrects at ff_hot, where
 the bipolar corner raises Qgain's gain about 1.9 times and the curve without Icomp is already the flattest.
@@ -148,7 +134,7 @@ the best straight line at four temperatures, repeating until the codes stop chan
    code 16 (right), each the mean of the last 20 us of a 300 us power-up. Codes benches, ``signoff sim
    signoff/viogap.toml codes_r1 codes_r0 --corner tt``.
 
-In that run (extracted core, commit fc7a416) the R1 codes span 1.1528 to 1.2503 V, -3.9% to +4.2% of 1.2 V, with a
+In that run (extracted core, commit 0a12b78) the R1 codes span 1.1528 to 1.2503 V, -3.9% to +4.2% of 1.2 V, with a
 mean step of 3.15 mV (``r1_step_mv``), and the four R0 codes move the 27 C output by 0.12 mV in all (``r0_span_mv``).
 
 .. figure:: plots/mismatch.png

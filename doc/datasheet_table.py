@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 from results_table import CORNERS, drawn, rows, worst  # noqa: E402
 
-MODEL_FIGURES = ("model.",)
+MODEL_FIGURES = ("model.",)  # fitted and run on the model, so the model is their source
 
 
 class TableError(Exception):
@@ -98,6 +98,8 @@ def entry(row, measured, netlists, statuses, drawn_cells, run):
     netlist = ", ".join(sorted(netlists.get(row["name"], [])))
     if netlist == "schematic" and drawn_cells:
         netlist = "extracted core"
+    if row.get("figure", "").startswith(MODEL_FIGURES) and netlist:
+        netlist = f"model fitted on the {netlist}"
     source = f"{netlist}, {run}" if netlist else run
     return [row["name"] + (" (stretch)" if row.get("stretch") else ""), row.get("about", ""),
             number(min(values) if values else None), number(typical), number(max(values) if values else None),
@@ -111,8 +113,7 @@ def table(config, values_csv, report_json, run, title, only=None):
     header = ["Row", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Status"]
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 14 30 7 7 7 10 7 10 8", ""]
     for cells in [header] + [entry(row, measured, netlists, statuses, drawn_cells, run) for row in rows(config)
-                             if not row.get("figure", "").startswith(MODEL_FIGURES)
-                             and (only is None or row["name"] in only)]:
+                             if only is None or row["name"] in only]:
         lines.append("   * - " + (cells[0] or "..").replace("*", r"\*"))
         lines += ["     - " + (cell.replace("*", r"\*") if cell else "..") for cell in cells[1:]]
     return "\n".join(lines)

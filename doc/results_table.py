@@ -59,6 +59,8 @@ def table(config, values_csv):
         netlist = ", ".join(sorted(netlists.get(row["name"], [])))
         if netlist == "schematic" and drawn(config):
             netlist = f"{', '.join(drawn(config))} extracted, other blocks schematic"
+        if bench == "model" and netlist:
+            netlist = f"model, fitted on {netlist}"
         lines.append(f"| {row['name']}{stretch} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {bench} | {netlist} |")
     return "\n".join(lines)

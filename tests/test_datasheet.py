@@ -159,11 +159,12 @@ class TableTest(unittest.TestCase):
         self.assertEqual(rows["tc"][7], "not run")
         self.assertEqual(rows["line_regulation (stretch)"][7], "not run")
 
-    def test_model_rows_left_out(self):
+    def test_model_rows_name_the_model(self):
         rows = self.rows(None)
-        self.assertNotIn("model_agreement", rows)
-        self.assertNotIn("tc_trimmed (stretch)", rows)
-        self.assertIn("tc", rows)
+        self.assertEqual(rows["model_agreement"][1:4], ["0.16", "0.26", "0.26"])
+        self.assertEqual(rows["model_agreement"][6], "model fitted on the extracted core, CI abc1234")
+        self.assertEqual(rows["tc_trimmed (stretch)"][7], "not run")
+        self.assertEqual(rows["function"][6], "extracted core, CI abc1234")
 
     def test_statuses_from_report(self):
         statuses = datasheet_table.read_statuses(self.report)

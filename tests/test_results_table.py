@@ -25,6 +25,8 @@ class TableTest(unittest.TestCase):
         self.assertIn("| -0.5 |", lines["function"])
         self.assertIn("| 66.1 | 56.8 | not run | psrr | viogap_core extracted, other blocks schematic |", lines["psrr"])
         self.assertIn("| 5.2 |", lines["sigma"])
+        self.assertIn("| 0.26 | not run | 0.16 | model | model, fitted on viogap_core extracted, other blocks schematic |",
+                      lines["model_agreement"])
 
     def test_missing_values_fail(self):
         with self.assertRaises(FileNotFoundError):

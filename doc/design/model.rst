@@ -116,3 +116,14 @@ A chip-level bench instantiates the model with the include file of its corner:
                                         .trim_r1(trim_r1), .trim_r0(trim_r0), .vref(vref));
 
 A missing or garbled file stops the compile.
+
+Circuit fault seen by the model
+-------------------------------
+
+The fault ``trim_bits_swapped`` (``tests/faults/trim_bits_swapped.patch``) swaps the gate labels of the R1 switches for
+bits 4 and 3 in the trim sheet. Sign-off catches it on the function_tt row. The model bench at tt on the patched
+netlist (``signoff sim signoff/viogap.toml model --corner tt`` in a copy of commit 0a12b78 with the patch applied)
+fits an R1 step (R1_LSB_U) of 0.0004 U against 0.098 U on the design, because at the nominal code the switch that
+closes is no longer the one that the equations assume. ``agree_mv`` rises from 0.26 mV to 132 mV, and the production
+trim stops with R1 code 16 24.8 mV below its target on a step of 1.85 mV.
+
