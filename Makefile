@@ -24,7 +24,8 @@ build/xschem/%.spice: design/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # DRAWN CORE
-# Magic exits 0 after a script error, so its GDS is removed first and checked after.
+# Magic exits 0 after a script error, so its GDS is removed first and checked after. The kit's PyCell
+# library writes its preprocessed modules to one fixed name in TMPDIR, so each build has its own.
 layout: build/layout/viogap_core.gds build/layout/viogap_core.spice
 
 # The core's own configuration reads its schematic netlist beside its layout.
@@ -39,7 +40,8 @@ build/layout/viogap_core.gds: build/xschem/viogap_core.spice layout/core_plan.py
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/viogap_core.tcl \
 	    </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/viogap_core_magic.gds || { grep -i error build/layout/magic.log; exit 1; }
-	python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) python3 layout/core_plan.py finish build/layout/viogap_core_magic.gds $@
 
 # Benches probe core devices by their schematic names, so the extracted devices take them back where
 # the nets tell them apart, and fingers are merged into their device. selft=0, which the extraction

@@ -212,6 +212,21 @@ Simulation
   mended ss_cold but not tt. Fix: ``itl1=1000`` in the sign-off options, with which every bench at tt solved. The clamp devices
   stay 10 um long (MCL 0.72 um wide, MCL2 0.45 um, the same 1:1.6 split), the extracted core leaves out the dummies
   (no current, no capacitance to another net) and the benches guess ``leak`` at 0.3 V.
+- **Model sweep at R1 code 0 failed at ff_hot** (clean CI run of commit e7e5bf2, ``model``). Every start of the sweep
+  deck went to NaN, from -40 C and from 25 C, on a circuit whose fit had passed at all three corners before the clamp
+  devices were resized. A guess for ``leak`` in the sweep deck mended nothing at that point and broke the R0 code 0
+  sweep at tt. In a copy of the deck every single operating point solved (-40, 25, 27 and 125 C), but the sweep from
+  -40 C failed at 30 C from its 25 C neighbour, and the walks that followed started from the failed analysis's NaN
+  state. Fix: the sweep starts again from a fresh operating point at the point where it stopped, and the fit reads the
+  parts together (a point that fails fresh too leaves a gap, which the fit refuses). ``model/fit.py`` also repeats a
+  whole-circuit run that fails outright, with ``leak`` guessed at 0.3 V and then 0.6 V.
+- **A fault build failed in the kit's PyCell library** (clean CI run of commit e7e5bf2, fault ``fold_output_wide``):
+  ``FileNotFoundError: /tmp/rfcmim_code_pre.py``. The library writes its preprocessed module to one fixed name in the
+  temporary folder and removes it after the import, so two layout builds at once (the fault builds run side by side)
+  removed each other's file. Fix: each layout build sets TMPDIR to its own folder under ``build/layout``. That fault
+  (the fold output drawn six units wide, caught on curvature_ratio in a ``signoff sim`` run) was dropped rather than
+  kept as a third circuit fault, because the model bench did not solve under it (sweeps at R1 code 16 and R0 code 3)
+  and so could not show the model figure that it moves.
 - **Cold temperature sweep stalled near -35 C** (``tc``, tt) after the compensation was re-sized. The leakage and fold
   nodes carry femtoamperes there, under ngspice's default abstol of 1 pA, so their voltages wandered from point to
   point. Fix: abstol 1e-15 in the tc and compensation benches.

@@ -293,18 +293,35 @@ def prepare_run(folder, deck, header, netlist, r1_code=NOMINAL_R1, r0_code=NOMIN
     Path(folder, ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(f"osdi {kit / m}\n" for m in models))
 
 
+# A whole-circuit operating point that fails from the deck's own guesses is tried again with a guess for the
+# leakage node. Which codes and corners need it moves with small netlist changes (Design failures, Simulation).
+LEAK_GUESSES = ("", ".nodeset v(xdut.xchip.xcore.leak)=0.3\n", ".nodeset v(xdut.xchip.xcore.leak)=0.6\n")
+
+
 def run_spice(folder):
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    pins = Path(folder, "pins.inc")
+    guesses = LEAK_GUESSES if pins.is_file() else LEAK_GUESSES[:1]
+    codes = pins.read_text() if pins.is_file() else ""
+    for attempt, guess in enumerate(guesses):
+        if attempt:
+            os.replace(os.path.join(folder, "run.log"), os.path.join(folder, f"run_attempt{attempt}.log"))
+            pins.write_text(codes + guess)
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode == 0:
+            if attempt:
+                print(f"{os.path.basename(folder)}: solved with {guess.strip()}")
+            break
     return folder, result.returncode
 
 
 def sweep_files(folder):
-    """The one upward sweep if it ran through, else the two walks out from 25 C."""
-    upward = os.path.join(folder, "sweep_up.dat")
-    if os.path.isfile(upward):
-        return [upward]
-    return [os.path.join(folder, "sweep_cold.dat"), os.path.join(folder, "sweep_hot.dat")]
+    """The parts of the sweep, in the order the deck wrote them."""
+    parts = [p for p in Path(folder).glob("sweep_part*") if p.name[len("sweep_part"):].isdigit()]
+    parts.sort(key=lambda p: int(p.name[len("sweep_part"):]))
+    if not parts:
+        raise MeasureError(f"no sweep in {folder}")
+    return [str(p) for p in parts]
 
 
 def sweep_values(temperatures, nodes):

@@ -271,3 +271,49 @@ class Agreement(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OperatingPointRetry(unittest.TestCase):
+    """run_spice repeats a failed whole-circuit run with a guess for leak, and only then."""
+
+    def run_with(self, script, pins=True):
+        with tempfile.TemporaryDirectory() as place:
+            tools, folder = Path(place, "bin"), Path(place, "run")
+            tools.mkdir()
+            folder.mkdir()
+            fake = tools / "ngspice"
+            fake.write_text("#!/bin/sh\n" + script)
+            fake.chmod(0o755)
+            if pins:
+                Path(folder, "pins.inc").write_text("Rtrim_r1_4 vdd trim_r1_4 1k\n")
+            path = os.environ["PATH"]
+            os.environ["PATH"] = f"{tools}:{path}"
+            try:
+                _, code = fit.run_spice(str(folder))
+            finally:
+                os.environ["PATH"] = path
+            logs = sorted(p.name for p in folder.iterdir() if p.suffix == ".log")
+            pins_text = Path(folder, "pins.inc").read_text() if pins else ""
+            return code, logs, pins_text
+
+    def test_first_run_solves(self):
+        code, logs, pins = self.run_with("exit 0\n")
+        self.assertEqual((code, logs), (0, ["run.log"]))
+        self.assertNotIn("nodeset", pins)
+
+    def test_failed_run_solves_with_guess(self):
+        code, logs, pins = self.run_with("grep -q 'leak)=0.3' pins.inc\n")
+        self.assertEqual((code, logs), (0, ["run.log", "run_attempt1.log"]))
+        self.assertIn(".nodeset v(xdut.xchip.xcore.leak)=0.3", pins)
+        self.assertTrue(pins.startswith("Rtrim_r1_4 vdd trim_r1_4 1k\n"))
+
+    def test_run_that_never_solves_fails(self):
+        code, logs, pins = self.run_with("exit 1\n")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(logs, ["run.log", "run_attempt1.log", "run_attempt2.log"])
+        self.assertEqual(pins.count("nodeset"), 1)
+
+    def test_deck_without_pins_is_not_retried(self):
+        code, logs, _ = self.run_with("exit 1\n", pins=False)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(logs, ["run.log"])

@@ -28,35 +28,33 @@ save v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.x
 + v(xdut.xchip.core_r0) v(xdut.xchip.core_r0_a) v(xdut.xchip.core_r0_b)
 
 * TEMPERATURE SWEEPS
-* One sweep from -40 C upward, each point starting from its neighbour. Two walks
-* out from 25 C (the tc bench's way) stopped near 30 C at ss_cold with R1 code 31,
-* so they are only the fallback for a sweep that stops short.
+* One sweep from -40 C upward, each point starting from its neighbour. Where a
+* point fails from its neighbour (near 30 C at some codes and corners), the sweep
+* starts again there from a fresh operating point, since a failed analysis leaves
+* its NaN state to the next one. A point that fails fresh too leaves a gap, and
+* the fit refuses the sweep.
 set wr_singlescale
-dc temp -40 125 5
-if length(v(vref)) = 34
-  if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
-    wrdata sweep_up.dat v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.xchip.xcore.e2)
+let start = -40
+let part = 0
+repeat 8
+  if start < 126
+    reset
+    dc temp $&start 125 5
+    let points = length(v(vref))
+    if points > 0
+      if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
+        wrdata sweep_part$&part v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.xchip.xcore.e2)
 + v(xdut.xchip.core_r1_a) v(xdut.xchip.core_r1_b) v(xdut.xchip.core_r1_f) v(xdut.xchip.core_r1_g)
 + v(xdut.xchip.core_r0) v(xdut.xchip.core_r0_a) v(xdut.xchip.core_r0_b)
-    quit 0
+      end
+    end
+    let start = start + 5*points
+    if points = 0
+      let start = start + 5
+    end
+    let part = part + 1
   end
 end
-echo "the sweep from -40 C stopped short, so it walks out from 25 C"
-dc temp 25 125 5
-if length(v(vref)) = 21
-  if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
-    wrdata sweep_hot.dat v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.xchip.xcore.e2)
-+ v(xdut.xchip.core_r1_a) v(xdut.xchip.core_r1_b) v(xdut.xchip.core_r1_f) v(xdut.xchip.core_r1_g)
-+ v(xdut.xchip.core_r0) v(xdut.xchip.core_r0_a) v(xdut.xchip.core_r0_b)
-  end
-end
-dc temp 25 -40 -5
-if length(v(vref)) = 14
-  if vecmax(abs(v(vref)/1.2 - 1)) < 0.1
-    wrdata sweep_cold.dat v(vref) v(xdut.vcore) v(xdut.xchip.xcore.vb) v(xdut.xchip.xcore.e) v(xdut.xchip.xcore.e2)
-+ v(xdut.xchip.core_r1_a) v(xdut.xchip.core_r1_b) v(xdut.xchip.core_r1_f) v(xdut.xchip.core_r1_g)
-+ v(xdut.xchip.core_r0) v(xdut.xchip.core_r0_a) v(xdut.xchip.core_r0_b)
-  end
-end
+quit 0
 .endc
 .end
