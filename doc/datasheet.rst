@@ -127,6 +127,9 @@ R1 has five binary segments and sets the level and the linear term, and R0 has t
 curvature term. Each R0 bit switches a matched R1 segment the other way, so the R0 pins leave the level at 27 C almost
 unchanged. Production trim sets R1 at two temperatures for the target output and then R0 by the curvature left after
 the best straight line at four temperatures, repeating until the codes stop changing.
+On the real-number model (``model`` bench, CI run of commit 2d05a91) the trim settles in two passes at R1 15 and
+R0 2 at tt, with a box TC of 11.35 ppm/C after trim, above the 10 ppm/C stretch goal; at ss_cold and ff_hot it gives
+3.88 and 9.27 ppm/C. The model agrees with the transistors within 0.43 mV at every corner (``doc/design/model.rst``).
 
 .. figure:: plots/codes.png
 

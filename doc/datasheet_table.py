@@ -96,7 +96,7 @@ def entry(row, measured, netlists, statuses, drawn_cells, run):
     values = [value for corner in allowed for value in measured.get((row["name"], corner), [])]
     typical = worst(measured.get((row["name"], "tt"), []), row) if "tt" in allowed else None
     netlist = ", ".join(sorted(netlists.get(row["name"], [])))
-    if netlist == "schematic" and drawn_cells:
+    if netlist in ("schematic", "configured") and drawn_cells:
         netlist = "extracted core"
     if row.get("figure", "").startswith(MODEL_FIGURES) and netlist:
         netlist = f"model fitted on the {netlist}"

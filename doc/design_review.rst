@@ -207,7 +207,9 @@ Review of the revised compensation
      - ``compensation`` prints the 27 C output for R0 codes 0 to 3: within 0.2 mV at every corner. The trim
        testbench on the model (``model/trim.py``) has dice at both ends of the R1 range with R0 codes 0 and 3 and,
        at ff_hot, a bcs die that must leave code 2. ``tests/test_trim.py`` has a stand-in die whose flattest code
-       tilts, which a choice by box TC would miss. The model runs are not made yet.
+       tilts, which a choice by box TC would miss. In the CI run of commit 2d05a91 (``model`` bench) every case
+       holds at every corner: the end dice land at R1 1 with R0 0 and R1 29 or 30 with R0 3, and the ff_hot die
+       leaves code 2 for code 0.
    * - CR5
      - Hundreds of Nx=1 Qleak units would be needed.
      - minor

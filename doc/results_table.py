@@ -57,7 +57,8 @@ def table(config, values_csv):
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row.get("figure", "").split(".")[0]
         netlist = ", ".join(sorted(netlists.get(row["name"], [])))
-        if netlist == "schematic" and drawn(config):
+        # A command bench reports "configured": its netlist is the same, with the drawn cells extracted.
+        if netlist in ("schematic", "configured") and drawn(config):
             netlist = f"{', '.join(drawn(config))} extracted, other blocks schematic"
         if bench == "model" and netlist:
             netlist = f"model, fitted on {netlist}"
