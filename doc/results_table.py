@@ -43,6 +43,7 @@ def table(config, values_csv):
             corner = re.split(r"[ ,]", record["where"])[0]
             measured.setdefault((record["row"], corner), []).append(float(record["value"]))
             netlists.setdefault(record["row"], set()).add(record["netlist"])
+    extracted = drawn(config)
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Bench | Netlist |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
@@ -58,8 +59,8 @@ def table(config, values_csv):
         bench = row.get("figure", "").split(".")[0]
         netlist = ", ".join(sorted(netlists.get(row["name"], [])))
         # A command bench reports "configured": its netlist is the same, with the drawn cells extracted.
-        if netlist in ("schematic", "configured") and drawn(config):
-            netlist = f"{', '.join(drawn(config))} extracted, other blocks schematic"
+        if netlist in ("schematic", "configured") and extracted:
+            netlist = f"{', '.join(extracted)} extracted, other blocks schematic"
         if bench == "model" and netlist:
             netlist = f"model, fitted on {netlist}"
         lines.append(f"| {row['name']}{stretch} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
