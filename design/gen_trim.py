@@ -11,18 +11,18 @@ PORTS = ["vdd", "vss", "ib_trim", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r
          "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 # pin, top node, bottom node, switch width, fingers, pull (up or down)
 BITS = [
-    ("trim_r1_4", "r1_a", "r1_b", "110u", 5, "up"),
-    ("trim_r1_3", "r1_b", "r1_c", "220u", 10, "down"),
-    ("trim_r1_2", "r1_c", "r1_d", "440u", 20, "down"),
-    ("trim_r1_1", "r1_d", "r1_e", "880u", 40, "down"),
-    ("trim_r1_0", "r1_e", "r1_f", "1760u", 80, "down"),
-    ("trim_r0_1", "r0", "r0_a", "70u", 3, "up"),
-    ("trim_r0_0", "r0_a", "r0_b", "140u", 6, "down"),
+    ("trim_r1_4", "r1_a", "r1_b", "198u", 9, "up"),
+    ("trim_r1_3", "r1_b", "r1_c", "396u", 18, "down"),
+    ("trim_r1_2", "r1_c", "r1_d", "792u", 36, "down"),
+    ("trim_r1_1", "r1_d", "r1_e", "1584u", 72, "down"),
+    ("trim_r1_0", "r1_e", "r1_f", "3168u", 144, "down"),
+    ("trim_r0_1", "r0", "r0_a", "132u", 6, "up"),
+    ("trim_r0_0", "r0_a", "r0_b", "264u", 12, "down"),
 ]
 # R0 pin, matched R1 segment (top, bottom), switch width, fingers; shorted while the R0 bit is 1
 MATCHED = [
-    ("trim_r0_1", "r1_f", "r1_g", "105u", 5),
-    ("trim_r0_0", "r1_g", "r0", "210u", 10),
+    ("trim_r0_1", "r1_f", "r1_g", "198u", 9),
+    ("trim_r0_0", "r1_g", "r0", "396u", 18),
 ]
 INVERTER_P = ("1u", "10u")     # keeps up with the rail at power-up, near threshold with a pin at vdd/2
 INVERTER_N = ("0.45u", "40u")  # weak, so a pin at mid-rail draws nA from the rail
@@ -39,15 +39,15 @@ s = TrimSheet()
 for i, n in enumerate(PORTS):
     s.port(i, n)
 s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
-s.text("switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.8 V rail), 22 um fingers", 0, -200)
+s.text("switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.0 V rail with its source at 0.55 V), 22 um fingers", 0, -200)
 s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
 s.text("GATE RAIL", -400, -600)
 s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
        "do not follow vdd ripple", -400, -570)
-s.text("long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current", -400, -540)
-s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "2u", "10u")
-s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "2u", "10u")
-s.text("1 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
+s.text("3u/5u diodes put the rail at 2.0 to 2.1 V at every corner, which leaves the bias PMOS 0.57 V at 3.0 V and 125 C", -400, -540)
+s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "3u", "5u")
+s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "3u", "5u")
+s.text("1 pF beside about 7 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
 s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
 s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
 for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):

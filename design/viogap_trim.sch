@@ -25,22 +25,22 @@ C {iopin.sym} -400 -490 0 0 {name=p18 lab=r0}
 C {iopin.sym} -400 -460 0 0 {name=p19 lab=r0_a}
 C {iopin.sym} -400 -430 0 0 {name=p20 lab=r0_b}
 T {typed out by design/gen_trim.py, do not edit by hand} -400 -1100 0 0 0.2 0.2 {}
-T {switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.8 V rail), 22 um fingers} 0 -200 0 0 0.2 0.2 {}
+T {switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.0 V rail with its source at 0.55 V), 22 um fingers} 0 -200 0 0 0.2 0.2 {}
 T {pulls stay under 0.5 uA when driven against at -40 C and 3.6 V} 0 -170 0 0 0.2 0.2 {}
 T {GATE RAIL} -400 -600 0 0 0.2 0.2 {}
 T {the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates do not follow vdd ripple} -400 -570 0 0 0.2 0.2 {}
-T {long diodes sit near their zero-TC point, 2.5 V at ss_cold and 2.8 V at ff_hot with the bias current} -400 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=MRP l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3u/5u diodes put the rail at 2.0 to 2.1 V at every corner, which leaves the bias PMOS 0.57 V at 3.0 V and 125 C} -400 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=MRP l=5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -420 0 0 {name=l1 lab=rail_mid}
 C {lab_pin.sym} -420 -450 0 0 {name=l2 lab=rail_mid}
 C {lab_pin.sym} -380 -480 0 0 {name=l3 lab=ib_trim}
 C {lab_pin.sym} -380 -450 0 0 {name=l4 lab=ib_trim}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=MRN l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=MRN l=5u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 0 {name=l5 lab=rail_mid}
 C {lab_pin.sym} -420 -300 0 0 {name=l6 lab=rail_mid}
 C {lab_pin.sym} -380 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -300 0 0 {name=l8 lab=vss}
-T {1 pF beside about 4 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
+T {1 pF beside about 7 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l9 lab=ib_trim}
 C {lab_pin.sym} -200 -370 0 0 {name=l10 lab=vss}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l17 lab=on_r1_4}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=trim_r1_4}
 C {lab_pin.sym} 220 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSW_r1_4 l=0.45u w=110u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSW_r1_4 l=0.45u w=198u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=r1_a}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=on_r1_4}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=r1_b}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l37 lab=on_r1_3}
 C {lab_pin.sym} 180 400 0 0 {name=l38 lab=trim_r1_3}
 C {lab_pin.sym} 220 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MSW_r1_3 l=0.45u w=220u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MSW_r1_3 l=0.45u w=396u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l41 lab=r1_b}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=on_r1_3}
 C {lab_pin.sym} 420 430 0 0 {name=l43 lab=r1_c}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 220 770 0 0 {name=l69 lab=on_r1_2}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=trim_r1_2}
 C {lab_pin.sym} 220 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MSW_r1_2 l=0.45u w=440u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MSW_r1_2 l=0.45u w=792u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l73 lab=r1_c}
 C {lab_pin.sym} 380 800 0 0 {name=l74 lab=on_r1_2}
 C {lab_pin.sym} 420 830 0 0 {name=l75 lab=r1_d}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l101 lab=on_r1_1}
 C {lab_pin.sym} 180 1200 0 0 {name=l102 lab=trim_r1_1}
 C {lab_pin.sym} 220 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSW_r1_1 l=0.45u w=880u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSW_r1_1 l=0.45u w=1584u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l105 lab=r1_d}
 C {lab_pin.sym} 380 1200 0 0 {name=l106 lab=on_r1_1}
 C {lab_pin.sym} 420 1230 0 0 {name=l107 lab=r1_e}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 220 1570 0 0 {name=l133 lab=on_r1_0}
 C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=trim_r1_0}
 C {lab_pin.sym} 220 1630 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MSW_r1_0 l=0.45u w=1760u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MSW_r1_0 l=0.45u w=3168u ng=144 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l137 lab=r1_e}
 C {lab_pin.sym} 380 1600 0 0 {name=l138 lab=on_r1_0}
 C {lab_pin.sym} 420 1630 0 0 {name=l139 lab=r1_f}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 220 1970 0 0 {name=l165 lab=on_r0_1}
 C {lab_pin.sym} 180 2000 0 0 {name=l166 lab=trim_r0_1}
 C {lab_pin.sym} 220 2030 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MSW_r0_1 l=0.45u w=70u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MSW_r0_1 l=0.45u w=132u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l169 lab=r0}
 C {lab_pin.sym} 380 2000 0 0 {name=l170 lab=on_r0_1}
 C {lab_pin.sym} 420 2030 0 0 {name=l171 lab=r0_a}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 220 2370 0 0 {name=l185 lab=on_r0_0}
 C {lab_pin.sym} 180 2400 0 0 {name=l186 lab=trim_r0_0}
 C {lab_pin.sym} 220 2430 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSW_r0_0 l=0.45u w=140u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSW_r0_0 l=0.45u w=264u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l189 lab=r0_a}
 C {lab_pin.sym} 380 2400 0 0 {name=l190 lab=on_r0_0}
 C {lab_pin.sym} 420 2430 0 0 {name=l191 lab=r0_b}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 220 2770 0 0 {name=l217 lab=off_r0_1}
 C {lab_pin.sym} 180 2800 0 0 {name=l218 lab=on_r0_1}
 C {lab_pin.sym} 220 2830 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 220 2800 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2800 0 0 {name=MSWM_r0_1 l=0.45u w=105u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2800 0 0 {name=MSWM_r0_1 l=0.45u w=198u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2770 0 0 {name=l221 lab=r1_f}
 C {lab_pin.sym} 380 2800 0 0 {name=l222 lab=off_r0_1}
 C {lab_pin.sym} 420 2830 0 0 {name=l223 lab=r1_g}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 220 3170 0 0 {name=l229 lab=off_r0_0}
 C {lab_pin.sym} 180 3200 0 0 {name=l230 lab=on_r0_0}
 C {lab_pin.sym} 220 3230 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 220 3200 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=MSWM_r0_0 l=0.45u w=210u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=MSWM_r0_0 l=0.45u w=396u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3170 0 0 {name=l233 lab=r1_g}
 C {lab_pin.sym} 380 3200 0 0 {name=l234 lab=off_r0_0}
 C {lab_pin.sym} 420 3230 0 0 {name=l235 lab=r0}
