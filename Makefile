@@ -6,6 +6,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim viogap_buffer
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+EXTRACTED  := build/layout/viogap_core.extracted.spice
 CONFIG     := signoff/viogap.toml
 
 .PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag \
@@ -63,8 +64,9 @@ kitrules: build/layout/viogap_core.gds
 	python3 layout/kitrules.py $< viogap_core
 
 # MAIN JOB
-function: netlists
-	signoff sim $(CONFIG) function --corner tt
+# The benches simulate the drawn core, so its extraction is built first.
+function: netlists layout-extracted
+	signoff sim $(CONFIG) function --corner tt --at range=0,1
 
 # OWN TESTS
 test: netlists
@@ -73,20 +75,21 @@ test: netlists
 # LONGER SWEEPS
 # Outside CI. Each run keeps its log, failures too, and the summary lists every row line and error.
 CROSSINGS        := benches/crossings/crossings.toml
-CROSSING_CORNERS := ss_cold ff_low_hot ss_low_hot ss_high_cold ff_reswcs ss_resbcs
-CROSSING_BENCHES := function core_loop buffer_loop block_bias_startup block_core_startup_code3 block_buffer_step
+CROSSING_CORNERS := ss_cold ss_hot ff_low_hot ss_high_cold ff_reswcs ss_resbcs
+CROSSING_BENCHES := function core_loop buffer_loop block_bias_startup block_core_startup_code3 block_buffer_step \
+                    psrr noise
 CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)@$(c).log))
 
 crossings: $(CROSSING_RUNS)
 	grep -H "^row \|^[a-z_]* [a-z_]*.*: \|FAILED\|rror" $(CROSSING_RUNS) > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 
-build/crossings/%.log: $(NETLISTS)
+build/crossings/%.log: $(NETLISTS) $(EXTRACTED)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) -j 1 \
 	    --out build/crossings/$* >$@ 2>&1 || echo "FAILED $*" >>$@
 
-mismatch: $(NETLISTS)
+mismatch: $(NETLISTS) $(EXTRACTED)
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) mismatch --samples 200 -j 3 --out build/mismatch/all >build/mismatch/all.log 2>&1
 	python3 benches/mismatch/spread.py vout_mv build/mismatch/all/spec/mismatch/*/post.log
@@ -95,15 +98,15 @@ mismatch: $(NETLISTS)
 	    --out build/mismatch/pair >build/mismatch/pair.log 2>&1
 	python3 benches/mismatch/spread.py vout_mv build/mismatch/pair/spec/mismatch/*/post.log
 
-pins: $(NETLISTS)
+pins: $(NETLISTS) $(EXTRACTED)
 	signoff sim $(CONFIG) pins_mid --corner tt --at pin=0,1,2,3,4,5,6,7,8,9 -j 2 --out build/pins
 
 # tc at R0 codes 0, 1 and 3 (code 2 is the tc row)
-tc-codes: $(NETLISTS)
+tc-codes: $(NETLISTS) $(EXTRACTED)
 	signoff sim $(CONFIG) tc --at r0code=0,1,3 -j 3 --out build/tc_codes
 
 # Icomp to 99% after a 10 us ramp at 125 C with tt models, then with a forced vcore overshoot
-icomp-lag: $(NETLISTS)
+icomp-lag: $(NETLISTS) $(EXTRACTED)
 	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,6.7e-6,7e-6 -j 4 --out build/icomp_lag
 
 # DATASHEET
@@ -112,7 +115,7 @@ icomp-lag: $(NETLISTS)
 # A run that misses a row still leaves its curves, so the runs go on after a failure, and the plot
 # script fails on any curve that a run did not write.
 DATASHEET        := build/datasheet
-DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_hot
 MISMATCH_RUN     ?= build/mismatch/all
 MISMATCH_COMMIT  ?=
 PLOT_PYTHON      := build/plot-env/bin/python3

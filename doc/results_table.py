@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 
 
 def rows(config):

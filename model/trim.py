@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)$")
 NOTE = re.compile(r"^(case [a-z0-9_]+: .*, ok|pass [0-9]+ of [a-z0-9_]+: R1 code [0-9]+, R0 code [0-9]+)$")
 REQUIRED = ("tc_trimmed_ppm", "r1_code", "r0_code", "passes")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 
 
 class TrimError(Exception):

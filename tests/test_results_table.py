@@ -23,9 +23,9 @@ class TableTest(unittest.TestCase):
         lines = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
         self.assertIn("| 0.7 |", lines["function"])
         self.assertIn("| -0.5 |", lines["function"])
-        self.assertIn("| 66.1 | 56.8 | not run | psrr | viogap_core extracted, other blocks schematic |", lines["psrr"])
+        self.assertIn("| 66.1 | 56.8 | not run | 60.2 | psrr | viogap_core extracted, other blocks schematic |", lines["psrr"])
         self.assertIn("| 5.2 |", lines["sigma"])
-        self.assertIn("| 0.26 | not run | 0.16 | model | model, fitted on viogap_core extracted, other blocks schematic |",
+        self.assertIn("| 0.26 | not run | 0.16 | not run | model | model, fitted on viogap_core extracted, other blocks schematic |",
                       lines["model_agreement"])
 
     def test_missing_values_fail(self):
