@@ -339,6 +339,35 @@ def noise_by_block(text, prefix):
     return total, {block: math.sqrt(power) for block, power in blocks.items()}
 
 
+
+def noise_contributors(text, prefix, count=10):
+    """The count largest device totals of an ngspice noise1 listing, largest first, as (instance path, density).
+
+    The path drops prefix and the model's own element name, so 'n.xdut.xchip.xloop.xmm1.nsg13_hv_pmos' under
+    'xdut.xchip.' reads 'xloop.xmm1'. The device totals must add up to the printed onoise_spectrum."""
+    if count < 1:
+        raise MeasureError("at least one contributor must be asked for")
+    totals, _ = noise_terms(text)
+    spectrum = [line.rpartition(" = ")[2] for line in text.splitlines()
+                if line.rpartition(" = ")[0].strip() == "onoise_spectrum"]
+    if len(spectrum) != 1:
+        raise MeasureError("no single onoise_spectrum in the noise listing")
+    total = float(spectrum[0])
+    summed = math.sqrt(sum(value ** 2 for value in totals.values()))
+    if not math.isfinite(summed) or total <= 0 or abs(summed / total - 1) > 0.02:
+        raise MeasureError(f"device noise adds to {summed:.4g}, the listing says {total:.4g}")
+    if len(totals) < count:
+        raise MeasureError(f"{len(totals)} devices in the noise listing, fewer than {count}")
+    ranked = []
+    for device, value in totals.items():
+        path = device.split(".", 1)[-1]
+        if path.startswith(prefix):
+            path = path[len(prefix):]
+        path = path.rsplit(".", 1)[0] if "." in path else path
+        ranked.append((path, value))
+    ranked.sort(key=lambda item: (-item[1], item[0]))
+    return ranked[:count]
+
 # TRIM
 
 def closest_code(codes, values, target):
@@ -650,6 +679,10 @@ def main(argv=None):
             print(f"vn_1k_nv = {total * 1e9:.4g}")
             for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
                 print(f"vn_{block}_nv = {value * 1e9:.4g}")
+            # Named lines without an equals sign, so that signoff does not take them for figures
+            for rank, (device, value) in enumerate(noise_contributors(read_text(place(args.listing)),
+                                                                      args.prefix), start=1):
+                print(f"contributor {rank:2d} at 1 kHz: {device} {value * 1e9:.4g} nV/rtHz")
             if args.comp_op:
                 if None in (args.r0_units, args.kf, args.af):
                     raise MeasureError("the Icomp hand figure needs --r0-units, --kf and --af")

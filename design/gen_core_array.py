@@ -28,8 +28,9 @@ PORTS = ["vdd", "vss", "vcore", "c1", "c2",
          "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 
 UNIT = "w=4.5e-6 l=8.66e-6"     # ratio unit U, 2.7 kOhm
-TRIM = "w=4.5e-6 l=1.6e-6"      # trim unit T, 527 Ohm
+TRIM = "w=4.5e-6 l=1.135e-6"    # trim unit T, 385 Ohm
 DIVIDER = "w=4.5e-6 l=38.9e-6"  # divider unit D, 12 kOhm
+DIVIDER_TOP = "w=4.5e-6 l=38.02e-6"  # 0.977 D
 
 TILE_ROWS = 5
 TILE_COLUMNS = 8
@@ -107,15 +108,17 @@ def build():
 
     # RATIO RESISTORS
     base_x, base_y = 0, 6000
-    sheet.text("R2, 4 units U for 5 uA a side at 27 C", base_x, base_y - 100)
-    sheet.chain("R2_", base_x, base_y, "e2", "e", 4, UNIT, "r2_")
-    sheet.text("R1 fixed part, 3 U and 2 T, sets 1.200 V at vcore with the trim at code 16 and R0 at code 2",
+    sheet.text("R2, two strings of 8 U in parallel (4 U) for 5 uA a side at 27 C; "
+               "16 units halve the flicker of four at the same value", base_x, base_y - 100)
+    sheet.chain("R2A_", base_x, base_y, "e2", "e", 8, UNIT, "r2a_")
+    sheet.chain("R2B_", base_x + 200, base_y, "e2", "e", 8, UNIT, "r2b_")
+    sheet.text("R1 fixed part, 3 U and 6 T, puts the flattest output at tt on R1 code 16 with R0 at code 2",
                base_x + 400, base_y - 100)
     sheet.chain("R1_", base_x + 400, base_y, "e", "r1f_3", 3, UNIT, "r1f_")
-    sheet.chain("R1T_", base_x + 600, base_y, "r1f_3", "r1_a", 2, TRIM, "r1t_")
+    sheet.chain("R1T_", base_x + 600, base_y, "r1f_3", "r1_a", 6, TRIM, "r1t_")
 
     # TRIM SEGMENTS
-    sheet.text("R1 trim, binary in trim units T (LSB is two T in parallel, 0.26% of vcore)", base_x + 800, base_y - 100)
+    sheet.text("R1 trim, binary in trim units T (LSB is two T in parallel, 0.191% of vcore, the least step whose 16 codes below nominal cover 3 sigma of mismatch and the highest crossing)", base_x + 800, base_y - 100)
     sheet.chain("R1B4_", base_x + 800, base_y, "r1_a", "r1_b", 8, TRIM, "r1b4_")
     sheet.chain("R1B3_", base_x + 1000, base_y, "r1_b", "r1_c", 4, TRIM, "r1b3_")
     sheet.chain("R1B2_", base_x + 1200, base_y, "r1_c", "r1_d", 2, TRIM, "r1b2_")
@@ -133,8 +136,9 @@ def build():
     sheet.chain("R0F_", base_x + 2800, base_y, "r0_b", "vss", 4, UNIT, "r0f_")
 
     # VCORE DIVIDER
-    sheet.text("divider, 3 D over 17 D, 5 uA from vcore", base_x + 3200, base_y - 100)
-    sheet.chain("RT_", base_x + 3200, base_y, "vcore", "vb", 3, DIVIDER, "rt_")
+    sheet.text("divider, 3 units of 0.977 D over 17 D, 5 uA from vcore; the short top units put the flattest "
+               "output on 1.200 V at tt, and vb and the clamp taps on RB stay as they were", base_x + 3200, base_y - 100)
+    sheet.chain("RT_", base_x + 3200, base_y, "vcore", "vb", 3, DIVIDER_TOP, "rt_")
     sheet.chain("RB_", base_x + 3400, base_y, "vb", "vss", 17, DIVIDER, "rb_")
 
     # QLEAK UNITS

@@ -11,11 +11,11 @@ PORTS = ["vdd", "vss", "ib_trim", "trim_r1_4", "trim_r1_3", "trim_r1_2", "trim_r
          "r1_a", "r1_b", "r1_c", "r1_d", "r1_e", "r1_f", "r1_g", "r0", "r0_a", "r0_b"]
 # pin, top node, bottom node, switch width, fingers, pull (up or down)
 BITS = [
-    ("trim_r1_4", "r1_a", "r1_b", "198u", 9, "up"),
-    ("trim_r1_3", "r1_b", "r1_c", "396u", 18, "down"),
-    ("trim_r1_2", "r1_c", "r1_d", "792u", 36, "down"),
-    ("trim_r1_1", "r1_d", "r1_e", "1584u", 72, "down"),
-    ("trim_r1_0", "r1_e", "r1_f", "3168u", 144, "down"),
+    ("trim_r1_4", "r1_a", "r1_b", "242u", 11, "up"),
+    ("trim_r1_3", "r1_b", "r1_c", "484u", 22, "down"),
+    ("trim_r1_2", "r1_c", "r1_d", "968u", 44, "down"),
+    ("trim_r1_1", "r1_d", "r1_e", "1936u", 88, "down"),
+    ("trim_r1_0", "r1_e", "r1_f", "3872u", 176, "down"),
     ("trim_r0_1", "r0", "r0_a", "132u", 6, "up"),
     ("trim_r0_0", "r0_a", "r0_b", "264u", 12, "down"),
 ]
@@ -47,7 +47,7 @@ s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NM
 s.text("3u/5u diodes put the rail at 2.0 to 2.1 V at every corner, which leaves the bias PMOS 0.57 V at 3.0 V and 125 C", -400, -540)
 s.mos("pmos", "MRP", -400, -450, "rail_mid", "rail_mid", "ib_trim", "ib_trim", "3u", "5u")
 s.mos("nmos", "MRN", -400, -300, "rail_mid", "rail_mid", "vss", "vss", "3u", "5u")
-s.text("1 pF beside about 7 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
+s.text("1 pF beside about 8 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up", -200, -520)
 s.cmim("CRAIL", -200, -400, "ib_trim", "vss", RAIL_CAP)
 s.cpara("CW_ib_trim", -100, -400, "ib_trim", "vss", "30f")
 for k, (pin, top, bottom, width, fingers, pull) in enumerate(BITS):

@@ -94,7 +94,7 @@ VCB at 125 C. Its 1 uA joins the stack.
 Starved at 3.0 V, where the cold
 VBE leaves QF1 barely saturated.} 680 180 0 0 0.2 0.2 {}
 T {CORE MIRROR} 840 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MM2 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MM2 l=32u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l27 lab=vdd}
 N 920 30 920 90 {lab=m2s}
@@ -118,7 +118,7 @@ N 1160 -60 1160 0 {lab=m1}
 N 1160 0 1180 0 {lab=m1}
 T {diode side on Q2, so that a low nodec means a low vcore
 and the loop starts from below} 780 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MM1 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MM1 l=32u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l34 lab=vdd}
 N 1220 30 1220 90 {lab=m1s}
@@ -133,7 +133,8 @@ C {lab_pin.sym} 1180 240 0 0 {name=l37 lab=vcn}
 C {lab_pin.sym} 1220 240 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=c1}
 T {MM1, MM2: 5 uA a side at Vov near 0.45 V,
-320 um2 each because their flicker leads at vref.
+1280 um2 each at the old W/L, so the same gm with half
+the flicker, which led the noise at vref.
 MK1, MK2: cascodes. MC1, MC2: hold Q1 and Q2
 collectors near 2 VBE, under 1.2 V VCE} 1080 300 0 0 0.2 0.2 {}
 T {FOLLOWER AND DOMINANT POLE} 1380 -120 0 0 0.3 0.3 {}
@@ -148,7 +149,7 @@ stays near 50 us at ss_cold} 1320 300 0 0 0.2 0.2 {}
 N 1400 180 1540 180 {lab=nodec}
 N 1540 180 1540 120 {lab=nodec}
 N 1540 120 1580 120 {lab=nodec}
-C {sg13g2_pr/npn13G2.sym} 1600 120 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1600 120 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=10 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1620 120 0 1 {name=l42 lab=vss}
 N 1620 30 1620 90 {lab=f1c}
 C {lab_pin.sym} 1620 90 0 1 {name=l72 lab=f1c}
@@ -158,7 +159,8 @@ C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=vcf2}
 C {lab_pin.sym} 1620 0 0 1 {name=l45 lab=vss}
 N 1620 150 1620 200 {lab=vcore}
 C {lab_pin.sym} 1620 200 0 0 {name=l46 lab=vcore}
-T {QF1: emitter follower drives the divider (5 to 9 uA);
+T {QF1: emitter follower drives the divider (5 to 9 uA),
+Nx=10 because its base flicker falls as one over root Nx;
 it replaces an inverting driver whose pull-up took vcore
 to the rail while nodec charged. MF1C: collector cascode, wide
 against its body effect, keeps VCE under 1.2 V at 3.6 V} 1660 40 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ C {lab_pin.sym} -380 -330 0 0 {name=l5 lab=rail_mid}
 C {lab_pin.sym} -420 -300 0 0 {name=l6 lab=rail_mid}
 C {lab_pin.sym} -380 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -300 0 0 {name=l8 lab=vss}
-T {1 pF beside about 7 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
+T {1 pF beside about 8 pF of switch gates holds the rail against pin edges, more would hold back the switches at power-up} -200 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=CRAIL model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l9 lab=ib_trim}
 C {lab_pin.sym} -200 -370 0 0 {name=l10 lab=vss}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l17 lab=on_r1_4}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=trim_r1_4}
 C {lab_pin.sym} 220 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSW_r1_4 l=0.45u w=198u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSW_r1_4 l=0.45u w=242u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=r1_a}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=on_r1_4}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=r1_b}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l37 lab=on_r1_3}
 C {lab_pin.sym} 180 400 0 0 {name=l38 lab=trim_r1_3}
 C {lab_pin.sym} 220 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MSW_r1_3 l=0.45u w=396u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MSW_r1_3 l=0.45u w=484u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l41 lab=r1_b}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=on_r1_3}
 C {lab_pin.sym} 420 430 0 0 {name=l43 lab=r1_c}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 220 770 0 0 {name=l69 lab=on_r1_2}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=trim_r1_2}
 C {lab_pin.sym} 220 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MSW_r1_2 l=0.45u w=792u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MSW_r1_2 l=0.45u w=968u ng=44 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l73 lab=r1_c}
 C {lab_pin.sym} 380 800 0 0 {name=l74 lab=on_r1_2}
 C {lab_pin.sym} 420 830 0 0 {name=l75 lab=r1_d}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l101 lab=on_r1_1}
 C {lab_pin.sym} 180 1200 0 0 {name=l102 lab=trim_r1_1}
 C {lab_pin.sym} 220 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSW_r1_1 l=0.45u w=1584u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSW_r1_1 l=0.45u w=1936u ng=88 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l105 lab=r1_d}
 C {lab_pin.sym} 380 1200 0 0 {name=l106 lab=on_r1_1}
 C {lab_pin.sym} 420 1230 0 0 {name=l107 lab=r1_e}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 220 1570 0 0 {name=l133 lab=on_r1_0}
 C {lab_pin.sym} 180 1600 0 0 {name=l134 lab=trim_r1_0}
 C {lab_pin.sym} 220 1630 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MSW_r1_0 l=0.45u w=3168u ng=144 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MSW_r1_0 l=0.45u w=3872u ng=176 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l137 lab=r1_e}
 C {lab_pin.sym} 380 1600 0 0 {name=l138 lab=on_r1_0}
 C {lab_pin.sym} 420 1630 0 0 {name=l139 lab=r1_f}

@@ -274,6 +274,46 @@ class NoiseTest(unittest.TestCase):
             measure.noise_by_block(text, "xdut.xchip.")
 
 
+class ContributorTest(unittest.TestCase):
+    LISTING = """frequency = 1.0e+03
+onoise_n.xdut.xchip.xloop.xmm1.nsg13_hv_pmos = 3.0e-08
+onoise_n.xdut.xchip.xloop.xmm1.nsg13_hv_pmos_flicker = 2.9e-08
+onoise_q.xdut.xchip.xloop.xqf1.qnpn13g2 = 2.0e-08
+onoise_n.xdut.xchip.xcore.xr2a_0.nr1 = 4.0e-08
+onoise_n.xdut.xchip.xcore.xr2a_0.nr1_body 1/f noise = 3.0e-08
+onoise_r.rrange = 1.0e-09
+onoise_spectrum = 5.3852e-08
+"""
+
+    def test_known_order_and_values(self):
+        ranked = measure.noise_contributors(self.LISTING, "xdut.xchip.", 3)
+        self.assertEqual([name for name, _ in ranked], ["xcore.xr2a_0", "xloop.xmm1", "xloop.xqf1"])
+        self.assertEqual([value for _, value in ranked], [4e-8, 3e-8, 2e-8])
+        self.assertEqual(measure.noise_contributors(self.LISTING, "xdut.xchip.", 4)[3], ("rrange", 1e-9))
+
+    def test_order_of_the_listing_does_not_matter(self):
+        lines = self.LISTING.splitlines()
+        reversed_text = "\n".join([lines[0]] + lines[1:-1][::-1] + [lines[-1]])
+        self.assertEqual(measure.noise_contributors(reversed_text, "xdut.xchip.", 4),
+                         measure.noise_contributors(self.LISTING, "xdut.xchip.", 4))
+
+    def test_garbled_or_short_listing_fails(self):
+        broken = [
+            self.LISTING.replace("= 2.0e-08", "= two"),
+            self.LISTING.replace("onoise_spectrum", "onoise_total"),
+            self.LISTING.replace("onoise_q.xdut.xchip.xloop.xqf1.qnpn13g2 = 2.0e-08\n", ""),
+            self.LISTING.replace("5.3852e-08", "1.077e-07"),
+            "",
+        ]
+        for text in broken:
+            with self.assertRaises(measure.MeasureError):
+                measure.noise_contributors(text, "xdut.xchip.", 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.noise_contributors(self.LISTING, "xdut.xchip.", 5)
+        with self.assertRaises(measure.MeasureError):
+            measure.noise_contributors(self.LISTING, "xdut.xchip.", 0)
+
+
 class RunFolderCase(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
