@@ -232,13 +232,13 @@ endmodule
 module trim_tb;
 
   // Test dice. Icomp three times and a third of its own value sends R0 to its ends at every corner.
-  // R1 scales the PTAT term, so a PTAT gain 10% high takes about 14 codes off R1 and one 9% low
-  // adds about 14.
+  // R1 scales the PTAT term, so with R1's step at 0.475% of R0 + R1 a PTAT gain 7% high takes about
+  // 14 codes off R1 and one 6% low adds about 13.
   localparam real TC_LIMIT_PPM = 40.0;
 
   trim_case nominal ();
-  trim_case #(.DIE_PTAT_PCT(10.0), .DIE_ICOMP_PCT(200.0)) r1_low ();
-  trim_case #(.DIE_PTAT_PCT(-9.0), .DIE_ICOMP_PCT(-66.7)) r1_high ();
+  trim_case #(.DIE_PTAT_PCT(7.0), .DIE_ICOMP_PCT(200.0)) r1_low ();
+  trim_case #(.DIE_PTAT_PCT(-6.0), .DIE_ICOMP_PCT(-66.7)) r1_high ();
 
   string corner;
   int    failures = 0;

@@ -59,7 +59,8 @@ class TrimRun(unittest.TestCase):
         self.assertEqual(code, 0, err)
         found = self.figures(out)
         self.assertEqual(found["r0_code"], 1)
-        self.assertEqual(found["r1_code"], 15)
+        # The tilt moves the mean of 27 C and 85 C by 1.2 mV, over half of R1's step
+        self.assertEqual(found["r1_code"], 16)
         # 40 uV/C of tilt on 1.2 V is 33.3 ppm/C, and code 1 leaves no bow
         self.assertAlmostEqual(found["tc_trimmed_ppm"], 33.33, delta=0.1)
 
@@ -85,9 +86,9 @@ class TrimRun(unittest.TestCase):
         self.assertEqual(code, 0, err)
         found = self.figures(out)
         self.assertEqual((found["r1_code"], found["r0_code"], found["passes"]), (15, 2, 2))
-        self.assertAlmostEqual(found["tc_trimmed_ppm"], 13.6, delta=0.1)
+        self.assertAlmostEqual(found["tc_trimmed_ppm"], 12.37, delta=0.1)
         self.assertEqual((found["r1_low_r1_code"], found["r1_low_r0_code"]), (1, 0))
-        self.assertEqual((found["r1_high_r1_code"], found["r1_high_r0_code"]), (31, 3))
+        self.assertEqual((found["r1_high_r1_code"], found["r1_high_r0_code"]), (28, 3))
 
     def test_bandgap_bcs_die_leaves_code_2(self):
         code, out, err = self.run_trim(case("trim_bandgap_bcs_params.svh"), corner="ff_hot", model=BANDGAP)

@@ -3,7 +3,7 @@ module viogap #(
   parameter real VBE_V       = 0.6131,  // VBE1 at 27 C
   parameter real PTAT_V      = 0.4100,  // PTAT term at 27 C, R1 code 16
   parameter real BOW_GAIN    = 3.0,     // VBE curvature, in VT ln T
-  parameter real LSB_FRACTION = 0.00647, // R0 + R1 change per R1 code
+  parameter real LSB_FRACTION = 0.00475, // R0 + R1 change per R1 code
   parameter real ICOMP_MV    = 3.0,     // Icomp R0 at 125 C, R0 code 2
   parameter real ICOMP_TAU_C = 14.4,    // leakage doubles every 10 C
   parameter real DIVIDER     = 1.176,

@@ -1,7 +1,7 @@
 // Stand-in for the viogap model with a known parabola, for the production-trim tests.
 module viogap #(
   parameter real PTAT_SHARE      = 0.4,   // PTAT part of vcore
-  parameter real LSB_FRACTION    = 0.00647, // R0 + R1 change per R1 code
+  parameter real LSB_FRACTION    = 0.00475, // R0 + R1 change per R1 code
   parameter real R1_TARGET_LOW   = 16.0,  // R1 code for 1.200 V with R0 code 0 or 1
   parameter real R1_TARGET_HIGH  = 16.0,  // same with R0 code 2 or 3
   parameter integer R0_BEST_LOW  = 2,     // flattest R0 code with R1 below 16
