@@ -5,11 +5,11 @@ The reference is an op-amp-free Brokaw cell. Q1 (40 units) and Q2 (320 units) sh
 divider on ``vcore``. A wide-swing PMOS mirror forces equal collector currents, so R2 carries VT ln 8 and the string
 R1 + R0 below the emitters carries twice that current. The Q1 side of the mirror is node C (``nodec``). An npn emitter
 follower from node C drives ``vcore``, which closes the loop through the divider. A beta-multiplied leakage
-current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve down, where it cancels about 90% of the
+current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve down, where it cancels about 86% of the
 curvature at tt.
 
 The three cells are ``viogap_core`` (pair array, compensation devices, R2, R1, R0 and the divider), ``viogap_loop``
-(mirror, cascodes, follower, driver, bias and capacitors) and ``viogap_trim`` (switches, inverters and pulls).
+(mirror, cascodes, follower, bias and capacitors) and ``viogap_trim`` (switches, inverters and pulls).
 ``design/gen_core_array.py`` types out the regular part of the core sheet (pair array, Qleak units and resistor strings)
 and copies the hand-written parts (the leak clamp block and everything below its marker) unchanged. Qgain, its fold
 and the leak clamp are drawn by hand there, each with its size reason beside it. The trim sheet is typed out by ``design/gen_trim.py``. The loop
@@ -23,7 +23,7 @@ Cell            Ports, in order                                          Notes
 =============== ======================================================== ===============================
 viogap_core     vdd vss vcore c1 c2 r1_a r1_b r1_c r1_d r1_e r1_f r1_g   ``vcore`` is the divider top
                 r0 r0_a r0_b
-viogap_loop     vdd vss ib_loop vcore nodec c1 c2                        ``vcore`` is the driver output
+viogap_loop     vdd vss ib_loop vcore nodec c1 c2                        ``vcore`` is the follower output
 viogap_trim     vdd vss ib_trim trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1  switch nodes match the core,
                 trim_r1_0 trim_r0_1 trim_r0_0 r1_a r1_b r1_c r1_d r1_e   ``ib_trim`` from the bias
                 r1_f r1_g r0 r0_a r0_b
@@ -34,25 +34,27 @@ The two ``vcore`` pins are joined only at the top level, so the loop testbench c
 Loop and bias
 -------------
 
-The loop takes its bias from ``ib_loop`` (2 uA) through a diode-connected PMOS. Copies of it feed an NMOS bias diode,
-the mirror cascode bias and a stack that sets the NMOS cascode gates:
+The loop takes its bias from ``ib_loop`` (2 uA) through the diode-connected PMOS MB0. Copies of it feed an NMOS bias
+diode (``vbn``), the mirror cascode bias (``vpc``) and a stack of npn diodes that sets the NMOS cascode gates:
 
-- ``vcn`` is 2 VBE + VGS. It holds the Q1 and Q2 collectors near 2 VBE (1.31 V at 27 C, 1.00 V at 125 C) and also
-  cascodes the second follower and the driver.
-- ``vcf`` is 3 VBE + VGS and cascodes the first follower, whose collector then sits near node C.
+- ``vcn`` is 2 VBE + VGS. MC1 and MC2 hold the Q1 and Q2 collectors near 2 VBE from it.
+- ``vcf`` is one VBE above ``vcn`` and ``vcf2`` one more. ``vcf2`` drives the gate of MF1C, the collector cascode of
+  the follower QF1, so that QF1 keeps about 0.3 V across its base-collector junction at 125 C.
 
-Node C is three VBE drops plus the driver's emitter drop above vss, so it follows temperature from 2.44 V at -40 C to
-1.69 V at 125 C. The only capacitor inside the loop is the 100 pF dominant-pole capacitor on node C. It is that large because the buffer's input pair loads ``vcore``, a high-impedance node, with about 1 pF and so adds a pole near the crossing. The filter
+The follower QF1 (npn13G2, Nx=10) is the only device between node C and ``vcore``, and it carries the divider current
+(5 uA at tt, 9 uA at ff_hot). Node C therefore sits one VBE above ``vcore``.
+The only capacitor inside the loop is CC, a 116 x 116 um cap_cmim (about 20 pF) on node C, which sets the
+dominant pole. Its size is a compromise between supply settling and the rejection at 100 kHz (see the core loop notes). The filter
 capacitors sit on ``ib_loop``, ``vpc``, ``vcn``, ``vcf`` and ``vbn``, and the mirror gate has none (DR8).
 
-The loop testbench breaks the loop between the driver output and the divider top, with the driver, the loop's own
+The loop testbench breaks the loop between the follower output and the divider top, with the follower, the loop's own
 wire load and 150 fF for the buffer input gate left on the loop side.
 
 Curvature compensation
 ----------------------
 
 With rhigh the base voltage left after its best straight line is concave up. The compensation bench, with Icomp
-cut to 0.1% in its own copy of the netlist (MFN2 1000 times narrower), measured 2.21 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
+cut to 0.1% in its own copy of the netlist (MFN2 1000 times narrower), measured 2.12 mV peak to peak at tt (R1 trimmed at 27 C, R0 code 2), with the
 residual rising steeply above 85 C. Qgain must therefore lower the base voltage at the hot end, so it sinks Icomp from
 the R0 node. R1 carries the whole PTAT current 2I and R0 carries 2I less Icomp, which gives
 
@@ -76,31 +78,74 @@ The chain is built as follows:
   only the curvature.
 
 Icomp grows about as fast as the leakage, so it is negligible below 85 C (under 1 nA at 27 C, about 20 uV at
-``vref``). At 125 C and tt it is 148 nA and Icomp R0 is about 2.9 mV at ``vref``. The hbt corners do not scale the
-leakage but do scale Qgain's gain, so Icomp is 78 nA at ss_cold and 290 nA at ff_hot (bcs over-corrects, and the box
-TC there stays well inside its limit).
+``vref``). At 125 C and tt it is 147 nA and Icomp R0 is about 3 mV at ``vref``. The hbt corners do not scale the
+leakage but do scale Qgain's gain, so Icomp is 78 nA at ss_cold and ss_hot and 288 nA at ff_hot.
 
-================================================= =========== =========== ===========
-Compensation bench                                tt          ss_cold     ff_hot
-================================================= =========== =========== ===========
-Curvature with Icomp (mV)                         0.26        1.16        1.64
-Curvature without Icomp (mV)                      2.21        2.62        1.82
-Curvature ratio (row at tt, at most 0.4)          0.116       0.443       0.902
-Icomp at 125 C, R0 code 0 / 3 (nA)                145 / 147   77.5 / 78.5 286 / 290
-Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.014
-``r0`` at 125 C, R0 code 0 / 3 (mV)               149 / 369   149 / 370   148 / 367
-``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2012 to   1.2004 to   1.2005 to
-                                                  1.2010      1.2002      1.2003
-================================================= =========== =========== ===========
+The table is from ``signoff sim signoff/viogap.toml compensation --corner tt,ss_cold,ff_hot,ss_hot`` on the extracted
+core of this divider and R1 step. The bench sweeps temperature itself, so ss_hot repeats ss_cold.
 
-The tt column is from the final sign-off options (rshunt 1e13), the other two from rshunt 1e14, which moved the tt
-figures by under 3%. The 27 C output moves by at most 0.2 mV over the four R0 codes, so R0 no longer uses up the R1 range (CR4). The ratio
-at ss_cold and ff_hot is printed by a stretch row that gates nothing. With 0.55 times the typical gain Icomp removes
-56% of the curvature at ss_cold, and with 1.9 times it over-corrects at ff_hot, where the curve without Icomp is the
-flattest of the three.
+================================================= =========== =========== =========== ===========
+Compensation bench                                tt          ss_cold     ff_hot      ss_hot
+================================================= =========== =========== =========== ===========
+Curvature with Icomp (mV)                         0.303       1.081       1.699       1.081
+Curvature without Icomp (mV)                      2.124       2.566       1.700       2.566
+Curvature ratio (row at tt, at most 0.4)          0.143       0.421       0.999       0.421
+Icomp at 125 C, R0 code 0 / 3 (nA)                145 / 147   77.1 / 78.1 284 / 289   77.1 / 78.1
+Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.015       0.012
+``r0`` at 125 C, R0 code 0 / 3 (mV)               148 / 368   148 / 369   148 / 367   148 / 369
+``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2004 to   1.1993 to   1.1993 to   1.1993 to
+                                                  1.2003      1.1992      1.1992      1.1992
+================================================= =========== =========== =========== ===========
 
-The box TC with the compensation in place (``tc``, R1 trimmed at 27 C, R0 code 2) is 4.35 ppm/C at tt, 5.82 ppm/C at
-ss_cold and 16.3 ppm/C at ff_hot, against 9.0, 13.9 and 7.0 ppm/C for the first circuit over the full range.
+The 27 C output moves by at most 0.1 mV over the four R0 codes, so R0 does not use up the R1 range (CR4). The ratio
+at the other corners is printed by a stretch row that gates nothing. With 0.53 times the typical gain Icomp removes
+58% of the curvature at ss_cold, and with 1.96 times it over-corrects at ff_hot, where the curve without Icomp is the
+flattest of the corners and the ratio comes out near 1.
+
+Box TC
+------
+
+The ``tc`` row (R1 set for 1.200 V at 27 C at each corner, R0 code 2, extracted core) before and after the new
+divider and R1 step, in ppm/C:
+
+=================================== =========== =========== =========== ===========
+tc                                  tt          ss_cold     ff_hot      ss_hot
+=================================== =========== =========== =========== ===========
+Before (CI run of 2d05a91)          11.14       11.27       20.96       11.27
+After (``tc``, this branch)         1.95        6.93        11.05       6.93
+R1 code chosen, after               16          15          14          15
+=================================== =========== =========== =========== ===========
+
+The ss_hot entry before is the ss_cold figure, because the bench sweeps temperature itself and the fourth corner did
+not exist at 2d05a91. The after row is ``signoff sim signoff/viogap.toml tc --corner tt,ss_cold,ff_hot,ss_hot``.
+
+At tt the output at R1 code 16 is now both on 1.200 V and flat. At ss_cold and ss_hot Icomp is about half its tt
+value, so the hot end is under-corrected, and at ff_hot it is about twice as large and over-corrects. In both cases
+what is left is curvature, which R1 cannot remove.
+
+Icomp across the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's hbt corners scale IS by 1.26 and the ideal base current by 0.67, so Qgain's current gain at 2.3 nA rises
+1.86 times at bcs and falls to 0.55 times at wcs. Nothing scales the extrinsic collector-base leakage (IBENP) of the
+Qleak units. Icomp is the product of the two, so it follows the gain alone. The curvature it must cancel does not:
+at ff_hot the curve without Icomp is flatter than at tt (1.70 against 2.12 mV), so that corner wants less Icomp, not
+twice as much.
+
+Icomp would track the corners if its gain were set by a ratio and not by one device's current gain. Two ways fit the
+architecture:
+
+- Divide the gain back out. A matched npn at a fixed collector current Iref has a base current of Iref over the same
+  gain. A translinear loop of four npn that forces Icomp Iref = Ic(Qgain) N Ib(ref) gives Icomp = N Ileak, so the
+  gain drops out and Icomp spreads with the leakage alone. N near 60 is a mirror ratio on the reference base
+  current, and the reference device's base flicker joins Icomp's noise.
+- Let the production trim take it. R0 scales Icomp R0 by 25% a step, and the trim on the model already moves a bcs
+  die from code 2 to code 0. That leaves the ``tc`` row, which holds R0 at code 2, with the over-correction.
+
+Neither was tried here. A cheaper partial step, an Icomp about 8% smaller through a fold of 13 PMOS units against 2
+in place of 6 against 1, took ``tc`` at ff_hot from 11.05 to 9.38 ppm/C and at tt from 1.95 to 2.78 ppm/C, but the
+tc operating point at ss_cold then failed (gmin and source stepping and the transient operating point), so it was
+not kept (``tc`` at tt and ff_hot, and at ss_cold, on a scratch copy of the core sheet).
 
 Characterisation
 ----------------
@@ -132,8 +177,8 @@ With 1e14 the tc bench still failed an operating point at ss_cold, and with 1e15
 Qgain collector-base voltage
 ----------------------------
 
-The cascode holds Qgain's collector-base voltage at -0.023 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C),
-with VCE 0.426 V and 0.415 V. The largest npn VCE is 0.919 V at ff_hot.
+The cascode holds Qgain's collector-base voltage at -0.022 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C,
+four corners), with VCE 0.427 V and 0.415 V. The largest npn VCE is 0.928 V, with the ss models.
 ``benches/blocks/core_qgain_vcb.sp`` drives Qgain alone from 2.4 nA at ff_hot and sweeps its collector. The collector
 current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V, where avalanche sets in. The design
 review asks for under 5% over 0 to 0.5 V (DR7). The circuit meets the 0.3 V bound with 0.32 V to spare, but the
@@ -154,30 +199,57 @@ beta at ff_hot and 125 C is 720 at 1.7 uA, so M - 1 at 0.5 V is about 9e-5. Thre
 Under 5% at 0.5 V needs a gain under about 440 at ff_hot, that is a base-emitter shunt that takes 40% of 2.4 nA
 without its own temperature law, and no kit device does that. DR7 stays open with its best figure, 7.5% at 0.5 V.
 
-Noise of Icomp
---------------
+Noise
+-----
+
+The noise row is the output density at 1 kHz on the 1.2 V range from ``.noise`` on the whole circuit. The figures
+below are from ``signoff sim signoff/viogap.toml noise --corner tt,ss_cold,ff_hot,ss_hot`` on the extracted core, and
+the groups are the device totals of that run's listing added in power. The extraction drops the names of the ratio
+resistors, so R2 was found by tracing the two strings from ``e2`` to ``e`` in the extracted netlist.
+
+=============================================== ========= ========= ========= =========
+Noise at 1 kHz, 1.2 V range (nV/rtHz)           tt        ss_cold   ff_hot    ss_hot
+=============================================== ========= ========= ========= =========
+Whole circuit (row, at most 300)                205.6     211.2     215.9     247.1
+R2, 16 units                                    129.6     135.3     119.2     149.3
+Mirror MM1 and MM2                              98.0      103.1     91.1      117.5
+Q1 array, 40 units                              70.7      74.4      63.2      83.0
+Q2 array, 320 units                             62.4      65.7      55.8      71.8
+Buffer MP1, MP2, MN1 and MN2                    64.4      55.6      75.6      82.2
+R1 and R0 strings                               42.5      39.8      47.0      52.5
+Divider                                         29.2      30.8      26.4      32.6
+Compensation pair (Qgain, Qleak, fold)          0.01      0.01      89.1      40.9
+Follower QF1                                    9.4       10.3      9.4       21.3
+=============================================== ========= ========= ========= =========
+
+The noise bench also lists the ten largest single devices. At ss_hot these are MM1 and MM2 (83.1 each), the buffer's
+MN1, MN2, MP1 and MP2 (39.5 to 42.7) and four R2 units (37.3 each), 161.7 nV/rtHz together. The rest, 186.8 nV/rtHz
+added in power and 57% of the total power, is spread over devices too small to be listed one by one: the
+other twelve R2 units (129 nV/rtHz together), the shot noise of the 360 pair transistors (110 nV/rtHz together),
+the R1 and R0 units, the divider and the compensation pair. The pair's shot noise is the part that no listed
+contributor accounts for, since no single one of its 360 instances comes near the tenth place.
+
+The largest share after R2 and the mirror is white noise that follows the PTAT gain at 5 uA a side. Lowering it
+further needs more core current, which the supply row allows (idd 61.9 uA at tt), rather than more area.
 
 Icomp carries the shot noise of the leakage, the shot noise of Qgain's own base current and Qgain's base flicker. The
 noise bench prints them apart at 1 kHz beside two hand figures, sqrt(2 q Ileak) x (Icomp / Ileak) x R0 x (vref / vb)
 and the same with the card's flicker density (kfn 2.4e-9 for Nx=10, afn 1.8) in place of the shot density.
 
-=============================================== ============
-Noise bench, ff_hot, 1 kHz (nV/rtHz)            Value
-=============================================== ============
-Compensation pair, all devices                  91.5
-Qgain, all terms                                74.0
-Qgain base flicker                              51.6
-Qleak units (leakage shot noise)                52.4
-Fold and cascode                                12.0
-Hand figure, leakage shot                       50.9
-Hand figure, Qgain flicker                      49.7
-Whole circuit (row, at most 300)                262.8
-=============================================== ============
+=============================================== ========= =========
+Compensation pair, 1 kHz (nV/rtHz)              ff_hot    ss_hot
+=============================================== ========= =========
+Compensation pair, all devices                  89.1      40.9
+Qgain, all terms                                72.0      32.4
+Qgain base flicker                              50.2      22.1
+Qleak units (leakage shot noise)                51.2      23.5
+Fold and cascode                                11.9      8.4
+Hand figure, leakage shot                       50.6      23.8
+Hand figure, Qgain flicker                      49.3      22.3
+=============================================== ========= =========
 
-At ss_cold the pair adds nothing (0.004 nV/rtHz) and the whole circuit gives 284.5 nV/rtHz. Below 1 pA of leakage the
-bench prints no hand figure.
-
-The simulated and hand figures agree within 3%. The 48-unit, 3:1 first cut gave 115.9 nV/rtHz for the pair, above the
+At tt and ss_cold the pair adds nothing (0.01 nV/rtHz). Below 1 pA of leakage the bench prints no hand figure. The
+simulated and hand figures agree within 2%. The 48-unit, 3:1 first cut gave 115.9 nV/rtHz for the pair, above the
 100 nV/rtHz share, which is why the leakage was doubled behind a 6:1 fold.
 
 Start-up and the leak clamp
@@ -229,35 +301,38 @@ rows settle_supply and startup_slow at the three corners (R0 code 2) come from t
 Sizes
 -----
 
-============================== =========================================== ==========================================
-Device                         Size                                        Reason
-============================== =========================================== ==========================================
-Q1, Q2                         40 and 320 npn13G2, Nx=1                    10% area sigma per instance
-Unit U                         rhigh 4.5 x 8.66 um, 2.7 kOhm               R2 = 4 U, R0 and its matched R1 segments
-Trim unit T                    rhigh 4.5 x 1.6 um, 527 Ohm                 R1 LSB is 2 T in parallel (264 Ohm)
-R1                             3 U + 2 T fixed, binary 1..16 LSB, 2 U or   code 16 nominal, LSB 0.26% of vcore
-                               6 U matched to R0
-R0                             4 U fixed + 4 U (bit 1) + 2 U (bit 0)       21.6 kOhm at code 2, 25% a step,
-                                                                           149 mV on ``r0`` at code 0, 125 C
-Divider                        3 D over 17 D, D = rhigh 4.5 x 38.9 um      ratio 0.176, 5 uA at 1.2 V
-Qleak                          96 npn13G2, Nx=10                           2.3 nA at 125 C into Qgain
-Qgain                          npn13G2, Nx=10                              base flicker (CR1), kit limit Nx 10
-MGC                            NMOS 10/1 um                                VCB of Qgain near 0 V (DR7)
-Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um  6:1, sink in weak inversion
-Leak clamp                     MCL 0.72/10 um, MCL2 0.45/10 um, CT 5 pF,   holds ``leak`` near 0.44 V, releases it once
-                               MTD 0.45/10 um                              ``vcore`` is up, on any ramp
-R1 switches                    110 to 1760 um, L 0.45 um, 22 um fingers    Ron under 1% of the segment at ff_hot
-R0 switches                    70 and 140 um, L 0.45 um                    same rule
-Matched R1 switches            105 and 210 um, L 0.45 um                   same rule, sources up to 0.6 V
-Trim inverters                 NMOS 0.45/40 um, PMOS 1/10 um               nA at mid-rail pins, PMOS follows the rail
-Gate rail stack                PMOS and NMOS diodes 2/10 um                near their zero-TC point, 2.5 to 2.8 V
-Gate rail capacitor            cap_cmim 26 x 26 um (1.0 pF)                beside about 4 pF of switch gates
-Pulls                          5 x NMOS 0.45/100 um, 2 x PMOS 0.45/100 um  0.44 uA and 0.3 uA worst case
-Mirror                         PMOS 20/16 um, cascodes 10/2 um             5 uA a side, overdrive near 0.45 V, flicker
-Compensation                   cap_cmim 260 x 260 um on nodec (100 pF)     dominant pole at node C
-Driver                         5 uA, rhigh 1 x 12 um (16 kOhm) emitter     pull-up 10 uA covers the divider
-Filter capacitors              cap_cmim on vbp, vpc, vcn, vcf, vbn         outside the core loop
-============================== =========================================== ==========================================
+============================== =============================================== =============================================
+Device                         Size                                            Reason
+============================== =============================================== =============================================
+Q1, Q2                         40 and 320 npn13G2, Nx=1                        10% area sigma per instance
+Unit U                         rhigh 4.5 x 8.66 um, 2.7 kOhm                   R2, R0, fixed R1 and the matched R1 segments
+R2                             two strings of 8 U in parallel (4 U)            5 uA a side at 27 C, 16 units for flicker
+Trim unit T                    rhigh 4.5 x 1.135 um, 385 Ohm                   R1 LSB is 2 T in parallel (0.191% of vcore)
+R1                             3 U + 6 T fixed, binary 1..16 LSB, 2 U or       code 16 nominal, 16 codes down cover 3 sigma
+                               6 U matched to R0                               and the highest crossing
+R0                             4 U fixed + 4 U (bit 1) + 2 U (bit 0)           21.6 kOhm at code 2, 25% a step,
+                                                                               149 mV on ``r0`` at code 0, 125 C
+Divider                        3 x 0.977 D over 17 D, D = rhigh 4.5 x 38.9 um  ratio 0.172, flattest output on 1.200 V at tt
+Qleak                          96 npn13G2, Nx=10                               2.3 nA at 125 C into Qgain
+Qgain                          npn13G2, Nx=10                                  base flicker (CR1), kit limit Nx 10
+MGC                            NMOS 10/1 um, 2 fingers                         VCB of Qgain near 0 V (DR7)
+Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um      6:1, sink in weak inversion
+Leak clamp                     MCL 0.72/10 um, MCL2 0.45/10 um, CT 5 pF,       holds ``leak`` near 0.44 V, releases it once
+                               MTD 0.45/10 um                                  ``vcore`` is up, on any ramp
+R1 switches                    242 to 3872 um, L 0.45 um, 22 um fingers        Ron under 1% of the segment at ff_hot
+R0 switches                    132 and 264 um, L 0.45 um                       same rule
+Matched R1 switches            198 and 396 um, L 0.45 um                       same rule, sources up to 0.6 V
+Trim inverters                 NMOS 0.45/40 um, PMOS 1/10 um                   nA at mid-rail pins, PMOS follows the rail
+Gate rail stack                PMOS and NMOS diodes 3/5 um                     2.0 to 2.1 V, headroom at 3.0 V and 125 C
+Gate rail capacitor            cap_cmim 26 x 26 um (1.0 pF)                    beside the switch gates
+Pulls                          NMOS and PMOS 0.45/100 um                       0.44 uA and 0.3 uA worst case
+Mirror                         PMOS 40/32 um, cascodes 10/2 um                 5 uA a side, overdrive near 0.45 V, flicker
+Collector cascodes             MC1, MC2 NMOS 10/1 um                           Q1 and Q2 VCE under 1.2 V
+Follower                       QF1 npn13G2, Nx=10                              base flicker, drives the divider
+Follower cascode               MF1C NMOS 20/1 um, 2 fingers                    QF1 VCE under 1.2 V at 3.6 V
+Compensation                   cap_cmim 116 x 116 um on nodec (20 pF)          dominant pole at node C
+Filter capacitors              cap_cmim on ib_loop, vpc, vcn, vcf, vbn         outside the core loop
+============================== =============================================== =============================================
 
 A switch shorts its segment when its bit is 0, so code 16 (``trim_r1_4`` high) leaves only the 16 LSB segment in the
 string. Each R0 bit also drives a second inverter, whose output shorts the matched R1 segment while the bit is 1.
@@ -268,9 +343,9 @@ Trim switch drive
 The inverters that drive the switch gates run from a rail of their own, ``ib_trim``, not from vdd. A closed switch's
 on-resistance moves with its gate drive, so with the gates on vdd every closed switch turned supply ripple into a
 change of the R1 string, and ``vcore`` moved by about 1 mV per volt (``psrr`` 54.3 dB at 1 kHz at tt). The bias
-sources 2 uA into ``ib_trim`` through two PMOS self-cascodes, and a PMOS and an NMOS diode (both 2/10 um) with a
-1.0 pF capacitor set the rail. Long diodes at this current sit near their zero-TC point, and the bias current rises with
-temperature, so the rail is highest at ff_hot, where the switches need it most.
+sources 2 uA into ``ib_trim`` through two PMOS self-cascodes, and a PMOS and an NMOS diode (both 3/5 um) with a
+1.0 pF capacitor set the rail at 2.0 to 2.1 V. That leaves the rail source its headroom at 3.0 V and 125 C (LR1), and
+the switches are sized for the lower gate drive.
 
 The inverters have a 0.45/40 um NMOS and a 1/10 um PMOS, and the PMOS devices sit in a well on the rail. A pin driven
 to vdd turns its PMOS off (gate 0.5 to 0.8 V above the rail). A pin at vdd/2 leaves the PMOS near its threshold, so
@@ -282,20 +357,27 @@ first cut with 1 uA, a 3.7 pF capacitor and 0.45/40 um PMOS devices closed the l
 the ramp, and ``vcore`` was still falling when the clamp released ``leak``. The bootstrap then dragged ``leak`` low
 and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, about 1 pF and the 1/10 um PMOS it is back at 72.5 us.
 
-=============================================== =========== =========== ===========
-Gate rail (``psrr`` operating point)            tt          ss_cold     ff_hot
-=============================================== =========== =========== ===========
-``ib_trim`` (V)                                 2.576       2.518       2.807
-Headroom of the rail source to vdd (V)          0.72        0.48        0.79
-Ron of the 16 LSB switch over its segment (%)   0.41        0.23        0.85
-psrr at 1 kHz, 2.4 V range (dB)                 76.3        61.4        79.2
-=============================================== =========== =========== ===========
+=============================================== =========== =========== =========== ===========
+Gate rail                                       tt          ss_cold     ff_hot      ss_hot
+=============================================== =========== =========== =========== ===========
+``ib_trim`` at the operating point (V)          2.000       2.061       1.995       2.084
+Rail at 90%, from the start of the ramp (us)    23.2        28.5        20.0        24.7
+Charging, 20% to 80% of the rail (us/V)         8.1         10.0        6.1         7.5
+Leak clamp release (us)                         44.6        78.2        34.1        49.2
+settle_supply, 1.2 V range (us)                 38.8        76.2        54.1        39.8
+psrr at 1 kHz, 2.4 V range (dB)                 72.2        60.0        83.6        72.2
+=============================================== =========== =========== =========== ===========
 
-Ron comes from scratch runs of a 62 um switch, scaled to 110 um, at the rail voltage with its source at ``r1_a``
-(0.32, 0.24 and 0.43 V), against the segment at that corner's rhigh and temperature (bcs at 125 C is 0.6 times
-typical). Every R1 switch is scaled with its segment, so they all share the same ratio. The R0 and matched R1 switches sit lower in the string and
-have more gate drive. At ss, 3.0 V and 125 C (a crossing, not a corner) the stack reaches 2.83 V and the rail source
-runs out of headroom. The switches still close, but the rail then follows vdd.
+The psrr line is the ``psrr`` bench at four corners. The others come from a scratch copy of the ``startup`` deck
+(10 us ramp, 1.2 V range, 100 pF) with ``ib_trim`` and the clamp timer saved, run once a corner on the same netlists.
+The R1 switches grew with the finer step (242 to 3872 um) and now load the 2 uA rail with their gates, so it charges
+at 6 to 10 us per volt and reaches 90% 20 to 29 us after the ramp starts. At every corner that is before ``vref``
+first enters its 0.1% band and before the leak clamp lets go, at ff_hot by only 0.7 us (20.0 against 20.7 us).
+
+The larger mirror costs settling at ss_cold. With MM1 and MM2 put back to 20u/16u in the same scratch deck,
+settle_supply at ss_cold is 43.9 us in place of 76.1 us. With the 40u/32u mirror ``vref`` waits near 0.75 V from
+13 to 40 us before the loop takes over. The only difference between the two runs is the gate area on ``m1``. The
+row (100 us) holds, and the noise row does not allow the smaller mirror (see the noise notes above).
 
 The switch on-resistance also enters the box TC, because its positive TC offsets part of the residual curvature. The
 1.75 times wider switches took ``tc`` at tt from 7.6 to 11.2 ppm/C (scratch copies of ``tc`` on the rail, 13.5 ppm/C
@@ -372,5 +454,5 @@ The benches at the three corners run in CI, the crossings, mismatch, pins, tc co
   waveform file.
 - A supply dip with R0 code 3 at ff_hot. The timer is reset by a dip only in part (to one junction drop above 0 V);
   the dip bench in CI runs R0 code 2 at the three corners and prints the settling and the peak.
-- The supply current is 3 uA over the 25 uA planned for core and loop, because the driver pull-up had to grow to 10 uA
-  so that it still feeds the divider (8.6 uA) at ff_hot. That is a budget note, not a run.
+- The supply current of core and loop alone. The follower carries the divider current, which is 5 uA at tt and
+  rises to 9 uA at ff_hot with the bcs resistors. That is a budget note, not a run.

@@ -56,13 +56,16 @@ MB1, MB2          2u/8u                   1 uA into the NMOS sink diode ``vbn``
 MB3, MB4          1u/13u, 2u/8u           mirror cascode gate ``vpc``, 0.35 V above the mirror VSG
 MB5, QS1, MB6,    2u/8u, npn, 2u/1u,      cascode gate stack at 1 uA: ``vcn`` is 2 VBE + VGS, ``vcf`` one
 QS2, QS3          npn, npn                VBE higher
-MM1, MM2          20u/16u                 5 uA a side at an overdrive near 0.45 V. 320 um2 each because
-                                          their flicker noise leads at vref
+MB7, QS4          2u/8u, npn              ``vcf2``, one VBE above ``vcf``, gate of MF1C
+MM1, MM2          40u/32u                 5 uA a side at an overdrive near 0.45 V. 1280 um2 each, four
+                                          times the first 20u/16u at the same W/L, halves their flicker
+                                          at vref
 MK1, MK2          10u/2u                  mirror cascodes
 MC1, MC2          10u/1u                  hold Q1 and Q2 collectors near 2 VBE, VCE under 1.2 V
-QF1               npn13G2, Nx=1           emitter follower onto ``vcore``, carries the divider current
-                                          (5 uA at tt, 9 uA at ff_hot)
-MF1C              4u/1u                   QF1 collector cascode from ``vcf``, VCE under 1.2 V at 3.6 V
+QF1               npn13G2, Nx=10          emitter follower onto ``vcore``, carries the divider current
+                                          (5 uA at tt, 9 uA at ff_hot); Nx=10 for its base flicker
+MF1C              20u/1u, 2 fingers       QF1 collector cascode from ``vcf2``, wide against its body
+                                          effect, VCE under 1.2 V at 3.6 V
 CC                cap_cmim 116 um         20 pF dominant pole on node C
 CF_vbp, CF_vpc    cap_cmim 36 um          2 pF each, PMOS gate lines to vdd
 CF_vcn            cap_cmim 36 um          2 pF, NMOS cascode gate to vss
@@ -109,66 +112,48 @@ At ss_cold the core and buffer parts partly cancel, and the core part is the one
 Operating point
 ---------------
 
-At 3.6 V and 125 C (``headroom`` node voltages, ff models, R0 code 2) node C sits at 1.80 V, ``vcore`` at 1.208 V,
-the QF1 collector at 2.10 V and ``vcn`` at 2.03 V. At ss_cold node C is at 1.99 V and ``vcf2`` is pinned at the
-3.0 V supply, which leaves QF1's base-collector junction 0.12 V forward at -40 C. The largest npn VCE at 3.6 V and
-125 C is 0.93 to 0.96 V over the three model corners.
+At 3.6 V and 125 C (``headroom`` node voltages, ff models, R0 code 2) node C sits at 1.71 V, ``vcore`` at 1.203 V,
+the QF1 collector at 2.10 V and ``vcn`` at 2.03 V. With QF1 at Nx=10 node C is about 90 mV lower than with the
+Nx=1 follower (1.80 V). The largest npn VCE at 3.6 V and 125 C is 0.90 to 0.93 V over the four model corners. On the
+Nx=1 follower node C was at 1.99 V at ss_cold and ``vcf2`` was pinned at the 3.0 V supply, which left QF1's
+base-collector junction 0.12 V forward at -40 C. That operating point was not printed again for Nx=10.
 
 Results
 -------
 
-Whole-circuit benches through ``signoff sim``, schematics with estimated wire loads, run one bench at a time at tt,
-ss_cold and ff_hot on the circuit with the trim gate rail and the bias cancellation capacitor. Where a row runs at
-several settings the worst value is given. pm_core, line_regulation and tc ran on the same circuit with a 0.94 pF
-instead of 1.0 pF trim rail capacitor, which does not enter their DC or loop figures.
+Whole-circuit benches through ``signoff sim`` at the four corners, with the drawn core extracted and the other
+blocks as schematics with estimated wire loads, on the quieter core (mirror 40u/32u, QF1 Nx=10, R2 in 16 units) with
+the 0.977 D divider top and the 0.191% R1 step. Where a row runs at several settings the worst value is given. Each
+line is ``signoff sim signoff/viogap.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot``.
 
-===================== ====================== ========= ========= =========
-Row or figure         Limit                  tt        ss_cold   ff_hot
-===================== ====================== ========= ========= =========
-startup_peak          at most 1.05           1.002     1.000     1.020
-startup_slow_peak     at most 1.05           1.008     1.000     1.000
-dip_peak              at most 1.05           1.001     1.000     1.009
-settle_supply         at most 100 us         34.1      52.7      72.5
-startup_slow          at most 100 us         0         148.2     0
-dip settling          none                   11.6      151.9     48.5
-pm_core               at least 50 deg        94.2      94.2      94.5
-core crossing         none                   77 kHz    49 kHz    158 kHz
-supply_ringing        at most 1              1         0         1
-step peak, 10 mV      none                   116 uV    152 uV    112 uV
-psrr                  at least 55 dB         76.2      61.4      79.2
-psrr_100k             at least 40 dB         43.2      42.3      42.0
-core rejection 100k   none                   49.4      40.0      53.3
-range_edge_low        at least 1.14 V        1.2025    1.2043    1.2037
-range_edge_high       at most 2.52 V         2.4299    2.4253    2.4445
-settle_range          at most 20 us          10.6      13.5      8.1
-pm_buffer             at least 50 deg        76.0      77.9      73.0
-noise                 at most 300 nV/rtHz    236.8     234.2     258.0
-idd                   at most 120 uA         61.9      43.7      102.7
-line_regulation       at most 0.3 mV/V       0.190     0.063     0.042
-tc                    at most 40 ppm/C       11.2      11.3      21.1
-vce_max               at most 1.2 V          0.913     0.925     0.901
-===================== ====================== ========= ========= =========
+===================== ====================== ========= ========= ========= ========= ==============
+Row or figure         Limit                  tt        ss_cold   ff_hot    ss_hot    Bench
+===================== ====================== ========= ========= ========= ========= ==============
+function              -3 to 3 %              0.026     0.094     0.288     0.308     function
+settle_supply         at most 100 us         39.5      77.4      54.7      40.4      startup
+startup_peak          at most 1.05           1.001     1.000     1.009     1.001     startup
+startup_slow          at most 100 us         0         51.3      0         0         startup_slow
+startup_slow_peak     at most 1.05           1.020     1.000     1.000     1.017     startup_slow
+pm_core               at least 50 deg        98.8      98.2      101.2     97.8      core_loop
+core crossing         none                   81 kHz    51 kHz    170 kHz   76 kHz    core_loop
+psrr                  at least 55 dB         72.2      60.0      83.6      72.2      psrr
+psrr_100k             at least 40 dB         43.0      41.4      40.7      42.6      psrr
+core rejection 100k   none                   47.3      39.8      51.4      45.6      psrr
+noise                 at most 300 nV/rtHz    205.6     211.2     215.9     247.1     noise
+idd                   at most 120 uA         61.9      43.7      102.8     71.1      supply
+tc                    at most 40 ppm/C       1.95      6.93      11.05     6.93      tc
+vce_max               at most 1.2 V          0.915     0.928     0.902     0.928     headroom
+qgain_vce             at least 0.3 V         0.415     0.405     0.427     0.405     headroom
+===================== ====================== ========= ========= ========= ========= ==============
 
-The dip is 3.3 V (or the corner's supply) to 1.5 V for 20 us with 1 us edges, on both ranges. Its settling counts
-from the end of the rising edge. The single swings at tt and ff_hot on range 0 are one overshoot of the 10 mV step
-response. Two rows do not pass at ss_cold, and both do the same on the circuit before the trim rail (b01067f):
-
-- startup_slow is 147.5 and 148.2 us (148.2 and 148.9 us before). On the 1 ms ramp at -40 C ``vcore`` waits near the
-  start-up trip point (0.65 V) until the supply reaches 3.0 V, then climbs in about 50 us and creeps into the band.
-- The noise row gives no value, because its measurement refuses the hand figure when the leakage current comes out
-  negative (-1e-15 A at -40 C, where the shunt option pulls ``leak`` down). The simulated noise is 234.2 nV/rtHz.
-
-The tc row rose at every corner with the trim work, from 8.7, 9.2 and 18.4 ppm/C on the circuit before it to 11.2,
-11.3 and 21.1 ppm/C, with the same R1 codes. The cause is the wider switches, not the rail. Scratch copies of ``tc``
-at tt on the rail gave 7.6 ppm/C with the old switch widths, 11.2 with 1.75 times (as built) and 13.5 with 3.5 times.
-The change is linear in the switch on-resistance, whose positive TC offsets part of the residual curvature. The
-1% Ron rule at ff_hot needs the wider switches, and the row keeps a wide margin, so we kept them. The compensation
-bench on this circuit gives a curvature ratio of 0.146 at tt (row at most 0.4) and an Icomp spread of 1.3% (tt) and
-1.5% (ff_hot).
-The operating point at ss, 3.6 V and -40 C on the 2.4 V range was not run again.
+The idd row is a tt row, and the other corners are printed for the budget. sigma is 4.14 mV over CI's 50 fixed-seed
+samples at tt (``mismatch``, row at most 6 mV). Against the circuit before the quieter core (CI run of 2d05a91, three
+corners), settle_supply at ss_cold rose from 51.6 to 77.4 us, because of the larger mirror (see the trim switch drive
+in the core notes), and startup_slow at ss_cold from 12.7 to 51.3 us. The rows not listed here (dip, supply_step,
+range_edge, range_step, buffer_loop, line) were not run on this circuit.
 
 Not run
 -------
 
-- Mismatch of the mirror and follower in the new arrangement, and the tc and mismatch rows on it.
-- The crossings of process, supply and temperature other than the three corners.
+- The 200-sample ``make mismatch`` on the quieter core. Only CI's 50 samples were run.
+- The crossings of process, supply and temperature (``make crossings``) on the quieter core.

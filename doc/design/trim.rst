@@ -7,6 +7,27 @@ hot-end curvature, and leaves the PTAT term alone because each R0 bit switches a
 (review finding CR4). The trim is run on the real-number model by the testbench ``model/trim_tb.sv`` in Icarus, and
 ``model/trim.py`` compiles and runs it for one corner's parameter file.
 
+Range and step
+--------------
+
+The R1 range must cover what a die can bring to the tester and no more, because every extra step of range costs
+resolution, and the resolution is what the trimmed TC is left with. We take the spread from two runs:
+
+- ``make mismatch`` gives an output sigma of 4.76 mV over 200 samples at tt, so plus and minus three sigma is
+  14.3 mV, 1.19% of 1.2 V.
+- The crossing runs of ``make crossings`` (default codes, the sweep notes) put the output between -0.97% and +1.87%
+  of its target, with passives against transistors.
+
+Together the untrimmed output lies between -2.16% and +3.06%, so the trim must lower it by up to 3.06% and raise it
+by up to 2.16%. R1's least step is 0.191% of ``vref`` (two trim units T in parallel), and the 16 codes below the
+nominal code 16 lower the output by 16 x 0.191% = 3.06%. The 15 codes above it raise it by 2.87%, 0.7% more than
+needed, because an offset-binary code puts the nominal value in the middle of its range. The step measured
+by the ``tc`` bench's code search at tt is 2.29 mV (codes 8 to 16), 0.191% of 1.2 V.
+
+The divider (three top units of 0.977 D over 17 D) is set so that R1 code 16 with R0 code 2 gives both 1.200 V at
+27 C and the flattest output at tt. The trim that holds 1.200 V then also removes the slope, and the trimmed TC is
+set by the curvature and by half a step of slope at most.
+
 Flow
 ----
 
@@ -55,7 +76,7 @@ Cases
 
 Each case is a die made from the corner's parameter file with the model's own die parameters (``DIE_PTAT_PCT`` and
 ``DIE_ICOMP_PCT``). Because R1 scales the PTAT term, a low PTAT gain moves R1 further than a high one of the same
-size. A gain 10% high takes about 14 codes off R1 and one 9% low adds about 14, with R1's step at 0.65% of R0 + R1.
+size. A gain 7% high takes about 14 codes off R1 and one 6% low adds about 13, with R1's step at 0.475% of R0 + R1.
 Icomp three times or a third of its value sends R0 to its ends at every corner, since the kit's bipolar corners
 scale Icomp by 0.55 to 1.86 only.
 
@@ -64,8 +85,8 @@ Case        Die                              Expected outcome
 =========== ================================ ========================================================
 nominal     the corner's own die             box TC at most 40 ppm/C, printed as ``tc_trimmed_ppm``
 bcs         the nominal die at ff_hot        R0 leaves code 2 and is the flattest code by the sweep
-r1_low      PTAT +10%, Icomp x3              R1 0 to 4, R0 0
-r1_high     PTAT -9%, Icomp x1/3             R1 27 to 31, R0 3
+r1_low      PTAT +7%, Icomp x3               R1 0 to 4, R0 0
+r1_high     PTAT -6%, Icomp x1/3             R1 27 to 31, R0 3
 =========== ================================ ========================================================
 
 The bcs case runs only with the ff_hot parameter file, where the hbt corner is bcs and Icomp is 1.86 times its
@@ -95,29 +116,32 @@ Results
 -------
 
 The model bench runs the trim at the end of each corner. The figures below are from
-``signoff sim signoff/viogap.toml model --corner CORNER``, one corner at a time on the branch that merges the model,
-with the model fitted from the extracted core (agree_mv 0.26, 0.43 and 0.16 mV at tt, ss_cold and ff_hot). Runs
-with ``--schematic``, made before the model's sweep deck last changed, gave the same codes and the same TC within
-0.002 ppm/C. The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
-same model at R1 codes 10 to 21 and every R0 code, for comparison.
+``signoff sim signoff/viogap.toml model --corner CORNER -j 1``, one corner at a time, with the model fitted on the
+extracted core of the present divider and R1 step (agree_mv 0.244, 0.360, 0.158 and 0.360 mV at tt, ss_cold, ff_hot
+and ss_hot). The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
+same fitted model (-40 to 125 C in 1 C) over R1 codes 10 to 21 and every R0 code, a scratch testbench run for
+comparison only.
 
-=========== ========== ===== ===== ====== ============= ========== ========== ===================================
-Corner      Core       R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
-                                          (ppm/C)
-=========== ========== ===== ===== ====== ============= ========== ========== ===================================
-tt          extracted  15    2     2      11.35         1, R0 0    30, R0 3   2.14 ppm/C at R1 16, R0 1 (1.2032 V)
-ss_cold     extracted  15    3     2      3.88          1, R0 0    30, R0 3   3.88 ppm/C, the trimmed codes
-ff_hot      extracted  14    0     2      9.27          1, R0 0    29, R0 3   0.20 ppm/C at R1 15, R0 0 (1.2030 V)
-=========== ========== ===== ===== ====== ============= ========== ========== ===================================
+=========== ===== ===== ====== ============= ========== ========== ======================================
+Corner      R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
+                               (ppm/C)
+=========== ===== ===== ====== ============= ========== ========== ======================================
+tt          16    2     1      2.05          2, R0 0    29, R0 3   2.05 ppm/C, the trimmed codes (1.2003 V)
+ss_cold     15    3     2      3.30          1, R0 0    29, R0 3   3.30 ppm/C, the trimmed codes
+ff_hot      14    0     2      0.41          1, R0 0    27, R0 3   0.41 ppm/C, the trimmed codes
+ss_hot      15    3     2      3.30          1, R0 0    29, R0 3   3.30 ppm/C, the trimmed codes
+=========== ===== ===== ====== ============= ========== ========== ======================================
 
 Every case passes at every corner, and at ff_hot the bcs die leaves R0 code 2 for code 0, the flattest by the
-sweep. The tt figure misses the stretch row (10 ppm/C). The output is flattest at 1.2032 V at tt and 1.2030 V at
-ff_hot, one R1 step above the target, so a trim that holds the output at 1.200 V leaves the slope of one R1 step,
-about 9 ppm/C. R0 code 0 would take 5 ppm/C of that slope away at tt (6.33 ppm/C), but R0 is chosen by its
-curvature, and code 2 is the flattest. The tc bench on the transistors shows the same at tt (11.14 ppm/C with R1 set
-at 27 C and R0 code 2, 6.75 with code 0). With the divider (``vcore`` over the base voltage, ``DIV0``) 0.27% lower
-in a copy of the tt parameter file, the flattest output moves onto 1.200 V and the trim lands on R1 16 and R0 2
-with 2.17 ppm/C.
+sweep. The model sweeps temperature itself, so ss_hot repeats ss_cold. At tt the trim lands on the nominal codes in
+one pass, because the divider puts the flattest output on 1.200 V there: R1 codes 15 and 17 give 5.48 and
+8.01 ppm/C with R0 code 2 in the same sweep. The stretch row tc_trimmed (at most 10 ppm/C at tt) is met with
+2.05 ppm/C, against 11.35 ppm/C with the coarser step of 0.65% of R0 + R1 and the previous divider, where the flattest
+output lay one step above 1.200 V.
+
+Both end dice stay inside the range at every corner. At ff_hot the high die lands on code 27, the lowest its case
+accepts, because the output at R1 code 16 is already 1.2040 V there (same sweep), so every die at that corner lands
+about two codes lower than at tt.
 
 Stand-in models
 ---------------
@@ -125,17 +149,17 @@ Stand-in models
 The tests run the trim on two stand-in models, both in ``tests/cases``. The first is a parabola in temperature whose
 flattest R0 code and R1 target are set by its parameter file. The second follows the core equation, VBE1 with its
 VT ln T bow, a PTAT term scaled by R1 and an Icomp R0 that grows 2 times every 10 C, with Icomp R0 at 125 C set so
-that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. Like the model, it is flattest one R1
-step above the target. ``make test`` runs every row below through ``trim.py``:
+that code 2 is the flattest at tt (3.5 mV) or 1.86 times that as a bcs die. It is flattest one R1 step above the
+target, as the model was with the previous divider, so the tests keep a die whose level and flatness disagree. ``make test`` runs every row below through ``trim.py``:
 
 =================================== ========== ========== ======== ==========================================
 Stand-in die                        R1         R0         Passes   Outcome
 =================================== ========== ========== ======== ==========================================
 parabola, known codes R1 15, R0 1   15         1          3        box TC 0.000 ppm/C, exact codes
-parabola, R0 1 flattest but tilted  15         1          2        box TC 33.35 ppm/C, code 3 would tilt less
+parabola, R0 1 flattest but tilted  16         1          3        box TC 33.29 ppm/C, code 3 would tilt less
 parabola, known codes at ff_hot     15         1          3        bcs case passes, R0 left code 2
 parabola on 16 and 2 at ff_hot      16         2          1        bcs case fails, as it must
-core equation, tt                   15         2          2        box TC 13.6 ppm/C, end dice at 1 and 31
+core equation, tt                   15         2          2        box TC 12.37 ppm/C, end dice at 1 and 28
 core equation, bcs die at ff_hot    15         0          2        bcs case passes
 codes that flip on every pass       10 / 20    3 / 0      6        fails on the pass limit
 die that needs R1 code 36           31         2          2        fails, R1 code 32 outside 0 to 31
