@@ -142,10 +142,22 @@ architecture:
 - Let the production trim take it. R0 scales Icomp R0 by 25% a step, and the trim on the model already moves a bcs
   die from code 2 to code 0. That leaves the ``tc`` row, which holds R0 at code 2, with the over-correction.
 
-Neither was tried here. A cheaper partial step, an Icomp about 8% smaller through a fold of 13 PMOS units against 2
-in place of 6 against 1, took ``tc`` at ff_hot from 11.05 to 9.38 ppm/C and at tt from 1.95 to 2.78 ppm/C, but the
-tc operating point at ss_cold then failed (gmin and source stepping and the transient operating point), so it was
-not kept (``tc`` at tt and ff_hot, and at ss_cold, on a scratch copy of the core sheet).
+Neither was tried here. A cheaper partial step is a smaller fold ratio, which trades the tt and wcs corners
+against ff_hot. Two were run with ``tc`` on scratch copies of the core sheet, extracted as usual:
+
+============================= =========== =========== ===========
+Fold, diode units against     tt          ss_cold     ff_hot
+output units (Icomp)
+============================= =========== =========== ===========
+6 against 1 (as built)        1.95        6.93        11.05
+13 against 2 (0.92 times)     2.78        no value    9.38
+7 against 1 (0.86 times)      3.77        no value    7.90
+============================= =========== =========== ===========
+
+Both smaller folds lose the operating point of ``tc`` at ss_cold: gmin stepping, source stepping and the transient
+operating point all fail at one R1 code of the search (code 12 with the 7:1 fold). The leakage and fold nodes carry
+femtoamperes at these conditions, and a change of the fold's device list is enough to move Newton off its path
+(LR7). The 6:1 fold is kept, and ff_hot stays at 11.05 ppm/C against an aim of 10, with the locked limit at 40.
 
 Characterisation
 ----------------
@@ -297,6 +309,11 @@ The one-tap column is the CI run at commit 4c4f8c4 and ``make crossings`` (ff 3.
 at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extracted core of commit d7a5015 (clamp
 devices 0.72/10 and 0.45/10 um). The
 rows settle_supply and startup_slow at the three corners (R0 code 2) come from the CI run named in the README.
+
+On the quieter core with the 0.977 D divider top (``signoff sim signoff/viogap.toml block_core_startup_code3 --corner
+tt,ss_cold,ff_hot,ss_hot``, R0 code 3, 1.2 V range) the bench settles in 65.6 us at ff_hot, 38.8 us at ss_hot,
+39.1 us at tt and 77.0 us at ss_cold, with peaks of at most 1.0092 times the DC value. ``leak`` sits at 0.451 V at
+ff_hot and 0.423 V at ss_hot at the operating point, as before the change. The clamp's own level was not printed.
 
 Sizes
 -----
