@@ -5,7 +5,7 @@ The reference is an op-amp-free Brokaw cell. Q1 (40 units) and Q2 (320 units) sh
 divider on ``vcore``. A wide-swing PMOS mirror forces equal collector currents, so R2 carries VT ln 8 and the string
 R1 + R0 below the emitters carries twice that current. The Q1 side of the mirror is node C (``nodec``). An npn emitter
 follower from node C drives ``vcore``, which closes the loop through the divider. A beta-multiplied leakage
-current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve down, where it cancels about 86% of the
+current (Icomp) is drawn from the R1/R0 node and bends the hot end of the curve down, where it cancels about 89% of the
 curvature at tt.
 
 The three cells are ``viogap_core`` (pair array, compensation devices, R2, R1, R0 and the divider), ``viogap_loop``
@@ -69,28 +69,29 @@ The chain is built as follows:
   each unit also leaks 0.46 nA to the substrate at 125 C and 44 nA into the divider would move ``vb``.
 - Qgain (npn13G2, Nx=10) multiplies it by about 370 at tt. Its collector works under an NMOS cascode (MGC) whose
   gate sits on ``vb``, which holds its collector-base voltage near 0 V.
-- A PMOS mirror of six diode units against one (MFP1_0 to MFP1_5, MFP2) and an NMOS mirror (MFN1, MFN2) fold one
-  sixth of the Qgain current into the sink MFN2 at ``r0``. The 6:1 ratio lets the leakage be six times larger for the
-  same Icomp, which cuts its relative shot noise by 2.4.
+- A PMOS mirror of six 4/4 um diode units (MFP1_0 to MFP1_5) against one 3.75/4 um output (MFP2) and an NMOS
+  mirror (MFN1, MFN2) fold 1/6.4 of the Qgain current into the sink MFN2 at ``r0``. The ratio lets the leakage be
+  6.4 times larger for the same Icomp, which cuts its relative shot noise by 2.5. The output unit is narrower than
+  the diode units to set Icomp (see Icomp across the corners below).
 - R0 is 4 U at code 0 and 8 U at code 2 (21.6 kOhm), about two thirds of R0 + R1, so ``r0`` sits at 149 mV at code 0
   and 125 C. MFN2 runs in weak inversion and is saturated above about 4 VT (137 mV at 125 C). Each R0 bit shorts a
   matched R1 segment (R1M0 2 U, R1M1 4 U) the other way, so R0 + R1 and the PTAT term stay constant and the R0 pins move
   only the curvature.
 
 Icomp grows about as fast as the leakage, so it is negligible below 85 C (under 1 nA at 27 C, about 20 uV at
-``vref``). At 125 C and tt it is 147 nA and Icomp R0 is about 3 mV at ``vref``. The hbt corners do not scale the
-leakage but do scale Qgain's gain, so Icomp is 78 nA at ss_cold and ss_hot and 288 nA at ff_hot.
+``vref``). At 125 C and tt it is 138 nA and Icomp R0 is about 3 mV at ``vref``. The hbt corners do not scale the
+leakage but do scale Qgain's gain, so Icomp is 73 nA at ss_cold and ss_hot and 270 nA at ff_hot.
 
 The table is from ``signoff sim signoff/viogap.toml compensation --corner tt,ss_cold,ff_hot,ss_hot`` on the extracted
-core of this divider and R1 step. The bench sweeps temperature itself, so ss_hot repeats ss_cold.
+core of this divider, R1 step and fold. The bench sweeps temperature itself, so ss_hot repeats ss_cold.
 
 ================================================= =========== =========== =========== ===========
 Compensation bench                                tt          ss_cold     ff_hot      ss_hot
 ================================================= =========== =========== =========== ===========
-Curvature with Icomp (mV)                         0.303       1.081       1.699       1.081
+Curvature with Icomp (mV)                         0.229       1.171       1.489       1.171
 Curvature without Icomp (mV)                      2.124       2.566       1.700       2.566
-Curvature ratio (row at tt, at most 0.4)          0.143       0.421       0.999       0.421
-Icomp at 125 C, R0 code 0 / 3 (nA)                145 / 147   77.1 / 78.1 284 / 289   77.1 / 78.1
+Curvature ratio (row at tt, at most 0.4)          0.108       0.456       0.876       0.456
+Icomp at 125 C, R0 code 0 / 3 (nA)                136 / 138   72.4 / 73.2 267 / 271   72.4 / 73.2
 Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.015       0.012
 ``r0`` at 125 C, R0 code 0 / 3 (mV)               148 / 368   148 / 369   148 / 367   148 / 369
 ``vref`` at 27 C, R0 codes 0 to 3 (V)             1.2004 to   1.1993 to   1.1993 to   1.1993 to
@@ -99,29 +100,29 @@ Icomp spread over R0 codes (row, at most 0.10)    0.013       0.012       0.015 
 
 The 27 C output moves by at most 0.1 mV over the four R0 codes, so R0 does not use up the R1 range (CR4). The ratio
 at the other corners is printed by a stretch row that gates nothing. With 0.53 times the typical gain Icomp removes
-58% of the curvature at ss_cold, and with 1.96 times it over-corrects at ff_hot, where the curve without Icomp is the
-flattest of the corners and the ratio comes out near 1.
+54% of the curvature at ss_cold, and with 1.96 times it over-corrects at ff_hot, where the curve without Icomp is the
+flattest of the corners and the ratio comes out at 0.88.
 
 Box TC
 ------
 
 The ``tc`` row (R1 set for 1.200 V at 27 C at each corner, R0 code 2, extracted core) before and after the new
-divider and R1 step, in ppm/C:
+divider, the finer R1 step and the 6.4:1 fold, in ppm/C:
 
 =================================== =========== =========== =========== ===========
 tc                                  tt          ss_cold     ff_hot      ss_hot
 =================================== =========== =========== =========== ===========
 Before (CI run of 2d05a91)          11.14       11.27       20.96       11.27
-After (``tc``, this branch)         1.95        6.93        11.05       6.93
+After (``tc``, this branch)         2.57        7.54        9.68        7.54
 R1 code chosen, after               16          15          14          15
 =================================== =========== =========== =========== ===========
 
 The ss_hot entry before is the ss_cold figure, because the bench sweeps temperature itself and the fourth corner did
 not exist at 2d05a91. The after row is ``signoff sim signoff/viogap.toml tc --corner tt,ss_cold,ff_hot,ss_hot``.
 
-At tt the output at R1 code 16 is now both on 1.200 V and flat. At ss_cold and ss_hot Icomp is about half its tt
-value, so the hot end is under-corrected, and at ff_hot it is about twice as large and over-corrects. In both cases
-what is left is curvature, which R1 cannot remove.
+At tt the output at R1 code 16 is now both on 1.200 V and close to its flattest. At ss_cold and ss_hot Icomp is about
+half its tt value, so the hot end is under-corrected, and at ff_hot it is about twice as large and over-corrects. In
+both cases what is left is curvature, which R1 cannot remove.
 
 Icomp across the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -142,22 +143,27 @@ architecture:
 - Let the production trim take it. R0 scales Icomp R0 by 25% a step, and the trim on the model already moves a bcs
   die from code 2 to code 0. That leaves the ``tc`` row, which holds R0 at code 2, with the over-correction.
 
-Neither was tried here. A cheaper partial step is a smaller fold ratio, which trades the tt and wcs corners
-against ff_hot. Two were run with ``tc`` on scratch copies of the core sheet, extracted as usual:
+Neither was tried here. The cheap partial step is a smaller fold ratio, which trades the tt and wcs corners
+against ff_hot. Four were run with ``tc`` (ppm/C) on scratch copies of the core sheet, extracted as usual, and the
+last line is the circuit as built:
 
-============================= =========== =========== ===========
-Fold, diode units against     tt          ss_cold     ff_hot
-output units (Icomp)
-============================= =========== =========== ===========
-6 against 1 (as built)        1.95        6.93        11.05
-13 against 2 (0.92 times)     2.78        no value    9.38
-7 against 1 (0.86 times)      3.77        no value    7.90
-============================= =========== =========== ===========
+================================= =========== =========== ===========
+Fold output against six diode     tt          ss_cold     ff_hot
+units of 4/4 um (Icomp)
+================================= =========== =========== ===========
+one of 4/4 um (1)                 1.95        6.93        11.05
+two of 4/4 um, 13 diodes (0.92)   2.78        no value    9.38
+one of 4/4 um, 7 diodes (0.86)    3.77        no value    7.90
+one of 3.5/4 um (0.875)           3.49        8.15        8.32
+one of 3.75/4 um (0.94), built    2.57        7.54        9.68
+================================= =========== =========== ===========
 
-Both smaller folds lose the operating point of ``tc`` at ss_cold: gmin stepping, source stepping and the transient
-operating point all fail at one R1 code of the search (code 12 with the 7:1 fold). The leakage and fold nodes carry
-femtoamperes at these conditions, and a change of the fold's device list is enough to move Newton off its path
-(LR7). The 6:1 fold is kept, and ff_hot stays at 11.05 ppm/C against an aim of 10, with the locked limit at 40.
+The two folds that change the device list lose the operating point of ``tc`` at ss_cold: gmin stepping, source
+stepping and the transient operating point all fail at one R1 code of the search (code 12 with the 7:1 fold). The
+leakage and fold nodes carry femtoamperes there, and a new device is enough to move Newton off its path (LR7). A
+narrower output unit keeps the netlist as it was and converges. The 3.5 um unit put ``tc_trimmed`` on the model at
+3.08 ppm/C at tt (``model`` at tt on its copy), and 3.75 um keeps it near 2.3 ppm/C while ``tc`` stays under
+10 ppm/C at every corner, so 3.75 um was built.
 
 Characterisation
 ----------------
@@ -222,20 +228,20 @@ resistors, so R2 was found by tracing the two strings from ``e2`` to ``e`` in th
 =============================================== ========= ========= ========= =========
 Noise at 1 kHz, 1.2 V range (nV/rtHz)           tt        ss_cold   ff_hot    ss_hot
 =============================================== ========= ========= ========= =========
-Whole circuit (row, at most 300)                205.6     211.2     215.9     247.1
+Whole circuit (row, at most 300)                205.6     211.2     213.8     246.8
 R2, 16 units                                    129.6     135.3     119.2     149.3
-Mirror MM1 and MM2                              98.0      103.1     91.1      117.5
-Q1 array, 40 units                              70.7      74.4      63.2      83.0
-Q2 array, 320 units                             62.4      65.7      55.8      71.8
+Mirror MM1 and MM2                              98.0      103.1     91.1      117.7
+Q1 array, 40 units                              70.7      74.4      63.2      83.1
+Q2 array, 320 units                             62.4      65.7      55.8      71.9
 Buffer MP1, MP2, MN1 and MN2                    64.4      55.6      75.6      82.2
 R1 and R0 strings                               42.5      39.8      47.0      52.5
 Divider                                         29.2      30.8      26.4      32.6
-Compensation pair (Qgain, Qleak, fold)          0.01      0.01      89.1      40.9
-Follower QF1                                    9.4       10.3      9.4       21.3
+Compensation pair (Qgain, Qleak, fold)          0.01      0.01      83.7      38.4
+Follower QF1                                    9.4       10.3      7.3       21.3
 =============================================== ========= ========= ========= =========
 
-The noise bench also lists the ten largest single devices. At ss_hot these are MM1 and MM2 (83.1 each), the buffer's
-MN1, MN2, MP1 and MP2 (39.5 to 42.7) and four R2 units (37.3 each), 161.7 nV/rtHz together. The rest, 186.8 nV/rtHz
+The noise bench also lists the ten largest single devices. At ss_hot these are MM1 and MM2 (83.2 each), the buffer's
+MN1, MN2, MP1 and MP2 (39.5 to 42.7) and four R2 units (37.3 each), 161.8 nV/rtHz together. The rest, 186.4 nV/rtHz
 added in power and 57% of the total power, is spread over devices too small to be listed one by one: the
 other twelve R2 units (129 nV/rtHz together), the shot noise of the 360 pair transistors (110 nV/rtHz together),
 the R1 and R0 units, the divider and the compensation pair. The pair's shot noise is the part that no listed
@@ -251,18 +257,18 @@ and the same with the card's flicker density (kfn 2.4e-9 for Nx=10, afn 1.8) in 
 =============================================== ========= =========
 Compensation pair, 1 kHz (nV/rtHz)              ff_hot    ss_hot
 =============================================== ========= =========
-Compensation pair, all devices                  89.1      40.9
-Qgain, all terms                                72.0      32.4
-Qgain base flicker                              50.2      22.1
-Qleak units (leakage shot noise)                51.2      23.5
-Fold and cascode                                11.9      8.4
-Hand figure, leakage shot                       50.6      23.8
-Hand figure, Qgain flicker                      49.3      22.3
+Compensation pair, all devices                  83.7      38.4
+Qgain, all terms                                67.6      30.4
+Qgain base flicker                              47.1      20.8
+Qleak units (leakage shot noise)                48.0      22.0
+Fold and cascode                                11.4      8.1
+Hand figure, leakage shot                       47.5      22.3
+Hand figure, Qgain flicker                      46.3      20.9
 =============================================== ========= =========
 
 At tt and ss_cold the pair adds nothing (0.01 nV/rtHz). Below 1 pA of leakage the bench prints no hand figure. The
 simulated and hand figures agree within 2%. The 48-unit, 3:1 first cut gave 115.9 nV/rtHz for the pair, above the
-100 nV/rtHz share, which is why the leakage was doubled behind a 6:1 fold.
+100 nV/rtHz share, which is why the leakage was doubled behind a 6:1 fold (now 6.4:1).
 
 Start-up and the leak clamp
 ---------------------------
@@ -333,7 +339,8 @@ Divider                        3 x 0.977 D over 17 D, D = rhigh 4.5 x 38.9 um  r
 Qleak                          96 npn13G2, Nx=10                               2.3 nA at 125 C into Qgain
 Qgain                          npn13G2, Nx=10                                  base flicker (CR1), kit limit Nx 10
 MGC                            NMOS 10/1 um, 2 fingers                         VCB of Qgain near 0 V (DR7)
-Fold                           PMOS 4/4 um, six against one; NMOS 40/4 um      6:1, sink in weak inversion
+Fold                           PMOS 4/4 um six times, against 3.75/4 um once;  6.4:1, sink in weak inversion
+                               NMOS 40/4 um
 Leak clamp                     MCL 0.72/10 um, MCL2 0.45/10 um, CT 5 pF,       holds ``leak`` near 0.44 V, releases it once
                                MTD 0.45/10 um                                  ``vcore`` is up, on any ramp
 R1 switches                    242 to 3872 um, L 0.45 um, 22 um fingers        Ron under 1% of the segment at ff_hot
@@ -381,15 +388,17 @@ Gate rail                                       tt          ss_cold     ff_hot  
 Rail at 90%, from the start of the ramp (us)    23.2        28.5        20.0        24.7
 Charging, 20% to 80% of the rail (us/V)         8.1         10.0        6.1         7.5
 Leak clamp release (us)                         44.6        78.2        34.1        49.2
-settle_supply, 1.2 V range (us)                 38.8        76.2        54.1        39.8
-psrr at 1 kHz, 2.4 V range (dB)                 72.2        60.0        83.6        72.2
+settle_supply, 1.2 V range (us)                 38.8        76.2        51.7        40.1
+psrr at 1 kHz, 2.4 V range (dB)                 72.2        60.0        82.9        72.1
 =============================================== =========== =========== =========== ===========
 
-The psrr line is the ``psrr`` bench at four corners. The others come from a scratch copy of the ``startup`` deck
-(10 us ramp, 1.2 V range, 100 pF) with ``ib_trim`` and the clamp timer saved, run once a corner on the same netlists.
+The psrr and settle_supply lines are the ``psrr`` and ``startup`` benches at four corners. The others come from a
+scratch copy of the ``startup`` deck (10 us ramp, 1.2 V range, 100 pF) with ``ib_trim`` and the clamp timer saved,
+run once a corner on the netlists before the fold output was narrowed, which leaves the rail as it was.
 The R1 switches grew with the finer step (242 to 3872 um) and now load the 2 uA rail with their gates, so it charges
 at 6 to 10 us per volt and reaches 90% 20 to 29 us after the ramp starts. At every corner that is before ``vref``
-first enters its 0.1% band and before the leak clamp lets go, at ff_hot by only 0.7 us (20.0 against 20.7 us).
+first enters its 0.1% band and before the leak clamp lets go, at ff_hot by only 0.7 us (20.0 against 20.7 us in
+the scratch run).
 
 The larger mirror costs settling at ss_cold. With MM1 and MM2 put back to 20u/16u in the same scratch deck,
 settle_supply at ss_cold is 43.9 us in place of 76.1 us. With the 40u/32u mirror ``vref`` waits near 0.75 V from
