@@ -195,7 +195,7 @@ With 1e14 the tc bench still failed an operating point at ss_cold, and with 1e15
 Qgain collector-base voltage
 ----------------------------
 
-The cascode holds Qgain's collector-base voltage at -0.022 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C,
+The cascode holds Qgain's collector-base voltage at -0.021 V at ff_hot and -0.019 V at tt (``headroom``, 3.6 V, 125 C,
 four corners), with VCE 0.427 V and 0.415 V. The largest npn VCE is 0.928 V, with the ss models.
 ``benches/blocks/core_qgain_vcb.sp`` drives Qgain alone from 2.4 nA at ff_hot and sweeps its collector. The collector
 current rises by 0.7%, 1.0% and 1.3% at 0.1, 0.2 and 0.3 V, and by 7.5% at 0.5 V, where avalanche sets in. The design
@@ -316,9 +316,9 @@ at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extr
 devices 0.72/10 and 0.45/10 um). The
 rows settle_supply and startup_slow at the three corners (R0 code 2) come from the CI run named in the README.
 
-On the quieter core with the 0.977 D divider top (``signoff sim signoff/viogap.toml block_core_startup_code3 --corner
-tt,ss_cold,ff_hot,ss_hot``, R0 code 3, 1.2 V range) the bench settles in 65.6 us at ff_hot, 38.8 us at ss_hot,
-39.1 us at tt and 77.0 us at ss_cold, with peaks of at most 1.0092 times the DC value. ``leak`` sits at 0.451 V at
+On the quieter core with the 0.977 D divider top and the 6.4:1 fold (``signoff sim signoff/viogap.toml
+block_core_startup_code3 --corner tt,ss_cold,ff_hot,ss_hot``, R0 code 3, 1.2 V range) the bench settles in 62.1 us at
+ff_hot, 39.2 us at ss_hot, 39.1 us at tt and 77.0 us at ss_cold, with peaks of at most 1.0091 times the DC value. ``leak`` sits at 0.451 V at
 ff_hot and 0.423 V at ss_hot at the operating point, as before the change. The clamp's own level was not printed.
 
 Sizes

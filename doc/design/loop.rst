@@ -123,25 +123,25 @@ Results
 
 Whole-circuit benches through ``signoff sim`` at the four corners, with the drawn core extracted and the other
 blocks as schematics with estimated wire loads, on the quieter core (mirror 40u/32u, QF1 Nx=10, R2 in 16 units) with
-the 0.977 D divider top and the 0.191% R1 step. Where a row runs at several settings the worst value is given. Each
+the 0.977 D divider top, the 0.191% R1 step and the 6.4:1 fold. Where a row runs at several settings the worst value is given. Each
 line is ``signoff sim signoff/viogap.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot``.
 
 ===================== ====================== ========= ========= ========= ========= ==============
 Row or figure         Limit                  tt        ss_cold   ff_hot    ss_hot    Bench
 ===================== ====================== ========= ========= ========= ========= ==============
-function              -3 to 3 %              0.026     0.094     0.288     0.308     function
-settle_supply         at most 100 us         39.5      77.4      54.7      40.4      startup
+function              -3 to 3 %              0.026     0.094     0.310     0.318     function
+settle_supply         at most 100 us         39.5      77.4      52.3      40.8      startup
 startup_peak          at most 1.05           1.001     1.000     1.009     1.001     startup
 startup_slow          at most 100 us         0         51.3      0         0         startup_slow
 startup_slow_peak     at most 1.05           1.020     1.000     1.000     1.017     startup_slow
 pm_core               at least 50 deg        98.8      98.2      101.2     97.8      core_loop
-core crossing         none                   81 kHz    51 kHz    170 kHz   76 kHz    core_loop
-psrr                  at least 55 dB         72.2      60.0      83.6      72.2      psrr
+core crossing         none                   81 kHz    51 kHz    169 kHz   76 kHz    core_loop
+psrr                  at least 55 dB         72.2      60.0      82.9      72.1      psrr
 psrr_100k             at least 40 dB         43.0      41.4      40.7      42.6      psrr
-core rejection 100k   none                   47.3      39.8      51.4      45.6      psrr
-noise                 at most 300 nV/rtHz    205.6     211.2     215.9     247.1     noise
-idd                   at most 120 uA         61.9      43.7      102.8     71.1      supply
-tc                    at most 40 ppm/C       1.95      6.93      11.05     6.93      tc
+core rejection 100k   none                   47.3      39.8      51.3      45.6      psrr
+noise                 at most 300 nV/rtHz    205.6     211.2     213.8     246.8     noise
+idd                   at most 120 uA         61.9      43.7      102.7     71.1      supply
+tc                    at most 40 ppm/C       2.57      7.54      9.68      7.54      tc
 vce_max               at most 1.2 V          0.915     0.928     0.902     0.928     headroom
 qgain_vce             at least 0.3 V         0.415     0.405     0.427     0.405     headroom
 ===================== ====================== ========= ========= ========= ========= ==============

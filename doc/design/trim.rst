@@ -117,8 +117,8 @@ Results
 
 The model bench runs the trim at the end of each corner. The figures below are from
 ``signoff sim signoff/viogap.toml model --corner CORNER -j 1``, one corner at a time, with the model fitted on the
-extracted core of the present divider and R1 step (agree_mv 0.244, 0.360, 0.158 and 0.360 mV at tt, ss_cold, ff_hot
-and ss_hot). The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
+extracted core of the present divider, R1 step and fold (agree_mv 0.265, 0.361, 0.158 and 0.361 mV at tt, ss_cold,
+ff_hot and ss_hot). The trim itself takes under a second. The last column is the least box TC found by a fine sweep of the
 same fitted model (-40 to 125 C in 1 C) over R1 codes 10 to 21 and every R0 code, a scratch testbench run for
 comparison only.
 
@@ -126,17 +126,17 @@ comparison only.
 Corner      R1    R0    Passes tc_trimmed    r1_low     r1_high    Least box TC of any codes
                                (ppm/C)
 =========== ===== ===== ====== ============= ========== ========== ======================================
-tt          16    2     1      2.05          2, R0 0    29, R0 3   2.05 ppm/C, the trimmed codes (1.2003 V)
-ss_cold     15    3     2      3.30          1, R0 0    29, R0 3   3.30 ppm/C, the trimmed codes
-ff_hot      14    0     2      0.41          1, R0 0    27, R0 3   0.41 ppm/C, the trimmed codes
-ss_hot      15    3     2      3.30          1, R0 0    29, R0 3   3.30 ppm/C, the trimmed codes
+tt          16    2     1      2.31          2, R0 0    29, R0 3   2.31 ppm/C, the trimmed codes (1.2003 V)
+ss_cold     15    3     2      4.04          1, R0 0    29, R0 3   4.04 ppm/C, the trimmed codes
+ff_hot      14    0     2      1.00          1, R0 0    27, R0 3   1.00 ppm/C, the trimmed codes
+ss_hot      15    3     2      4.04          1, R0 0    29, R0 3   4.04 ppm/C, the trimmed codes
 =========== ===== ===== ====== ============= ========== ========== ======================================
 
 Every case passes at every corner, and at ff_hot the bcs die leaves R0 code 2 for code 0, the flattest by the
 sweep. The model sweeps temperature itself, so ss_hot repeats ss_cold. At tt the trim lands on the nominal codes in
-one pass, because the divider puts the flattest output on 1.200 V there: R1 codes 15 and 17 give 5.48 and
-8.01 ppm/C with R0 code 2 in the same sweep. The stretch row tc_trimmed (at most 10 ppm/C at tt) is met with
-2.05 ppm/C, against 11.35 ppm/C with the coarser step of 0.65% of R0 + R1 and the previous divider, where the flattest
+one pass, because the divider puts the flattest output on 1.200 V there: R1 codes 15 and 17 give 4.56 and
+8.85 ppm/C with R0 code 2 in the same sweep. The stretch row tc_trimmed (at most 10 ppm/C at tt) is met with
+2.31 ppm/C, against 11.35 ppm/C with the coarser step of 0.65% of R0 + R1 and the previous divider, where the flattest
 output lay one step above 1.200 V.
 
 Both end dice stay inside the range at every corner. At ff_hot the high die lands on code 27, the lowest its case
