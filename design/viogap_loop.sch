@@ -46,38 +46,34 @@ C {lab_pin.sym} 420 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l15 lab=vpc}
 T {mirror cascode gate, 1 uA; the weak 1u/13u
 diode sits 0.35 V above the mirror VSG} 360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MB5 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 620 0 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l18 lab=ib_loop}
-N 620 30 620 90 {lab=vcf}
 C {sg13g2_pr/npn13G2.sym} 600 120 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 N 580 120 580 90 {lab=vcf}
 N 580 90 620 90 {lab=vcf}
 C {lab_pin.sym} 620 120 0 1 {name=l19 lab=vss}
+N 620 60 620 90 {lab=vcf}
 C {lab_pin.sym} 620 60 0 1 {name=l20 lab=vcf}
-N 620 150 620 210 {lab=vcn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=MB6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 240 580 210 {lab=vcn}
-N 580 210 620 210 {lab=vcn}
+N 620 150 620 210 {lab=vcnf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=MB8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 580 240 580 210 {lab=vcnf}
+N 580 210 620 210 {lab=vcnf}
 C {lab_pin.sym} 620 240 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 620 180 0 1 {name=l22 lab=vcn}
-N 620 270 620 330 {lab=st2}
-C {sg13g2_pr/npn13G2.sym} 600 360 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 580 360 580 330 {lab=st2}
-N 580 330 620 330 {lab=st2}
-C {lab_pin.sym} 580 330 0 0 {name=l67 lab=st2}
+C {lab_pin.sym} 620 180 0 1 {name=l22 lab=vcnf}
+N 620 270 620 330 {lab=st2f}
+C {sg13g2_pr/npn13G2.sym} 600 360 0 0 {name=QS5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+N 580 360 580 330 {lab=st2f}
+N 580 330 620 330 {lab=st2f}
+C {lab_pin.sym} 580 330 0 0 {name=l67 lab=st2f}
 C {lab_pin.sym} 620 360 0 1 {name=l23 lab=vss}
-N 620 390 620 450 {lab=st1}
-C {sg13g2_pr/npn13G2.sym} 600 480 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 580 480 580 450 {lab=st1}
-N 580 450 620 450 {lab=st1}
-C {lab_pin.sym} 580 450 0 0 {name=l68 lab=st1}
+N 620 390 620 450 {lab=st1f}
+C {sg13g2_pr/npn13G2.sym} 600 480 0 0 {name=QS6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+N 580 480 580 450 {lab=st1f}
+N 580 450 620 450 {lab=st1f}
+C {lab_pin.sym} 580 450 0 0 {name=l68 lab=st1f}
 C {lab_pin.sym} 620 480 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 620 510 0 0 {name=l25 lab=vss}
-T {cascode gate stack, 1 uA: vcn is 2 VBE + VGS,
-vcf one VBE higher} 660 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MB7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica of the vcn stack under QS1 and QS4,
+so vcf2 is 4 VBE + VGS} 660 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MB7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 780 0 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l75 lab=ib_loop}
@@ -88,11 +84,13 @@ N 740 90 780 90 {lab=vcf2}
 C {lab_pin.sym} 780 90 0 1 {name=l76 lab=vcf2}
 C {lab_pin.sym} 780 120 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 780 150 0 0 {name=l78 lab=vcf}
-T {vcf2, one more VBE for the QF1
-cascode gate, so QF1 keeps 0.3 V
-VCB at 125 C. Its 1 uA joins the stack.
-Starved at 3.0 V, where the cold
-VBE leaves QF1 barely saturated.} 680 180 0 0 0.2 0.2 {}
+T {vcf2, two VBE over a vcn replica, for the
+QF1 cascode gate, so QF1 keeps 0.3 V VCB at
+125 C. 2 uA in a stack of its own: it is
+starved at 3.0 V, where the cold VBE leaves
+QF1 barely saturated, and its current then
+follows the supply. Joined to the vcn stack
+it set psrr_100k at ss_cold.} 680 180 0 0 0.2 0.2 {}
 T {CORE MIRROR} 840 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MM2 l=16u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
@@ -162,6 +160,30 @@ T {QF1: emitter follower drives the divider (5 to 9 uA);
 it replaces an inverting driver whose pull-up took vcore
 to the rail while nodec charged. MF1C: collector cascode, wide
 against its body effect, keeps VCE under 1.2 V at 3.6 V} 1660 40 0 0 0.2 0.2 {}
+T {COLLECTOR CASCODE GATE} 560 780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MB5 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 620 900 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 580 900 0 0 {name=l18 lab=ib_loop}
+C {lab_pin.sym} 620 930 0 1 {name=l79 lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MB6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l80 lab=vcn}
+C {lab_pin.sym} 580 1000 0 0 {name=l81 lab=vcn}
+C {lab_pin.sym} 620 1000 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 620 1030 0 1 {name=l83 lab=st2}
+C {sg13g2_pr/npn13G2.sym} 600 1100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 620 1070 0 1 {name=l84 lab=st2}
+C {lab_pin.sym} 580 1100 0 0 {name=l85 lab=st2}
+C {lab_pin.sym} 620 1100 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 620 1130 0 1 {name=l87 lab=st1}
+C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 620 1170 0 1 {name=l88 lab=st1}
+C {lab_pin.sym} 580 1200 0 0 {name=l89 lab=st1}
+C {lab_pin.sym} 620 1200 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 620 1230 0 1 {name=l91 lab=vss}
+T {vcn is 2 VBE + VGS at 2 uA, fed by MB5 alone. MB5 keeps
+about 0.5 V at 3.0 V and -40 C, so vcn stays off the supply;
+fed through QS1 it followed vdd there, and c1 and c2 with it} 660 1000 0 0 0.2 0.2 {}
 T {FILTER CAPACITORS} -20 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CF_vbp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l47 lab=vdd}
