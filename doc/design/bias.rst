@@ -257,6 +257,46 @@ the gate line of the output units gave 34.0 to 34.8 dB, because its pole
 sits near 60 kHz and a lower one would hold back the outputs at power-up.
 At 1 kHz C7 changes nothing (``psrr`` 76.3 dB at tt).
 
+Rejection without C7
+--------------------
+
+C7 is a cancellation sized against an estimated wire load, so it is to go
+once something else holds the row. Without it, and with nothing in its
+place, ``psrr_100k`` is 33.4 dB at tt and 32.4 dB at ss_cold (scratch AC
+runs of ``psrr`` with the split cascode gate stacks of the loop). Runs with
+one block at a time on a quiet copy of the supply put the bias first at
+37.4 dB, nearly all of it through ``ib_buf`` into MPO. Holding MPO's
+gate-source voltage with an ideal source raised the buffer's own share from
+46.1 to 60.6 dB, so MPO's gate line is the path. Every fix that held 40 dB
+also delayed a bias line at power-up, and the buffer then slews after vcore
+and overshoots. None was kept:
+
+- 10 pF from vdd to ``pgate`` and an RC filter on MPO's gate (1.5 MOhm
+  rhigh, 20 pF to vdd): ``psrr_100k`` 43.2, 42.4, 45.4 and 43.5 dB at tt,
+  ss_cold, ff_hot and ss_hot (``psrr``, range 1). The capacitor holds
+  ``pgate`` at vdd during the supply ramp, so the reference starts only
+  after it and creeps up over about 50 us. settle_supply rose to 143 to
+  204 us, ss_cold did not settle within 300 us, and startup_peak reached
+  1.18 (``startup``).
+- 5 pF from vdd to ``pgate`` and both bias outputs on ``kick`` through
+  0.9 MOhm with 5 pF to vss (a 35 kHz pole): 40.97, 41.26, 40.89 and
+  40.59 dB, and 40.47 to 40.59 dB at 3.0 V and 125 C. startup_peak
+  reached 1.105 at ff_hot (``startup``).
+- Only the ``ib_loop`` units on the filtered ``kick``, the RC filter on
+  MPO's gate with a PMOS that bypasses it until a vcore detector sees
+  about 0.9 V, and node C at 40 pF: 40.66, 40.27, 41.71 and 40.70 dB, and
+  40.53 to 40.70 dB at 3.0 V and 125 C, with startup_peak at 1.0017 and
+  settle_supply at most 93.3 us. startup_slow at ss_cold then took
+  119.3 us against 100 us (``startup_slow``). With node C at 30 pF the
+  row fell to 39.1 dB at ss_cold, and at 20 pF to 37.2 dB with
+  startup_peak at 1.067 (ff_hot, range 1), because vcore then climbs
+  faster than the buffer can follow.
+
+The third set is closest. It needs node C to climb slowly enough for the
+buffer and quickly enough for the 1 ms ramp at ss_cold, which the start-up
+decides: a kick held until the core has gain (review finding LR6) would
+shorten the climb from the trip point that makes startup_slow slow.
+
 Not run
 -------
 

@@ -54,15 +54,17 @@ Device            Size                    Reason
 MB0               4u/8u                   2 uA diode of the bias output, long L for matching
 MB1, MB2          2u/8u                   1 uA into the NMOS sink diode ``vbn``
 MB3, MB4          1u/13u, 2u/8u           mirror cascode gate ``vpc``, 0.35 V above the mirror VSG
-MB5, QS1, MB6,    2u/8u, npn, 2u/1u,      cascode gate stack at 1 uA: ``vcn`` is 2 VBE + VGS, ``vcf`` one
-QS2, QS3          npn, npn                VBE higher
+MB5, MB6,         4u/8u, 2u/1u,          collector cascode gate ``vcn`` at 2 uA from MB5 alone:
+QS2, QS3          npn, npn                2 VBE + VGS
+MB7, QS4, QS1,    4u/8u, npn, npn,        QF1 cascode gate ``vcf2`` at 2 uA: two VBE over a replica of
+MB8, QS5, QS6     2u/1u, npn, npn         the ``vcn`` stack
 MM1, MM2          20u/16u                 5 uA a side at an overdrive near 0.45 V. 320 um2 each because
                                           their flicker noise leads at vref
 MK1, MK2          10u/2u                  mirror cascodes
 MC1, MC2          10u/1u                  hold Q1 and Q2 collectors near 2 VBE, VCE under 1.2 V
 QF1               npn13G2, Nx=1           emitter follower onto ``vcore``, carries the divider current
                                           (5 uA at tt, 9 uA at ff_hot)
-MF1C              4u/1u                   QF1 collector cascode from ``vcf``, VCE under 1.2 V at 3.6 V
+MF1C              20u/1u, 2 fingers       QF1 collector cascode from ``vcf2``, VCE under 1.2 V at 3.6 V
 CC                cap_cmim 116 um         20 pF dominant pole on node C
 CF_vbp, CF_vpc    cap_cmim 36 um          2 pF each, PMOS gate lines to vdd
 CF_vcn            cap_cmim 36 um          2 pF, NMOS cascode gate to vss
@@ -93,8 +95,8 @@ supply (scratch copies of the ``psrr`` bench at tt). Two paths remained, and bot
   the buffer alone, but it delayed the buffer's bias at power-up by about 40 us at ss_cold and vref overshot to 1.26
   times its value, so it was not kept.
 
-With both in, ``psrr`` gives the following on the 2.4 V range (dB). The core and buffer parts are ``vcore`` and
-``vref`` less twice ``vcore``, so they add in phase only roughly.
+With both in (C7 in place, before the split cascode gate stacks), ``psrr`` gave the following on the 2.4 V range
+(dB). The core and buffer parts are ``vcore`` and ``vref`` less twice ``vcore``, so they add in phase only roughly.
 
 ===================== ========= ========= =========
 psrr, 100 kHz         tt        ss_cold   ff_hot
@@ -105,6 +107,37 @@ buffer                49.5      35.8      47.7
 ===================== ========= ========= =========
 
 At ss_cold the core and buffer parts partly cancel, and the core part is the one left to improve there.
+
+Cascode gate stacks
+-------------------
+
+The collector cascode gate ``vcn`` and the follower's cascode gate ``vcf2`` were one stack: MB7 fed ``vcf2``, its
+current ran through QS4 and QS1 into the ``vcn`` stack, and MB5 fed ``vcf`` between them. ``vcf2`` needs about 3.1 V
+at -40 C, so at 3.0 V MB7 sits in triode and MB5 with it, and both currents follow the supply. ``vcn`` then carried
+the ripple onto ``c1`` and ``c2``. AC runs with the loop's PMOS sources on a separate copy of the supply (scratch
+copies of ``psrr`` at ss_cold) put MB5 first, at 61 dB at 1 kHz and 35 dB at 100 kHz.
+
+``vcn`` now has its own stack, fed by MB5 alone at 2 uA, and ``vcf2`` sits two VBE above a replica of it (MB8, QS5,
+QS6) fed by MB7 at 2 uA. MB7 still starves at 3.0 V and -40 C, but its current no longer reaches ``vcn``. The loop
+draws 2 uA more. The ``psrr`` bench on the 2.4 V range gives (dB, ``signoff sim`` with ``--at range=1``, C7 in
+place in the bias):
+
+===================== ========= ========= ========= =========
+psrr                  tt        ss_cold   ff_hot    ss_hot
+===================== ========= ========= ========= =========
+1 kHz, before         75.5      60.3      82.2      72.5
+1 kHz, split stacks   77.5      77.1      80.9      79.0
+100 kHz, before       41.4      41.4      40.4      39.8
+100 kHz, split stacks 41.1      40.9      40.5      39.0
+core part, 100 kHz    50.8      49.9      53.9      52.2
+buffer part, 100 kHz  46.6      45.0      45.0      43.4
+100 kHz, 3.0 V, 125 C 39.3      39.0      40.0      39.0
+===================== ========= ========= ========= =========
+
+The last line is the row ``psrr_100k_low_hot``, with each corner's models at 3.0 V and 125 C (the ss_cold and ss_hot
+models are then the same corner). At 100 kHz the buffer part now leads at every corner. It is the ``pgate`` ripple of
+the bias generator carried into MPO's current, which C7 partly cancels, and the core part no longer offsets it at
+ss_cold. The attempts to replace C7 are in the bias notes.
 
 Operating point
 ---------------
