@@ -8,7 +8,7 @@ CELLS      := viogap_bias viogap_startup viogap_core viogap_loop viogap_trim vio
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/viogap.toml
 
-.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag \
+.PHONY: all netlists layout layout-extracted layout-picture kitrules function test crossings mismatch pins tc-codes icomp-lag other-state \
         datasheet datasheet-table clean
 
 all: netlists
@@ -105,6 +105,11 @@ tc-codes: $(NETLISTS)
 # Icomp to 99% after a 10 us ramp at 125 C with tt models, then with a forced vcore overshoot
 icomp-lag: $(NETLISTS)
 	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,6.7e-6,7e-6 -j 4 --out build/icomp_lag
+
+# 1 ms from the false state of a restarted tt sweep, saved at 38 and 78 C; vref must return to its DC value
+other-state: $(NETLISTS) build/layout/viogap_core.extracted.spice
+	signoff sim $(CONFIG) other_state --corner tt --at temp=38 --at state=38 -j 1 --out build/other_state/38
+	signoff sim $(CONFIG) other_state --corner tt --at temp=78 --at state=78 -j 1 --out build/other_state/78
 
 # DATASHEET
 # Outside CI. The plots are committed beside doc/plots.py, which alone imports matplotlib, from a venv

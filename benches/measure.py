@@ -158,6 +158,27 @@ def check_span(temperatures, low, high, slack=0.01):
                            f"not {low:g} to {high:g} C")
 
 
+JUMP_PPM_PER_C = 1000.0
+
+
+def check_jumps(temperatures, values, limit=JUMP_PPM_PER_C):
+    """Refuse a sweep whose output moves between neighbouring temperatures faster than limit, in ppm/C.
+
+    After a failed point a DC sweep can restart in a false state tens of millivolts low and follow it,
+    which a TC or a fit would otherwise take as the circuit's own curve. Two values at one temperature,
+    where two sweeps meet, may differ by what one degree allows."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise MeasureError("a jump check needs one value per temperature and two points")
+    points = sorted(zip(temperatures, values), key=lambda point: point[0])
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 <= 0 or v1 <= 0:
+            raise MeasureError(f"output not positive between {t0:g} and {t1:g} C")
+        rate = abs(v1 - v0) / ((v0 + v1) / 2) / max(t1 - t0, 1.0) * 1e6
+        if rate > limit:
+            raise MeasureError(f"output jumps by {(v1 - v0) * 1e3:.3g} mV between {t0:g} and {t1:g} C "
+                               f"({rate:.0f} ppm/C, more than {limit:g})")
+
+
 # EXTREMES
 
 def extremes(times, values, start):
@@ -616,6 +637,7 @@ def main(argv=None):
                 temperatures += sweep_temperatures
                 values += sweep_values
             check_span(temperatures, args.low, args.high)
+            check_jumps(temperatures, values)
             print(f"r1_code = {chosen}")
             print(f"box_ppm = {box_tc_ppm(temperatures, values):.4g}")
             print(f"vout_min_v = {min(values):.6f}")
@@ -711,7 +733,9 @@ def main(argv=None):
                 raise MeasureError(f"{args.off_deck} does not load {copy_name}")
             figures = {}
             for label, files in (("on", args.on), ("off", args.off)):
-                temperatures, values = merge_sweeps([read_table(place(name), 2) for name in files])
+                sweeps = [read_table(place(name), 2) for name in files]
+                check_jumps([t for sweep in sweeps for t in sweep[0]], [v for sweep in sweeps for v in sweep[1]])
+                temperatures, values = merge_sweeps(sweeps)
                 check_span(temperatures, args.low, args.high)
                 figures[label] = curvature(temperatures, values)
             if figures["off"] <= 0:

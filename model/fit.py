@@ -10,7 +10,8 @@ import sys
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, check_span, merge_sweeps, read_table, read_value, rejection_db, settle_time  # noqa: E402
+from measure import (MeasureError, check_jumps, check_span, merge_sweeps, read_table, read_value,  # noqa: E402
+                     rejection_db, settle_time)
 
 K_OVER_Q = 8.617333262e-5
 T0_K = 300.15
@@ -130,6 +131,8 @@ def value_at(kelvins, values, kelvin):
 def read_sweep(paths, columns=SWEEP_COLUMNS, low=LOW_C, high=HIGH_C):
     """Temperatures in C and one list a column, merged from the cold and hot sweep files."""
     tables = [read_table(path, len(columns) + 1) for path in paths]
+    output = columns.index("vref")
+    check_jumps([t for table in tables for t in table[0]], [v for table in tables for v in table[output + 1]])
     merged = {}
     temperatures = None
     for index, name in enumerate(columns):

@@ -362,6 +362,16 @@ class CommandTest(RunFolderCase):
         self.assertEqual(code, 0)
         self.assertIn("box_ppm = 0", out)
 
+    def test_tc_refuses_a_jump(self):
+        self.write("hot.dat", [[25 + 5 * i, 1.2 - (0.03 if i > 6 else 0.0)] for i in range(21)])
+        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
+        self.write("codes.dat", [[16, 1.2, 1]])
+        self.write("chosen.txt", [[16]])
+        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
+                                   "--chosen", "chosen.txt"])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("box_ppm", out)
+
     def test_garbled_wave_fails(self):
         with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
             handle.write("0 1.2\n1e-6 nan-ish\n")
@@ -460,6 +470,53 @@ class SpanAndPeakTest(unittest.TestCase):
             measure.peak_ratio([0.0, 1.0], [1.0, 1.1], 0.0, 0.0)
         with self.assertRaises(measure.MeasureError):
             measure.peak_ratio([0.0, 1.0], [1.0, 1.1], 1.0, 2.0)
+
+
+class JumpTest(unittest.TestCase):
+    def line(self, step_at=None, step=0.0):
+        temperatures = [float(t) for t in range(-40, 126, 5)]
+        values = [1.2 + 20e-6 * t + (step if step_at is not None and t >= step_at else 0.0) for t in temperatures]
+        return temperatures, values
+
+    def test_threshold_both_signs_and_orders(self):
+        # 1000 ppm/C over 5 C at 1.2 V is 6 mV
+        for step in (5.4e-3, -5.4e-3):
+            temperatures, values = self.line(60, step)
+            measure.check_jumps(temperatures, values)
+            measure.check_jumps(temperatures[::-1], values[::-1])
+        for step in (6.6e-3, -6.6e-3):
+            temperatures, values = self.line(60, step)
+            with self.assertRaises(measure.MeasureError):
+                measure.check_jumps(temperatures, values)
+            with self.assertRaises(measure.MeasureError):
+                measure.check_jumps(temperatures[::-1], values[::-1])
+
+    def test_false_state_of_a_restarted_sweep_fails(self):
+        # vref of a tt sweep from -37 C that stopped at 33 C and restarted there in the false state
+        temperatures, values = measure.read_table(os.path.join(ROOT, "tests", "cases", "sweep_false_state.dat"), 2)
+        with self.assertRaisesRegex(measure.MeasureError, "between 28 and 33 C"):
+            measure.check_jumps(temperatures, values)
+        measure.check_jumps(temperatures[:14], values[:14])
+        with self.assertRaisesRegex(measure.MeasureError, "between 38 and 43 C"):
+            measure.check_jumps(temperatures[15:], values[15:])
+
+    def test_meeting_sweeps(self):
+        hot = [(25.0 + 5 * i, 1.2 + 1e-5 * i) for i in range(21)]
+        cold = [(25.0 - 5 * i, 1.2 - 1e-5 * i) for i in range(14)]
+        points = hot + cold
+        measure.check_jumps([t for t, _ in points], [v for _, v in points])
+        cold[0] = (25.0, 1.175)
+        points = hot + cold
+        with self.assertRaises(measure.MeasureError):
+            measure.check_jumps([t for t, _ in points], [v for _, v in points])
+
+    def test_garbled_inputs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.check_jumps([25.0, 30.0], [1.2])
+        with self.assertRaises(measure.MeasureError):
+            measure.check_jumps([25.0], [1.2])
+        with self.assertRaises(measure.MeasureError):
+            measure.check_jumps([25.0, 30.0, 35.0], [1.2, 0.0, 1.2])
 
 
 class LoopGainDeckTest(unittest.TestCase):
@@ -568,6 +625,15 @@ class CompensationTest(RunFolderCase):
     def test_short_sweep_fails(self):
         self.prepare()
         self.write("off_cold.dat", [(t, 1.2) for t in range(25, -36, -5)])
+        self.assertEqual(self.run_main()[0], 1)
+
+    def test_jump_fails(self):
+        for prefix in ("on", "off"):
+            self.prepare()
+            self.write(f"{prefix}_hot.dat", [(t, 1.2 - (0.03 if t > 60 else 0.0)) for t in range(25, 126, 5)])
+            self.assertEqual(self.run_main()[0], 1)
+        self.prepare()
+        self.write("on_cold.dat", [(t, 1.17 if t == 25 else 1.2) for t in range(25, -41, -5)])
         self.assertEqual(self.run_main()[0], 1)
 
     def test_spice_numbers(self):

@@ -228,6 +228,19 @@ class SweepData(unittest.TestCase):
         with self.assertRaises(MeasureError):
             fit.read_sweep([self.paths[0], os.path.join(CASES, "no_such_sweep.dat")])
 
+    def test_jump_in_vref_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            jumped = os.path.join(folder, "sweep_hot.dat")
+            lines = []
+            for line in Path(self.paths[1]).read_text().splitlines():
+                fields = line.split()
+                if float(fields[0]) > 60:
+                    fields[1] = f"{float(fields[1]) - 0.03:.9e}"
+                lines.append(" ".join(fields))
+            Path(jumped).write_text("\n".join(lines) + "\n")
+            with self.assertRaisesRegex(MeasureError, "jumps"):
+                fit.read_sweep([self.paths[0], jumped])
+
 
 class Agreement(unittest.TestCase):
     def test_largest_difference_in_both_orders(self):
