@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=dead_bias}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vcore}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {W/L of 2 against the pull-up trips near vcore = 0.6 V,
+T {W/L of 2 against the pull-up trips at vcore = 0.39 to 0.68 V,
 so the bias kick stops as soon as the bias runs} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MKB l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=vdd}
@@ -40,9 +40,9 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=dead}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vcore}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {1.5u/10u in strong inversion trips at vcore = 0.55 to 0.89 V,
+T {1.5u/10u in strong inversion trips at vcore = 0.55 to 0.83 V,
 where the pair already lifts node C. The bias detector's
-0.39 to 0.71 V let the kick go before the pair conducted
+0.39 to 0.68 V let the kick go before the pair conducted
 at ss, -40 C.} 860 40 0 0 0.2 0.2 {}
 T {CORE KICK} 1160 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIN l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -61,11 +61,11 @@ C {lab_pin.sym} 1520 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l30 lab=kick_n}
 C {lab_pin.sym} 1520 -170 0 0 {name=l31 lab=kick_core}
 C {lab_pin.sym} 1520 -200 0 0 {name=l32 lab=vdd}
-T {half of MIP, 1.1 to 4.3 uA into node C. A PMOS reaches node C at
+T {half of MIP, 1.0 to 3.1 uA into node C. A PMOS reaches node C at
 any supply; the NMOS follower stopped at dead less one VGS, 1.4 V at
-ss, 2.5 V and -40 C, where the pair is still off. Slow on purpose: a
-20 uA kick lifted vcore faster than the buffer slews, and vref
-overshot to 1.09 times on the 2.4 V range.} 1560 -160 0 0 0.2 0.2 {}
+ss, 2.5 V and -40 C, where the pair is still off. Slow on purpose: at
+6.5u/10u (about 20 uA) vcore rose faster than the buffer slews, and
+vref peaked at 1.08 times on the 2.4 V range after a 10 us ramp.} 1560 -160 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1960 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 0 {name=l33 lab=dead}
