@@ -782,11 +782,34 @@ def ring_count(times, values, start, final, floor=0.1):
     return swings, largest
 
 
+def window_average(times, values, start, stop):
+    """Trapezoidal mean of values from start to stop, both inside the record."""
+    check_waveform(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 >= stop or t1 == t0:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        slope = (v1 - v0) / (t1 - t0)
+        left, right = max(t0, start), min(t1, stop)
+        area += (v0 + slope * (left - t0) + v0 + slope * (right - t0)) / 2 * (right - left)
+    return area / (stop - start)
+
+
 def add_supply_commands(sub):
     peak = sub.add_parser("peak", help="highest value of a whole waveform over the DC value in a file")
     peak.add_argument("--wave", required=True, help="time and value")
     peak.add_argument("--dc", required=True, help="file with the settled DC value")
     peak.add_argument("--name", default="peak_ratio")
+    level = sub.add_parser("level", help="mean of a waveform over a window up to a time in a file, over the DC value")
+    level.add_argument("--wave", required=True, help="time and value")
+    level.add_argument("--dc", required=True, help="file with the settled DC value")
+    level.add_argument("--end", required=True, help="file with the time at which the window ends, s")
+    level.add_argument("--window", type=float, default=20e-6)
+    level.add_argument("--name", default="level_ratio")
     ring = sub.add_parser("ringing", help="swings about the settled value after a supply step")
     ring.add_argument("--wave", required=True, help="time and value")
     ring.add_argument("--start", required=True, type=float, help="step time, s")
@@ -802,6 +825,13 @@ def run_supply_command(args, place):
     if args.what == "peak":
         times, values = read_table(place(args.wave), 2)
         print(f"{args.name} = {peak_ratio(times, values, read_value(place(args.dc)), times[0]):.5f}")
+    elif args.what == "level":
+        times, values = read_table(place(args.wave), 2)
+        target = read_value(place(args.dc))
+        if target <= 0:
+            raise MeasureError("a level ratio needs a positive settled value")
+        end = read_value(place(args.end))
+        print(f"{args.name} = {window_average(times, values, end - args.window, end) / target:.5f}")
     elif args.what == "ringing":
         times, values = read_table(place(args.wave), 2)
         final = time_average(times, values, args.window)

@@ -49,7 +49,17 @@ set num_threads=1
 save v(vref) v(target) v(xdut.xchip.xcore.leak) v(state_temp) v(run_temp)
 
 * DC value of the normal state
+* The node guesses of dut.inc lead this operating point to the normal state. The
+* transient's initial point takes the .ic values over them.
 op
+* lt, because a < in a let line is taken as a file redirection
+let known = (abs(v(state_temp) - 38) lt 0.01) + (abs(v(state_temp) - 78) lt 0.01)
+if known > 0.5
+  echo "state saved at this temperature"
+else
+  echo "no state was saved at this temperature"
+  quit 1
+end
 if abs(v(run_temp) - v(state_temp)) < 0.01
   echo "run at the state's temperature"
 else

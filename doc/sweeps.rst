@@ -118,3 +118,32 @@ below ground through the Qleak collector-base capacitance, and ``vref`` then tak
 the start-up peak rows allow, takes 85 us. The pulse current was chosen from a sweep of ``kick`` (6.2 uA lifted
 ``vcore`` by 0.5%, 8 uA by 26%). With the first clamp, from the tap ``rb_10`` alone, the same runs gave 41.1 us
 without a pulse and 69.9 us with a 3.9% overshoot.
+
+False state of a restarted sweep (LR9)
+--------------------------------------
+
+A whole-circuit sweep at tt (range 0, sweep deck options with abstol 1e-15) from -37 C in 5 C steps stops at 33 C
+with trouble in ``xql_0``. Restarted at 33 C from a fresh operating point with ``leak`` guessed at 0.3 V, as the
+model fit's retry does, the operating point fails gmin and source stepping and ends in ngspice's transient-op
+fallback. The sweep then follows a state 22 to 60 mV low up to 123 C (0.948 V at 33 C) with ``leak`` near 0.55 V and
+Qgain saturated. This was seen with the start-up of commit 5a71723. With the current start-up the same restart fails
+outright.
+
+``make other-state`` starts a 1 ms transient at 38 and 78 C from that state. The deck holds 26 of its core, loop and
+bias node voltages by ``.ic`` for the initial point and lets the rest solve around them. In scratch runs, a start
+from all 1234 node voltages of the saved state gave the same curve (within 0.1% of 1.2031 V after 64.8 us against
+64.5 us at 38 C), with either start-up. Settling is to 0.1% of the DC value of the normal state at the same
+temperature.
+
+=========== ============ ============ ============ ============ ============
+Temperature vref at 0    ``leak`` at  vref DC      vref at 1 ms settling
+            (V)          0 (V)        (V)          (V)          (us)
+=========== ============ ============ ============ ============ ============
+38 C        1.1563       0.527        1.2030       1.2028       47.9
+78 C        1.1811       0.571        1.2029       1.2029       115.8
+=========== ============ ============ ============ ============ ============
+
+``vref`` leaves the state at once at both temperatures, so it is not an operating point of the circuit but an
+artefact of the transient-op fallback on a node that moves on femtoamperes. The tc, compensation and model
+measurements now refuse a sweep whose output moves faster than 1000 ppm/C between neighbouring points. Real sweeps
+reach 193 ppm/C at most (R1 code 31, ss_cold), and the false state's entry jumps by 1900 ppm/C or more.

@@ -773,6 +773,52 @@ class SupplyCommandTest(RunFolderCase):
         code, _ = self.run_main(["peak", "--wave", "wave.dat", "--dc", "dc.txt"])
         self.assertEqual(code, 1)
 
+    def test_window_average_known_answer(self):
+        # a ramp of 1 V/s on uneven steps has the mean of its window's ends
+        times = [0.0, 1e-6, 2.5e-6, 4e-6, 7e-6, 10e-6]
+        values = [t * 1e5 for t in times]
+        self.assertAlmostEqual(measure.window_average(times, values, 2e-6, 6e-6), 0.4, places=12)
+        self.assertAlmostEqual(measure.window_average(times, values, 0.0, 10e-6), 0.5, places=12)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_average(times, values, 6e-6, 11e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_average(times, values, 6e-6, 6e-6)
+
+    def test_level_reads_the_window_before_its_end(self):
+        # parked at 0.63 V until 1 ms, then settled at 1.2 V: only the parked part counts
+        times = [index * 1e-6 for index in range(1501)]
+        values = [0.63 if t < 1.0005e-3 else 1.2 for t in times]
+        self.write("wave.dat", zip(times, values))
+        self.write("dc.txt", [[1.2]])
+        self.write("end.txt", [[1e-3]])
+        code, out = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(self.figures(out)["level_ratio"], 0.525, places=4)
+        self.write("end.txt", [[1.4e-3]])
+        code, out = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertAlmostEqual(self.figures(out)["level_ratio"], 1.0, places=6)
+        self.write("dc.txt", [[2.4]])
+        code, out = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertAlmostEqual(self.figures(out)["level_ratio"], 0.5, places=6)
+
+    def test_level_missing_or_garbled(self):
+        self.write("wave.dat", [[0, 1.2], [1e-3, 1.2]])
+        self.write("dc.txt", [[1.2]])
+        code, _ = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertEqual(code, 1)
+        self.write("end.txt", [[2e-3]])
+        code, _ = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertEqual(code, 1)
+        self.write("end.txt", [[1e-3]])
+        self.write("dc.txt", [[0.0]])
+        code, _ = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertEqual(code, 1)
+        with open(os.path.join(self.folder, "wave.dat"), "w") as handle:
+            handle.write("0 1.2\n1e-3 x\n")
+        self.write("dc.txt", [[1.2]])
+        code, _ = self.run_main(["level", "--wave", "wave.dat", "--dc", "dc.txt", "--end", "end.txt"])
+        self.assertEqual(code, 1)
+
     def test_ring_count_known_answers(self):
         for zeta, expected in ((1.0, 0), (0.4, 1), (0.1, 2)):
             times, values = self.damped(zeta)
