@@ -66,6 +66,14 @@ any supply; the NMOS follower stopped at dead less one VGS, 1.4 V at
 ss, 2.5 V and -40 C, where the pair is still off. Slow on purpose: at
 6.5u/10u (about 20 uA) vcore rose faster than the buffer slews, and
 vref peaked at 1.08 times on the 2.4 V range after a 10 us ramp.} 1560 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=MOFF l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1480 150 0 0 {name=l44 lab=dead}
+C {lab_pin.sym} 1520 180 0 0 {name=l45 lab=kick_n}
+C {lab_pin.sym} 1520 150 0 0 {name=l46 lab=vdd}
+T {holds kick_n at vdd once dead falls. Left to MIP alone, kick_n
+hung on femtoamperes, and the compensation sweep at tt lost its
+operating point at 30 C.} 1560 190 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1960 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 0 {name=l33 lab=dead}
