@@ -30,9 +30,12 @@ C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=kick_bias}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
 T {follower, 0.5u/100u injects about 0.5 uA so the bias leaves its zero state without a large overdrive} 460 -260 0 0 0.2 0.2 {}
 T {CORE DETECTOR} 760 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MDP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MDP l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=vcore}
+C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=vss}
+T {0.5u/200u pull-up with its gate on vss. The cell draws 0.1 to
+0.4 uA once vcore is up. With this gate on vcore, vdd coupled
+into vcore and psrr_100k lost 0.4 to 0.7 dB.} 860 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=dead}
 C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MDN l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -40,7 +43,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=dead}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vcore}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-T {1.5u/10u in strong inversion trips at vcore = 0.55 to 0.83 V,
+T {1.5u/10u in strong inversion trips at vcore = 0.54 to 0.84 V,
 where the pair already lifts node C. The bias detector's
 0.39 to 0.68 V let the kick go before the pair conducted
 at ss, -40 C.} 860 40 0 0 0.2 0.2 {}
