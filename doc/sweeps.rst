@@ -126,8 +126,8 @@ A whole-circuit sweep at tt (range 0, sweep deck options with abstol 1e-15) from
 with trouble in ``xql_0``. Restarted at 33 C from a fresh operating point with ``leak`` guessed at 0.3 V, as the
 model fit's retry does, the operating point fails gmin and source stepping and ends in ngspice's transient-op
 fallback. The sweep then follows a state 22 to 60 mV low up to 123 C (0.948 V at 33 C) with ``leak`` near 0.55 V and
-Qgain saturated. This was seen with the start-up of commit 5a71723. With the current start-up the same restart fails
-outright.
+Qgain saturated. This was seen with the start-up of commit 5a71723. With the start-up of commit 6e8c8f4 the same
+restart fails outright.
 
 ``make other-state`` starts a 1 ms transient at 38 and 78 C from that state. The deck holds 26 of its core, loop and
 bias node voltages by ``.ic`` for the initial point and lets the rest solve around them. In scratch runs, a start
@@ -145,5 +145,6 @@ Temperature vref at 0    ``leak`` at  vref DC      vref at 1 ms settling
 
 ``vref`` leaves the state at once at both temperatures, so it is not an operating point of the circuit but an
 artefact of the transient-op fallback on a node that moves on femtoamperes. The tc, compensation and model
-measurements now refuse a sweep whose output moves faster than 1000 ppm/C between neighbouring points. Real sweeps
-reach 193 ppm/C at most (R1 code 31, ss_cold), and the false state's entry jumps by 1900 ppm/C or more.
+measurements now refuse a sweep whose output moves faster than 1000 ppm/C between neighbouring points. The
+steepest step of the compensation bench is 153 ppm/C (without Icomp, ss_cold, 120 to 125 C), and the false state's
+entry jumps by 1900 ppm/C or more.

@@ -492,7 +492,7 @@ class JumpTest(unittest.TestCase):
                 measure.check_jumps(temperatures[::-1], values[::-1])
 
     def test_false_state_of_a_restarted_sweep_fails(self):
-        # vref of a tt sweep from -37 C that stopped at 33 C and restarted there in the false state
+        # vref of a tt sweep from -37 C up to where it stopped, then of its restart at 33 C in the false state
         temperatures, values = measure.read_table(os.path.join(ROOT, "tests", "cases", "sweep_false_state.dat"), 2)
         with self.assertRaisesRegex(measure.MeasureError, "between 28 and 33 C"):
             measure.check_jumps(temperatures, values)
