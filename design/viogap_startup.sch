@@ -33,8 +33,8 @@ T {CORE DETECTOR} 760 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MDP l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=vss}
-T {0.5u/200u pull-up with its gate on vss. The cell draws 0.1 to
-0.4 uA once vcore is up. With this gate on vcore, vdd coupled
+T {0.5u/200u pull-up with its gate on vss. The cell draws 0.19 to
+0.44 uA once vcore is up. With this gate on vcore, vdd coupled
 into vcore and psrr_100k lost 0.4 to 0.7 dB.} 860 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=dead}
 C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vdd}
