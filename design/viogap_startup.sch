@@ -10,18 +10,18 @@ C {ipin.sym} -400 -340 0 0 {name=p3 lab=vcore}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=kick_bias}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=kick_core}
 T {BIAS DETECTOR AND KICK} -40 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MBP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MBP l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vcore}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=dead_bias}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {0.5u/100u pull-up, about 0.15 uA once vcore is up} 60 -260 0 0 0.2 0.2 {}
+T {0.5u/200u pull-up, gate on vss as in the core detector} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MBN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=dead_bias}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vcore}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {W/L of 2 against the pull-up trips at vcore = 0.39 to 0.68 V,
+T {W/L of 2 against the pull-up trips at vcore = 0.38 to 0.68 V,
 so the bias kick stops as soon as the bias runs} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MKB l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=vdd}
@@ -33,9 +33,9 @@ T {CORE DETECTOR} 760 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MDP l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=vss}
-T {0.5u/200u pull-up with its gate on vss. The cell draws 0.19 to
-0.44 uA once vcore is up. With this gate on vcore, vdd coupled
-into vcore and psrr_100k lost 0.4 to 0.7 dB.} 860 -290 0 0 0.2 0.2 {}
+T {0.5u/200u pull-up with its gate on vss. With this gate on vcore,
+vdd coupled into vcore and psrr_100k lost 0.4 to 0.7 dB. Both
+pull-ups off vcore gave 40.5 dB at ss_hot, against 39.8 dB.} 860 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=dead}
 C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MDN l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
