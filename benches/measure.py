@@ -158,6 +158,27 @@ def check_span(temperatures, low, high, slack=0.01):
                            f"not {low:g} to {high:g} C")
 
 
+JUMP_PPM_PER_C = 1000.0
+
+
+def check_jumps(temperatures, values, limit=JUMP_PPM_PER_C):
+    """Refuse a sweep whose output moves between neighbouring temperatures faster than limit, in ppm/C.
+
+    After a failed point a DC sweep can restart in a false state tens of millivolts low and follow it,
+    which a TC or a fit would otherwise take as the circuit's own curve. Two values at one temperature,
+    where two sweeps meet, may differ by what one degree allows."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise MeasureError("a jump check needs one value per temperature and two points")
+    points = sorted(zip(temperatures, values), key=lambda point: point[0])
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 <= 0 or v1 <= 0:
+            raise MeasureError(f"output not positive between {t0:g} and {t1:g} C")
+        rate = abs(v1 - v0) / ((v0 + v1) / 2) / max(t1 - t0, 1.0) * 1e6
+        if rate > limit:
+            raise MeasureError(f"output jumps by {(v1 - v0) * 1e3:.3g} mV between {t0:g} and {t1:g} C "
+                               f"({rate:.0f} ppm/C, more than {limit:g})")
+
+
 # EXTREMES
 
 def extremes(times, values, start):
@@ -645,6 +666,7 @@ def main(argv=None):
                 temperatures += sweep_temperatures
                 values += sweep_values
             check_span(temperatures, args.low, args.high)
+            check_jumps(temperatures, values)
             print(f"r1_code = {chosen}")
             print(f"box_ppm = {box_tc_ppm(temperatures, values):.4g}")
             print(f"vout_min_v = {min(values):.6f}")
@@ -744,7 +766,9 @@ def main(argv=None):
                 raise MeasureError(f"{args.off_deck} does not load {copy_name}")
             figures = {}
             for label, files in (("on", args.on), ("off", args.off)):
-                temperatures, values = merge_sweeps([read_table(place(name), 2) for name in files])
+                sweeps = [read_table(place(name), 2) for name in files]
+                check_jumps([t for sweep in sweeps for t in sweep[0]], [v for sweep in sweeps for v in sweep[1]])
+                temperatures, values = merge_sweeps(sweeps)
                 check_span(temperatures, args.low, args.high)
                 figures[label] = curvature(temperatures, values)
             if figures["off"] <= 0:
@@ -791,11 +815,34 @@ def ring_count(times, values, start, final, floor=0.1):
     return swings, largest
 
 
+def window_average(times, values, start, stop):
+    """Trapezoidal mean of values from start to stop, both inside the record."""
+    check_waveform(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 >= stop or t1 == t0:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        slope = (v1 - v0) / (t1 - t0)
+        left, right = max(t0, start), min(t1, stop)
+        area += (v0 + slope * (left - t0) + v0 + slope * (right - t0)) / 2 * (right - left)
+    return area / (stop - start)
+
+
 def add_supply_commands(sub):
     peak = sub.add_parser("peak", help="highest value of a whole waveform over the DC value in a file")
     peak.add_argument("--wave", required=True, help="time and value")
     peak.add_argument("--dc", required=True, help="file with the settled DC value")
     peak.add_argument("--name", default="peak_ratio")
+    level = sub.add_parser("level", help="mean of a waveform over a window up to a time in a file, over the DC value")
+    level.add_argument("--wave", required=True, help="time and value")
+    level.add_argument("--dc", required=True, help="file with the settled DC value")
+    level.add_argument("--end", required=True, help="file with the time at which the window ends, s")
+    level.add_argument("--window", type=float, default=20e-6)
+    level.add_argument("--name", default="level_ratio")
     ring = sub.add_parser("ringing", help="swings about the settled value after a supply step")
     ring.add_argument("--wave", required=True, help="time and value")
     ring.add_argument("--start", required=True, type=float, help="step time, s")
@@ -811,6 +858,13 @@ def run_supply_command(args, place):
     if args.what == "peak":
         times, values = read_table(place(args.wave), 2)
         print(f"{args.name} = {peak_ratio(times, values, read_value(place(args.dc)), times[0]):.5f}")
+    elif args.what == "level":
+        times, values = read_table(place(args.wave), 2)
+        target = read_value(place(args.dc))
+        if target <= 0:
+            raise MeasureError("a level ratio needs a positive settled value")
+        end = read_value(place(args.end))
+        print(f"{args.name} = {window_average(times, values, end - args.window, end) / target:.5f}")
     elif args.what == "ringing":
         times, values = read_table(place(args.wave), 2)
         final = time_average(times, values, args.window)
