@@ -89,6 +89,42 @@ Core and loop
 - **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
   times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
   but a gain of 10, so 75 times the leakage). Not fixed; the circuit holds VCB at -0.02 V, where the device is flat.
+- **psrr 60.3 dB at ss_cold** (``psrr``, 2.4 V range). The QF1 cascode gate ``vcf2`` needs about 3.1 V at -40 C,
+  so at 3.0 V its source MB7 and the ``vcn`` source MB5 sat in triode. Their currents followed the supply through QS1
+  into the ``vcn`` stack, and ``vcn`` carried the ripple onto ``c1`` and ``c2``. Fix: ``vcn`` on its own stack fed by
+  MB5 alone and ``vcf2`` on a replica stack fed by MB7, which gives 77.1 dB at ss_cold.
+- **startup_slow 119.3 us at ss_cold with node C at 40 pF** (``startup_slow``), against 23.3 us at 20 pF, on the
+  start-up of that time. On the 1 ms ramp vcore climbed from the start-up trip point by charging node C. Fix: node C
+  kept at 20 pF.
+- **A smaller fold lost the ss_cold operating point.** A fold of 13:2 or 7:1, meant to cut Icomp at ff_hot, made the
+  tc bench's operating point at ss_cold fail at one R1 code of its search (gmin stepping, source stepping and the
+  transient operating point). The leakage and fold nodes carry femtoamperes there, and a new device in the netlist was
+  enough to move Newton off its path (LR7). Fix: the device list stays as it was and the output unit MFP2 is narrowed
+  to 3.75/4 um, so Icomp is 6% lower and tc at ss_cold is 7.54 ppm/C.
+- **The larger mirror cost settling at ss_cold.** With MM1 and MM2 at 40u/32u, settle_supply at ss_cold rose from
+  51.6 us to 77.4 us (``startup``, before the new start-up), and vref waited near 0.75 V from 13 to 40 us. The same
+  deck with the mirror back at 20u/16u gave 43.9 us. The noise row needs the larger mirror, so it was kept. The new
+  start-up, which holds its kick until the core has gain, takes the figure back below 55 us.
+
+Bias and start-up
+-----------------
+
+- **vref parked at 0.63 to 0.66 V during a supply pause at 2.5 V** (LR6, ``startup_pause``, ss_cold). It was 1.26 to
+  1.32 V on the 2.4 V range, drawing 40 to 43 uA. One detector (trip 0.39 to 0.68 V) released both kicks, and the
+  NMOS follower into node C gave nothing above about 1.4 V at ss, 2.5 V and -40 C, where the pair does not yet
+  conduct. The settling row did not see it at the 3.0 V corners, because the core caught up in the last 167 us of the
+  ramp. Fix: the core has a detector of its own (trip 0.54 to 0.84 V) and a PMOS kick of 1.6 to 3.1 uA that reaches
+  node C at any supply, and the row ``startup_pause_level`` holds the parked level. It is 0.531 with the old start-up
+  and 0.985 to 1.000 with the new one.
+- **vref peaked at 1.08 times with a 20 uA PMOS kick** (``startup``, 2.4 V range, MKP 6.5u/10u). It was 1.082 at
+  ss_cold and 1.063 at ff_hot, because vcore rose faster than the buffer slews. Fix: MKP 1u/10u, which gives 1.000 and
+  1.0135.
+- **The core detector's pull-up cost 0.4 to 0.7 dB of psrr_100k** (``psrr``: 40.67 against 41.36 dB at tt, 39.17
+  against 39.83 at ss_hot). With its gate on vcore it coupled vdd into vcore. Fix: both detector pull-ups 0.5u/200u
+  with their gates on vss, at the same trip points.
+- **The reference started only after the supply ramp with a capacitor from vdd to pgate** (``startup``, 10 pF:
+  settle_supply 143 to 204 us, ss_cold did not settle, startup_peak 1.18). The capacitor's displacement current held
+  ``pgate`` at vdd during the ramp, and the reference then crept up over about 50 us. Not kept.
 
 Buffer
 ------
@@ -119,6 +155,14 @@ Buffer
   42.3 dB on the schematic. The 100 kHz figure is a cancellation of the bias ripple by C7, and the extracted core
   moves the core's share (38.7 dB at ss_cold). Fix: C7 from 10.5 to 10 um, which trades tt and ff_hot margin for
   ss_cold (41.3, 40.8 and 40.5 dB, ``psrr``).
+- **An RC filter of 5 pF on MPO's gate gave no rejection** (scratch AC runs of ``psrr``, tt). MPO's gate-drain
+  capacitance to ``vref``, about 60 fF, set a floor as high as the unfiltered diode's error. Only a filter capacitor
+  large against 60 fF helps (20 pF).
+- **vref overshot to 1.15 times at ff_hot with MPO's gate filter bypassed until vcore reached the start-up trip**
+  (scratch copy of ``startup``). At 125 C vcore passes 0.45 V on the kick alone, before the bias is up, so the filter
+  took over early and MPO stayed off. A detector tripping at 0.88 to 1.01 V gave 1.0017.
+- **startup_peak 1.067 at ff_hot on the 2.4 V range** with filtered bias lines and node C at 20 pF (``startup``).
+  vcore climbed faster than the buffer could slew. Not fixed: the filters were not kept.
 
 Layout
 ------
@@ -241,6 +285,15 @@ Simulation
 - **No noise in the model bench's circuit deck.** A ``save v(vref)`` ahead of the noise analysis left it no data
   ("no data saved for Noise analysis"), and ngspice still exited 0. Fix: the save comes after the noise analysis, and
   the fit refuses a missing ``noise.dat``.
+- **The compensation sweep at tt lost its operating point at 30 C with the new kick** (``compensation``, tt, sweep
+  without Icomp, trouble with ``xql_0``). After ``dead`` fell, ``kick_n`` was held only by the diode MIP on
+  femtoamperes, 57 mV below vdd at 27 C and 0.25 V below at -40 C. Fix: MOFF holds ``kick_n`` at vdd.
+- **A restarted tt sweep followed a false state 22 to 60 mV low** (LR9). The sweep ran from -37 C in 5 C steps and
+  stopped at 33 C, and the restart there with ``leak`` guessed at 0.3 V ended in ngspice's transient operating point.
+  That state had ``leak`` near 0.55 V and Qgain saturated. A 1 ms transient from it returns vref to the normal state
+  (``make other-state``: within 0.1% after 47.9 us at 38 C and 115.8 us at 78 C). Fix: the tc, compensation and model
+  measurements refuse a jump of more than 1000 ppm/C between neighbouring temperatures. The steepest real step is
+  153 ppm/C.
 
 Model
 -----
@@ -271,5 +324,5 @@ Production trim
   files do. Fix: the testbench and its stand-ins declare no time unit either, and wait one time step a point.
 - **tc_trimmed 11.35 ppm/C at tt** (``model``, tt, extracted core), against the 10 ppm/C stretch row. The output
   is flattest at 1.2032 V, one R1 step above the target, so the trim that holds 1.200 V leaves one step of slope.
-  Not fixed here: the divider sets that point (0.27% high, 2.17 ppm/C with it lowered in a copy of the parameter
-  file), and R0 stays chosen by its curvature (CR4).
+  Fix: the divider top is 0.977 D, so the flattest output lands on R1 code 16 at 1.2003 V, and the R1 step is
+  0.191% of vref. tc_trimmed is 2.31 ppm/C at tt (``model``, tt, on the quieter core).

@@ -90,7 +90,8 @@ and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 
 
 ## Running it
 
-The main job builds the netlists from the schematics and runs the function bench at the typical corner:
+The main job builds the netlists from the schematics, draws and extracts the core, and runs the function bench at
+the typical corner on both ranges:
 
     make function
 
@@ -110,13 +111,14 @@ Longer sweeps run outside CI, and their results, failures too, are kept in `doc/
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench at ss 3.0 V -40 C, ff 3.0 V 125 C, ss 3.0 V 125 C, ss 3.6 V -40 C and passives against transistors |
+| `make crossings` | each block's shortest bench, psrr and noise at ss 3.0 V -40 C, ss 3.0 V 125 C, ff 3.0 V 125 C, ss 3.6 V -40 C and passives against transistors |
 | `make mismatch` | 200 fixed-seed samples at tt, then 200 with only the Q1 and Q2 units mismatched |
 | `make pins` | each pin at vdd/2, all of them at vdd/2 and all open |
-| `make tc-codes` | tc at R0 codes 0, 1 and 3 at the three corners |
+| `make tc-codes` | tc at R0 codes 0, 1 and 3 at the four corners |
 | `make icomp-lag` | Icomp after a 10 us ramp at 125 C over 3 ms, then with a forced 5% vcore overshoot |
+| `make other-state` | 1 ms from the false state of a restarted tt sweep, at 38 and 78 C |
 | `make layout-picture` | the picture of the drawn core, `layout/viogap_core.png` |
-| `make datasheet` | the datasheet's curves at the three corners, drawn into `doc/plots` (matplotlib in a venv under `build`) |
+| `make datasheet` | the datasheet's curves at the four corners, drawn into `doc/plots` (matplotlib in a venv under `build`) |
 
 ## Ports
 
