@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan, the first circuit and the re-planned compensation were each reviewed by readers who had no part in them,
-and a reading of the plan added case R1. The tables keep every failing case, how the design answers it, and the test
-or run in this repository that covers it. Row figures are from the clean ``.ci/run`` named in the README (tt, ss_cold
-and ff_hot, in that order, extracted core) unless another run is named. Items still open stand in ``signoff/pending``.
+The plan, the first circuit, the re-planned compensation and the signed-off circuit were each reviewed by readers
+who had no part in them, and a reading of the plan added case R1. The tables keep every failing case, how the design
+answers it, and the test or run in this repository that covers it. Row figures in the first three tables are from
+the clean ``.ci/run`` of commit 2d05a91 (tt, ss_cold and ff_hot, in that order, extracted core) unless another run is
+named. Items still open stand in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -215,3 +216,94 @@ Review of the revised compensation
      - minor
      - 96 Nx=10 units.
      - ``block_core_leak`` (23.7 pA a unit at 125 C). The CI time is in the README.
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit that first signed off at tt, ss_cold and ff_hot was run by a reviewer at corners that those three do
+not reach, and its documents were read against its netlists. The fourth corner ss_hot (ss, 3.0 V, 125 C, wcs
+passives and bipolars) comes from this review. Figures are from the clean ``.ci/run`` named in the README, in the
+order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - LR1
+     - psrr 54.3 dB at ss, 3.0 V, 125 C on the 2.4 V range. The trim gate rail's PMOS kept about 60 mV, so
+       ``ib_trim`` followed vdd and moved the R1 switches.
+     - fails a locked row
+     - The rail stands on 3u/5u diodes at 2.0 to 2.1 V, which leaves its PMOS 0.57 V at ss_hot, and the switches are
+       1.8 times wider for the lower gate drive. The cascode gate stacks of the loop are split, so that ``vcn``
+       no longer follows the supply at 3.0 V and -40 C.
+     - Row psrr at four corners: LR1_PSRR dB. ``make crossings`` runs psrr and noise (``doc/sweeps.rst``).
+   * - LR2
+     - psrr_100k 27.2 to 30.7 dB at 3.0 V and 125 C, and held at the sign-off corners only through C7's
+       cancellation of an estimated 20 fF wire load on the bias mirror gate.
+     - loses use beside switching logic
+     - LR2_FIX
+     - Own rows psrr_100k (LR2_P100K dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
+       (LR2_LOWHOT dB). LR2_NOTE
+   * - LR3
+     - noise 296 nV/rtHz at ss_hot against 300.
+     - loses the noise row
+     - Mirror MM1 and MM2 at 40u/32u (four times the area at the same W/L), QF1 Nx=10, R2 as two strings of eight
+       units, fold output unit 3.75/4 um.
+     - Row noise at four corners: LR3_NOISE nV/rtHz. The noise bench prints its ten largest contributors, and the
+       budget by group at ss_hot is in the core notes.
+   * - LR4
+     - The trim held 1.200 V one R1 step below the flattest output, so tc_trimmed was 11.35 ppm/C at tt.
+     - loses the trimmed TC
+     - The divider top is 0.977 D, so the flattest output (R1 code 16, R0 code 2) lands on 1.2003 V at tt. The R1
+       step is 0.191% of vref, from three sigma of ``make mismatch`` and the crossing spread (trim notes).
+     - Stretch row tc_trimmed on the model: LR4_TCT ppm/C. Locked row tc: LR4_TC ppm/C, against 11.14, 11.27 and
+       20.96 before.
+   * - LR5
+     - The model does nothing with vdd and gives its settled vref from time zero.
+     - blocks the model's supply and start-up
+     - Moved to the model's next work.
+     - Open in ``signoff/pending``.
+   * - LR5b
+     - The model's start-up delay is right only for its fitted ramp, and its PSRR and noise are one figure each.
+     - blocks the model's start-up, noise and PSRR
+     - Moved to the model's next work.
+     - Open in ``signoff/pending``.
+   * - LR6
+     - A ramp that pauses at 2.5 V parked vref at 0.63 to 0.66 V at ss_cold and settled 62 us after 3.0 V.
+     - loses start-up margin
+     - The core has a start-up detector of its own (trip 0.54 to 0.84 V) and a PMOS kick of 1.6 to 3.1 uA that
+       reaches node C at any supply and holds until the core has gain. MOFF holds the kick off once it lets go.
+     - Own rows startup_pause (LR6_SETTLE us), startup_pause_peak (at most LR6_PEAK) and startup_pause_level
+       (the parked level over its settled value, at least LR6_LEVEL; 0.531 with the old start-up), both ranges.
+   * - LR7
+     - A deck with only gmin among the options fails its operating point at ss_cold on the 2.4 V range.
+     - blocks integration
+     - Moved to the power-down work, which ships the include for integrators.
+     - Open in ``signoff/pending``.
+   * - LR8
+     - The core notes gave the node-C capacitor as 100 pF, a driver and second follower that the netlist lacks and
+       MF1C as 4u/1u. The sweep notes claimed rows that their benches did not feed.
+     - minor
+     - Core, loop and trim notes rewritten from the netlists. The crossings table is rerun whole with psrr and
+       noise.
+     - Reading of the core, loop and sweep notes against ``design/viogap_core.sch`` and ``design/viogap_loop.sch``.
+   * - LR9
+     - A restarted tt sweep followed a state 25 to 67 mV low up to 123 C.
+     - blocks use if the state is stable
+     - It is a solver artefact: a 1 ms transient from it returns. The tc, compensation and model sweeps refuse a
+       jump of more than 1000 ppm/C between neighbouring temperatures (the steepest real step is 153 ppm/C).
+     - ``make other-state``: within 0.1% of 1.2030 V after 47.9 us at 38 C and 115.8 us at 78 C. Tests of the
+       guard in ``tests/test_measure.py`` and ``tests/test_model.py``.
+
+Review of the planned range, power-down and drawing work
+--------------------------------------------------------
+
+This review was worked by hand on the plan for the fourth corner, the power-down pin, the model's dynamics and the
+drawn leaves. Its five faults belong to the power-down work (PR1 to PR4) and the model's next work (PR5). All five
+stand open in ``signoff/pending`` until that work lands. The rail charging time that PR3 names is 20.0 to 28.5 us to
+90% at the four corners on the finer R1 step (trim notes).

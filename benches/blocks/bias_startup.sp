@@ -25,8 +25,8 @@ Rnodec nodec_drive kick_core 1k
 * TRIM RAIL STAND-IN
 * The diode stack of the trim cell, so ib_trim sees its real compliance.
 Vmeter_trim ib_trim rail 0
-XMrail_p rail_mid rail_mid rail rail sg13_hv_pmos w=2u l=10u ng=1
-XMrail_n rail_mid rail_mid 0 0 sg13_hv_nmos w=2u l=10u ng=1
+XMrail_p rail_mid rail_mid rail rail sg13_hv_pmos w=3u l=5u ng=1
+XMrail_n rail_mid rail_mid 0 0 sg13_hv_nmos w=3u l=5u ng=1
 
 * STUCK CORE
 * A second pair sees vcore held at 0 V, which keeps the start-up asserted and gives the kick_core current
