@@ -1,38 +1,45 @@
 Longer sweeps
 =============
 
-These runs are make targets outside CI. Each was run once on commit 4c4f8c4 (the commit of the clean CI run in the
-README), with the core simulated from its extraction unless a run says otherwise. Failures are kept as they came out.
+These runs are make targets outside CI. Each section names the commit it was run on, with the core simulated from
+its extraction unless a run says otherwise. Failures are kept as they came out.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossing corners of
-``benches/crossings/crossings.toml``. The resistor, capacitor and bipolar corners follow the MOS corner except in the
-last two columns, where the passives go against the transistors (res and cap wcs with mos ff and hbt bcs, res and cap
-bcs with mos ss and hbt wcs, both at 3.3 V and 27 C).
+``make crossings`` runs each block's shortest bench, the psrr bench and the noise bench once at the crossing corners
+of ``benches/crossings/crossings.toml``. The resistor, capacitor and bipolar corners follow the MOS corner except in
+the last two columns, where the passives go against the transistors (res and cap wcs with mos ff and hbt bcs, res and
+cap bcs with mos ss and hbt wcs, both at 3.3 V and 27 C). The whole table was run on commit 26e0eb8 (quieter core,
+split cascode gate stacks, new start-up, C7 still in the bias), and the bias rows again on 14f3bfa, whose bench loads
+``ib_trim`` with the trim cell's rail diodes.
 
 =============================== ========== ========== ========== ========== ========== ==========
-Figure                          ss 3.0 V   ff 3.0 V   ss 3.0 V   ss 3.6 V   mos ff,    mos ss,
+Figure                          ss 3.0 V   ss 3.0 V   ff 3.0 V   ss 3.6 V   mos ff,    mos ss,
                                 -40 C      125 C      125 C      -40 C      res wcs    res bcs
 =============================== ========== ========== ========== ========== ========== ==========
-function, vout error (%)        0.372      0.421      0.552      0.371      -0.974     1.870
-core_loop, pm_core (deg)        92.96      93.07      92.75      92.95      92.62      93.21
-buffer_loop, pm_buffer (deg)    77.86      72.93      78.80      78.00      79.00      72.55
-buffer step, up / down (us)     9.5 / 8.5  11.5 / 8.6 10.7 / 8.8 9.4 / 8.5  8.3 / 8.8  10.6 / 7.9
-bias, ib_loop (uA)              1.54       2.91       2.23       1.54       1.69       2.44
-bias, trim rail (V)             2.52       2.66       2.69       2.52       2.34       2.84
-start-up, R0 code 3 (us)        51.2       98.7       28.9       38.0       30.3       31.3
+function, vout error (%)        0.089      0.318      0.303      0.092      -1.224     1.667
+core_loop, pm_core (deg)        98.18      97.80      101.30     98.19      97.88      100.30
+buffer_loop, pm_buffer (deg)    77.88      78.82      72.95      78.02      79.02      72.57
+buffer step, up / down (us)     9.5 / 8.5  10.7 / 8.8 11.5 / 8.6 9.4 / 8.5  8.3 / 8.8  10.6 / 7.9
+bias, ib_loop (uA)              1.54       2.23       2.91       1.54       1.69       2.44
+bias, trim rail (V)             2.06       2.08       1.99       2.06       1.82       2.19
+start-up, R0 code 3 (us)        49.5       56.5       61.3       45.2       41.0       38.7
+psrr at 1 kHz (dB)              75.3       79.6       64.9       66.2       68.5       78.1
+psrr at 100 kHz (dB)            43.0       40.4       40.1       43.9       42.8       42.0
+psrr_100k, 3.0 V 125 C (dB)     40.4       40.4       40.1       40.4       40.2       39.1
+noise at 1 kHz (nV/rtHz)        211.2      246.8      213.6      211.1      226.0      183.8
 =============================== ========== ========== ========== ========== ========== ==========
 
-- Every block works at every crossing. Every locked row that these benches feed holds its limit.
-- With passives against transistors the untrimmed output moves by -0.97% and +1.87%. The function row (3%) holds;
-  the make target also prints function_tt, which is a typical-corner row (1%), as missed at mos ss with res bcs.
-  The trim covers -4% to +4%.
-- The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) took 98.7 us at ff, 3.0 V, 125 C, at the
-  edge of the 100 us band. With the two-tap leak clamp it takes 61.0 us there and 40.4 us at ss, 3.0 V, 125 C
-  (``signoff sim benches/crossings/crossings.toml block_core_startup_code3``, one corner each). The other columns of
-  this table were not rerun after the clamp change.
+- Every block works at every crossing. psrr and noise are on the 2.4 V and 1.2 V range, as their rows are.
+- psrr_100k_low_hot, the 100 kHz rejection at 3.0 V and 125 C, misses at mos ss with res bcs: 39.1 dB against 40.
+  The psrr_100k row holds there at 27 C (42.0 dB). Its margin at the other crossings is 0.1 to 0.4 dB.
+- With passives against transistors the untrimmed output moves by -1.22% and +1.67%. The function row (3%) holds;
+  the make target also prints function_tt, which is a typical-corner row (1%), as missed in both columns. With
+  three sigma of mismatch the trim must reach -2.41% to +2.86%, inside what its codes reach (trim notes).
+- The start-up with R0 code 3 (``block_core_startup_code3``, 1.2 V range) is slowest at ff, 3.0 V, 125 C (61.3 us).
+- The trim rail stands at 1.82 to 2.19 V, and ``ib_trim`` keeps its value at 3.0 V and 125 C (2.22 uA at ss, against
+  1.88 uA with the rail of the first sign-off).
 
 Mismatch
 --------

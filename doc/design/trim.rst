@@ -24,6 +24,10 @@ nominal code 16 lower the output by 16 x 0.191% = 3.06%. The 15 codes above it r
 needed, because an offset-binary code puts the nominal value in the middle of its range. The step measured
 by the ``tc`` bench's code search at tt is 2.29 mV (codes 8 to 16), 0.191% of 1.2 V.
 
+The crossings were rerun on the repaired circuit (commit 26e0eb8, the sweep notes) and give -1.22% and +1.67%. With
+three sigma the untrimmed output then lies between -2.41% and +2.86%, inside the 2.87% and 3.06% that the codes
+reach.
+
 The divider (three top units of 0.977 D over 17 D) is set so that R1 code 16 with R0 code 2 gives both 1.200 V at
 27 C and the flattest output at tt. The trim that holds 1.200 V then also removes the slope, and the trimmed TC is
 set by the curvature and by half a step of slope at most.
