@@ -15,22 +15,25 @@ The reference has a stable zero-current state with ``kick`` (the NMOS gate
 line) at vss and ``pgate`` at vdd. The start-up cell ``viogap_startup``
 removes it by sourcing current into ``kick``.
 
-The start-up senses vcore with a skewed inverter. A 0.5u/100u PMOS pull-up,
-whose gate is vcore itself, works against a 4u/2u NMOS. While vcore is low
-the internal node ``dead`` sits at vdd and drives two kick devices:
+The start-up has two detectors, each an NMOS on vcore against a 0.5u/200u
+PMOS pull-up whose gate is on vss. The bias detector (MBN, 4u/2u) trips at
+vcore = 0.38 to 0.68 V. While vcore is below it, ``dead_bias`` holds a
+0.5u/100u NMOS follower on, which injects about 0.5 uA into ``kick_bias``
+and lifts the bias out of its zero state.
 
-- a 0.5u/100u NMOS follower from vdd into ``kick_bias``, which injects about
-  0.5 uA and lifts the bias out of its zero state,
-- a 1u/4u NMOS follower from vdd into ``kick_core``, which lifts node C of
-  the core loop and with it vcore, because the loop's follower is
-  non-inverting (see the core loop notes).
+The core detector (MDN, 1.5u/10u in strong inversion) trips higher, at
+vcore = 0.54 to 0.84 V, where the pair already conducts and lifts node C of
+the core loop by itself. While ``dead`` is high, MIN sets a current in the
+PMOS diode MIP, and MKP (half of MIP) sources 1.0 to 3.1 uA into
+``kick_core``, node C. A PMOS reaches node C at any supply, so the kick
+holds through a supply that pauses at 2.5 V. Once ``dead`` falls, MOFF
+ties the kick gate ``kick_n`` to vdd. Both trip points lie well below the
+1.2 V target at every temperature, so the loop finishes the climb from
+below. The kick is slow on purpose, because a 20 uA kick lifted vcore faster
+than the buffer slews.
 
-Once vcore passes the trip point (0.58 V at tt), ``dead`` falls to about
-1 mV. Both followers then see a negative gate-source voltage. Only the
-pull-up current remains (0.15 uA at tt). The trip point is well below the
-1.2 V target at every temperature, so the core kick always stops while vcore
-is still below its regulated value and the loop finishes the climb from
-below.
+Once both detectors have tripped, only the two pull-ups and the leakage of
+the kick devices remain: 0.26 to 0.46 uA (``idd_startup_ua`` below).
 
 Ports
 -----
@@ -71,12 +74,17 @@ R1 (rppd)                  0.5u/200u            400 squares, 1 uA per
                                                 branch, small TC
 C1 (cap_cmim)              18u x 18u            0.5 pF holding ``kick``
                                                 against supply steps
-MDP                        0.5u/100u            weak pull-up, 0.15 uA alive
-MDN                        4u/2u                trip near 0.6 V
+MBP, MDP                   0.5u/200u            detector pull-ups, gates on
+                                                vss, off vcore so that vdd
+                                                does not couple into it
+MBN                        4u/2u                bias trip 0.38 to 0.68 V
 MKB                        0.5u/100u            limits the bias kick
-MKS                        1u/4u                core kick follower, 16 to
-                                                29 uA into node C at 1.0 V,
-                                                off once vcore is up
+MDN                        1.5u/10u             core trip 0.54 to 0.84 V
+MIN, MIP                   0.5u/20u, 1u/5u      kick current from ``dead``
+MKP                        1u/10u               core kick, half of MIP,
+                                                1.0 to 3.1 uA into node C
+MOFF                       0.5u/10u             holds ``kick_n`` at vdd once
+                                                ``dead`` falls
 MPT1 to MPT4               2u/8u under 4u/2u    trim rail source, two copies
                                                 of the PMOS self-cascode,
                                                 2 uA
@@ -93,7 +101,7 @@ is rppd, because rhigh with its TC1 of -2300 ppm/K would make the current
 rise far more steeply with temperature.
 
 Wire loads of 20 to 40 fF are placed on ``kick``, ``pgate``, both outputs,
-``dead``, ``kick_core`` and vcore.
+``dead``, ``dead_bias``, ``kick_n``, ``kick_core`` and vcore.
 
 Operating point
 ---------------
@@ -129,62 +137,31 @@ core (``ikick_core_ua``). The supply ramps from 0 V in 10 us and then in
 settled value. The line figure comes from a DC sweep of vdd from 3.0 to
 3.6 V with the pins on their PMOS diodes.
 
-The testbench runs through ``signoff sim`` (bench ``block_bias_startup``).
-The table below is from the sourcing core kick. The crossing and passive
-corner tables further down were run earlier with the sinking kick of the
-first circuit, and their kick_core rows no longer apply.
+The testbench runs through ``signoff sim`` (bench ``block_bias_startup``,
+``--corner tt,ss_cold,ff_hot,ss_hot``, commit 14f3bfa):
 
-===================== ======= ======= =======
-Figure                tt      ss_cold ff_hot
-===================== ======= ======= =======
-ib_loop_ua            2.011   1.536   2.916
-ib_buf_ua             2.011   1.536   2.916
-ib_trim_ua            2.005   1.532   2.907
-trim_rail_v           2.579   2.522   2.808
-idd_bias_ua           8.04    6.14    11.65
-idd_startup_ua        0.148   0.075   0.213
-start_us              11.8    12.8    11.6
-start_slow_us         420     537     417
-vcore_stub_v          1.208   1.341   1.045
-ikick_core_ua         24.4    15.7    29.1
-idd_startup_stuck_ua  24.9    16.0    29.8
-leak_kick_core_na     3.7e-7  9.3e-7  -5.0e-5
-ib_loop_line_pct_v    0.51    0.62    0.36
-===================== ======= ======= =======
+===================== ======= ======= ======= =======
+Figure                tt      ss_cold ff_hot  ss_hot
+===================== ======= ======= ======= =======
+ib_loop_ua            2.011   1.536   2.916   2.228
+ib_buf_ua             2.011   1.536   2.916   2.228
+ib_trim_ua            2.007   1.533   2.909   2.224
+trim_rail_v           2.000   2.061   1.995   2.084
+idd_bias_ua           8.04    6.14    11.65   8.90
+idd_startup_ua        0.457   0.418   0.453   0.263
+start_us              14.5    15.7    14.0    18.1
+start_slow_us         424     546     417     505
+vcore_stub_v          1.208   1.341   1.045   1.328
+ikick_core_ua         3.06    2.88    2.94    1.65
+idd_startup_stuck_ua  9.79    9.04    9.58    5.23
+leak_kick_core_na     -4e-4   -4e-4   5.7e-3  2.6e-3
+ib_loop_line_pct_v    0.51    0.62    0.36    0.35
+===================== ======= ======= ======= =======
 
 Note that idd_bias_ua is 11.65 uA at ff_hot. With the 2 uA trim rail the
 8 uA budget is just exceeded at tt (8.04 uA), and the current rises with
 temperature because the reference is close to PTAT over a resistor of
-small TC. The ib_trim, trim_rail_v, idd_bias_ua and start_us rows come
-from a run with the trim cell's diode stack as the load, the other rows
-from the earlier run.
-
-The same testbench at two crossings outside the project corners gave:
-
-===================== ================ ================
-Figure                ff, 3.0 V, 125 C ss, 3.0 V, 125 C
-===================== ================ ================
-ib_loop_ua            2.910            2.228
-idd_bias_ua           8.73             6.68
-start_us              13.5             15.3
-start_slow_us         499              505
-ikick_core_ua         2.25             1.67
-leak_kick_core_na     0.013            0.0026
-===================== ================ ================
-
-With the passives against the transistors, at 3.3 V and 27 C:
-
-===================== ============== ==============
-Figure                ff, res wcs    ss, res bcs
-===================== ============== ==============
-ib_loop_ua            1.692          2.435
-idd_bias_ua           5.07           7.30
-start_us              12.3           12.8
-start_slow_us         387            460
-ikick_core_ua         2.09           2.09
-leak_kick_core_na     2.8e-5         5.8e-6
-ib_loop_line_pct_v    0.68           0.41
-===================== ============== ==============
+small TC. The crossing corners of the same bench are in the sweep notes.
 
 The resistor corner moves the output current by about 20% either way,
 which is the main process term.
@@ -192,10 +169,9 @@ which is the main process term.
 Temperature alone, at tt process and 3.3 V, moves ib_loop from 1.74 uA at
 -40 C to 2.53 uA at 125 C.
 
-Scratch DC sweeps of the same netlists at tt and 3.3 V gave:
+Scratch DC sweeps of the same netlists at tt and 3.3 V, before the
+start-up got its second detector, gave:
 
-- The start-up trips at vcore = 0.66 V at -40 C, 0.58 V at 27 C and
-  0.47 V at 125 C.
 - ib_loop is 2.007 uA at 0.6 V on the pin, 2.013 uA at 2.4 V, 2.022 uA at
   3.0 V and 2.036 uA at 3.3 V. The output resistance is above 100 MOhm up
   to 2.7 V and falls near vdd.
@@ -210,10 +186,12 @@ Trim rail output
 
 ``ib_trim`` is two more PMOS self-cascodes beside the mirror pair, so it
 sources two branch currents (2 uA at tt, about 1.5 uA at ss_cold and
-2.9 uA at ff_hot) whatever vdd does. It feeds the diode stack that powers
-the trim inverters (see the trim notes in the core document). At ss_cold
-the stack sits at 2.52 V and the upper device MPT2 keeps 0.27 V across it,
-enough to stay saturated at 3.0 V.
+2.9 uA at ff_hot) whatever vdd does. It feeds the 3u/5u diode stack that
+powers the trim inverters (trim notes). The stack sits at 2.0 to 2.1 V at
+every corner, so the upper device MPT2 keeps 0.57 V at 3.0 V and 125 C.
+The first stack, two 2u/10u diodes at 2.5 to 2.8 V, left it about 60 mV
+there, and ``ib_trim`` then followed vdd into the R1 switches (LR1 in the
+design review).
 
 Supply rejection near 100 kHz
 -----------------------------

@@ -19,10 +19,11 @@ with a 10 uA pull-up on ``vcore``, and node C sat on a 100 pF capacitor at 0 V w
 took ``vcore`` and the buffer output towards the rail for 5 to 45 us until node C had charged (review finding FC3).
 Now node C starts at 0 V, which is the safe end, and ``vcore`` can only climb as fast as node C is charged.
 
-- While ``vcore`` is below the detector's trip point (0.47 to 0.66 V over temperature), ``dead`` is high and a 1u/4u
-  NMOS follower from vdd lifts node C. The bias kick is unchanged.
-- Once ``vcore`` passes the trip point the follower turns off and the core itself charges node C, with the
-  difference of the Q2 and Q1 currents, until the loop settles. The loop approaches its point from below.
+- While ``vcore`` is below the core detector's trip point (0.54 to 0.84 V over the four corners), ``dead`` is high
+  and a PMOS kick (MKP) sources 1.0 to 3.1 uA into node C at any supply. The bias has a detector and kick of its
+  own.
+- Once ``vcore`` passes the trip point the kick turns off and the core itself charges node C, with the difference
+  of the Q2 and Q1 currents, until the loop settles. The loop approaches its point from below.
 - After a supply dip node C is held by its capacitor at or below its old level, so the recovery also comes from
   below.
 
