@@ -111,22 +111,22 @@ T {OUTPUTS} 1480 20 0 0 0.3 0.3 {}
 T {two units per pin for 2 uA, repeated so each draws its own mismatch} 1480 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MLT1 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l57 lab=ib_loop}
-C {lab_pin.sym} 1480 100 0 0 {name=l58 lab=kick}
+C {lab_pin.sym} 1480 100 0 0 {name=l58 lab=kick_f}
 C {lab_pin.sym} 1520 130 0 0 {name=l59 lab=ntap_loop1}
 C {lab_pin.sym} 1520 100 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MLB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l61 lab=ntap_loop1}
-C {lab_pin.sym} 1480 300 0 0 {name=l62 lab=kick}
+C {lab_pin.sym} 1480 300 0 0 {name=l62 lab=kick_f}
 C {lab_pin.sym} 1520 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1520 300 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MLT2 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l65 lab=ib_loop}
-C {lab_pin.sym} 1780 100 0 0 {name=l66 lab=kick}
+C {lab_pin.sym} 1780 100 0 0 {name=l66 lab=kick_f}
 C {lab_pin.sym} 1820 130 0 0 {name=l67 lab=ntap_loop2}
 C {lab_pin.sym} 1820 100 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MLB2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l69 lab=ntap_loop2}
-C {lab_pin.sym} 1780 300 0 0 {name=l70 lab=kick}
+C {lab_pin.sym} 1780 300 0 0 {name=l70 lab=kick_f}
 C {lab_pin.sym} 1820 330 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MBT1 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -154,10 +154,17 @@ C {sg13g2_pr/rppd.sym} 0 620 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 590 0 0 {name=l89 lab=degen}
 C {lab_pin.sym} 0 650 0 0 {name=l90 lab=vss}
 T {rppd for its small TC, 400 squares give 1 uA per branch} 30 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 620 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 590 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 300 650 0 0 {name=l112 lab=degen}
-T {0.16 pF (10 x 10 um) from vdd feeds the degeneration the ripple current that pgate's own capacitance to vss draws, so pgate keeps following vdd near 100 kHz (on the extracted core 10 um gives 41.3, 40.8 and 40.5 dB at tt, ss_cold and ff_hot, 9 and 10.5 um each miss one corner)} 330 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 620 0 0 {name=RK w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=2 m=1}
+C {lab_pin.sym} 300 590 0 0 {name=l111 lab=kick}
+C {lab_pin.sym} 300 650 0 0 {name=l112 lab=kick_f}
+C {sg13g2_pr/cap_cmim.sym} 420 620 0 0 {name=CKF model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 590 0 0 {name=l121 lab=kick_f}
+C {lab_pin.sym} 420 650 0 0 {name=l122 lab=vss}
+T {ib_loop units take kick through 0.9 MOhm (three 100 um rhigh
+folds) and 5 pF to vss, a 35 kHz pole. pgate lags vdd near 100 kHz
+and kick carries that ripple into the loop bias. No DC flows in RK.
+ib_buf stays on kick, so the buffer is biased before vcore climbs,
+and the buffer filters its own gate line} 280 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 620 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 590 0 0 {name=l91 lab=kick}
 C {lab_pin.sym} 600 650 0 0 {name=l92 lab=vss}
@@ -175,7 +182,10 @@ C {lab_pin.sym} 1800 650 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 620 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2100 590 0 0 {name=l99 lab=ib_buf}
 C {lab_pin.sym} 2100 650 0 0 {name=l100 lab=vss}
-T {kick spans the output row and the start-up leg} 1180 700 0 0 0.2 0.2 {}
+T {kick spans the diodes, the buffer units and the start-up leg, kick_f the loop units} 1180 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 620 0 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2700 590 0 0 {name=l125 lab=kick_f}
+C {lab_pin.sym} 2700 650 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2400 620 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2400 590 0 0 {name=l109 lab=ib_trim}
 C {lab_pin.sym} 2400 650 0 0 {name=l110 lab=vss}

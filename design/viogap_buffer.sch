@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
 T {tail 5 uA, 5 units} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPO l=2u w=120u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ib_buf}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=source_gate}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vref}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
 T {output source 30 uA, 30 units,
@@ -214,3 +214,54 @@ C {lab_pin.sym} 500 770 0 0 {name=l91 lab=mid}
 C {lab_pin.sym} 500 830 0 0 {name=l92 lab=vss}
 T {vref and vsense run to the pin, fb and mid
 cross the ladder, ib_buf comes from the bias} -20 860 0 0 0.2 0.2 {}
+T {OUTPUT SOURCE GATE} -20 960 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 1050 0 0 {name=RF w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 0 1020 0 0 {name=l93 lab=ib_buf}
+C {lab_pin.sym} 0 1080 0 0 {name=l94 lab=source_gate}
+C {sg13g2_pr/cap_cmim.sym} 200 1050 0 0 {name=CF model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1020 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 200 1080 0 0 {name=l96 lab=source_gate}
+T {MPO's gate is filtered from the diode, so supply ripple near 100 kHz
+keeps MPO's VSG and does not reach vref as output current. 1.5 MOhm (five
+100 um rhigh folds) and 20 pF (116 um) to vdd put the pole near 5 kHz.
+CF must stay large against MPO's gate-drain capacitance to vref (about
+60 fF): 5 pF left the gate as noisy as the diode. No DC flows in RF.} -20 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1050 0 0 {name=MPY l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1020 0 0 {name=l97 lab=ib_buf}
+C {lab_pin.sym} 480 1050 0 0 {name=l98 lab=ready}
+C {lab_pin.sym} 520 1080 0 0 {name=l99 lab=source_gate}
+C {lab_pin.sym} 520 1050 0 1 {name=l100 lab=vdd}
+T {bypass while vcore is below about 0.9 V: CF pulls MPO's gate to vdd
+during the supply ramp, and a buffer that starts after vcore slews and
+overshoots by 8 to 15%} 460 1120 0 0 0.2 0.2 {}
+T {CORE DETECTOR} 980 960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1050 0 0 {name=MVP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1020 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 980 1050 0 0 {name=l102 lab=vcore}
+C {lab_pin.sym} 1020 1080 0 0 {name=l103 lab=core_low}
+C {lab_pin.sym} 1020 1050 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MVN l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l105 lab=core_low}
+C {lab_pin.sym} 980 1200 0 0 {name=l106 lab=vcore}
+C {lab_pin.sym} 1020 1230 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 1200 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1050 0 0 {name=MRP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1020 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 1180 1050 0 0 {name=l110 lab=core_low}
+C {lab_pin.sym} 1220 1080 0 0 {name=l111 lab=ready}
+C {lab_pin.sym} 1220 1050 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MRN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l113 lab=ready}
+C {lab_pin.sym} 1180 1200 0 0 {name=l114 lab=core_low}
+C {lab_pin.sym} 1220 1230 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1220 1200 0 1 {name=l116 lab=vss}
+T {0.5u/100u against 0.5u/16u trips at vcore = 0.88 to 1.01 V over the
+four corners, above the start-up detector's 0.54 to 0.84 V, so the bias
+has come up before the filter takes over. About 0.15 uA with vcore up. MRP, MRN:
+inverter, ready at vdd in operation} 960 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 770 0 0 {name=l117 lab=source_gate}
+C {lab_pin.sym} 600 830 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 800 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 770 0 0 {name=l119 lab=ready}
+C {lab_pin.sym} 700 830 0 0 {name=l120 lab=vss}

@@ -139,11 +139,12 @@ T {FOLLOWER AND DOMINANT POLE} 1380 -120 0 0 0.3 0.3 {}
 N 1220 180 1400 180 {lab=nodec}
 N 1400 180 1400 210 {lab=nodec}
 C {lab_pin.sym} 1400 180 0 1 {name=l40 lab=nodec}
-C {sg13g2_pr/cap_cmim.sym} 1400 240 0 0 {name=CC model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 240 0 0 {name=CC model=cap_cmim w=164e-6 l=164e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l41 lab=vss}
-T {20 pF (116 um) puts the crossing near 75 kHz, so trim-gate
-supply ripple is filtered at 100 kHz while supply settling
-stays near 50 us at ss_cold} 1320 300 0 0 0.2 0.2 {}
+T {40 pF (164 um) puts the crossing at 39 kHz at tt. Ripple that
+reaches node C through the mirror and the bias lines is divided
+by this capacitor above the crossing, which psrr_100k needs
+without C7. settle_supply at ss_cold is 89.5 us} 1320 300 0 0 0.2 0.2 {}
 N 1400 180 1540 180 {lab=nodec}
 N 1540 180 1540 120 {lab=nodec}
 N 1540 120 1580 120 {lab=nodec}

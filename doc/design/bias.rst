@@ -80,10 +80,11 @@ MKS                        1u/4u                core kick follower, 16 to
 MPT1 to MPT4               2u/8u under 4u/2u    trim rail source, two copies
                                                 of the PMOS self-cascode,
                                                 2 uA
-C7 (cap_cmim)              10u x 10u            0.16 pF from vdd to
-                                                ``degen``, cancels the
-                                                ripple on ``pgate`` near
-                                                100 kHz
+RK (rhigh)                 0.5u/100u, 3 folds   0.9 MOhm from ``kick``
+                                                to ``kick_f``, the gate
+                                                line of the ib_loop units
+CKF (cap_cmim)             58u x 58u            5 pF from ``kick_f`` to
+                                                vss, a 35 kHz pole
 ========================== ==================== ===========================
 
 The NMOS units run in moderate inversion (``kick`` at 0.80 V against a
@@ -92,8 +93,8 @@ to the outputs would then match worse for the same area. The degeneration
 is rppd, because rhigh with its TC1 of -2300 ppm/K would make the current
 rise far more steeply with temperature.
 
-Wire loads of 20 to 40 fF are placed on ``kick``, ``pgate``, both outputs,
-``dead``, ``kick_core`` and vcore.
+Wire loads of 20 to 40 fF are placed on ``kick``, ``kick_f``, ``pgate``,
+both outputs, ``dead``, ``kick_core`` and vcore.
 
 Operating point
 ---------------
@@ -228,9 +229,10 @@ output current carried that ripple, and through the buffer's 30 uA source
 MPO it set the 100 kHz rejection of the whole circuit (``psrr``, tt,
 34.5 dB with the trim rail already in).
 
-C7 from vdd to the degeneration node feeds in the opposite current. A
-rise of ``degen`` turns the ratio units down, so the ratio side draws less
-from ``pgate`` just when its own capacitance draws more. The size is a
+The first fix was C7, a capacitor from vdd to the degeneration node,
+which fed in the opposite current. A rise of ``degen`` turns the ratio
+units down, so the ratio side draws less from ``pgate`` just when its own
+capacitance draws more. The size is a
 cancellation, so we checked the window in scratch AC runs of the ``psrr``
 bench (``vref`` at 100 kHz, 2.4 V range):
 
@@ -296,6 +298,38 @@ The third set is closest. It needs node C to climb slowly enough for the
 buffer and quickly enough for the 1 ms ramp at ss_cold, which the start-up
 decides: a kick held until the core has gain (review finding LR6) would
 shorten the climb from the trip point that makes startup_slow slow.
+
+The fourth attempt is the third set on the new start-up, whose kick into
+node C holds until the core has gain, and it is the one kept. C7 is gone.
+The ib_loop units sit on ``kick_f`` behind RK and CKF, MPO's gate is
+filtered in the buffer with its bypass, and node C is at 40 pF (see the
+buffer and loop notes). Every figure below comes from ``signoff sim
+signoff/viogap.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot`` with
+``--at range=1`` for ``psrr`` and ``--at range=0,1`` otherwise, and the
+worst of the settings is given:
+
+===================== ======= ======= ======= ======= ==============
+Row                   tt      ss_cold ff_hot  ss_hot  Bench
+===================== ======= ======= ======= ======= ==============
+psrr_100k (dB)        40.75   40.44   41.56   41.11   psrr
+psrr_100k_low_hot     40.77   41.11   40.11   41.11   psrr
+psrr, 1 kHz (dB)      73.9    74.9    80.9    80.3    psrr
+settle_supply (us)    64.7    89.5    43.0    86.6    startup
+startup_peak          1.000   1.000   1.001   1.000   startup
+startup_slow (us)     0       0       0       0       startup_slow
+startup_slow_peak     1.020   1.025   1.000   1.017   startup_slow
+startup_pause_level   1.000   1.000   0.993   0.999   startup_pause
+startup_pause_peak    1.020   1.025   1.000   1.017   startup_pause
+===================== ======= ======= ======= ======= ==============
+
+The core part of the 100 kHz figure is 48.8 to 51.1 dB and the buffer
+part 45.1 to 47.2 dB over the four corners, so the row now holds without
+a cancellation, but only by 0.1 to 1.6 dB. startup_pause is 0 us at every
+corner. The remaining rows hold as well (pm_core 94.9 deg at ss_hot, dip
+settling at most 63.8 us, supply_ringing 1 at ff_hot as on the circuit
+with C7, idd at most 106.0 uA, noise at most 246.7 nV/rtHz). We did not
+reach the 46 dB we aimed for. The core and buffer parts add at 100 kHz,
+so both would have to rise by about 6 dB.
 
 Not run
 -------

@@ -48,6 +48,21 @@ Devices
    * - MPB, MPT, MPO
      - unit 4 um / 2 um, 2, 5 and 30 fingers
      - 2 uA diode, 5 uA tail, 30 uA output source. The saturation voltage of 0.17 V leaves MPO 0.4 V of margin at 2.4 V out and 3.0 V supply.
+   * - RF
+     - rhigh 0.5 um x 100 um, five folds
+     - 1.5 MOhm from the diode to MPO's gate (``source_gate``), no DC
+   * - CF
+     - cap_cmim 116 um x 116 um
+     - 20 pF from ``source_gate`` to vdd, a pole near 5 kHz, large against MPO's gate-drain capacitance to vref
+   * - MPY
+     - 2 um / 1 um
+     - bypasses RF while ``ready`` is low, so MPO follows the diode during the supply ramp
+   * - MVP, MVN
+     - 0.5 um / 100 um and 0.5 um / 16 um
+     - vcore detector, trips between 0.88 and 1.01 V, above the start-up detector
+   * - MRP, MRN
+     - 0.5 um / 2 um
+     - inverter, ``ready`` at vdd in operation
    * - MP1, MP2
      - 80 um / 4 um, 8 fingers
      - 320 um2 each for offset and flicker noise, bulk on the tail node to avoid the body effect
@@ -158,7 +173,7 @@ Settling counts from the start of the 100 ns range edge to the last sample outsi
 
 The supply rejection of 120 dB holds only with the ideal bias sink, whose current does not move with vdd. With a 100 MOhm shunt across the sink it falls to 118 dB at tt. In the chip the bias output impedance and the core set the figure, so the buffer is far from the 72 dB it is allowed.
 
-In the whole circuit the buffer's share of the 100 kHz rejection (``vref`` less twice ``vcore`` in ``psrr``, 2.4 V range) is 49.5, 35.8 and 47.7 dB at tt, ss_cold and ff_hot. It is set by ripple on the bias current, which MPO copies 15 times onto the output node. The fix sits in the bias block (a small capacitor from vdd to its degeneration node, see the bias notes), because filtering the gate line here delays the buffer at power-up (see the design failures).
+In the whole circuit the buffer's share of the 100 kHz rejection (``vref`` less twice ``vcore`` in ``psrr``, 2.4 V range) is 46.2, 45.7, 47.2 and 45.1 dB at tt, ss_cold, ff_hot and ss_hot, with C7 gone from the bias. It is set by ripple on the bias current, which MPO copies 15 times onto the output node. MPO's gate is therefore fed from the diode through RF, with CF holding it to vdd, so MPO keeps its gate-source voltage near 100 kHz. A filter alone delays MPO at power-up, and a buffer that starts after vcore slews and overshoots (see the design failures). MPY shorts RF until the detector sees vcore above about 0.9 V, which is after the bias has come up.
 
 Scratch runs outside the benches, all on the schematic netlist:
 

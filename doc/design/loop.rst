@@ -30,10 +30,11 @@ Node C capacitor
 ----------------
 
 Node C is the dominant pole. The follower puts only its base current on node C, so the DC loop gain is about 65 dB,
-and with 20 pF the loop crosses near 75 kHz with a margin above 90 deg. The mirror pole and the ``vcore`` pole (the
+and with 40 pF the loop crosses at 39 kHz at tt (24 kHz at ss_cold, 79 kHz at ff_hot) with a margin above 90 deg
+(``core_loop``, 94.9 deg at ss_hot). The mirror pole and the ``vcore`` pole (the
 follower's output resistance against the buffer's input pair) are far above.
 
-We chose 20 pF as a compromise between two rows. The supply ripple that reaches the R1 string through the trim
+We first chose 20 pF as a compromise between two rows. The supply ripple that reaches the R1 string through the trim
 switch gates is a disturbance of the reference itself, which the loop passes up to its crossing. A slower loop
 filters it at 100 kHz, but it also settles more slowly after a supply ramp:
 
@@ -44,6 +45,10 @@ CC         Crossing, tt ``vcore`` rejection 100 kHz settle_supply, tt / ss_cold
 20 pF      75 kHz       38.7 dB                     see results
 40 pF      38 kHz       43.3 dB                     46 / 80 us
 ========== ============ =========================== ==============================
+
+Node C is now at 40 pF. Once C7 left the bias, the ripple that reaches node C through the mirror and the bias lines
+had to be divided above the crossing (see the bias notes). On the present circuit settle_supply is 64.7 us at tt and
+89.5 us at ss_cold (``startup``), so the margin at ss_cold is about 10 us.
 
 Devices
 -------
@@ -67,7 +72,8 @@ QF1               npn13G2, Nx=10          emitter follower onto ``vcore``, carri
                                           (5 uA at tt, 9 uA at ff_hot); Nx=10 for its base flicker
 MF1C              20u/1u, 2 fingers       QF1 collector cascode from ``vcf2``, wide against its body
                                           effect, VCE under 1.2 V at 3.6 V
-CC                cap_cmim 116 um         20 pF dominant pole on node C
+CC                cap_cmim 164 um         40 pF dominant pole on node C, divides the ripple that reaches it
+                                          above the crossing
 CF_vbp, CF_vpc    cap_cmim 36 um          2 pF each, PMOS gate lines to vdd
 CF_vcn            cap_cmim 36 um          2 pF, NMOS cascode gate to vss
 CF_vcf, CF_vbn    cap_cmim 26 um          1 pF each, to vss
@@ -139,7 +145,8 @@ buffer part, 100 kHz  46.6      45.0      45.0      43.4
 The last line is the row ``psrr_100k_low_hot``, with each corner's models at 3.0 V and 125 C (the ss_cold and ss_hot
 models are then the same corner). At 100 kHz the buffer part now leads at every corner. It is the ``pgate`` ripple of
 the bias generator carried into MPO's current, which C7 partly cancels, and the core part no longer offsets it at
-ss_cold. The attempts to replace C7 are in the bias notes.
+ss_cold. C7 has since been replaced by filtered gate lines for MPO and the loop bias, with node C at 40 pF
+(attempt 4 in the bias notes). ``psrr_100k`` is then 40.4 to 41.6 dB and ``psrr_100k_low_hot`` 40.1 to 41.1 dB.
 
 Operating point
 ---------------
