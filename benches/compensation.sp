@@ -40,6 +40,9 @@ Cload vref 0 {cload}
 
 .control
 set num_threads=1
+* Where gmin and source stepping fail, the operating point comes from a 50 us supply ramp held to 300 us
+* (as in the tc bench).
+optran 1 1 1 1u 300u 50u
 set wr_singlescale
 save v(vref) v(xdut.xchip.core_r0) v(xdut.xchip.xcore.leak) @n.xdut.xchip.xcore.xmfn2.nsg13_hv_nmos[ids]
 

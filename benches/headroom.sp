@@ -25,6 +25,9 @@ Cload vref 0 {cload}
 
 .control
 set num_threads=1
+* Where gmin and source stepping fail, the operating point comes from a 50 us supply ramp held to 300 us
+* (as in the tc bench).
+optran 1 1 1 1u 300u 50u
 foreach code 0 1 2 3
   alterparam r0code = $code
   reset

@@ -41,6 +41,9 @@ Cload vref 0 {cload}
 
 .control
 set num_threads=1
+* A fresh operating point at some R1 codes runs off to NaN in the pair at ss, whichever node guesses are
+* given, so where gmin and source stepping fail the supplies are ramped over 50 us and held to 300 us.
+optran 1 1 1 1u 300u 50u
 save v(vref)
 let scan = vector(32)
 let seen = 0*vector(32)

@@ -294,6 +294,14 @@ Simulation
   (``make other-state``: within 0.1% after 47.9 us at 38 C and 115.8 us at 78 C). Fix: the tc, compensation and model
   measurements refuse a jump of more than 1000 ppm/C between neighbouring temperatures. The steepest real step is
   153 ppm/C.
+- **The tc row lost its operating point at ss after the three pieces of this work were merged** (``tc``, ss_cold and
+  ss_hot, which share the ss models at the 27 C search; ``make tc-codes`` failed at 8 of 12 runs). A fresh operating
+  point at one R1 code of the search ran off to NaN in the pair (trouble with ``xq2_0``), and which code failed moved
+  with the node guesses: with a guess on ``kick_n`` code 14 passed and code 15 failed, without it the reverse. ngspice's
+  own transient operating point, a step of the supplies for 10 us, failed as well. Fix: the tc, compensation and
+  headroom benches set ``optran 1 1 1 1u 300u 50u``, so that where gmin and source stepping fail the supplies are
+  ramped over 50 us and held to 300 us. The ramped point agrees with the Newton point of the neighbouring guess within
+  3 uV at code 14.
 
 Model
 -----
