@@ -61,11 +61,12 @@ Load on vref                         10 to 100 pF, no DC load
 Input drive                          through 1 kOhm or less, 100 ns edges
 ==================================== ============================================================================
 
-Every figure below is simulated at three corners:
+Every figure in the tables is simulated at four corners:
 
 - tt: typical models, 3.3 V, 27 C.
 - ss_cold: ss MOS, resistors, capacitors and bipolars wcs, 3.0 V, -40 C.
 - ff_hot: ff MOS, resistors, capacitors and bipolars bcs, 3.6 V, 125 C.
+- ss_hot: ss MOS, resistors, capacitors and bipolars wcs, 3.0 V, 125 C.
 
 A row's conditions may set temperature or supply inside the row (the headroom rows run at 3.6 V and 125 C with each
 corner's models, and the tc row sweeps -40 to 125 C).
@@ -87,8 +88,10 @@ Typical curves
 --------------
 
 Every curve is drawn by ``doc/plots.py`` from the runs that ``make datasheet`` makes with ``signoff sim`` under
-``build/datasheet``. The footer of each picture names its run and commit. The netlist is the one of the tables: the
-extracted core with the other blocks as schematics.
+``build/datasheet``. The footer of each picture names its run and commit, the extracted core with the other blocks as
+schematics. The curves below were drawn at tt, ss_cold and ff_hot on the circuit of the first sign-off, before the
+quieter core, the new divider and R1 step, the new start-up and the filtered bias lines, and have not been redrawn
+for this circuit. Where a curve and the tables differ, the tables hold.
 
 .. figure:: plots/vref_temperature.png
 
@@ -127,9 +130,10 @@ R1 has five binary segments and sets the level and the linear term, and R0 has t
 curvature term. Each R0 bit switches a matched R1 segment the other way, so the R0 pins leave the level at 27 C almost
 unchanged. Production trim sets R1 at two temperatures for the target output and then R0 by the curvature left after
 the best straight line at four temperatures, repeating until the codes stop changing.
-On the real-number model (``model`` bench, CI run of commit 2d05a91) the trim settles in two passes at R1 15 and
-R0 2 at tt, with a box TC of 11.35 ppm/C after trim, above the 10 ppm/C stretch goal; at ss_cold and ff_hot it gives
-3.88 and 9.27 ppm/C. The model agrees with the transistors within 0.43 mV at every corner (``doc/design/model.rst``).
+On the real-number model (``model`` bench, CI run of commit 73c1285) the trim settles in one pass at R1 16 and R0 2
+at tt, with a box TC of 2.40 ppm/C after trim. At ss_cold, ff_hot and ss_hot it gives 4.15, 1.05 and 4.15 ppm/C. The
+R1 step is 0.191% of ``vref`` (2.29 mV at tt), and the codes reach 3.06% down and 2.87% up from code 16. The model
+agrees with the transistors within 0.36 mV at every corner (``doc/design/model.rst``).
 
 .. figure:: plots/codes.png
 
@@ -138,7 +142,8 @@ R0 2 at tt, with a box TC of 11.35 ppm/C after trim, above the 10 ppm/C stretch 
    signoff/viogap.toml codes_r1 codes_r0 --corner tt``.
 
 In that run (extracted core, commit 0a12b78) the R1 codes span 1.1528 to 1.2503 V, -3.9% to +4.2% of 1.2 V, with a
-mean step of 3.15 mV (``r1_step_mv``), and the four R0 codes move the 27 C output by 0.12 mV in all (``r0_span_mv``).
+mean step of 3.15 mV (``r1_step_mv``), and the four R0 codes move the 27 C output by 0.12 mV in all (``r0_span_mv``). That run predates the finer
+R1 step of this circuit, which is 2.29 mV at tt.
 
 .. figure:: plots/mismatch.png
 

@@ -241,27 +241,31 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
      - The rail stands on 3u/5u diodes at 2.0 to 2.1 V, which leaves its PMOS 0.57 V at ss_hot, and the switches are
        1.8 times wider for the lower gate drive. The cascode gate stacks of the loop are split, so that ``vcn``
        no longer follows the supply at 3.0 V and -40 C.
-     - Row psrr at four corners: LR1_PSRR dB. ``make crossings`` runs psrr and noise (``doc/sweeps.rst``).
+     - Row psrr at four corners: 73.9, 74.9, 80.9 and 80.3 dB (54.3 dB at ss_hot before). ``make crossings`` runs psrr and noise (``doc/sweeps.rst``).
    * - LR2
      - psrr_100k 27.2 to 30.7 dB at 3.0 V and 125 C, and held at the sign-off corners only through C7's
        cancellation of an estimated 20 fF wire load on the bias mirror gate.
      - loses use beside switching logic
-     - LR2_FIX
-     - Own rows psrr_100k (LR2_P100K dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
-       (LR2_LOWHOT dB). LR2_NOTE
+     - C7 is removed. The ib_loop units take their gate through 0.9 MOhm with 5 pF to vss, the buffer's output
+       source MPO takes its gate through 1.5 MOhm with 20 pF to vdd, bypassed until a vcore detector trips near
+       0.9 V, and node C is 40 pF.
+     - Own rows psrr_100k (40.7, 40.4, 41.6 and 41.1 dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
+       (40.8, 41.1, 40.1 and 41.1 dB). Both hold without a cancellation, by 0.1 to 1.6 dB. The 46 dB of the reference
+       paper is not reached, and the four attempts are in the bias notes. The crossing with mos ss and res bcs gave
+       39.1 dB at 3.0 V and 125 C before C7 went (``doc/sweeps.rst``).
    * - LR3
      - noise 296 nV/rtHz at ss_hot against 300.
      - loses the noise row
      - Mirror MM1 and MM2 at 40u/32u (four times the area at the same W/L), QF1 Nx=10, R2 as two strings of eight
        units, fold output unit 3.75/4 um.
-     - Row noise at four corners: LR3_NOISE nV/rtHz. The noise bench prints its ten largest contributors, and the
+     - Row noise at four corners: 205.5, 211.0, 213.7 and 246.7 nV/rtHz, at least 18% under 300. The noise bench prints its ten largest contributors, and the
        budget by group at ss_hot is in the core notes.
    * - LR4
      - The trim held 1.200 V one R1 step below the flattest output, so tc_trimmed was 11.35 ppm/C at tt.
      - loses the trimmed TC
      - The divider top is 0.977 D, so the flattest output (R1 code 16, R0 code 2) lands on 1.2003 V at tt. The R1
        step is 0.191% of vref, from three sigma of ``make mismatch`` and the crossing spread (trim notes).
-     - Stretch row tc_trimmed on the model: LR4_TCT ppm/C. Locked row tc: LR4_TC ppm/C, against 11.14, 11.27 and
+     - Stretch row tc_trimmed on the model: 2.40 ppm/C at tt, 4.15, 1.05 and 4.15 at the other corners. Locked row tc: 2.71, 7.69, 9.58 and 7.69 ppm/C, against 11.14, 11.27 and
        20.96 before.
    * - LR5
      - The model does nothing with vdd and gives its settled vref from time zero.
@@ -278,8 +282,8 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
      - loses start-up margin
      - The core has a start-up detector of its own (trip 0.54 to 0.84 V) and a PMOS kick of 1.6 to 3.1 uA that
        reaches node C at any supply and holds until the core has gain. MOFF holds the kick off once it lets go.
-     - Own rows startup_pause (LR6_SETTLE us), startup_pause_peak (at most LR6_PEAK) and startup_pause_level
-       (the parked level over its settled value, at least LR6_LEVEL; 0.531 with the old start-up), both ranges.
+     - Own rows startup_pause (0 us at every corner), startup_pause_peak (at most 1.025) and startup_pause_level
+       (the parked level over its settled value, at least 0.993; 0.531 with the old start-up), both ranges.
    * - LR7
      - A deck with only gmin among the options fails its operating point at ss_cold on the 2.4 V range.
      - blocks integration

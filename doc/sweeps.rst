@@ -57,7 +57,9 @@ Q1 and Q2 only, 200 samples      1203.88    4.60       1191.84    1217.15
 
 The every-device run was made on commit ff4325d, before the trim gate rail, the C7 change and the clamp timer change,
 none of which touches a matched device; the pair-only run is on 4c4f8c4. The pair alone gives 4.60 mV, against the
-3.5 mV of the plan's budget, and dominates the 6 mV limit (DR2). The 50-sample sigma row gives 5.76 mV in the CI run.
+3.5 mV of the plan's budget, and dominates the 6 mV limit (DR2). The 200-sample runs were not repeated on the circuit of the
+fourth corner, whose mirror, follower and R2 strings changed. Its 50-sample sigma row gives 4.90 mV in the CI run of
+commit 73c1285.
 
 Pins at half supply (DR12)
 --------------------------
@@ -68,19 +70,20 @@ the supply current and ``vref`` over the last 50 us of 400 us.
 ========================== ========== ========== ==========
 Pins                       Idd (uA)   vref (V)   peak (V)
 ========================== ========== ========== ==========
-range at vdd/2             63.4       2.4062     2.4122
-trim_r1_4 at vdd/2         62.1       1.2031     1.2057
-trim_r1_3 at vdd/2         62.0       1.2283     1.2290
-trim_r1_2 at vdd/2         61.9       1.2157     1.2161
-trim_r1_1 at vdd/2         61.9       1.2094     1.2094
-trim_r1_0 at vdd/2         61.9       1.2062     1.2063
-trim_r0_1 at vdd/2         62.1       1.2031     1.2057
-trim_r0_0 at vdd/2         61.9       1.2031     1.2058
-every pin at vdd/2         64.0       2.5005     2.5005
-every pin open             61.9       1.2031     1.2080
+range at vdd/2             64.9       2.4006     2.4027
+trim_r1_4 at vdd/2         63.5       1.2003     1.2014
+trim_r1_3 at vdd/2         63.4       1.2187     1.2190
+trim_r1_2 at vdd/2         63.3       1.2095     1.2096
+trim_r1_1 at vdd/2         63.3       1.2049     1.2049
+trim_r1_0 at vdd/2         63.3       1.2026     1.2026
+trim_r0_1 at vdd/2         63.5       1.2003     1.2014
+trim_r0_0 at vdd/2         63.3       1.2003     1.2015
+every pin at vdd/2         65.4       2.4694     2.4694
+every pin open             63.3       1.2003     1.2019
 ========================== ========== ========== ==========
 
-Every input reads a pin at vdd/2 as 1, so the output stays defined, and no input draws more than 1.6 uA there. Open
+The table is from commit 14f3bfa (the finer R1 step, C7 still in the bias). Every input reads a pin at vdd/2 as 1,
+so the output stays defined, and no input draws more than 1.6 uA there. Open
 pins read the nominal codes and the 1.2 V range.
 
 tc at R0 codes 0, 1 and 3 (DR3)
@@ -99,6 +102,13 @@ R0 code    tt         ss_cold    ff_hot
 
 Figures are box TC in ppm/C. Every code holds the 40 ppm/C row at every corner. The Icomp-off curve at each corner
 is printed by the compensation bench in every CI run (curvature_off_mv).
+
+The table above is from the circuit of the first sign-off. On the merged circuit of this work (commit 05379b5),
+``make tc-codes`` first found no operating point in 8 of its 12 runs, at tt, ss_cold and ss_hot (design failures,
+Simulation). With the ramped operating point of commit 73c1285, the same bench at R0 codes 0 and 3 gives 10.07 and
+2.78 ppm/C at tt and 12.53 and 5.27 ppm/C at ss_cold, against 2.71 and 7.69 ppm/C at code 2 (``signoff sim
+signoff/viogap.toml tc --corner tt,ss_cold --at r0code=0,3``). Code 1 and the ff_hot and ss_hot corners were not
+rerun.
 
 Icomp after power-up at 125 C (DR5, FC4, CR2)
 ---------------------------------------------

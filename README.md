@@ -29,64 +29,87 @@ The datasheet, with the electrical characteristics and typical curves, is [doc/d
 
 ## Results
 
-Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 2d05a91
-with an empty HOME (`signoff run signoff/viogap.toml`; 10 min 44 s on 8 cores, the whole of `.ci/run` including the
+Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 73c1285
+with an empty HOME (`signoff run signoff/viogap.toml`; 18 min 38 s on 8 cores, the whole of `.ci/run` including the
 core's own configuration). In every row the core is its Magic extraction (capacitance only) and the other blocks are
 schematics. The two model rows come from the real-number model fitted at that corner on the same netlist. sigma is
 over 50 fixed-seed mismatch samples. The table is typed out by `doc/results_table.py` from that run's
 `build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors
-and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs). The headroom rows run at 3.6 V and 125 C with each corner's models.
+and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs) and ss_hot (ss, 3.0 V, 125 C, wcs). The headroom rows run at 3.6 V
+and 125 C with each corner's models, psrr_100k_low_hot at 3.0 V and 125 C. The benches that sweep temperature
+themselves (tc, compensation, the model's sweeps) give the same figure at ss_cold and ss_hot.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
-|---|---|---|---|---|---|---|---|
-| function_tt | -1.0 to 1.0 | % | 0.2573 |  |  | function | viogap_core extracted, other blocks schematic |
-| function | -3.0 to 3.0 | % | 0.2573 | 0.3722 | 0.4219 | function | viogap_core extracted, other blocks schematic |
-| tc | at most 40 | ppm/C | 11.14 | 11.27 | 20.96 | tc | viogap_core extracted, other blocks schematic |
-| sigma | at most 6.0 | mV | 5.44 |  |  | mismatch | viogap_core extracted, other blocks schematic |
-| psrr | at least 55 | dB | 75.45 | 60.27 | 82.5 | psrr | viogap_core extracted, other blocks schematic |
-| noise | at most 300 | nV/rtHz | 236.8 | 234.2 | 256.7 | noise | viogap_core extracted, other blocks schematic |
-| settle_supply | at most 100 | us | 34.75 | 51.62 | 49.36 | startup | viogap_core extracted, other blocks schematic |
-| startup_slow | at most 100 | us | 0 | 12.7 | 0 | startup_slow | viogap_core extracted, other blocks schematic |
-| settle_range | at most 20 | us | 10.63 | 13.45 | 8.051 | range_step | viogap_core extracted, other blocks schematic |
-| pm_buffer | at least 50 | deg | 75.95 | 77.86 | 73.04 | buffer_loop | viogap_core extracted, other blocks schematic |
-| pm_core | at least 50 | deg | 92.79 | 92.95 | 92.58 | core_loop | viogap_core extracted, other blocks schematic |
-| vce_max | at most 1.2 | V | 0.9132 | 0.9252 | 0.9008 | headroom | viogap_core extracted, other blocks schematic |
-| idd | at most 120 | uA | 61.85 |  |  | supply | viogap_core extracted, other blocks schematic |
-| model_agreement | at most 2.0 | mV | 0.2626 | 0.4309 | 0.1641 | model | model, fitted on viogap_core extracted, other blocks schematic |
-| tc_trimmed (stretch) | at most 10 | ppm/C | 11.35 |  |  | model | model, fitted on viogap_core extracted, other blocks schematic |
-| line_regulation (stretch) | at most 0.3 | mV/V | 0.1922 | 0.05414 | 0.04454 | line | viogap_core extracted, other blocks schematic |
-| qgain_vce | at least 0.3 | V | 0.4138 | 0.4037 | 0.4255 | headroom | viogap_core extracted, other blocks schematic |
-| startup_peak | at most 1.05 |  | 1.003 | 1 | 1.021 | startup | viogap_core extracted, other blocks schematic |
-| startup_slow_peak | at most 1.05 |  | 1.021 | 1 | 1 | startup_slow | viogap_core extracted, other blocks schematic |
-| dip_peak | at most 1.05 |  | 1.001 | 1 | 1.008 | dip | viogap_core extracted, other blocks schematic |
-| psrr_100k | at least 40 | dB | 41.41 | 40.87 | 40.43 | psrr | viogap_core extracted, other blocks schematic |
-| supply_ringing | at most 1 |  | 1 | 0 | 1 | supply_step | viogap_core extracted, other blocks schematic |
-| range_edge_low | at least 1.14 | V | 1.203 | 1.204 | 1.203 | range_edge | viogap_core extracted, other blocks schematic |
-| range_edge_high | at most 2.52 | V | 2.43 | 2.425 | 2.444 | range_edge | viogap_core extracted, other blocks schematic |
-| curvature_ratio | at most 0.4 |  | 0.1486 |  |  | compensation | viogap_core extracted, other blocks schematic |
-| icomp_spread | at most 0.1 |  | 0.01304 |  | 0.01458 | compensation | viogap_core extracted, other blocks schematic |
-| curvature_ratio_corners (stretch) | at most 0.4 |  |  | 0.438 | 1.006 | compensation | viogap_core extracted, other blocks schematic |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | -1.0 to 1.0 | % | 0.02467 |  |  |  | function | viogap_core extracted, other blocks schematic |
+| function | -3.0 to 3.0 | % | 0.02467 | 0.08915 | 0.3105 | 0.3179 | function | viogap_core extracted, other blocks schematic |
+| tc | at most 40 | ppm/C | 2.709 | 7.687 | 9.575 | 7.687 | tc | viogap_core extracted, other blocks schematic |
+| sigma | at most 6.0 | mV | 4.897 |  |  |  | mismatch | viogap_core extracted, other blocks schematic |
+| psrr | at least 55 | dB | 73.85 | 74.93 | 80.95 | 80.26 | psrr | viogap_core extracted, other blocks schematic |
+| noise | at most 300 | nV/rtHz | 205.5 | 211 | 213.7 | 246.7 | noise | viogap_core extracted, other blocks schematic |
+| settle_supply | at most 100 | us | 64.65 | 89.48 | 42.99 | 86.55 | startup | viogap_core extracted, other blocks schematic |
+| startup_slow | at most 100 | us | 0 | 0 | 0 | 0 | startup_slow | viogap_core extracted, other blocks schematic |
+| settle_range | at most 20 | us | 10.67 | 13.52 | 8.069 | 8.589 | range_step | viogap_core extracted, other blocks schematic |
+| pm_buffer | at least 50 | deg | 76.06 | 77.97 | 73.13 | 78.89 | buffer_loop | viogap_core extracted, other blocks schematic |
+| pm_core | at least 50 | deg | 95.41 | 95.21 | 96.71 | 94.86 | core_loop | viogap_core extracted, other blocks schematic |
+| vce_max | at most 1.2 | V | 0.9283 | 0.9374 | 0.9167 | 0.9374 | headroom | viogap_core extracted, other blocks schematic |
+| idd | at most 120 | uA | 63.45 |  |  |  | supply | viogap_core extracted, other blocks schematic |
+| model_agreement | at most 2.0 | mV | 0.2394 | 0.3514 | 0.1652 | 0.3514 | model | model, fitted on viogap_core extracted, other blocks schematic |
+| tc_trimmed (stretch) | at most 10 | ppm/C | 2.399 |  |  |  | model | model, fitted on viogap_core extracted, other blocks schematic |
+| line_regulation (stretch) | at most 0.3 | mV/V | 0.2839 | 0.1241 | 0.2929 | 0.09804 | line | viogap_core extracted, other blocks schematic |
+| qgain_vce | at least 0.3 | V | 0.4151 | 0.4047 | 0.4274 | 0.4047 | headroom | viogap_core extracted, other blocks schematic |
+| startup_peak | at most 1.05 |  | 1 | 1 | 1.001 | 1 | startup | viogap_core extracted, other blocks schematic |
+| startup_slow_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.017 | startup_slow | viogap_core extracted, other blocks schematic |
+| dip_peak | at most 1.05 |  | 1 | 1 | 1 | 1 | dip | viogap_core extracted, other blocks schematic |
+| startup_pause | at most 100 | us | 0 | 0 | 0 | 0 | startup_pause | viogap_core extracted, other blocks schematic |
+| startup_pause_level | at least 0.95 |  | 0.9997 | 1 | 0.993 | 0.9994 | startup_pause | viogap_core extracted, other blocks schematic |
+| startup_pause_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.017 | startup_pause | viogap_core extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 40.74 | 40.44 | 41.56 | 41.11 | psrr | viogap_core extracted, other blocks schematic |
+| psrr_100k_low_hot | at least 40 | dB | 40.77 | 41.11 | 40.11 | 41.11 | psrr | viogap_core extracted, other blocks schematic |
+| supply_ringing | at most 1 |  | 0 | 0 | 1 | 0 | supply_step | viogap_core extracted, other blocks schematic |
+| range_edge_low | at least 1.14 | V | 1.2 | 1.201 | 1.202 | 1.204 | range_edge | viogap_core extracted, other blocks schematic |
+| range_edge_high | at most 2.52 | V | 2.425 | 2.42 | 2.442 | 2.408 | range_edge | viogap_core extracted, other blocks schematic |
+| curvature_ratio | at most 0.4 |  | 0.1036 |  |  |  | compensation | viogap_core extracted, other blocks schematic |
+| icomp_spread | at most 0.1 |  | 0.01306 |  | 0.01457 |  | compensation | viogap_core extracted, other blocks schematic |
+| curvature_ratio_corners (stretch) | at most 0.4 |  |  | 0.4568 | 0.87 |  | compensation | viogap_core extracted, other blocks schematic |
 
 - Both configurations end SIGNOFF PASS: `signoff/viogap_core.toml` (DRC, LVS, the core_ptat row at three corners and
   the layout fault) and `signoff/viogap.toml` (every row above at every corner, and two circuit faults).
-- The project's own rows follow the locked ones: qgain_vce, the start-up peaks (FC3), psrr_100k (FC7), supply_ringing
-  (DR8), the range-edge rows (FC6), curvature_ratio and icomp_spread (FC1, FC5).
-- Stretch rows gate nothing. tc_trimmed misses at tt (11.35 ppm/C against 10) because the output is flattest one R1
-  step above 1.200 V; it is 3.88 and 9.27 ppm/C at ss_cold and ff_hot (`doc/design/trim.rst`). curvature_ratio_corners
-  prints the ratio at ss_cold (0.438) and ff_hot (1.006, where Icomp over-corrects a curve that is already flat).
+- The project's own rows follow the locked ones: qgain_vce, the start-up peaks (FC3), the paused-ramp rows (LR6),
+  psrr_100k and psrr_100k_low_hot (FC7, LR2), supply_ringing (DR8), the range-edge rows (FC6), curvature_ratio and
+  icomp_spread (FC1, FC5).
+- Against the first sign-off (clean run of commit 2d05a91), the tc row moved from 11.14, 11.27 and 20.96 ppm/C at tt,
+  ss_cold and ff_hot to 2.71, 7.69 and 9.58, because the divider now puts the flattest output on 1.200 V and the fold
+  output unit is 6% weaker. Noise fell from 236.8, 234.2 and 256.7 nV/rtHz to 205.5, 211.0 and 213.7 (296 at
+  ss_hot before). psrr at ss_cold rose from 60.3 to 74.9 dB with the split cascode gate stacks. settle_supply rose
+  from 34.8, 51.6 and 49.4 us to 64.7, 89.5 and 43.0 us, because node C is now 40 pF for the rejection at 100 kHz.
+- Stretch rows gate nothing. tc_trimmed is 2.40 ppm/C at tt after the production trim on the model (R1 16, R0 2, one
+  pass), and 4.15, 1.05 and 4.15 ppm/C at ss_cold, ff_hot and ss_hot. curvature_ratio_corners prints the ratio at
+  ss_cold (0.457) and ff_hot (0.870, where Icomp over-corrects a curve that is already flat, `doc/design/core.rst`).
 - Three planted faults are caught: `tests/faults/r2_label_typo.patch` (an R2 unit left hanging, the core redrawn from
   the patched sheet) and `tests/faults/trim_bits_swapped.patch` (the R1 switch gates of bits 4 and 3 swapped, which
   also moves the model's fitted R1 step, `doc/design/model.rst`) fail function_tt, and
   `tests/faults/npn_strips_swapped.patch` (collector and base strips swapped in the layout script) fails LVS in the
   core's configuration.
-- Open items in `signoff/pending` are the project's own: DR7 (Qgain's avalanche at 0.5 V collector-base, 7.5% against
-  5%, after three attempts; the circuit holds -0.02 V) and the tc_trimmed stretch miss.
+- Open items in `signoff/pending`: DR7 (Qgain's avalanche at 0.5 V collector-base, 7.5% against 5%, after three
+  attempts; the circuit holds -0.02 V), and the review faults that later work builds (LR5, LR5b and PR5 in the model,
+  LR7 and PR1 to PR4 with the power-down pin).
 - The drawn core is 244 by 651 um with 88 dummies (`doc/design/layout.rst`); `make kitrules` finds no latch-up or
   wide-metal spacing violation in it.
-- Thin margins: psrr_100k (0.4 dB at ff_hot, a cancellation by C7 in the bias, `doc/design/bias.rst`) and psrr at
-  ss_cold (60.3 dB).
-- The longer sweeps (crossings, 200-sample and pair-only mismatch, pins at vdd/2, tc at every R0 code, Icomp after
-  power-up at 125 C) are recorded in `doc/sweeps.rst`.
+- Thin margins: psrr_100k and psrr_100k_low_hot (0.1 dB at ff_hot at 3.0 V and 125 C, 0.4 dB at ss_cold; filtered
+  gate lines in the bias and buffer, `doc/design/bias.rst`), line_regulation (0.293 mV/V at ff_hot on the 2.4 V
+  range against the stretch 0.3) and settle_supply (89.5 us at ss_cold).
+- The longer sweeps (crossings with psrr and noise, 200-sample and pair-only mismatch, pins at vdd/2, tc at every R0
+  code, Icomp after power-up at 125 C, the false state of a restarted sweep) are recorded in `doc/sweeps.rst`, with
+  the commit each was run on.
+
+Noise at 1 kHz on the 1.2 V range is 205.5 nV/rtHz at tt and 246.7 at ss_hot, the worst corner (`noise` bench in the
+same run). The bench prints its ten largest contributors. At ss_hot they are the mirror MM1 and MM2 (83.1 nV/rtHz
+each, flicker), the buffer's input pair MN1 and MN2 (42.7 and 42.6) and its mirror MP1 and MP2 (39.5 each), and four
+R2 units (37.3 each), which add to 162 nV/rtHz. The other 186 nV/rtHz, 57% of the power, is spread over the other
+twelve R2 units and the shot noise of the 360 pair transistors, none of which comes near the list on its own. At tt
+the list is MM1 and MM2 (69.3 each), MN1 and MN2 (32.9 each) and six R2 units (32.4 each). The budget by group is in
+`doc/design/core.rst`.
 
 ## Running it
 
