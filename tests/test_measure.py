@@ -383,32 +383,29 @@ class CommandTest(RunFolderCase):
         code, out = self.run_main(["extremes", "--wave", "wave.dat"])
         self.assertNotEqual(code, 0)
 
-    def test_tc_refuses_short_sweep(self):
-        self.write("hot.dat", [[25 + 5 * i, 1.2] for i in range(20)])
-        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
+    def run_tc(self, hot, cold):
+        self.write("hot.dat", hot)
+        self.write("cold.dat", cold)
         self.write("codes.dat", [[16, 1.2, 1]])
         self.write("chosen.txt", [[16]])
-        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
-                                   "--chosen", "chosen.txt"])
+        return self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
+                              "--chosen", "chosen.txt"])
+
+    def test_tc_refuses_short_sweep(self):
+        def flat(start, step, count):
+            return [[start + step * i, 1.2] for i in range(count)]
+
+        code, out = self.run_tc(flat(25, 5, 20), flat(25, -5, 14))
         self.assertNotEqual(code, 0)
-        self.write("hot.dat", [[25 + 5 * i, 1.2] for i in range(21)])
-        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(13)])
-        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
-                                   "--chosen", "chosen.txt"])
+        code, out = self.run_tc(flat(25, 5, 21), flat(25, -5, 13))
         self.assertNotEqual(code, 0)
-        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
-        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
-                                   "--chosen", "chosen.txt"])
+        code, out = self.run_tc(flat(25, 5, 21), flat(25, -5, 14))
         self.assertEqual(code, 0)
         self.assertIn("box_ppm = 0", out)
 
     def test_tc_refuses_a_jump(self):
-        self.write("hot.dat", [[25 + 5 * i, 1.2 - (0.03 if i > 6 else 0.0)] for i in range(21)])
-        self.write("cold.dat", [[25 - 5 * i, 1.2] for i in range(14)])
-        self.write("codes.dat", [[16, 1.2, 1]])
-        self.write("chosen.txt", [[16]])
-        code, out = self.run_main(["tc", "--data", "hot.dat", "cold.dat", "--codes", "codes.dat",
-                                   "--chosen", "chosen.txt"])
+        hot = [[25 + 5 * i, 1.2 - (0.03 if i > 6 else 0.0)] for i in range(21)]
+        code, out = self.run_tc(hot, [[25 - 5 * i, 1.2] for i in range(14)])
         self.assertNotEqual(code, 0)
         self.assertNotIn("box_ppm", out)
 
