@@ -251,8 +251,8 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
        0.9 V, and node C is 40 pF.
      - Own rows psrr_100k (40.7, 40.4, 41.6 and 41.1 dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
        (40.8, 41.1, 40.1 and 41.1 dB). Both hold without a cancellation, by 0.1 to 1.6 dB. The 46 dB of the reference
-       paper is not reached, and the four attempts are in the bias notes. The crossing with mos ss and res bcs gave
-       39.1 dB at 3.0 V and 125 C before C7 went (``doc/sweeps.rst``).
+       paper is not reached, and the four attempts are in the bias notes. At the crossing with mos ss and res bcs the
+       figure at 3.0 V and 125 C is 38.2 dB (``doc/sweeps.rst``), which stays open in ``signoff/pending``.
    * - LR3
      - noise 296 nV/rtHz at ss_hot against 300.
      - loses the noise row

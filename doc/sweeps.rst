@@ -11,8 +11,9 @@ Crossings
 of ``benches/crossings/crossings.toml``. The resistor, capacitor and bipolar corners follow the MOS corner except in
 the last two columns, where the passives go against the transistors (res and cap wcs with mos ff and hbt bcs, res and
 cap bcs with mos ss and hbt wcs, both at 3.3 V and 27 C). The whole table was run on commit 26e0eb8 (quieter core,
-split cascode gate stacks, new start-up, C7 still in the bias), and the bias rows again on 14f3bfa, whose bench loads
-``ib_trim`` with the trim cell's rail diodes.
+split cascode gate stacks, new start-up, C7 still in the bias), the bias rows again on 14f3bfa, whose bench loads
+``ib_trim`` with the trim cell's rail diodes, and the three psrr rows again on 73c1285, the commit of the CI run, on
+which C7 is gone.
 
 =============================== ========== ========== ========== ========== ========== ==========
 Figure                          ss 3.0 V   ss 3.0 V   ff 3.0 V   ss 3.6 V   mos ff,    mos ss,
@@ -25,15 +26,16 @@ buffer step, up / down (us)     9.5 / 8.5  10.7 / 8.8 11.5 / 8.6 9.4 / 8.5  8.3 
 bias, ib_loop (uA)              1.54       2.23       2.91       1.54       1.69       2.44
 bias, trim rail (V)             2.06       2.08       1.99       2.06       1.82       2.19
 start-up, R0 code 3 (us)        49.5       56.5       61.3       45.2       41.0       38.7
-psrr at 1 kHz (dB)              75.3       79.6       64.9       66.2       68.5       78.1
-psrr at 100 kHz (dB)            43.0       40.4       40.1       43.9       42.8       42.0
-psrr_100k, 3.0 V 125 C (dB)     40.4       40.4       40.1       40.4       40.2       39.1
+psrr at 1 kHz (dB)              74.9       80.3       65.0       66.4       68.8       78.3
+psrr at 100 kHz (dB)            40.4       41.1       40.1       41.1       41.4       40.3
+psrr_100k, 3.0 V 125 C (dB)     41.1       41.1       40.1       41.1       41.6       38.2
 noise at 1 kHz (nV/rtHz)        211.2      246.8      213.6      211.1      226.0      183.8
 =============================== ========== ========== ========== ========== ========== ==========
 
 - Every block works at every crossing. psrr and noise are on the 2.4 V and 1.2 V range, as their rows are.
-- psrr_100k_low_hot, the 100 kHz rejection at 3.0 V and 125 C, misses at mos ss with res bcs: 39.1 dB against 40.
-  The psrr_100k row holds there at 27 C (42.0 dB). Its margin at the other crossings is 0.1 to 0.4 dB.
+- psrr_100k_low_hot, the 100 kHz rejection at 3.0 V and 125 C, misses at mos ss with res bcs: 38.2 dB against 40
+  (39.1 dB with C7). The psrr_100k row holds there at 27 C (40.3 dB), and both hold at the other crossings by 0.1 to
+  1.6 dB. The miss stands in ``signoff/pending`` under LR2.
 - With passives against transistors the untrimmed output moves by -1.22% and +1.67%. The function row (3%) holds;
   the make target also prints function_tt, which is a typical-corner row (1%), as missed in both columns. With
   three sigma of mismatch the trim must reach -2.41% to +2.86%, inside what its codes reach (trim notes).
