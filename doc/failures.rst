@@ -103,8 +103,9 @@ Core and loop
   to 3.75/4 um, so Icomp is 6% lower and tc at ss_cold is 7.54 ppm/C.
 - **The larger mirror cost settling at ss_cold.** With MM1 and MM2 at 40u/32u, settle_supply at ss_cold rose from
   51.6 us to 77.4 us (``startup``, before the new start-up), and vref waited near 0.75 V from 13 to 40 us. The same
-  deck with the mirror back at 20u/16u gave 43.9 us. The noise row needs the larger mirror, so it was kept. The new
-  start-up, which holds its kick until the core has gain, takes the figure back below 55 us.
+  deck with the mirror back at 20u/16u gave 43.9 us. The noise row needs the larger mirror, so it was kept. With the
+  new start-up the figure was 44.8 us on the start-up's own branch, and it is 89.5 us in the CI run of 73c1285, where
+  node C is 40 pF for the rejection at 100 kHz.
 
 Bias and start-up
 -----------------
@@ -163,6 +164,13 @@ Buffer
   took over early and MPO stayed off. A detector tripping at 0.88 to 1.01 V gave 1.0017.
 - **startup_peak 1.067 at ff_hot on the 2.4 V range** with filtered bias lines and node C at 20 pF (``startup``).
   vcore climbed faster than the buffer could slew. Not fixed: the filters were not kept.
+- **psrr_100k held only by C7**, a 0.16 pF capacitor from vdd to the bias degeneration node that cancelled an
+  estimated 20 fF wire load on ``pgate`` (LR2). ``pgate`` lags vdd near 100 kHz, every bias output carries that
+  ripple, and the buffer's 30 uA source MPO turns it into output current. Filtering MPO's gate delayed the buffer at
+  power-up, and with the old start-up the larger node C it needed made startup_slow take 119.3 us at ss_cold. Fix: C7
+  removed. MPO's gate is fed from its diode through 1.5 MOhm with 20 pF to vdd, bypassed until a vcore detector
+  trips near 0.9 V, the ib_loop units take ``kick`` through 0.9 MOhm with 5 pF to vss, and node C is 40 pF. On the
+  new start-up psrr_100k is 40.4 to 41.6 dB and startup_slow 0 us at the four corners (CI run of 73c1285).
 
 Layout
 ------

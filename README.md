@@ -92,7 +92,8 @@ themselves (tc, compensation, the model's sweeps) give the same figure at ss_col
   `tests/faults/npn_strips_swapped.patch` (collector and base strips swapped in the layout script) fails LVS in the
   core's configuration.
 - Open items in `signoff/pending`: DR7 (Qgain's avalanche at 0.5 V collector-base, 7.5% against 5%, after three
-  attempts; the circuit holds -0.02 V), and the review faults that later work builds (LR5, LR5b and PR5 in the model,
+  attempts; the circuit holds -0.02 V), LR2 (psrr_100k_low_hot 38.2 dB at the crossing of mos ss with res bcs,
+  outside the CI corners), and the review faults that later work builds (LR5, LR5b and PR5 in the model,
   LR7 and PR1 to PR4 with the power-down pin).
 - The drawn core is 244 by 651 um with 88 dummies (`doc/design/layout.rst`); `make kitrules` finds no latch-up or
   wide-metal spacing violation in it.
