@@ -91,21 +91,22 @@ The bench runs ``model/agree_tb.sv`` with the corner's parameters at every trim 
 code 2. The sweeps at R0 codes 0 and 3 (R1 code 16) check the Icomp R0 scaling that the production trim relies on, and
 their figures are printed beside the row.
 
-=================== =========== =========== =========== =========================================
-Figure              tt          ss_cold     ff_hot      Limit
-=================== =========== =========== =========== =========================================
-agree_mv            0.263       0.431       0.164       model_agreement, at most 2 mV
-R1 code 0           0.263       0.431       0.147
-R1 code 16          0.127       0.200       0.081
-R1 code 31          0.258       0.383       0.164
-R0 code 0, R1 16    0.141       0.195       0.096       printed beside the row
-R0 code 3, R1 16    0.120       0.204       0.073       printed beside the row
-T_START_US          34.0        50.6        51.0
-VN_1K_NV            236.8       234.2       256.7
-PSRR_1K_DB          75.5        60.3        82.1
-=================== =========== =========== =========== =========================================
+=================== ======= ======= ======= ======= =========================================
+Figure              tt      ss_cold ff_hot  ss_hot  Limit
+=================== ======= ======= ======= ======= =========================================
+agree_mv            0.239   0.351   0.165   0.351   model_agreement, at most 2 mV
+R1 code 0           0.230   0.351   0.136   0.351
+R1 code 16          0.141   0.193   0.098   0.193
+R1 code 31          0.239   0.340   0.165   0.340
+R0 code 0, R1 16    0.165   0.203   0.125   0.203   printed beside the row
+R0 code 3, R1 16    0.133   0.201   0.083   0.201   printed beside the row
+T_START_US          64.0    88.8    42.4    85.7
+VN_1K_NV            205.5   211.0   213.7   246.7
+PSRR_1K_DB          73.9    74.9    80.9    80.3
+=================== ======= ======= ======= ======= =========================================
 
-The figures come from ``signoff sim signoff/viogap.toml model --corner CORNER`` on the extracted core. The largest
+The figures come from the ``model`` bench of the CI run of commit 73c1285 on the extracted core. ss_hot repeats
+ss_cold, because the fit sweeps temperature itself. The largest
 differences sit between 110 and 125 C, low at R1 code 0 and high at code 31, so part of the hot-end bend scales with R1
 in a way that the fit at code 16 cannot see. At -40 C every code agrees within 0.1 mV.
 
