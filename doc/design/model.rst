@@ -105,8 +105,8 @@ VN_1K_NV            205.5   211.0   213.7   246.7
 PSRR_1K_DB          73.9    74.9    80.9    80.3
 =================== ======= ======= ======= ======= =========================================
 
-The figures come from the ``model`` bench of the CI run of commit 73c1285 on the extracted core. ss_hot repeats
-ss_cold, because the fit sweeps temperature itself. The largest
+The figures come from the ``model`` bench of the CI run of commit 73c1285 on the extracted core. The agreement
+figures at ss_hot repeat those at ss_cold, because the sweeps set their own temperature. The largest
 differences sit between 110 and 125 C, low at R1 code 0 and high at code 31, so part of the hot-end bend scales with R1
 in a way that the fit at code 16 cannot see. At -40 C every code agrees within 0.1 mV.
 
