@@ -97,23 +97,30 @@ def settle_time(times, values, target, tolerance, start, min_dwell):
 
 # SETTLED VALUES
 
+def window_average(times, values, start, stop):
+    """Trapezoidal mean of values from start to stop, both inside the record."""
+    check_waveform(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 >= stop or t1 == t0:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        slope = (v1 - v0) / (t1 - t0)
+        left, right = max(t0, start), min(t1, stop)
+        area += (v0 + slope * (left - t0) + v0 + slope * (right - t0)) / 2 * (right - left)
+    return area / (stop - start)
+
+
 def time_average(times, values, window):
     """Trapezoidal mean of values over the last window seconds of the record."""
     check_waveform(times, values)
     start = times[-1] - window
     if window <= 0 or start < times[0]:
         raise MeasureError("the averaging window does not fit in the record")
-    area = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = times[index - 1], times[index]
-        if t1 <= start:
-            continue
-        v0, v1 = values[index - 1], values[index]
-        if t0 < start:
-            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
-            t0 = start
-        area += (v0 + v1) / 2 * (t1 - t0)
-    return area / window
+    return window_average(times, values, start, times[-1])
 
 
 def line_regulation(supplies, values):
@@ -813,23 +820,6 @@ def ring_count(times, values, start, final, floor=0.1):
             swings += 1
         side = sign
     return swings, largest
-
-
-def window_average(times, values, start, stop):
-    """Trapezoidal mean of values from start to stop, both inside the record."""
-    check_waveform(times, values)
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
-    area = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = times[index - 1], times[index]
-        if t1 <= start or t0 >= stop or t1 == t0:
-            continue
-        v0, v1 = values[index - 1], values[index]
-        slope = (v1 - v0) / (t1 - t0)
-        left, right = max(t0, start), min(t1, stop)
-        area += (v0 + slope * (left - t0) + v0 + slope * (right - t0)) / 2 * (right - left)
-    return area / (stop - start)
 
 
 def add_supply_commands(sub):
