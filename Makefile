@@ -110,7 +110,7 @@ icomp-lag: $(NETLISTS) $(EXTRACTED)
 	signoff sim $(CONFIG) icomp_lag --corner tt --at temp=125 --at kick=0,6.6e-6,6.7e-6,7e-6 -j 4 --out build/icomp_lag
 
 # 1 ms from the false state of a restarted tt sweep, saved at 38 and 78 C; vref must return to its DC value
-other-state: $(NETLISTS) build/layout/viogap_core.extracted.spice
+other-state: $(NETLISTS) $(EXTRACTED)
 	signoff sim $(CONFIG) other_state --corner tt --at temp=38 --at state=38 -j 1 --out build/other_state/38
 	signoff sim $(CONFIG) other_state --corner tt --at temp=78 --at state=78 -j 1 --out build/other_state/78
 
