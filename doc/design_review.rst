@@ -52,8 +52,8 @@ Review of the plan
        100 us.
      - blocks settle_supply
      - The bound on Icomp R0 is withdrawn (FC1). The start-up clamp on ``leak`` keeps the small-signal time constant.
-     - ``block_core_startup_code3`` (R0 code 3, extracted core, two-tap clamp): 62.2 us on the 1.2 V range and
-       62.8 us on the 2.4 V range at ff_hot. Row settle_supply (R0 code 2) at every corner in CI. ``make icomp-lag``
+     - ``block_core_startup_code3`` (R0 code 3, extracted core, replica clamp): 38.8 us on the 1.2 V range and
+       39.4 us on the 2.4 V range at ff_hot. Row settle_supply (R0 code 2) at every corner in CI. ``make icomp-lag``
        (3 ms at 125 C): ``vref`` within 0.1% after 32.3 us, 51 us with a forced 5.2% vcore overshoot.
    * - DR6
      - Icomp carries the shot noise of a picoampere leakage.
@@ -303,6 +303,11 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
        jump of more than 1000 ppm/C between neighbouring temperatures (the steepest real step is 153 ppm/C).
      - ``make other-state``: within 0.1% of 1.2030 V after 47.9 us at 38 C and 115.8 us at 78 C. Tests of the
        guard in ``tests/test_measure.py`` and ``tests/test_model.py``.
+   * - LR10
+     - settle_supply 111.4 us with ff MOS, wcs passives and bcs bipolars at 3.6 V and 125 C.
+     - fails a crossing
+     - The clamp holds ``leak`` on a replica that follows the bipolar corner.
+     - Row settle_supply_reswcs_hot (``signoff/viogap_crossings.toml``): 55.5 us.
 
 Review of the planned range, power-down and drawing work
 --------------------------------------------------------

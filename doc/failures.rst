@@ -86,6 +86,19 @@ Core and loop
   of about 60 us. Fix: a second clamp device from the next tap up, ``rb_9`` (0.48 V), with the two on-resistances
   (0.72/10 and 0.45/10 um) putting ``leak`` at 0.443 to 0.445 V: 62.2 us on the 1.2 V range and 62.8 us on the
   2.4 V range at ff_hot, 32.3 us at tt and 125 C (``signoff sim`` of the same bench on the extracted core).
+- **settle_supply 111.4 us with ff MOS, wcs passives and bcs bipolars at 3.6 V and 125 C** (``startup`` at that
+  crossing, now row settle_supply_reswcs_hot; 124.6 us with ss MOS). The two-tap clamp held ``leak`` at a fixed share
+  of the untrimmed ``vcore``, 2% low with wcs passives, while bcs bipolars put its operating point 16 mV higher, so it
+  let go 14 mV low and Icomp recovered on the leakage. No level from the divider suits both bipolar sides: one tap
+  halfway between ``rb_10`` and ``rb_9`` gave 59 us there but 93 us at ss_hot (scratch copies of the extracted core).
+  Fix: a replica of the base voltage at which Qgain's base current equals the leakage (core notes), 55.5 us. Three
+  faults of the replica were met on the way, each in scratch copies of the ``startup`` deck on the extracted core:
+  with the replica's own base node as the clamp (Nx=10 units driven by the mirror) it held nothing against the ramp,
+  and ``leak`` stayed at 0.62 V at 27 C (165 us); the base of QRG kept the charge that the supply ramp couples into
+  it at -40 C, and ``lrep`` and ``leak`` sat at 0.69 V at ff, 3.6 V (157 us), which CRM and CRB mend; with CRB and a
+  replica enabled only while ``start`` was high, the replica came up after the release at ff, wcs passives, bcs
+  bipolars and 3.0 V (139 us) and after a supply dip at ss_hot (99 us against 63 us before). It now runs all the
+  time, takes twice the current from QRT through a 4:1 mirror, and MTD is 0.45/20 um.
 - **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
   times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
   but a gain of 10, so 75 times the leakage). Not fixed; the circuit holds VCB at -0.02 V, where the device is flat.

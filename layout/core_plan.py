@@ -346,8 +346,8 @@ def name_extracted(text, devices):
 
     Benches probe devices by name (Qgain, the fold output), so each schematic device takes an extracted one of the
     same model and nets, and a device of ng fingers takes ng of them merged back into one line. The devices that the
-    schematic lists ahead of the pair array lead the core, as there, because the ss_cold operating point depends on it.
-    Dummies, whose terminals all sit on one net, are left out."""
+    schematic lists ahead of its first npn13G2 lead the core, as there, because the ss_cold operating point depends on
+    it. Dummies, whose terminals all sit on one net, are left out."""
     lines = text.splitlines()
     heads = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {CELL} ")]
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]

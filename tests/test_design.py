@@ -56,17 +56,20 @@ class LeafNetlistTest(unittest.TestCase):
             self.assertNotIn("m", {key.lower() for key in parameters}, name)
 
     def test_unit_npn_array(self):
+        sizes = {"xq1": "1", "xq2": "1", "xql": "10", "xqg": "10", "xqrt": "2", "xqrg": "10", "xqrd": "10"}
         counts = {}
         for name, words, parameters in instances(netlist("viogap_core")):
             if words[-1] == "npn13G2":
                 group = name.lower().rsplit("_", 1)[0]
                 size = parameters.get("Nx", parameters.get("nx"))
-                self.assertEqual(size, "10" if group in ("xql", "xqg") else "1", name)
+                self.assertIn(group, sizes, name)
+                self.assertEqual(size, sizes[group], name)
                 counts[group] = counts.get(group, 0) + 1
         self.assertEqual(counts.get("xq1"), 40, counts)
         self.assertEqual(counts.get("xq2"), 320, counts)
         self.assertEqual(counts.get("xql"), 96, counts)
-        self.assertEqual(counts.get("xqg"), 1, counts)
+        for group in ("xqg", "xqrt", "xqrg", "xqrd"):
+            self.assertEqual(counts.get(group), 1, counts)
 
 
 class GeneratedSchematicTest(unittest.TestCase):

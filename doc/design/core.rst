@@ -276,53 +276,82 @@ simulated and hand figures agree within 2%. The 48-unit, 3:1 first cut gave 115.
 Start-up and the leak clamp
 ---------------------------
 
-The Qleak collector-base capacitance (about 1.5 pF) ties ``leak`` to ``vcore``. On the way up it carries ``leak`` close
-to its operating point, but when ``vcore`` overshoots and falls back ``leak`` is dragged to about 0 V and then
-recharges on 2.4 nA. Without a clamp the R0 code 3 start-up at ff_hot had ``vref`` 5.5 mV high for 250 us
+The Qleak collector-base capacitance ties ``leak`` to ``vcore``, and with Qgain and the wiring the node holds about
+2.6 pF. On the way up it carries ``leak`` close to its operating point, but when ``vcore`` overshoots and falls back
+``leak`` is dragged towards 0 V and recharges on 2.4 nA, with a small-signal time constant near 45 us at 125 C.
+Without a clamp the R0 code 3 start-up at ff_hot had ``vref`` 5.5 mV high for 250 us
 (``benches/blocks/core_startup_code3.sp``).
 
-A clamp with a core-local timer now holds ``leak`` during start-up:
+The operating point of ``leak`` is the base voltage at which Qgain's base current equals the leakage. It follows the
+bipolar corner (0.435 V at tt, 0.451 V with bcs and 0.423 V with wcs bipolars, all at 125 C) and moves by only a few
+millivolts from 85 to 125 C, because the leakage and Qgain's base current rise together. The clamp holds ``leak`` on a
+replica of that voltage:
 
-- MCL (0.72/10 um) and MCL2 (0.45/10 um) connect ``leak`` to the divider taps ``rb_10`` (0.42 V) and ``rb_9``
-  (0.48 V) while their common gate ``start`` is high. Their on-resistances split the 60 mV between the taps, so the
-  clamp holds ``leak`` at 0.443 V at 125 C with tt models and 0.445 V at ff_hot. The operating point of ``leak`` is
-  0.435 V and 0.451 V there (0.423 V at ss, 3.0 V, 125 C), so Icomp starts within about 20% of its value and settles
-  with its small-signal time constant. In series the two devices pass 2% of the current of segment RB_9, which moves
-  ``rb_10`` by 1 mV while the clamp holds (``op`` at ff_hot with ``start`` forced high) and not at all once it lets
-  go. The first clamp, MCL 1/1 um from ``rb_10`` alone, held ``leak`` 15 mV (tt, 125 C) and 31 mV (ff_hot) low, and
-  the R0 code 3 start-up at ff_hot took 100.7 us (DR5).
-- CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and MTD (0.45/10 um), gated from ``vcore``, bleeds it
-  to vss once the core is up. A bleed gated from ``vdd`` (the first cut, three 0.45/100 um devices) let go during a
-  1 ms ramp long before the core started at ss_cold, and the rise of ``vcore`` then lifted ``leak`` to 0.70 V, which
-  held ``vref`` 3.4 mV high for 200 us (startup_slow 198 us). Once ``start`` sits at vss nothing in the timer draws current, and
-  MCL is off with its gate 0.4 V below both ends, so nothing loads ``leak`` in normal operation. A supply dip pushes
-  ``start`` below vss and the next ramp lifts it again.
+- QRT (Nx=2) has its base on the divider tap ``rb_11`` (0.36 V), so its collector current (20 nA at 125 C) rises with
+  temperature as the leakage does. A 4:1 PMOS mirror feeds a quarter of it into the base of QRG (Nx=10), which sits
+  under a cascode gated from ``vb`` as Qgain does and multiplies the current by Qgain's current gain at that corner.
+  A 5:1.8 mirror passes 0.36 of QRG's current into the diode QRD (Nx=10). Its voltage ``lrep`` is VT ln(gain) above
+  the tap, so it moves with the bipolar corner as ``leak`` does.
+- MCL (2/2 um) joins ``leak`` to ``lrep`` while the timer node ``start`` is high. MCT (0.45/100 um) joins ``lrep`` to
+  the tap ``rb_10`` (0.42 V). It is the floor for cold start-ups, where the replica carries no current, and at 125 C it
+  moves ``rb_10`` by at most 1.6 mV against QRD.
+- CT (5 pF) from ``vdd`` lifts ``start`` with the supply ramp, and MTD (0.45/20 um), gated from ``vcore``, bleeds it
+  once the core is up. ``start`` falls below 1 V 20 to 24 us after ``vcore`` reaches 99% of its value, by which time
+  ``lrep`` has settled. Once ``start`` sits at vss, MCL and MCT are off with their gates at least 0.4 V below both
+  ends, so nothing loads ``leak`` in normal operation. A supply dip pushes ``start`` below vss and the next rise lifts
+  it again.
+- The replica runs all the time. It draws nothing at 27 C and 1.3 uA (ss_hot) to 7.6 uA (ff_hot) at 125 C, and after
+  a supply dip ``lrep`` is back as soon as ``vcore`` is.
+- Below 0 C nothing discharges the base of QRG, so charge that the supply ramp couples into it would turn QRG on and
+  lift ``lrep`` to the cold VBE of a microampere. CRM (0.15 pF from ``vdd`` to the mirror gate) keeps the first mirror
+  off while the supply ramps, and CRB (0.2 pF on the base of QRG) takes up what the wiring couples in.
 
-A first timer charged a capacitor from ``vdd`` and drove MCL through an inverter. The inverter was dropped to save
-devices. The clamp block is listed ahead of the pair array in the sheet, which made the ss_cold operating point
-converge before the shunt option was added (see the design failures).
+The clamp block is listed ahead of the pair array in the sheet, which made the ss_cold operating point converge before
+the shunt option was added (see the design failures).
 
-The clamp only works if ``vcore`` has finished its overshoot before ``start`` falls. At ff_hot that is at about 25 us.
+The earlier clamps took their level from the divider alone, last as MCL and MCL2 splitting the 60 mV between
+``rb_10`` and ``rb_9``. That level cannot follow the bipolar corner, and it moves with the untrimmed ``vcore``, which
+is 2% low with wcs passives. The table gives the operating point of ``leak`` and the level at which each clamp holds
+it, from operating points of the extracted core at 125 C with ``start`` held at vdd (a scratch copy of the ``startup``
+deck on each circuit, each corner at its own supply). The corner names are those of
+``benches/crossings/crossings.toml``.
 
-=================================================== =========== =========== ===================================
-Start-up, extracted core                            one tap     two taps    Run
-=================================================== =========== =========== ===================================
-settle_supply, ff_hot, R0 code 3, 1.2 V range       100.7 us    62.2 us     ``block_core_startup_code3``
-settle_supply, ff_hot, R0 code 3, 2.4 V range       --          62.8 us     same, ``--at range=1``
-settle_supply, ff 3.0 V 125 C, R0 code 3            98.7 us     61.0 us     same, crossing ``ff_low_hot``
-settle_supply, ss 3.0 V 125 C, R0 code 3            --          40.4 us     same, crossing ``ss_low_hot``
-settle_supply, tt 125 C, R0 code 3                  53.2 us     32.3 us     same, ``--corner tt --at temp=125``
-=================================================== =========== =========== ===================================
+======================= ====== ====== ====== ============= ============= ============= =============
+``leak`` at 125 C (V)   tt     ff_hot ss_hot ff_reswcs_hot ss_hbtbcs_hot ss_resbcs_hot ff_hbtwcs_hot
+======================= ====== ====== ====== ============= ============= ============= =============
+Operating point         0.4353 0.4510 0.4234 0.4509        0.4497        0.4235        0.4238
+Two-tap clamp (fb8310d) 0.4441 0.4460 0.4445 0.4368        0.4368        0.4536        0.4538
+Replica clamp           0.4330 0.4563 0.4131 0.4485        0.4445        0.4208        0.4218
+======================= ====== ====== ====== ============= ============= ============= =============
 
-The one-tap column is the CI run at commit 4c4f8c4 and ``make crossings`` (ff 3.0 V), and one ``signoff sim`` run
-at tt 125 C; the two-tap column is ``signoff sim`` of the same bench on the extracted core of commit d7a5015 (clamp
-devices 0.72/10 and 0.45/10 um). The
-rows settle_supply and startup_slow at the three corners (R0 code 2) come from the CI run named in the README.
+The replica misses by at most 10.4 mV (ss_hot, on the wcs side, where Icomp is smallest), against 30 mV for the taps.
+What is left comes from the tap, which moves with the passives, and from the current gain, which moves a little more
+over the hbt corners than the base current of Qgain does.
 
-On the quieter core with the 0.977 D divider top and the 6.4:1 fold (``signoff sim signoff/viogap.toml
-block_core_startup_code3 --corner tt,ss_cold,ff_hot,ss_hot``, R0 code 3, 1.2 V range) the bench settles in 62.1 us at
-ff_hot, 39.2 us at ss_hot, 39.1 us at tt and 77.0 us at ss_cold, with peaks of at most 1.0091 times the DC value. ``leak`` sits at 0.451 V at
-ff_hot and 0.423 V at ss_hot at the operating point, as before the change. The clamp's own level was not printed.
+settle_supply on both circuits, from ``signoff sim benches/crossings/crossings.toml startup --corner C --at
+range=0,1`` (R0 code 2, extracted core, the worse range), on commit fb8310d before and on this circuit after:
+
+====================== ======================================= =========== ==========
+Corner                 Models and supply                       Before (us) After (us)
+====================== ======================================= =========== ==========
+``tt``                 3.3 V, 27 C                             64.65       64.24
+``ss_cold``            3.0 V, -40 C                            89.48       89.05
+``ff_hot``             3.6 V, 125 C                            42.99       40.03
+``ss_hot``             3.0 V, 125 C                            86.55       74.48
+``ff_low_hot``         ff, bcs, 3.0 V, 125 C                   50.69       47.26
+``ff_reswcs_hot``      ff, wcs passives, bcs hbt, 3.6 V, 125 C 111.4       55.45
+``ff_reswcs_low_hot``  the same at 3.0 V                       95.07       69.05
+``ss_resbcs_hot``      ss, bcs passives, wcs hbt, 3.0 V, 125 C 63.54       55.3
+``ss_resbcs_high_hot`` the same at 3.6 V                       56.35       46.52
+``ss_hbtbcs_hot``      ss, wcs passives, bcs hbt, 3.6 V, 125 C 124.6       57.68
+``ss_hbtbcs_low_hot``  the same at 3.0 V                       121.3       82.21
+``ff_hbtwcs_hot``      ff, bcs passives, wcs hbt, 3.6 V, 125 C 51.96       43.99
+====================== ======================================= =========== ==========
+
+The crossing ``ff_reswcs_hot`` is a row of its own (settle_supply_reswcs_hot) in ``signoff/viogap_crossings.toml``,
+which CI runs. The dip bench (supply to 1.5 V for 20 us, 1.2 V range, ``signoff sim signoff/viogap.toml dip``)
+settles in 31.9, 55.4, 12.4 and 28.7 us at tt, ss_cold, ff_hot and ss_hot, against 32.0, 55.4, 12.4 and 62.9 us
+before.
 
 Sizes
 -----
@@ -344,8 +373,11 @@ Qgain                          npn13G2, Nx=10                                  b
 MGC                            NMOS 10/1 um, 2 fingers                         VCB of Qgain near 0 V (DR7)
 Fold                           PMOS 4/4 um six times, against 3.75/4 um once;  6.4:1, sink in weak inversion
                                NMOS 40/4 um
-Leak clamp                     MCL 0.72/10 um, MCL2 0.45/10 um, CT 5 pF,       holds ``leak`` near 0.44 V, releases it once
-                               MTD 0.45/10 um                                  ``vcore`` is up, on any ramp
+Leak clamp                     MCL 2/2 um, MCT 0.45/100 um, CT 5 pF,           holds ``leak`` on ``lrep``, releases it 20 us
+                               MTD 0.45/20 um                                  after ``vcore`` is up, on any ramp
+Clamp replica                  QRT Nx=2, QRG and QRD Nx=10, mirrors 4:1 and    ``lrep`` within 11 mV of ``leak`` at every
+                               5:1.8, cascodes 2/1 and 4/1 um, CRM 0.15 pF,    corner at 125 C, nothing drawn at 27 C
+                               CRB 0.2 pF
 R1 switches                    242 to 3872 um, L 0.45 um, 22 um fingers        Ron under 1% of the segment at ff_hot
 R0 switches                    132 and 264 um, L 0.45 um                       same rule
 Matched R1 switches            198 and 396 um, L 0.45 um                       same rule, sources up to 0.6 V
@@ -379,7 +411,7 @@ to vdd turns its PMOS off (gate 0.5 to 0.8 V above the rail). A pin at vdd/2 lea
 the inverter output is low, the bit reads 1, and the rail loses nanoamperes. The weak pulls are unchanged, so an open
 pin still reads the nominal code.
 
-The rail and the switch gates must be up before the leak clamp lets go (about 35 us after the ramp at ff_hot). A
+The rail and the switch gates must be up before the leak clamp lets go (now 57 us after the ramp at ff_hot). A
 first cut with 1 uA, a 3.7 pF capacitor and 0.45/40 um PMOS devices closed the largest switch only 40 to 50 us after
 the ramp, and ``vcore`` was still falling when the clamp released ``leak``. The bootstrap then dragged ``leak`` low
 and settle_supply at ff_hot rose from 72.0 to 83.5 us. With 2 uA, about 1 pF and the 1/10 um PMOS it is back at 72.5 us.
@@ -390,18 +422,18 @@ Gate rail                                       tt          ss_cold     ff_hot  
 ``ib_trim`` at the operating point (V)          2.000       2.061       1.995       2.084
 Rail at 90%, from the start of the ramp (us)    23.2        28.5        20.0        24.7
 Charging, 20% to 80% of the rail (us/V)         8.1         10.0        6.1         7.5
-Leak clamp release (us)                         44.6        78.2        34.1        49.2
 settle_supply, 1.2 V range (us)                 38.8        76.2        51.7        40.1
 psrr at 1 kHz, 2.4 V range (dB)                 72.2        60.0        82.9        72.1
 =============================================== =========== =========== =========== ===========
 
 The psrr and settle_supply lines are the ``psrr`` and ``startup`` benches at four corners. The others come from a
-scratch copy of the ``startup`` deck (10 us ramp, 1.2 V range, 100 pF) with ``ib_trim`` and the clamp timer saved,
-run once a corner on the netlists before the fold output was narrowed, which leaves the rail as it was.
+scratch copy of the ``startup`` deck (10 us ramp, 1.2 V range, 100 pF) with ``ib_trim`` saved, run once a corner on
+the netlists before the fold output was narrowed, which leaves the rail as it was. The clamp now lets go later than in
+that run: ``start`` falls below 1 V at 71, 94, 57 and 88 us at tt, ss_cold, ff_hot and ss_hot (the same scratch deck
+on the replica clamp).
 The R1 switches grew with the finer step (242 to 3872 um) and now load the 2 uA rail with their gates, so it charges
 at 6 to 10 us per volt and reaches 90% 20 to 29 us after the ramp starts. At every corner that is before ``vref``
-first enters its 0.1% band and before the leak clamp lets go, at ff_hot by only 0.7 us (20.0 against 20.7 us in
-the scratch run).
+first enters its 0.1% band and well before the leak clamp lets go.
 
 The larger mirror costs settling at ss_cold. With MM1 and MM2 put back to 20u/16u in the same scratch deck,
 settle_supply at ss_cold is 43.9 us in place of 76.1 us. With the 40u/32u mirror ``vref`` waits near 0.75 V from
@@ -479,8 +511,8 @@ Not run
 The benches at the three corners run in CI, the crossings, mismatch, pins, tc codes and Icomp lag as make targets
 (``doc/sweeps.rst``). Not run on this core:
 
-- The clamp release time at tt and ss_cold as a printed figure. The code 3 bench prints ``start`` only in its
-  waveform file.
+- The clamp release time as a printed figure of a committed bench. The times in the trim notes come from a scratch
+  copy of the ``startup`` deck, and the code 3 bench prints ``start`` only in its waveform file.
 - A supply dip with R0 code 3 at ff_hot. The timer is reset by a dip only in part (to one junction drop above 0 V);
   the dip bench in CI runs R0 code 2 at the three corners and prints the settling and the peak.
 - The supply current of core and loop alone. The follower carries the divider current, which is 5 uA at tt and

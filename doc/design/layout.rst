@@ -15,10 +15,11 @@ Devices come from three sources:
   (111/0) and nSD (7/0), so ``core_plan.py finish`` adds both over every rhigh body and head, 0.18 um wider.
 - The HV MOS devices are Magic's generator with a guard ring and gate contacts at both ends. A device of ng fingers
   is drawn as ng single-finger devices of w/ng side by side, which LVS merges back into one.
-- The timer capacitor (``XCT``, cap_cmim 58 x 58 um) is the kit's cmim PCell, made by KLayout beside the npn cells.
-  Magic's own generator stops at 30 um a side, and with ``guard 1`` it would give a cap_rfcmim. The PCell has no
-  terminals, so the script adds a TopMetal1 tab with a TopVia1 onto a Metal5 pad above the plate (plus terminal,
-  ``vdd``) and a Metal5 tab below it (minus terminal, ``start``). Both pads take a Via4 to the Metal4 stubs.
+- The capacitors (the timer's CT, cap_cmim 58 x 58 um, and the clamp replica's CRM and CRB, 10 and 12 um a side)
+  are the kit's cmim PCell, made by KLayout beside the npn cells. Magic's own generator stops at 30 um a side, and
+  with ``guard 1`` it would give a cap_rfcmim. The PCell has no terminals, so the script adds a TopMetal1 tab with a
+  TopVia1 onto a Metal5 pad above the plate (plus terminal) and a Metal5 tab below it (minus terminal). Both pads
+  take a Via4 to the Metal4 stubs.
 
 Floorplan
 ---------
@@ -31,17 +32,18 @@ Rows                         Contents
 pair array                   40 tiles in 5 rows of 8, each 3 x 3 units, inside a ring of dummy units
 ratio resistors              one row for each unit size (trim T, ratio U, divider D), shortest first, split into
                              rows no wider than the pair array
-compensation                 96 Qleak units in 14 rows, then Qgain
-clamp and fold               MCL, the three 100 um timer bleeds MTD, MGC and the fold mirrors, in four rows
-timer capacitor              XCT
+compensation                 96 Qleak units in 14 rows, then the clamp replica's QRT, QRG and QRD with Qgain
+clamp and fold               the clamp switches, the replica's cascodes and mirrors, MTD, MGC and the fold mirrors,
+                             one row of MOS devices that wraps at the core's width
+capacitors                   CRM, CRB and the timer capacitor CT
 ============================ ======================================================================================
 
 Each row is a line of equal cells, bounding box to bounding box (npn units abut, resistors 1.2 um apart, MOS devices
 and the capacitor 3 um apart). MOS devices wrap onto a further row where they would pass the widest other row, so the
 timer bleeds do not set the width of the core. A routing channel lies below, between and above the rows. The Metal4
 spines of the ports and of every net that reaches more than one channel run on the left, and each port is labelled at
-the top of its spine. The core measures 244 by 651 um (158,600 um2) and holds 534 devices and 88 dummies. Before the
-MOS rows wrapped it was 546 by 626 um (342,100 um2).
+the top of its spine. The core measures 262 by 736 um (192,800 um2) and holds 564 devices and 88 dummies. The clamp
+replica took it from 534 devices and 158,600 um2. Before the MOS rows wrapped it was 546 by 626 um (342,100 um2).
 
 Matching
 --------
@@ -111,8 +113,8 @@ extremes (wcs and bcs), at 27 C.
 Check (``signoff run``)          Result
 ================================ ============================================
 DRC, kit KLayout deck            clean
-LVS                              match, 534 devices and 15 ports
-extracted wiring                 8,153 fF
+LVS                              match, 564 devices and 15 ports
+extracted wiring                 9,955 fF
 core_ptat at tt, ss, ff          54.94 to 54.97 mV (limit 51 to 56.5 mV)
 planted fault                    caught by LVS
 ``make kitrules``                0 violations
@@ -157,8 +159,9 @@ The extracted netlist is Magic's (``signoff extract``), rewritten by ``core_plan
   needs a positive drain current. The dummies and the resistors on unnamed inner nets keep Magic's names.
 - ``selft=0`` is put back on every npn13G2, as the schematic has it. Without it every npn13G2 gets its thermal node
   back, and the operating points of tc and startup_slow stall in gmin stepping for over 20 minutes.
-- The devices that the schematic lists ahead of the pair array (the leak clamp and its timer) lead the core. In
-  Magic's order the tc operating point at ss_cold did not converge.
+- The devices that the schematic lists ahead of its first npn13G2 lead the core: the clamp switches, the clamp
+  replica's MOS devices, CRM and CRB. With the whole clamp block in Magic's order the tc operating point at ss_cold
+  did not converge; the replica's npn devices and the timer now follow Magic's order, and it converges.
 
 Any schematic device other than a resistor without an extracted match stops the step with an error.
 
