@@ -46,51 +46,28 @@ C {lab_pin.sym} 420 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l15 lab=vpc}
 T {mirror cascode gate, 1 uA; the weak 1u/13u
 diode sits 0.35 V above the mirror VSG} 360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 120 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 580 120 580 90 {lab=vcf}
-N 580 90 620 90 {lab=vcf}
-C {lab_pin.sym} 620 120 0 1 {name=l19 lab=vss}
-N 620 60 620 90 {lab=vcf}
-C {lab_pin.sym} 620 60 0 1 {name=l20 lab=vcf}
-N 620 150 620 210 {lab=vcnf}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=MB8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 240 580 210 {lab=vcnf}
-N 580 210 620 210 {lab=vcnf}
-C {lab_pin.sym} 620 240 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 620 180 0 1 {name=l22 lab=vcnf}
-N 620 270 620 330 {lab=st2f}
-C {sg13g2_pr/npn13G2.sym} 600 360 0 0 {name=QS5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 580 360 580 330 {lab=st2f}
-N 580 330 620 330 {lab=st2f}
-C {lab_pin.sym} 580 330 0 0 {name=l67 lab=st2f}
-C {lab_pin.sym} 620 360 0 1 {name=l23 lab=vss}
-N 620 390 620 450 {lab=st1f}
-C {sg13g2_pr/npn13G2.sym} 600 480 0 0 {name=QS6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 580 480 580 450 {lab=st1f}
-N 580 450 620 450 {lab=st1f}
-C {lab_pin.sym} 580 450 0 0 {name=l68 lab=st1f}
-C {lab_pin.sym} 620 480 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 620 510 0 0 {name=l25 lab=vss}
-T {replica of the vcn stack under QS1 and QS4,
-so vcf2 is 4 VBE + VGS} 660 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 0 0 0 {name=MB7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 780 0 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l75 lab=ib_loop}
 N 780 30 780 90 {lab=vcf2}
-C {sg13g2_pr/npn13G2.sym} 760 120 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-N 740 120 740 90 {lab=vcf2}
-N 740 90 780 90 {lab=vcf2}
 C {lab_pin.sym} 780 90 0 1 {name=l76 lab=vcf2}
-C {lab_pin.sym} 780 120 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 780 150 0 0 {name=l78 lab=vcf}
-T {vcf2, two VBE over a vcn replica, for the
-QF1 cascode gate, so QF1 keeps 0.3 V VCB at
-125 C. 2 uA in a stack of its own: it is
-starved at 3.0 V, where the cold VBE leaves
-QF1 barely saturated, and its current then
-follows the supply. Joined to the vcn stack
-it set psrr_100k at ss_cold.} 680 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 150 0 0 {name=RX w=0.5e-6 l=80e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 120 0 0 {name=l92 lab=vcf2}
+C {lab_pin.sym} 780 180 0 0 {name=l93 lab=fcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 300 0 0 {name=MPF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 270 0 0 {name=l94 lab=fcp}
+C {lab_pin.sym} 740 300 0 0 {name=l95 lab=vcore}
+C {lab_pin.sym} 780 330 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 780 300 0 1 {name=l97 lab=fcp}
+T {vcf2, the QF1 cascode gate, is vcore plus the VSG of
+MPF and 0.5 V across RX, so f1c sits 0.5 V above vcore
+and QF1 keeps VCB between -0.3 and 0 V at every corner.
+It stays below vdd - 0.2 V at 3.0 V, where a stack from
+vss of 4 VBE + VGS left MB7 starved and f1c followed
+the supply. MPF 4u/4u sits in a well on its own source,
+and its gate draws nothing from vcore. RX 0.5u/80u rhigh,
+222 kOhm at the 2.4 uA of MB7.} 820 180 0 0 0.2 0.2 {}
 T {CORE MIRROR} 840 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MM2 l=32u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
@@ -197,9 +174,6 @@ C {lab_pin.sym} 200 690 0 0 {name=l50 lab=vpc}
 C {sg13g2_pr/cap_cmim.sym} 400 660 0 0 {name=CF_vcn model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 630 0 0 {name=l51 lab=vcn}
 C {lab_pin.sym} 400 690 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=CF_vcf model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 630 0 0 {name=l53 lab=vcf}
-C {lab_pin.sym} 600 690 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 660 0 0 {name=CF_vbn model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 630 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 800 690 0 0 {name=l56 lab=vss}

@@ -308,6 +308,12 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
      - fails a crossing
      - The clamp holds ``leak`` on a replica that follows the bipolar corner.
      - Row settle_supply_reswcs_hot (``signoff/viogap_crossings.toml``): 55.5 us.
+   * - LR11
+     - Line regulation 0.44 mV/V with ff MOS, wcs passives and bcs bipolars at 27 C, as the QF1 cascode gate
+       followed vdd.
+     - misses a stretch row
+     - ``vcf2`` is ``vcore`` plus a PMOS follower's VSG and 0.5 V.
+     - Row line_regulation_reswcs: 0.026 mV/V.
 
 Review of the planned range, power-down and drawing work
 --------------------------------------------------------

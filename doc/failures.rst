@@ -99,6 +99,15 @@ Core and loop
   replica enabled only while ``start`` was high, the replica came up after the release at ff, wcs passives, bcs
   bipolars and 3.0 V (139 us) and after a supply dip at ss_hot (99 us against 63 us before). It now runs all the
   time, takes twice the current from QRT through a 4:1 mirror, and MTD is 0.45/20 um.
+- **Line regulation 0.44 mV/V with ff MOS devices, wcs passives and bcs bipolars at 27 C** (``line``, 2.4 V range,
+  now row line_regulation_reswcs; 0.28 mV/V at tt). The QF1 cascode gate ``vcf2`` sat on a stack of 4 VBE + VGS,
+  which needs more than 3.0 V below 125 C, so MB7 starved and ``vcf2`` followed the supply. The QF1 collector went
+  from 2.0 to 2.4 V, and above about 2.2 V ``vcore`` rises with it; with the gate held at its 3.0 V level the slope
+  was 0.026 mV/V. A first cut took ``vcf2`` from ``vcore`` through an NMOS replica of MF1C and 0.5 V of rhigh, with
+  MB7's current running into ``vcore`` (scratch copies of the ``line`` deck): the crossing fell to 0.03 mV/V, but at
+  ss_hot the injected current shifted ``vcore`` by 0.8 mV and MB7, still in triode at 3.0 V, took the slope from
+  0.10 to 0.48 mV/V. Fix: a PMOS follower MPF whose gate sits on ``vcore``, so ``vcf2`` is ``vcore`` plus its VSG and
+  0.5 V across RX, and no current reaches ``vcore``: 0.026 mV/V at the crossing, 0.031 at tt (loop notes).
 - **Qgain's current rises 7.5% at 0.5 V collector-base** (``block_qgain_vcb``, ff_hot), against 5% (DR7): avalanche
   times a current gain of 720. Tried: larger units (8.2% and 9.8% at Nx 20 and 40) and a base-emitter diode (1.25%,
   but a gain of 10, so 75 times the leakage). Not fixed; the circuit holds VCB at -0.02 V, where the device is flat.

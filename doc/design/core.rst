@@ -35,17 +35,18 @@ Loop and bias
 -------------
 
 The loop takes its bias from ``ib_loop`` (2 uA) through the diode-connected PMOS MB0. Copies of it feed an NMOS bias
-diode (``vbn``), the mirror cascode bias (``vpc``) and a stack of npn diodes that sets the NMOS cascode gates:
+diode (``vbn``), the mirror cascode bias (``vpc``) and the two NMOS cascode gates:
 
-- ``vcn`` is 2 VBE + VGS. MC1 and MC2 hold the Q1 and Q2 collectors near 2 VBE from it.
-- ``vcf`` is one VBE above ``vcn`` and ``vcf2`` one more. ``vcf2`` drives the gate of MF1C, the collector cascode of
-  the follower QF1, so that QF1 keeps about 0.3 V across its base-collector junction at 125 C.
+- ``vcn`` is 2 VBE + VGS, from a stack of its own. MC1 and MC2 hold the Q1 and Q2 collectors near 2 VBE from it.
+- ``vcf2`` drives the gate of MF1C, the collector cascode of the follower QF1. It is ``vcore`` plus the VSG of the
+  PMOS follower MPF and 0.5 V across RX, so the QF1 collector sits about 0.5 V above ``vcore`` at every corner
+  and supply (loop notes).
 
 The follower QF1 (npn13G2, Nx=10) is the only device between node C and ``vcore``, and it carries the divider current
 (5 uA at tt, 9 uA at ff_hot). Node C therefore sits one VBE above ``vcore``.
 The only capacitor inside the loop is CC, a 116 x 116 um cap_cmim (about 20 pF) on node C, which sets the
 dominant pole. Its size is a compromise between supply settling and the rejection at 100 kHz (see the core loop notes). The filter
-capacitors sit on ``ib_loop``, ``vpc``, ``vcn``, ``vcf`` and ``vbn``, and the mirror gate has none (DR8).
+capacitors sit on ``ib_loop``, ``vpc``, ``vcn`` and ``vbn``, and the mirror gate has none (DR8).
 
 The loop testbench breaks the loop between the follower output and the divider top, with the follower, the loop's own
 wire load and 150 fF for the buffer input gate left on the loop side.
@@ -390,7 +391,7 @@ Collector cascodes             MC1, MC2 NMOS 10/1 um                           Q
 Follower                       QF1 npn13G2, Nx=10                              base flicker, drives the divider
 Follower cascode               MF1C NMOS 20/1 um, 2 fingers                    QF1 VCE under 1.2 V at 3.6 V
 Compensation                   cap_cmim 116 x 116 um on nodec (20 pF)          dominant pole at node C
-Filter capacitors              cap_cmim on ib_loop, vpc, vcn, vcf, vbn         outside the core loop
+Filter capacitors              cap_cmim on ib_loop, vpc, vcn, vbn              outside the core loop
 ============================== =============================================== =============================================
 
 A switch shorts its segment when its bit is 0, so code 16 (``trim_r1_4`` high) leaves only the 16 LSB segment in the

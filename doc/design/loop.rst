@@ -62,8 +62,8 @@ MB1, MB2          2u/8u                   1 uA into the NMOS sink diode ``vbn``
 MB3, MB4          1u/13u, 2u/8u           mirror cascode gate ``vpc``, 0.35 V above the mirror VSG
 MB5, MB6,         4u/8u, 2u/1u,           collector cascode gate ``vcn`` at 2 uA from MB5 alone:
 QS2, QS3          npn, npn                2 VBE + VGS
-MB7, QS4, QS1,    4u/8u, npn, npn,        QF1 cascode gate ``vcf2`` at 2 uA: two VBE over a replica of
-MB8, QS5, QS6     2u/1u, npn, npn         the ``vcn`` stack
+MB7, RX, MPF      4u/8u, rhigh 0.5u/80u,  QF1 cascode gate ``vcf2``: ``vcore`` plus the VSG of MPF (well
+                  4u/4u                   on its own source) plus 0.5 V across RX at 2.4 uA
 MM1, MM2          40u/32u                 5 uA a side at an overdrive near 0.45 V. 1280 um2 each, four
                                           times the first 20u/16u at the same W/L, halves their flicker
                                           at vref
@@ -77,7 +77,7 @@ CC                cap_cmim 164 um         40 pF dominant pole on node C, divides
                                           above the crossing
 CF_vbp, CF_vpc    cap_cmim 36 um          2 pF each, PMOS gate lines to vdd
 CF_vcn            cap_cmim 36 um          2 pF, NMOS cascode gate to vss
-CF_vcf, CF_vbn    cap_cmim 26 um          1 pF each, to vss
+CF_vbn            cap_cmim 26 um          1 pF, to vss
 ================= ======================= ===============================================================
 
 Estimated wire loads of 20 fF are placed on ``nodec``, ``vcore``, ``m1``, ``c1`` and ``c2``.
@@ -120,43 +120,69 @@ At ss_cold the core and buffer parts partly cancel, and the core part is the one
 Cascode gate stacks
 -------------------
 
-The collector cascode gate ``vcn`` and the follower's cascode gate ``vcf2`` were one stack: MB7 fed ``vcf2``, its
-current ran through QS4 and QS1 into the ``vcn`` stack, and MB5 fed ``vcf`` between them. ``vcf2`` needs about 3.1 V
-at -40 C, so at 3.0 V MB7 sits in triode and MB5 with it, and both currents follow the supply. ``vcn`` then carried
-the ripple onto ``c1`` and ``c2``. AC runs with the loop's PMOS sources on a separate copy of the supply (scratch
-copies of ``psrr`` at ss_cold) put MB5 first, at 61 dB at 1 kHz and 35 dB at 100 kHz.
+The collector cascode gate ``vcn`` has a stack of its own, fed by MB5 alone at 2 uA. It was once joined to the
+follower's cascode gate: MB7 fed the top of one stack, its current ran through two more npn diodes into the ``vcn``
+stack, and at 3.0 V and -40 C both sources sat in triode, so ``vcn`` carried the supply ripple onto ``c1`` and
+``c2``. AC runs with the loop's PMOS sources on a separate copy of the supply (scratch copies of ``psrr`` at ss_cold)
+put MB5 first, at 61 dB at 1 kHz and 35 dB at 100 kHz. Splitting the stacks took psrr at 1 kHz at ss_cold from 60.3
+to 77.1 dB.
 
-``vcn`` now has its own stack, fed by MB5 alone at 2 uA, and ``vcf2`` sits two VBE above a replica of it (MB8, QS5,
-QS6) fed by MB7 at 2 uA. MB7 still starves at 3.0 V and -40 C, but its current no longer reaches ``vcn``. The loop
-draws 2 uA more. The ``psrr`` bench on the 2.4 V range gives (dB, ``signoff sim`` with ``--at range=1``, C7 in
-place in the bias):
+The follower's cascode gate ``vcf2`` then sat on a replica stack of 4 VBE + VGS. That stack needs 3.1 V at 27 C and
+more below, so MB7 was starved at 3.0 V and ``vcf2`` followed the supply at every corner but ff_hot. The QF1
+collector went from 2.0 V at 3.0 V to 2.4 V at 3.6 V, and above about 2.2 V (QF1 VCE 1.0 V) ``vcore`` starts to rise
+with it. Line regulation was 0.44 mV/V on the 2.4 V range with ff MOS devices, wcs passives and bcs bipolars at 27 C,
+and 0.28 mV/V at tt.
 
-===================== ========= ========= ========= =========
-psrr                  tt        ss_cold   ff_hot    ss_hot
-===================== ========= ========= ========= =========
-1 kHz, before         75.5      60.3      82.2      72.5
-1 kHz, split stacks   77.5      77.1      80.9      79.0
-100 kHz, before       41.4      41.4      40.4      39.8
-100 kHz, split stacks 41.1      40.9      40.5      39.0
-core part, 100 kHz    50.8      49.9      53.9      52.2
-buffer part, 100 kHz  46.6      45.0      45.0      43.4
-100 kHz, 3.0 V, 125 C 39.3      39.0      40.0      39.0
-===================== ========= ========= ========= =========
+``vcf2`` is now referred to ``vcore``. MB7's current (2.4 uA) runs through RX (0.5u/80u rhigh, 222 kOhm) into the
+source of the PMOS follower MPF, whose gate sits on ``vcore`` and whose well is on its own source, so ``vcf2`` is
+``vcore`` plus one VSG plus 0.5 V, and no current reaches ``vcore``. The VSG of MPF and the VGS of MF1C, which carries
+its body effect at 1.7 V, move together over the process and temperature corners, so the QF1 collector stays 0.43 to
+0.55 V above ``vcore``. ``vcf2`` is 2.61 to 2.79 V at 3.0 V, which leaves MB7 at least 0.2 V.
 
-The last line is the row ``psrr_100k_low_hot``, with each corner's models at 3.0 V and 125 C (the ss_cold and ss_hot
-models are then the same corner). At 100 kHz the buffer part now leads at every corner. It is the ``pgate`` ripple of
-the bias generator carried into MPO's current, which C7 partly cancels, and the core part no longer offsets it at
-ss_cold. C7 has since been replaced by filtered gate lines for MPO and the loop bias, with node C at 40 pF
-(attempt 4 in the bias notes). ``psrr_100k`` is then 40.4 to 41.6 dB and ``psrr_100k_low_hot`` 40.1 to 41.1 dB.
+Operating points of the whole circuit (scratch copies of the ``line`` deck at one supply, extracted core, R1 code 16,
+2.4 V range):
+
+=========================================== ====== ====== ======= ======= ======= =========
+Corner                                      vdd    vcf2   node C  f1c     QF1 VCB QF1 VCE
+=========================================== ====== ====== ======= ======= ======= =========
+tt, 27 C                                    3.0 V  2.709  1.847   1.689   -0.158  0.489
+tt, 27 C                                    3.6 V  2.755  1.847   1.732   -0.115  0.532
+ss_cold                                     3.0 V  2.788  1.943   1.693   -0.250  0.492
+ss, -40 C, wcs                              3.6 V  2.852  1.943   1.752   -0.191  0.551
+ff, -40 C, bcs                              3.0 V  2.646  1.944   1.654   -0.290  0.451
+ff, 27 C, wcs passives, bcs hbt             3.0 V  2.665  1.820   1.712   -0.108  0.526
+ff, 27 C, wcs passives, bcs hbt             3.6 V  2.677  1.820   1.727   -0.093  0.542
+ss, 27 C, bcs passives, wcs hbt             3.0 V  2.732  1.883   1.646   -0.237  0.426
+ss_hot                                      3.0 V  2.710  1.713   1.691   -0.022  0.488
+ff_hot                                      3.6 V  2.670  1.712   1.732   +0.020  0.528
+=========================================== ====== ====== ======= ======= ======= =========
+
+The base-collector junction is never more than 0.29 V forward, and only at -40 C, where it passes nothing: with the
+collector forced from 1.4 to 1.9 V at ss_cold ``vcore`` moves by 0.01 mV, and at 125 C it moves by 0.13 mV only
+once the collector is 0.31 V under node C.
+
+Line regulation on the 2.4 V range, ``signoff sim`` of the ``line`` bench (mV/V; the last column is
+``signoff/viogap_crossings.toml``, the others ``signoff/viogap.toml``):
+
+===================== ======= ======= ======= ======= =====================================
+Line regulation       tt      ss_cold ff_hot  ss_hot  ff, wcs passives, bcs hbt, 27 C
+===================== ======= ======= ======= ======= =====================================
+``vcf2`` on the stack 0.284   0.124   0.293   0.098   0.442
+``vcf2`` on ``vcore`` 0.031   0.026   0.256   0.048   0.026
+===================== ======= ======= ======= ======= =====================================
+
+The first line is the CI run named in the README for the four corners and ``signoff sim`` of the old stack at the
+crossing. What is left at ff_hot has another cause, which this change does not touch. psrr_100k at the crossing of
+LR2 (ss MOS, bcs passives, wcs bipolars, 3.0 V, 125 C) is 38.5 dB against 38.4 dB before (``signoff sim
+benches/crossings/crossings.toml psrr --corner ss_resbcs_hot --at range=1``).
 
 Operating point
 ---------------
 
-At 3.6 V and 125 C (``headroom`` node voltages, ff models, R0 code 2) node C sits at 1.71 V, ``vcore`` at 1.203 V,
-the QF1 collector at 2.10 V and ``vcn`` at 2.03 V. With QF1 at Nx=10 node C is about 90 mV lower than with the
-Nx=1 follower (1.80 V). The largest npn VCE at 3.6 V and 125 C is 0.90 to 0.93 V over the four model corners. On the
-Nx=1 follower node C was at 1.99 V at ss_cold and ``vcf2`` was pinned at the 3.0 V supply, which left QF1's
-base-collector junction 0.12 V forward at -40 C. That operating point was not printed again for Nx=10.
+At 3.6 V and 125 C (ff models, R0 code 2) node C sits at 1.71 V, ``vcore`` at 1.204 V, the QF1 collector at 1.73 V
+and ``vcn`` at 2.03 V. With QF1 at Nx=10 node C is about 90 mV lower than with the Nx=1 follower (1.80 V). The
+largest npn VCE at 3.6 V and 125 C is 0.75 to 0.78 V over the four model corners (``headroom``), 0.92 to 0.94 V while
+``vcf2`` sat on its stack.
 
 Results
 -------
@@ -164,7 +190,8 @@ Results
 Whole-circuit benches through ``signoff sim`` at the four corners, with the drawn core extracted and the other
 blocks as schematics with estimated wire loads, on the quieter core (mirror 40u/32u, QF1 Nx=10, R2 in 16 units) with
 the 0.977 D divider top, the 0.191% R1 step and the 6.4:1 fold. Where a row runs at several settings the worst value is given. Each
-line is ``signoff sim signoff/viogap.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot``.
+line is ``signoff sim signoff/viogap.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot``. The README holds the figures
+of the present circuit.
 
 ===================== ====================== ========= ========= ========= ========= ==============
 Row or figure         Limit                  tt        ss_cold   ff_hot    ss_hot    Bench
