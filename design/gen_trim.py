@@ -40,7 +40,8 @@ for i, n in enumerate(PORTS):
     s.port(i, n)
 s.text("typed out by design/gen_trim.py, do not edit by hand", -400, -1100)
 s.text("switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.0 V rail with its source at 0.55 V), 22 um fingers", 0, -200)
-s.text("pulls stay under 0.5 uA when driven against at -40 C and 3.6 V", 0, -170)
+s.text("pulls draw 0.29 uA (down) and 0.21 uA (up) when driven against at tt, 3.3 V and 27 C, and up to 0.51 uA "
+       "at ff, 3.6 V and -40 C", 0, -170)
 s.text("GATE RAIL", -400, -600)
 s.text("the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates "
        "do not follow vdd ripple", -400, -570)

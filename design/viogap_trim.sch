@@ -26,7 +26,7 @@ C {iopin.sym} -400 -460 0 0 {name=p19 lab=r0_a}
 C {iopin.sym} -400 -430 0 0 {name=p20 lab=r0_b}
 T {typed out by design/gen_trim.py, do not edit by hand} -400 -1100 0 0 0.2 0.2 {}
 T {switch widths hold Ron under 1% of the shorted segment at ff_hot (rhigh bcs at 125 C is 0.6 times typical, gate on the 2.0 V rail with its source at 0.55 V), 22 um fingers} 0 -200 0 0 0.2 0.2 {}
-T {pulls stay under 0.5 uA when driven against at -40 C and 3.6 V} 0 -170 0 0 0.2 0.2 {}
+T {pulls draw 0.29 uA (down) and 0.21 uA (up) when driven against at tt, 3.3 V and 27 C, and up to 0.51 uA at ff, 3.6 V and -40 C} 0 -170 0 0 0.2 0.2 {}
 T {GATE RAIL} -400 -600 0 0 0.2 0.2 {}
 T {the inverters run from ib_trim, 2 uA from the bias into a PMOS and an NMOS diode, so the switch gates do not follow vdd ripple} -400 -570 0 0 0.2 0.2 {}
 T {3u/5u diodes put the rail at 2.0 to 2.1 V at every corner, which leaves the bias PMOS 0.57 V at 3.0 V and 125 C} -400 -540 0 0 0.2 0.2 {}

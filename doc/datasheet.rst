@@ -45,8 +45,8 @@ trim_r1_4 .. trim_r1_0   input     CMOS to vdd   R1 code, offset binary, nominal
 trim_r0_1, trim_r0_0     input     CMOS to vdd   R0 code, nominal 2 (curvature term)
 ======================== ========= ============= ====================================================================
 
-The inputs are static and should be driven. Weak pulls (under 0.5 uA against a driver) make an open pin read its
-nominal code and the 1.2 V range, and a pin held at vdd/2 reads as 1. In SPICE the subcircuit is ``viogap vdd vss
+The inputs are static and should be driven. Weak pulls (about 0.3 uA against a driver at tt, 3.3 V and 27 C, up to
+0.58 uA at ff, 3.6 V and -40 C) make an open pin read its nominal code and the 1.2 V range, and a pin held at vdd/2 reads as 1. In SPICE the subcircuit is ``viogap vdd vss
 vref range trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1 trim_r1_0 trim_r0_1 trim_r0_0``.
 
 Operating conditions

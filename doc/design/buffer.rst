@@ -89,7 +89,7 @@ Devices
      - range inverter, weak, so a pin held at mid-rail draws about 2 uA
    * - MPD1 to MPD3
      - NMOS 0.3 um / 100 um in series, gates at vdd
-     - pull-down, 0.33 uA when range is driven to vdd
+     - pull-down, 0.33 uA when range is driven to vdd at tt, 3.3 V and 27 C, 0.58 uA at ff, 3.6 V and -40 C
 
 Estimated wire loads are placed on vref (50 fF), vsense (30 fF), ib_buf (30 fF), fb, x and mid (20 fF each).
 

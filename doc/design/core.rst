@@ -385,7 +385,8 @@ Matched R1 switches            198 and 396 um, L 0.45 um                       s
 Trim inverters                 NMOS 0.45/40 um, PMOS 1/10 um                   nA at mid-rail pins, PMOS follows the rail
 Gate rail stack                PMOS and NMOS diodes 3/5 um                     2.0 to 2.1 V, headroom at 3.0 V and 125 C
 Gate rail capacitor            cap_cmim 26 x 26 um (1.0 pF)                    beside the switch gates
-Pulls                          NMOS and PMOS 0.45/100 um                       0.44 uA and 0.3 uA worst case
+Pulls                          NMOS and PMOS 0.45/100 um                       0.29 and 0.21 uA driven against at tt, 3.3 V,
+                                                                               27 C, 0.51 and 0.34 uA at ff, 3.6 V, -40 C
 Mirror                         PMOS 40/32 um, cascodes 10/2 um                 5 uA a side, overdrive near 0.45 V, flicker
 Collector cascodes             MC1, MC2 NMOS 10/1 um                           Q1 and Q2 VCE under 1.2 V
 Follower                       QF1 npn13G2, Nx=10                              base flicker, drives the divider
@@ -452,6 +453,18 @@ Pins open and at half supply
 through 1 kOhm, the others at their nominal level, and reads the supply current and ``vref`` over the last 50 us of a
 400 us run. A pin at vdd/2 reads as 1 on every input. With the inverters on vdd this cost about 72 uA a pin and 569 uA
 with every pin at mid-rail. The weak inverters on the rail have closed that (DR12).
+
+A pin driven against its pull through 1 kOhm draws the pull's current. The five series 0.45/100 um devices conduct
+more when cold and fast (operating points of the whole circuit with ``range`` and ``trim_r1_3`` driven to vdd and
+``trim_r1_4`` to vss, a scratch deck on the circuit of this change):
+
+=========================== ================= ================= ================= =================
+Pin against its pull (uA)   tt, 3.3 V, 27 C   tt, 3.6 V, -40 C  ss, 3.6 V, -40 C  ff, 3.6 V, -40 C
+=========================== ================= ================= ================= =================
+``range`` (pull-down)       0.33              0.51              0.45              0.58
+trim pin with a pull-down   0.29              0.45              0.39              0.51
+trim pin with a pull-up     0.21              0.31              0.29              0.34
+=========================== ================= ================= ================= =================
 
 ==================== ========= ========= =================================================
 Pin at vdd/2         Idd (uA)  vref (V)  Reads

@@ -42,7 +42,8 @@ temperature as exp(RON_TC x):
     R0 = R0_FIX + R0_BIT1 (bit 1 ? 1 : RON_R0) + R0_BIT1 / 2 (bit 0 ? 1 : RON_R0)
 
 An unknown (X or Z) trim bit or range gives ``vref`` = NaN. The supply pin is accepted but not used. The model holds
-from 3.0 to 3.6 V, where the line regulation row is at most 0.3 mV/V. Start-up delay, noise and supply rejection are
+from 3.0 to 3.6 V, where the line regulation row is at most 0.26 mV/V at the four corners and 0.03 mV/V at the
+crossing of ff MOS with wcs passives and bcs bipolars at 27 C. Start-up delay, noise and supply rejection are
 parameters of the corner only, and ``vref`` follows its inputs at once.
 
 Parameters
