@@ -19,9 +19,9 @@ else
   echo "vref at the 1.2 V operating point is not near its target"
   quit 1
 end
-* A 50 ns step limit: without it the run stopped with a time step too small at ff_hot
-* with 10 pF as the range input flips.
-tran 0.1u 250u 0 50n
+* A 20 ns step limit: with none, and with 50 ns, the run stopped with a time step too
+* small at ff_hot with 10 pF as the range input flips.
+tran 0.1u 250u 0 20n
 if abs(v(vref)[0]/1.2 - 1) < 0.1
   echo "transient starts from the 1.2 V operating point"
 else

@@ -275,7 +275,10 @@ Simulation
   and the same deck ran with a 1.0 pF instead of 0.94 pF trim rail capacitor (the circuit before the trim rail ran
   too). We took 1.0 pF. The failure is numerical, but another small change of the netlist can bring it back.
   It came back in the clean CI run once the leak clamp's timer bled from ``vcore`` (same time, trouble at
-  ``start``). Fix: the range_edge transient has a 50 ns step limit, with which every corner runs.
+  ``start``), and the range_edge transient got a 50 ns step limit. It came back once more with the clamp replica
+  (clean CI run of commit ae25b13, same time, trouble at ``ib_buf``; the circuit of the replica alone failed there
+  too, at ``xqs1``), while every node of the core and the loop sat still. Fix: a 20 ns step limit, with which all
+  eight runs pass (100 ns passed as well, 50 ns did not).
 - **Operating points at tt failed once the leak clamp had two taps** (clean CI runs of commits 39304b7 and aca2045:
   tc, noise, startup_slow, buffer_loop and compensation at tt, tc and compensation at ss_cold in the first, startup, dip, supply_step, line and
   buffer_loop in the second). Every node went to NaN in gmin and source stepping and in the transient op. Which
