@@ -46,8 +46,9 @@ trim_r0_1, trim_r0_0     input     CMOS to vdd   R0 code, nominal 2 (curvature t
 ======================== ========= ============= ====================================================================
 
 The inputs are static and should be driven. Weak pulls (about 0.3 uA against a driver at tt, 3.3 V and 27 C, up to
-0.58 uA at ff, 3.6 V and -40 C) make an open pin read its nominal code and the 1.2 V range, and a pin held at vdd/2 reads as 1. In SPICE the subcircuit is ``viogap vdd vss
-vref range trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1 trim_r1_0 trim_r0_1 trim_r0_0``.
+0.58 uA at ff, 3.6 V and -40 C) make an open pin read its nominal code and the 1.2 V range, and a pin held at vdd/2
+reads as 1. In SPICE the subcircuit is ``viogap vdd vss vref range trim_r1_4 trim_r1_3 trim_r1_2 trim_r1_1 trim_r1_0
+trim_r0_1 trim_r0_0``.
 
 Operating conditions
 --------------------
@@ -130,8 +131,8 @@ R1 has five binary segments and sets the level and the linear term, and R0 has t
 curvature term. Each R0 bit switches a matched R1 segment the other way, so the R0 pins leave the level at 27 C almost
 unchanged. Production trim sets R1 at two temperatures for the target output and then R0 by the curvature left after
 the best straight line at four temperatures, repeating until the codes stop changing.
-On the real-number model (``model`` bench, CI run of commit 73c1285) the trim settles in one pass at R1 16 and R0 2
-at tt, with a box TC of 2.40 ppm/C after trim. At ss_cold, ff_hot and ss_hot it gives 4.15, 1.05 and 4.15 ppm/C. The
+On the real-number model (``model`` bench, CI run of commit 7e8049a) the trim settles in one pass at R1 16 and R0 2
+at tt, with a box TC of 2.37 ppm/C after trim. At ss_cold, ff_hot and ss_hot it gives 4.14, 1.32 and 4.14 ppm/C. The
 R1 step is 0.191% of ``vref`` (2.29 mV at tt), and the codes reach 3.06% down and 2.87% up from code 16. The model
 agrees with the transistors within 0.36 mV at every corner (``doc/design/model.rst``).
 

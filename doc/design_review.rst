@@ -31,7 +31,8 @@ Review of the plan
      - Q1 is 40 and Q2 320 unit instances, no m, in common-centroid tiles, drawn with a dummy ring. Ratio resistors
        are 4.5 um wide.
      - ``tests/test_design.py`` counts the units. Row sigma (bench ``mismatch``). ``make mismatch``: sigma 4.76 mV over
-       200 samples, 4.60 mV with only Q1 and Q2 mismatched (``doc/sweeps.rst``).
+       200 samples, 4.60 mV with only Q1 and Q2 mismatched, and 5.06 mV over 200 samples on the present circuit
+       (``doc/sweeps.rst``).
    * - DR3
      - With rhigh the residual is concave up, so a sourced Icomp makes the hot end worse, and one leakage device
        gives only microvolts.
@@ -241,7 +242,7 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
      - The rail stands on 3u/5u diodes at 2.0 to 2.1 V, which leaves its PMOS 0.57 V at ss_hot, and the switches are
        1.8 times wider for the lower gate drive. The cascode gate stacks of the loop are split, so that ``vcn``
        no longer follows the supply at 3.0 V and -40 C.
-     - Row psrr at four corners: 73.9, 74.9, 80.9 and 80.3 dB (54.3 dB at ss_hot before). ``make crossings`` runs psrr and noise (``doc/sweeps.rst``).
+     - Row psrr at four corners: 83.3, 77.0, 83.4 and 78.0 dB (54.3 dB at ss_hot before). ``make crossings`` runs psrr and noise (``doc/sweeps.rst``).
    * - LR2
      - psrr_100k 27.2 to 30.7 dB at 3.0 V and 125 C, and held at the sign-off corners only through C7's
        cancellation of an estimated 20 fF wire load on the bias mirror gate.
@@ -249,23 +250,24 @@ order tt, ss_cold, ff_hot and ss_hot, unless another run is named.
      - C7 is removed. The ib_loop units take their gate through 0.9 MOhm with 5 pF to vss, the buffer's output
        source MPO takes its gate through 1.5 MOhm with 20 pF to vdd, bypassed until a vcore detector trips near
        0.9 V, and node C is 40 pF.
-     - Own rows psrr_100k (40.7, 40.4, 41.6 and 41.1 dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
-       (40.8, 41.1, 40.1 and 41.1 dB). Both hold without a cancellation, by 0.1 to 1.6 dB. The 46 dB of the reference
+     - Own rows psrr_100k (41.6, 41.0, 41.8 and 41.4 dB) and psrr_100k_low_hot at 3.0 V and 125 C under each corner's models
+       (41.1, 41.4, 40.4 and 41.4 dB). Both hold without a cancellation, by 0.4 to 1.8 dB. The 46 dB of the reference
        paper is not reached, and the four attempts are in the bias notes. At the crossing with mos ss and res bcs the
-       figure at 3.0 V and 125 C is 38.2 dB (``doc/sweeps.rst``), which stays open in ``signoff/pending``.
+       figure at 3.0 V and 125 C is 38.5 dB (``signoff sim`` of the crossing ``ss_resbcs_hot``, 38.2 dB in
+       ``doc/sweeps.rst`` on an earlier circuit), which stays open in ``signoff/pending``.
    * - LR3
      - noise 296 nV/rtHz at ss_hot against 300.
      - loses the noise row
      - Mirror MM1 and MM2 at 40u/32u (four times the area at the same W/L), QF1 Nx=10, R2 as two strings of eight
        units, fold output unit 3.75/4 um.
-     - Row noise at four corners: 205.5, 211.0, 213.7 and 246.7 nV/rtHz, at least 18% under 300. The noise bench prints its ten largest contributors, and the
+     - Row noise at four corners: 205.5, 211.0, 213.8 and 246.7 nV/rtHz, at least 18% under 300. The noise bench prints its ten largest contributors, and the
        budget by group at ss_hot is in the core notes.
    * - LR4
      - The trim held 1.200 V one R1 step below the flattest output, so tc_trimmed was 11.35 ppm/C at tt.
      - loses the trimmed TC
      - The divider top is 0.977 D, so the flattest output (R1 code 16, R0 code 2) lands on 1.2003 V at tt. The R1
        step is 0.191% of vref, from three sigma of ``make mismatch`` and the crossing spread (trim notes).
-     - Stretch row tc_trimmed on the model: 2.40 ppm/C at tt, 4.15, 1.05 and 4.15 at the other corners. Locked row tc: 2.71, 7.69, 9.58 and 7.69 ppm/C, against 11.14, 11.27 and
+     - Stretch row tc_trimmed on the model: 2.37 ppm/C at tt, 4.14, 1.32 and 4.14 at the other corners. Locked row tc: 2.70, 7.68, 9.34 and 7.68 ppm/C, against 11.14, 11.27 and
        20.96 before.
    * - LR5
      - The model does nothing with vdd and gives its settled vref from time zero.

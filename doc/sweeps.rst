@@ -55,6 +55,7 @@ Run                              mean (mV)  sigma (mV) min (mV)   max (mV)
 ================================ ========== ========== ========== ==========
 Every device, 200 samples        1203.30    4.76       1193.32    1215.67
 Q1 and Q2 only, 200 samples      1203.88    4.60       1191.84    1217.15
+Every device, 200, 7e8049a       1200.73    5.06       1190.42    1217.96
 ================================ ========== ========== ========== ==========
 
 The every-device run was made on commit ff4325d, before the trim gate rail, the C7 change and the clamp timer change,
@@ -62,6 +63,13 @@ none of which touches a matched device; the pair-only run is on 4c4f8c4. The pai
 3.5 mV of the plan's budget, and dominates the 6 mV limit (DR2). The 200-sample runs were not repeated on the circuit of the
 fourth corner, whose mirror, follower and R2 strings changed. Its 50-sample sigma row gives 4.90 mV in the CI run of
 commit 73c1285.
+
+The third line is the present circuit (commit 7e8049a, with the clamp replica and the QF1 cascode gate on ``vcore``):
+``signoff sim signoff/viogap.toml mismatch --samples 200``, the first half of ``make mismatch``; the pair-only half
+was not run. Its first 50 samples are the CI row's, 5.73 mV. The fixed seeds fall on other devices once the core's
+device list grows, so the 50-sample figure moved from 4.90 to 5.73 mV. At 27 C none of the added devices carries
+current into the divider, the pair or ``vcore`` (read from the netlists; a sweep that mismatches the new devices alone
+was not run).
 
 Pins at half supply (DR12)
 --------------------------

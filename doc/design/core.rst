@@ -116,13 +116,15 @@ tc                                  tt          ss_cold     ff_hot      ss_hot
 Before (CI run of 2d05a91)          11.14       11.27       20.96       11.27
 After, core alone (``tc``, 45bbe8f) 2.57        7.54        9.68        7.54
 After, merged (CI run of 73c1285)   2.71        7.69        9.58        7.69
+Present circuit (CI run of 7e8049a) 2.70        7.68        9.34        7.68
 R1 code chosen, after               16          15          14          15
 =================================== =========== =========== =========== ===========
 
 The ss_hot entry before is the ss_cold figure, because the bench sweeps temperature itself and the fourth corner did
 not exist at 2d05a91. The first after row is ``signoff sim signoff/viogap.toml tc --corner tt,ss_cold,ff_hot,ss_hot``
-on the core's own change, and the second is the CI run after the split cascode stacks, the new start-up and the
-filtered bias lines were merged.
+on the core's own change, the second is the CI run after the split cascode stacks, the new start-up and the
+filtered bias lines were merged, and the third adds the clamp replica and the QF1 cascode gate on ``vcore``, with the
+same R1 codes.
 
 At tt the output at R1 code 16 is now both on 1.200 V and close to its flattest. At ss_cold and ss_hot Icomp is about
 half its tt value, so the hot end is under-corrected, and at ff_hot it is about twice as large and over-corrects. In

@@ -171,8 +171,8 @@ Line regulation       tt      ss_cold ff_hot  ss_hot  ff, wcs passives, bcs hbt,
 ``vcf2`` on ``vcore`` 0.031   0.026   0.256   0.048   0.026
 ===================== ======= ======= ======= ======= =====================================
 
-The first line is the CI run named in the README for the four corners and ``signoff sim`` of the old stack at the
-crossing. What is left at ff_hot has another cause, which this change does not touch. psrr_100k at the crossing of
+The first line is the CI run of commit 73c1285 for the four corners and ``signoff sim`` of the old stack at the
+crossing, and the second is ``signoff sim`` on this circuit, which the CI run of commit 7e8049a repeats. What is left at ff_hot has another cause, which this change does not touch. psrr_100k at the crossing of
 LR2 (ss MOS, bcs passives, wcs bipolars, 3.0 V, 125 C) is 38.5 dB against 38.4 dB before (``signoff sim
 benches/crossings/crossings.toml psrr --corner ss_resbcs_hot --at range=1``).
 

@@ -95,18 +95,18 @@ their figures are printed beside the row.
 =================== ======= ======= ======= ======= =========================================
 Figure              tt      ss_cold ff_hot  ss_hot  Limit
 =================== ======= ======= ======= ======= =========================================
-agree_mv            0.239   0.351   0.165   0.351   model_agreement, at most 2 mV
-R1 code 0           0.230   0.351   0.136   0.351
-R1 code 16          0.141   0.193   0.098   0.193
-R1 code 31          0.239   0.340   0.165   0.340
-R0 code 0, R1 16    0.165   0.203   0.125   0.203   printed beside the row
-R0 code 3, R1 16    0.133   0.201   0.083   0.201   printed beside the row
-T_START_US          64.0    88.8    42.4    85.7
-VN_1K_NV            205.5   211.0   213.7   246.7
-PSRR_1K_DB          73.9    74.9    80.9    80.3
+agree_mv            0.235   0.352   0.157   0.352   model_agreement, at most 2 mV
+R1 code 0           0.224   0.352   0.128   0.352
+R1 code 16          0.140   0.193   0.100   0.193
+R1 code 31          0.235   0.341   0.157   0.341
+R0 code 0, R1 16    0.164   0.203   0.128   0.203   printed beside the row
+R0 code 3, R1 16    0.132   0.201   0.086   0.201   printed beside the row
+T_START_US          63.4    87.8    39.5    73.5
+VN_1K_NV            205.5   211.0   213.8   246.7
+PSRR_1K_DB          83.3    77.0    83.4    78.0
 =================== ======= ======= ======= ======= =========================================
 
-The figures come from the ``model`` bench of the CI run of commit 73c1285 on the extracted core. The agreement
+The figures come from the ``model`` bench of the CI run of commit 7e8049a on the extracted core. The agreement
 figures at ss_hot repeat those at ss_cold, because the sweeps set their own temperature. The largest
 differences sit between 110 and 125 C, low at R1 code 0 and high at code 31, so part of the hot-end bend scales with R1
 in a way that the fit at code 16 cannot see. At -40 C every code agrees within 0.1 mV.

@@ -29,77 +29,86 @@ The datasheet, with the electrical characteristics and typical curves, is [doc/d
 
 ## Results
 
-Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 73c1285
-with an empty HOME (`signoff run signoff/viogap.toml`; 18 min 38 s on 8 cores, the whole of `.ci/run` including the
-core's own configuration). In every row the core is its Magic extraction (capacitance only) and the other blocks are
-schematics. The two model rows come from the real-number model fitted at that corner on the same netlist. sigma is
-over 50 fixed-seed mismatch samples. The table is typed out by `doc/results_table.py` from that run's
-`build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors
-and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs) and ss_hot (ss, 3.0 V, 125 C, wcs). The headroom rows run at 3.6 V
-and 125 C with each corner's models, psrr_100k_low_hot at 3.0 V and 125 C. The benches that sweep temperature
-themselves (tc, compensation, the model's sweeps) give the same figure at ss_cold and ss_hot.
+Every row at each corner, worst value over the row's settings, from `.ci/run` in a clean clone of commit 7e8049a
+with an empty HOME (`signoff run signoff/viogap.toml`; 22 min 9 s on 8 cores, the whole of `.ci/run` including the
+core's own configuration and the crossings). In every row the core is its Magic extraction (capacitance only) and the
+other blocks are schematics. The two model rows come from the real-number model fitted at that corner on the same
+netlist. sigma is over 50 fixed-seed mismatch samples. The table is typed out by `doc/results_table.py` from that
+run's `build/signoff/viogap/spec/values.csv`. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
+capacitors and bipolars wcs), ff_hot (ff, 3.6 V, 125 C, bcs) and ss_hot (ss, 3.0 V, 125 C, wcs). The headroom rows
+run at 3.6 V and 125 C with each corner's models, psrr_100k_low_hot at 3.0 V and 125 C. The benches that sweep
+temperature themselves (tc, compensation, the model's sweeps) give the same figure at ss_cold and ss_hot.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | -1.0 to 1.0 | % | 0.02467 |  |  |  | function | viogap_core extracted, other blocks schematic |
-| function | -3.0 to 3.0 | % | 0.02467 | 0.08915 | 0.3105 | 0.3179 | function | viogap_core extracted, other blocks schematic |
-| tc | at most 40 | ppm/C | 2.709 | 7.687 | 9.575 | 7.687 | tc | viogap_core extracted, other blocks schematic |
-| sigma | at most 6.0 | mV | 4.897 |  |  |  | mismatch | viogap_core extracted, other blocks schematic |
-| psrr | at least 55 | dB | 73.85 | 74.93 | 80.95 | 80.26 | psrr | viogap_core extracted, other blocks schematic |
-| noise | at most 300 | nV/rtHz | 205.5 | 211 | 213.7 | 246.7 | noise | viogap_core extracted, other blocks schematic |
-| settle_supply | at most 100 | us | 64.65 | 89.48 | 42.99 | 86.55 | startup | viogap_core extracted, other blocks schematic |
+| function_tt | -1.0 to 1.0 | % | 0.02434 |  |  |  | function | viogap_core extracted, other blocks schematic |
+| function | -3.0 to 3.0 | % | 0.02434 | 0.08909 | 0.3093 | 0.3179 | function | viogap_core extracted, other blocks schematic |
+| tc | at most 40 | ppm/C | 2.698 | 7.676 | 9.342 | 7.676 | tc | viogap_core extracted, other blocks schematic |
+| sigma | at most 6.0 | mV | 5.731 |  |  |  | mismatch | viogap_core extracted, other blocks schematic |
+| psrr | at least 55 | dB | 83.27 | 76.95 | 83.39 | 78.02 | psrr | viogap_core extracted, other blocks schematic |
+| noise | at most 300 | nV/rtHz | 205.5 | 211 | 213.8 | 246.7 | noise | viogap_core extracted, other blocks schematic |
+| settle_supply | at most 100 | us | 64.14 | 88.51 | 40.13 | 74.51 | startup | viogap_core extracted, other blocks schematic |
 | startup_slow | at most 100 | us | 0 | 0 | 0 | 0 | startup_slow | viogap_core extracted, other blocks schematic |
 | settle_range | at most 20 | us | 10.67 | 13.52 | 8.069 | 8.589 | range_step | viogap_core extracted, other blocks schematic |
-| pm_buffer | at least 50 | deg | 76.06 | 77.97 | 73.13 | 78.89 | buffer_loop | viogap_core extracted, other blocks schematic |
-| pm_core | at least 50 | deg | 95.41 | 95.21 | 96.71 | 94.86 | core_loop | viogap_core extracted, other blocks schematic |
-| vce_max | at most 1.2 | V | 0.9283 | 0.9374 | 0.9167 | 0.9374 | headroom | viogap_core extracted, other blocks schematic |
-| idd | at most 120 | uA | 63.45 |  |  |  | supply | viogap_core extracted, other blocks schematic |
-| model_agreement | at most 2.0 | mV | 0.2394 | 0.3514 | 0.1652 | 0.3514 | model | model, fitted on viogap_core extracted, other blocks schematic |
-| tc_trimmed (stretch) | at most 10 | ppm/C | 2.399 |  |  |  | model | model, fitted on viogap_core extracted, other blocks schematic |
-| line_regulation (stretch) | at most 0.3 | mV/V | 0.2839 | 0.1241 | 0.2929 | 0.09804 | line | viogap_core extracted, other blocks schematic |
+| pm_buffer | at least 50 | deg | 76.05 | 77.97 | 73.13 | 78.89 | buffer_loop | viogap_core extracted, other blocks schematic |
+| pm_core | at least 50 | deg | 95.37 | 95.17 | 96.64 | 94.82 | core_loop | viogap_core extracted, other blocks schematic |
+| vce_max | at most 1.2 | V | 0.7669 | 0.7814 | 0.7549 | 0.7814 | headroom | viogap_core extracted, other blocks schematic |
+| idd | at most 120 | uA | 65.34 |  |  |  | supply | viogap_core extracted, other blocks schematic |
+| model_agreement | at most 2.0 | mV | 0.2352 | 0.352 | 0.157 | 0.352 | model | model, fitted on viogap_core extracted, other blocks schematic |
+| tc_trimmed (stretch) | at most 10 | ppm/C | 2.371 |  |  |  | model | model, fitted on viogap_core extracted, other blocks schematic |
+| line_regulation (stretch) | at most 0.3 | mV/V | 0.0307 | 0.02575 | 0.2557 | 0.04759 | line | viogap_core extracted, other blocks schematic |
 | qgain_vce | at least 0.3 | V | 0.4151 | 0.4047 | 0.4274 | 0.4047 | headroom | viogap_core extracted, other blocks schematic |
-| startup_peak | at most 1.05 |  | 1 | 1 | 1.001 | 1 | startup | viogap_core extracted, other blocks schematic |
-| startup_slow_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.017 | startup_slow | viogap_core extracted, other blocks schematic |
+| startup_peak | at most 1.05 |  | 1 | 1 | 1 | 1 | startup | viogap_core extracted, other blocks schematic |
+| startup_slow_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.016 | startup_slow | viogap_core extracted, other blocks schematic |
 | dip_peak | at most 1.05 |  | 1 | 1 | 1 | 1 | dip | viogap_core extracted, other blocks schematic |
 | startup_pause | at most 100 | us | 0 | 0 | 0 | 0 | startup_pause | viogap_core extracted, other blocks schematic |
-| startup_pause_level | at least 0.95 |  | 0.9997 | 1 | 0.993 | 0.9994 | startup_pause | viogap_core extracted, other blocks schematic |
-| startup_pause_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.017 | startup_pause | viogap_core extracted, other blocks schematic |
-| psrr_100k | at least 40 | dB | 40.74 | 40.44 | 41.56 | 41.11 | psrr | viogap_core extracted, other blocks schematic |
-| psrr_100k_low_hot | at least 40 | dB | 40.77 | 41.11 | 40.11 | 41.11 | psrr | viogap_core extracted, other blocks schematic |
+| startup_pause_level | at least 0.95 |  | 0.9997 | 1 | 0.993 | 0.9993 | startup_pause | viogap_core extracted, other blocks schematic |
+| startup_pause_peak | at most 1.05 |  | 1.02 | 1.025 | 1 | 1.016 | startup_pause | viogap_core extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 41.63 | 40.95 | 41.83 | 41.38 | psrr | viogap_core extracted, other blocks schematic |
+| psrr_100k_low_hot | at least 40 | dB | 41.08 | 41.38 | 40.4 | 41.38 | psrr | viogap_core extracted, other blocks schematic |
 | supply_ringing | at most 1 |  | 0 | 0 | 1 | 0 | supply_step | viogap_core extracted, other blocks schematic |
 | range_edge_low | at least 1.14 | V | 1.2 | 1.201 | 1.202 | 1.204 | range_edge | viogap_core extracted, other blocks schematic |
 | range_edge_high | at most 2.52 | V | 2.425 | 2.42 | 2.442 | 2.408 | range_edge | viogap_core extracted, other blocks schematic |
-| curvature_ratio | at most 0.4 |  | 0.1036 |  |  |  | compensation | viogap_core extracted, other blocks schematic |
-| icomp_spread | at most 0.1 |  | 0.01306 |  | 0.01457 |  | compensation | viogap_core extracted, other blocks schematic |
-| curvature_ratio_corners (stretch) | at most 0.4 |  |  | 0.4568 | 0.87 |  | compensation | viogap_core extracted, other blocks schematic |
+| curvature_ratio | at most 0.4 |  | 0.1007 |  |  |  | compensation | viogap_core extracted, other blocks schematic |
+| icomp_spread | at most 0.1 |  | 0.01306 |  | 0.01455 |  | compensation | viogap_core extracted, other blocks schematic |
+| curvature_ratio_corners (stretch) | at most 0.4 |  |  | 0.4558 | 0.8491 |  | compensation | viogap_core extracted, other blocks schematic |
 
-- Both configurations end SIGNOFF PASS: `signoff/viogap_core.toml` (DRC, LVS, the core_ptat row at three corners and
-  the layout fault) and `signoff/viogap.toml` (every row above at every corner, and two circuit faults).
+- All three configurations end SIGNOFF PASS: `signoff/viogap_core.toml` (DRC, LVS, the core_ptat row at three
+  corners and the layout fault), `signoff/viogap_crossings.toml` (the crossing of ff MOS devices with wcs passives and
+  bcs bipolars: settle_supply_reswcs_hot 55.5 us at 3.6 V and 125 C, and the stretch row line_regulation_reswcs
+  0.026 mV/V at 27 C) and `signoff/viogap.toml` (every row above at every corner, and two circuit faults).
 - The project's own rows follow the locked ones: qgain_vce, the start-up peaks (FC3), the paused-ramp rows (LR6),
   psrr_100k and psrr_100k_low_hot (FC7, LR2), supply_ringing (DR8), the range-edge rows (FC6), curvature_ratio and
-  icomp_spread (FC1, FC5).
+  icomp_spread (FC1, FC5), and the two crossing rows (LR10, LR11).
 - Against the first sign-off (clean run of commit 2d05a91), the tc row moved from 11.14, 11.27 and 20.96 ppm/C at tt,
-  ss_cold and ff_hot to 2.71, 7.69 and 9.58, because the divider now puts the flattest output on 1.200 V and the fold
-  output unit is 6% weaker. Noise fell from 236.8, 234.2 and 256.7 nV/rtHz to 205.5, 211.0 and 213.7 (296 at
-  ss_hot before). psrr at ss_cold rose from 60.3 to 74.9 dB with the split cascode gate stacks. settle_supply rose
-  from 34.8, 51.6 and 49.4 us to 64.7, 89.5 and 43.0 us, because node C is now 40 pF for the rejection at 100 kHz.
-- Stretch rows gate nothing. tc_trimmed is 2.40 ppm/C at tt after the production trim on the model (R1 16, R0 2, one
-  pass), and 4.15, 1.05 and 4.15 ppm/C at ss_cold, ff_hot and ss_hot. curvature_ratio_corners prints the ratio at
-  ss_cold (0.457) and ff_hot (0.870, where Icomp over-corrects a curve that is already flat, `doc/design/core.rst`).
+  ss_cold and ff_hot to 2.70, 7.68 and 9.34, because the divider now puts the flattest output on 1.200 V and the fold
+  output unit is 6% weaker. Noise fell from 236.8, 234.2 and 256.7 nV/rtHz to 205.5, 211.0 and 213.8 (296 at
+  ss_hot before). psrr at ss_cold rose from 60.3 to 77.0 dB with the split cascode gate stacks and the QF1 cascode
+  gate on `vcore`.
+- Against the sign-off before (clean run of commit 73c1285), the leak clamp now holds `leak` on a replica that
+  follows the bipolar corner, which took settle_supply from 64.7, 89.5, 43.0 and 86.6 us to 64.1, 88.5, 40.1 and
+  74.5 us, and from 111.4 to 55.5 us at the crossing of its own row (core notes). The QF1 cascode gate is referred to
+  `vcore`, which took line_regulation from 0.284, 0.124, 0.293 and 0.098 mV/V to 0.031, 0.026, 0.256 and
+  0.048 mV/V, and vce_max from 0.93 to 0.78 V (loop notes). idd rose from 63.4 to 65.3 uA, as the cascode gate's
+  source now carries its current. sigma moved from 4.90 to 5.73 mV over the same 50 seeds, which fall on other
+  devices once the core's device list changed; over 200 samples it is 5.06 mV (`doc/sweeps.rst`).
+- Stretch rows gate nothing. tc_trimmed is 2.37 ppm/C at tt after the production trim on the model (R1 16, R0 2, one
+  pass), and 4.14, 1.32 and 4.14 ppm/C at ss_cold, ff_hot and ss_hot. curvature_ratio_corners prints the ratio at
+  ss_cold (0.456) and ff_hot (0.849, where Icomp over-corrects a curve that is already flat, `doc/design/core.rst`).
 - Three planted faults are caught: `tests/faults/r2_label_typo.patch` (an R2 unit left hanging, the core redrawn from
   the patched sheet) and `tests/faults/trim_bits_swapped.patch` (the R1 switch gates of bits 4 and 3 swapped, which
   also moves the model's fitted R1 step, `doc/design/model.rst`) fail function_tt, and
   `tests/faults/npn_strips_swapped.patch` (collector and base strips swapped in the layout script) fails LVS in the
   core's configuration.
 - Open items in `signoff/pending`: DR7 (Qgain's avalanche at 0.5 V collector-base, 7.5% against 5%, after three
-  attempts; the circuit holds -0.02 V), LR2 (psrr_100k_low_hot 38.2 dB at the crossing of mos ss with res bcs,
+  attempts; the circuit holds -0.02 V), LR2 (psrr_100k_low_hot 38.5 dB at the crossing of mos ss with res bcs,
   outside the CI corners), and the review faults that later work builds (LR5, LR5b and PR5 in the model,
   LR7 and PR1 to PR4 with the power-down pin).
-- The drawn core is 244 by 651 um with 88 dummies (`doc/design/layout.rst`); `make kitrules` finds no latch-up or
+- The drawn core is 262 by 736 um with 88 dummies (`doc/design/layout.rst`); `make kitrules` finds no latch-up or
   wide-metal spacing violation in it.
-- Thin margins: psrr_100k and psrr_100k_low_hot (0.1 dB at ff_hot at 3.0 V and 125 C, 0.4 dB at ss_cold; filtered
-  gate lines in the bias and buffer, `doc/design/bias.rst`), line_regulation (0.293 mV/V at ff_hot on the 2.4 V
-  range against the stretch 0.3) and settle_supply (89.5 us at ss_cold).
+- Thin margins: psrr_100k and psrr_100k_low_hot (0.4 dB at ff_hot at 3.0 V and 125 C, 0.95 dB at ss_cold; filtered
+  gate lines in the bias and buffer, `doc/design/bias.rst`), settle_supply (88.5 us at ss_cold) and sigma (5.73 mV
+  over 50 samples against 6.0).
 - The longer sweeps (crossings with psrr and noise, 200-sample and pair-only mismatch, pins at vdd/2, tc at every R0
   code, Icomp after power-up at 125 C, the false state of a restarted sweep) are recorded in `doc/sweeps.rst`, with
   the commit each was run on.
@@ -127,9 +136,9 @@ the model's equations and fit, the production-trim bench, the datasheet scripts)
 Both need the machine's tools: ngspice, xschem, magic, netgen, Icarus Verilog, KLayout's Python module, the IHP SG13G2 PDK under
 `PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). `.ci/run` builds the netlists, runs the
 tests, draws and extracts the core (`make layout layout-extracted`), measures its kit rules (`make kitrules`), prints
-`signoff/pending`, and then runs `signoff run` on `signoff/viogap_core.toml` and last on `signoff/viogap.toml`, so
-its last line is the verdict of the whole circuit. Only a run whose last line is SIGNOFF PASS is signed off. A
-failed check that stands in `signoff/pending` gives SIGNOFF OPEN instead.
+`signoff/pending`, and then runs `signoff run` on `signoff/viogap_core.toml`, `signoff/viogap_crossings.toml` and
+last on `signoff/viogap.toml`, so its last line is the verdict of the whole circuit. Only a run whose last line is
+SIGNOFF PASS is signed off. A failed check that stands in `signoff/pending` gives SIGNOFF OPEN instead.
 
 Longer sweeps run outside CI, and their results, failures too, are kept in `doc/sweeps.rst`:
 
